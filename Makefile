@@ -1,0 +1,35 @@
+# ------------------------------------------------------------------------------
+# Makefile  build, tests and sign-off of Pippin-hold
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build test unit signoff clean
+
+# ---------------------------------------------------------------- main job
+all: build
+	$(SIGNOFF) sim signoff/pippin.toml function --corner tt
+
+# ---------------------------------------------------------------- generated views
+build: build/gen/pippin_trim.spice
+
+build/gen/pippin_trim.spice: tools/trim_netlist.py
+	mkdir -p build/gen
+	$(PYTHON) tools/trim_netlist.py $@
+
+# ---------------------------------------------------------------- checks
+test: build unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config; \
+	done
+
+clean:
+	rm -rf build

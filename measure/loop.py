@@ -1,0 +1,93 @@
+# ------------------------------------------------------------------------------
+# measure/loop.py  phase margin of the broken buffer loop
+# ------------------------------------------------------------------------------
+"""Phase margin from the loop bench.
+
+The bench writes loop_K.txt in $SIGNOFF_DIR for each common-mode point K,
+with wrdata columns frequency, t_re and t_im of the loop gain T (positive at
+low frequency for negative feedback). The phase is unwrapped from the lowest
+frequency, the unity-gain frequency is interpolated in log frequency, and the
+margin is 180 degrees plus the phase there.
+
+    python3 -m measure.loop
+
+prints pm_deg (the lowest margin), ugf_mhz (the lowest unity-gain frequency)
+and gain_db (the lowest gain at the first frequency). A missing or garbled
+file, a gain that never crosses unity or a loop that is positive at low
+frequency exits non-zero without a figure.
+"""
+
+import glob
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_loop(path):
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if len(rows) < 4:
+        raise MeasureError(f"{path} holds no sweep")
+    header = [name.lower() for name in rows[0]]
+    for name in ("frequency", "t_re", "t_im"):
+        if name not in header:
+            raise MeasureError(f"{path} has no column {name}")
+    try:
+        table = np.array([[float(token) for token in row] for row in rows[1:]])
+    except ValueError:
+        raise MeasureError(f"{path}: a line that is not numbers")
+    if table.ndim != 2 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: garbled rows")
+    frequency = table[:, header.index("frequency")]
+    gain = table[:, header.index("t_re")] + 1j * table[:, header.index("t_im")]
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError(f"{path}: frequency does not rise")
+    return frequency, gain
+
+
+def margin(frequency, gain):
+    """Unity-gain frequency in Hz, phase margin in degrees, first gain in dB."""
+    magnitude = np.abs(gain)
+    if gain[0].real <= 0:
+        raise MeasureError("the loop is not negative feedback at the first frequency")
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain starts below unity")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError("the loop gain never falls to unity")
+    index = below[0]
+    log_f = np.log10(frequency[index - 1:index + 1])
+    log_m = np.log10(magnitude[index - 1:index + 1])
+    share = (0 - log_m[0]) / (log_m[1] - log_m[0])
+    ugf = 10 ** (log_f[0] + share * (log_f[1] - log_f[0]))
+    phase_at = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return ugf, 180.0 + phase_at, 20 * np.log10(magnitude[0])
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    paths = sorted(glob.glob(os.path.join(folder, "loop_*.txt")))
+    try:
+        if not paths:
+            raise MeasureError(f"no loop_*.txt in {folder}")
+        results = [margin(*read_loop(path)) for path in paths]
+    except MeasureError as error:
+        print(f"measure.loop: {error}", file=sys.stderr)
+        return 1
+    print(f"pm_deg = {min(pm for _, pm, _ in results):.4g}")
+    print(f"ugf_mhz = {min(ugf for ugf, _, _ in results) / 1e6:.4g}")
+    print(f"gain_db = {min(gain for _, _, gain in results):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,77 @@
+*------------------------------------------------------------------------------
+* pippin_inp.spice  constant-gm complementary input stage with electronic Zener
+*------------------------------------------------------------------------------
+* The P pair, the Zener PMOS and the shunt share one n-well tied to SP, so
+* the P devices carry no body effect.
+
+.subckt pippin_inp VDD VSS INP INN PDP PDN NDP NDN INP_P INP_N
+
+*------------------------------------------------------------------------------
+* input pairs
+*------------------------------------------------------------------------------
+* P pair, 200 um2 for offset, W/L for 0.08 V overdrive at sf_cold
+XMP1 PDP INP SP  SP  sky130_fd_pr__pfet_01v8_lvt W=10 L=10   ad=2.9  as=2.9  pd=20.58 ps=20.58
+XMP2 PDN INN SP  SP  sky130_fd_pr__pfet_01v8_lvt W=10 L=10   ad=2.9  as=2.9  pd=20.58 ps=20.58
+* N pair, 50 um2 for offset, overdrive near that of the P pair
+XMN1 NDP INP SN  VSS sky130_fd_pr__nfet_01v8_lvt W=2  L=12.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMN2 NDN INN SN  VSS sky130_fd_pr__nfet_01v8_lvt W=2  L=12.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+*------------------------------------------------------------------------------
+* electronic Zener
+*------------------------------------------------------------------------------
+* diode pair, copies of one device of each input pair
+XMZP ZM  ZM  SP  SP  sky130_fd_pr__pfet_01v8_lvt W=10 L=10   ad=2.9  as=2.9  pd=20.58 ps=20.58
+XMZN ZM  ZM  SN  VSS sky130_fd_pr__nfet_01v8_lvt W=2  L=12.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+* sense, 1/1.2 of the diode NMOS, so the diodes settle at 1.2 times IREF
+XMSN ZG  ZM  SN  VSS sky130_fd_pr__nfet_01v8_lvt W=2  L=15   ad=0.58 as=0.58 pd=4.58  ps=4.58
+* shunt, takes about 1 uA in the plateau with its gate above SN
+XMSH SN  ZG  SP  SP  sky130_fd_pr__pfet_01v8_lvt W=4  L=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
+* The regulation loop oscillates without this capacitor. Placed from ZG to
+* SN it gives the loop more than 85 degrees of phase margin at every corner.
+XCZG ZG  SN  sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
+*------------------------------------------------------------------------------
+* P tail and Zener reference
+*------------------------------------------------------------------------------
+* Units work in weak inversion, so the tail saturates near 0.07 V.
+* diode for the bias sink
+XMBP  INP_P INP_P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* P tail, 8 units for I_T
+XMTP1 SP    INP_P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTP2 SP    INP_P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTP3 SP    INP_P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTP4 SP    INP_P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTP5 SP    INP_P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTP6 SP    INP_P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTP7 SP    INP_P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTP8 SP    INP_P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Zener reference IREF, one unit
+XMRP  ZG    INP_P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+*------------------------------------------------------------------------------
+* N tail
+*------------------------------------------------------------------------------
+* diode for the bias source, same weak-inversion unit
+XMBN  INP_N INP_N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* N tail, 8 units for I_T and a ninth that returns the sense current
+XMTN1 SN    INP_N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTN2 SN    INP_N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTN3 SN    INP_N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTN4 SN    INP_N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTN5 SN    INP_N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTN6 SN    INP_N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTN7 SN    INP_N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTN8 SN    INP_N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTN9 SN    INP_N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+*------------------------------------------------------------------------------
+* wire loads
+*------------------------------------------------------------------------------
+Ccw_sp    SP    VSS 30f
+Ccw_sn    SN    VSS 30f
+Ccw_zm    ZM    VSS 10f
+Ccw_zg    ZG    VSS 5f
+Ccw_inp_p INP_P VSS 10f
+Ccw_inp_n INP_N VSS 10f
+
+.ends pippin_inp

@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# tests/cases/make_cases.py  writes the held and loop test records
+# ------------------------------------------------------------------------------
+"""Types out the records in tests/cases/held and tests/cases/loop.
+
+Every file there except the deliberately garbled ones is written by this
+script; run it from the project root after changing a case.
+"""
+
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+PERIOD = 10e-6
+FALL = 3e-6
+VDD = 1.8
+
+
+def clock(time):
+    phase = np.mod(time, PERIOD)
+    return np.where(phase < FALL, VDD, 0.0)
+
+
+def write(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join("%.9e" % value for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def grid(stop):
+    """A 0.1 us grid with points 1 ns either side of every clock edge."""
+    base = np.arange(0, stop + 1e-12, 0.1e-6)
+    edges = np.concatenate([np.arange(0, stop, PERIOD), np.arange(FALL, stop, PERIOD)])
+    near = np.concatenate([edges - 1e-9, edges + 1e-9])
+    return np.unique(np.concatenate([base, near[(near > 0) & (near < stop)]]))
+
+
+def held_record(levels, errors, stop, settle_tail=None):
+    """Source one level a period, output equal to it plus a held error.
+
+    The error is present from the falling edge on; settle_tail, in volts,
+    is added at the sample instant and decays to zero by the end of hold.
+    """
+    time = grid(stop)
+    period = np.minimum((time // PERIOD).astype(int), len(levels) - 1)
+    vsrc = np.array(levels)[period]
+    in_hold = np.mod(time, PERIOD) >= FALL
+    vout = vsrc + np.where(in_hold, np.array(errors)[period], 0.0)
+    if settle_tail is not None:
+        into_hold = np.mod(time, PERIOD) - FALL
+        tail = np.array(settle_tail)[period] * np.clip((7e-6 - into_hold) / 4e-6, 0, None)
+        vout = vout + np.where(in_hold, tail, 0.0)
+    return time, vsrc, vout
+
+
+def held_cases():
+    folder = HERE / "held"
+    folder.mkdir(exist_ok=True)
+    levels = [0.15, 0.15, 0.45, 0.75, 1.05, 1.35, 1.65]
+
+    # worst negative, then worst positive, with the first sample worse still
+    for name, errors in (("function_negative", [9e-3, 1e-3, -2e-3, 3e-3, -4.5e-3, 2e-3, -1e-3]),
+                         ("function_positive", [-9e-3, -4e-3, 2e-3, 4.5e-3, -1e-3, 0.5e-3, 1e-3])):
+        time, vsrc, vout = held_record(levels, errors, 70e-6)
+        write(folder / f"{name}.txt", {"time": time, "clk": clock(time), "vsrc": vsrc, "vout": vout})
+
+    # settle: a tail of 0.6 mV on the step down, 0.2 mV on the step up;
+    # held errors 0.8 mV apart after the step up, 0.3 mV after the step down
+    for name, tails, errors in (
+            ("settle_down", [0, 0.2e-3, 0, 0.6e-3, 0], [0, 1.0e-3, 0.2e-3, 0.3e-3, 0]),
+            ("settle_up", [0, 0.6e-3, 0, 0.2e-3, 0], [0, 0.3e-3, 0, 1.0e-3, 0.2e-3])):
+        time, vsrc, vout = held_record([0.15, 1.45, 1.45, 0.15, 0.15], errors, 50e-6, tails)
+        write(folder / f"{name}.txt", {"time": time, "clk": clock(time), "vsrc": vsrc, "vout": vout})
+
+    # startup: ramp over 10 us; the third hold after it is 2 mV off, the others 50 mV
+    time = grid(40e-6)
+    vdd = np.clip(time / 10e-6, 0, 1) * VDD
+    errors = [50e-3, 50e-3, 50e-3, 2e-3]
+    _, vsrc, vout = held_record([0.9] * 4, errors, 40e-6)
+    write(folder / "startup_third.txt",
+          {"time": time, "clk": clock(time), "vsrc": vsrc, "vout": vout, "vdd": vdd})
+
+
+def loop_cases():
+    folder = HERE / "loop"
+    frequency = np.logspace(1, 8, 281)
+    for name, second_pole in (("two_pole_2meg", 2e6), ("two_pole_5meg", 5e6)):
+        gain = 1e4 / ((1 + 1j * frequency / 100.0) * (1 + 1j * frequency / second_pole))
+        write(folder / f"{name}.txt", {"frequency": frequency, "t_re": gain.real, "t_im": gain.imag})
+    positive = -1e4 / (1 + 1j * frequency / 100.0)
+    write(folder / "positive_feedback.txt",
+          {"frequency": frequency, "t_re": positive.real, "t_im": positive.imag})
+
+
+if __name__ == "__main__":
+    held_cases()
+    loop_cases()

@@ -1,0 +1,119 @@
+# ------------------------------------------------------------------------------
+# tests/test_held.py  held-sample and loop measurements
+# ------------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from measure import held, loop
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROOT = CASES.parent.parent
+
+
+def record(name, bench):
+    return held.read_record(CASES / "held" / f"{name}.txt", held.BENCHES[bench][0])
+
+
+# ------------------------------------------------------------------------------
+# held samples
+# ------------------------------------------------------------------------------
+
+def test_function_picks_worst_negative():
+    figures = held.function_figures(record("function_negative", "function"))
+    assert figures["function_err_mv"] == pytest.approx(4.5, abs=1e-3)
+    assert figures["function_signed_mv"] == pytest.approx(-4.5, abs=1e-3)
+
+
+def test_function_picks_worst_positive_and_skips_first_period():
+    figures = held.function_figures(record("function_positive", "function"))
+    assert figures["function_signed_mv"] == pytest.approx(4.5, abs=1e-3)
+
+
+def test_settle_against_final_and_repeat_both_orders():
+    for name in ("settle_down", "settle_up"):
+        figures = held.settle_figures(record(name, "settle"))
+        assert figures["settle_err_mv"] == pytest.approx(0.6 * (1 - 0.05 / 4), abs=1e-4)
+        assert figures["history_err_mv"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_startup_takes_third_hold_after_ramp():
+    figures = held.startup_figures(record("startup_third", "startup"))
+    assert figures["startup_err_mv"] == pytest.approx(2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["garbled", "no_source", "absent"])
+def test_bad_record_fails(name):
+    with pytest.raises(held.MeasureError):
+        record(name, "function")
+
+
+def test_command_fails_without_figure(tmp_path):
+    shutil.copy(CASES / "held" / "garbled.txt", tmp_path / held.FILE_NAME)
+    result = subprocess.run([sys.executable, "-m", "measure.held", "function"], cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_command_prints_figure(tmp_path):
+    shutil.copy(CASES / "held" / "function_negative.txt", tmp_path / held.FILE_NAME)
+    result = subprocess.run([sys.executable, "-m", "measure.held", "function"], cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "function_err_mv = 4.5" in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# loop gain
+# ------------------------------------------------------------------------------
+
+def two_pole(second_pole):
+    """Unity-gain frequency and margin of 1e4 / ((1 + jf/100)(1 + jf/p2))."""
+    import numpy as np
+    frequency = np.logspace(4, 8, 200001)
+    magnitude = 1e4 / np.sqrt((1 + (frequency / 100) ** 2) * (1 + (frequency / second_pole) ** 2))
+    ugf = frequency[np.argmin(abs(magnitude - 1))]
+    phase = -np.degrees(np.arctan(ugf / 100) + np.arctan(ugf / second_pole))
+    return ugf, 180 + phase
+
+
+@pytest.mark.parametrize("name, second_pole", [("two_pole_2meg", 2e6), ("two_pole_5meg", 5e6)])
+def test_margin_of_two_pole_loop(name, second_pole):
+    ugf, pm, gain = loop.margin(*loop.read_loop(CASES / "loop" / f"{name}.txt"))
+    expected_ugf, expected_pm = two_pole(second_pole)
+    assert ugf == pytest.approx(expected_ugf, rel=0.01)
+    assert pm == pytest.approx(expected_pm, abs=0.3)
+    assert gain == pytest.approx(80, abs=0.1)
+
+
+@pytest.mark.parametrize("order", [("two_pole_2meg", "two_pole_5meg"), ("two_pole_5meg", "two_pole_2meg")])
+def test_loop_command_reports_lowest_margin(tmp_path, order):
+    for index, name in enumerate(order):
+        shutil.copy(CASES / "loop" / f"{name}.txt", tmp_path / f"loop_{index}.txt")
+    result = subprocess.run([sys.executable, "-m", "measure.loop"], cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.split("\n") if " = " in line)
+    assert float(figures["pm_deg"]) == pytest.approx(two_pole(2e6)[1], abs=0.3)
+
+
+def test_positive_feedback_fails():
+    with pytest.raises(loop.MeasureError):
+        loop.margin(*loop.read_loop(CASES / "loop" / "positive_feedback.txt"))
+
+
+def test_missing_loop_fails(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "measure.loop"], cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout

@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# tools/trim_netlist.py  types out spice/pippin_trim.spice
+# ------------------------------------------------------------------------------
+"""Write the trim DAC netlist, whose 31 unit sinks are too regular to type."""
+
+import sys
+from pathlib import Path
+
+BITS = 5
+DIODE_FINGERS = 10
+
+
+def diffusion(width):
+    """Drain and source area and perimeter for a single-finger device."""
+    return "ad=%.3g as=%.3g pd=%.3g ps=%.3g" % (
+        width * 0.29, width * 0.29, 2 * (width + 0.29), 2 * (width + 0.29))
+
+
+def netlist():
+    lines = [
+        "*" + "-" * 78,
+        "* pippin_trim.spice  5-bit steered offset-trim current DAC",
+        "*" + "-" * 78,
+        "* Typed out by tools/trim_netlist.py; edit the script, not this file.",
+        "* Bit k steers 2^k unit sinks to TRA while TRIMk is high, else to TRB,",
+        "* so the total never changes. TRA sits on the PDP folding node, where",
+        "* extra current raises VOUT.",
+        "",
+        ".subckt pippin_trim VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRA TRB TRIM_N",
+        "",
+        "*" + "-" * 64 + " reference diode",
+        "* ten W 4.2 fingers against W 0.42 units give 100:1, 2.5 nA a unit",
+    ]
+    for finger in range(DIODE_FINGERS):
+        lines.append("XMD%d TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=8 %s"
+                     % (finger, diffusion(4.2)))
+    for bit in range(BITS):
+        lines += [
+            "",
+            "*" + "-" * 64 + " bit %d" % bit,
+            "* local inverter, minimum size, static",
+            "XMIN%d TRIMB%d TRIM%d VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 %s"
+            % (bit, bit, bit, diffusion(0.42)),
+            "XMIP%d TRIMB%d TRIM%d VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 %s"
+            % (bit, bit, bit, diffusion(0.84)),
+            "* steering pair, L 0.5 keeps off-leakage far below a unit",
+            "XMSA%d TRA TRIM%d D%d VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 %s"
+            % (bit, bit, bit, diffusion(0.42)),
+            "XMSB%d TRB TRIMB%d D%d VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 %s"
+            % (bit, bit, bit, diffusion(0.42)),
+            "* units, repeated so that each draws its own mismatch",
+        ]
+        for unit in range(2 ** bit):
+            lines.append("XMU%d_%d D%d TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 %s"
+                         % (bit, unit, bit, diffusion(0.42)))
+    lines += ["", "Ccw_bias TRIM_N VSS 5f", "", ".ends pippin_trim"]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    target = Path(sys.argv[1] if len(sys.argv) > 1 else "spice/pippin_trim.spice")
+    target.write_text(netlist())

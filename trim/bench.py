@@ -1,0 +1,291 @@
+# ------------------------------------------------------------------------------
+# trim/bench.py  trim search and trimmed-offset checks
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from trim.measure import file_offset_mv, read_columns
+from trim.procedure import CODES, code_bits, pick_code, span_mv, worst_mv
+from trim.spice import FAILURE, Session, SimulationError, analysis_temperatures
+
+# The levels above the leaves come from the repository. Development against a
+# stand-in points this variable at another folder holding both level files.
+LEVEL_DIR_VARIABLE = "TRIM_LEVEL_DIR"
+LEVEL_FILES = ("pippin_buf.spice", "pippin_sh.spice")
+INVERTER = "sky130_fd_sc_hd__inv_1"
+INVERTER_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# ------------------------------------------------------------------ conditions
+TRIM_VDD    = 1.8
+TRIM_TEMP   = 27
+TRIM_VIN    = 0.9
+CHECK_VDDS  = (1.62, 1.98)
+CHECK_TEMPS = (-20, 85)
+EDGE_MARGIN = 0.15
+SHARE_VDD   = 1.62
+SHARE_TEMP  = -20
+SHARE_VCM   = 0.9
+SHARE_STEP  = 1e-3
+SHARE_SLACK = 0.01
+P_DRAIN_V   = 0.30
+N_HEADROOM  = 0.30
+
+# ------------------------------------------------------------------ timing (s)
+PERIOD      = 10e-6
+TRACK       = 3e-6
+EDGE        = 1e-9
+HOLD_DELAY  = 3e-6
+TRAN_STEP   = 10e-9
+RECORD_FROM = PERIOD - 0.5e-6
+TRAN_STOP   = PERIOD + TRACK + HOLD_DELAY + 0.2e-6
+RELTOL      = 1e-4
+
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------ inputs
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    paths = {name: Path(os.environ[name]).resolve() for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not paths[name].is_file():
+            raise BenchError(f"{name} names no file: {paths[name]}")
+    paths["SIGNOFF_DIR"].mkdir(parents=True, exist_ok=True)
+    return paths
+
+
+def level_files():
+    folder = Path(os.environ.get(LEVEL_DIR_VARIABLE) or Path.cwd() / "spice").resolve()
+    files = [folder / name for name in LEVEL_FILES]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise BenchError(f"level netlist missing: {', '.join(missing)}")
+    return files
+
+
+def defines(netlist, cell):
+    pattern = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}\s", re.IGNORECASE | re.MULTILINE)
+    return bool(pattern.search(netlist.read_text(errors="replace")))
+
+
+def inverter_include(netlist, folder):
+    """Include line for the clock inverter, unless the cell netlist has it already."""
+    if defines(netlist, INVERTER):
+        return ""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set")
+    library = Path(pdk) / INVERTER_LIBRARY
+    if not library.is_file():
+        raise BenchError(f"no standard-cell netlist at {library}")
+
+    # Copy the one cell, because the whole library costs seconds to parse.
+    text = library.read_text(errors="replace")
+    match = re.search(rf"^\.subckt\s+{INVERTER}\s.*?^\.ends\b.*?$", text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BenchError(f"{library} does not define {INVERTER}")
+    path = folder / f"{INVERTER}.spice"
+    path.write_text(f"* {INVERTER} from the PDK\n{match.group(0)}\n")
+    return f".include {path}\n"
+
+
+# ------------------------------------------------------------------ decks
+
+def conversion_deck(paths, levels, inverter):
+    hold = PERIOD - TRACK - EDGE
+    bits = " ".join(f"trim_b{bit}=0" for bit in (4, 3, 2, 1, 0))
+    trims = "\n".join(f"VT{bit} TRIM{bit} 0 {{vdd*trim_b{bit}}}" for bit in (4, 3, 2, 1, 0))
+    return f"""\
+* pippin_sh held offset against trim code
+.include {paths['SIGNOFF_HEADER']}
+.include {paths['SIGNOFF_NETLIST']}
+{inverter}.include {levels[0]}
+.include {levels[1]}
+.param vin_dc={TRIM_VIN} {bits}
+.options reltol={RELTOL}
+
+XDUT VDD VSS VIN VOUT CLK IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pippin_sh
+
+* supplies and reference
+VDD VDD 0 {{vdd}}
+VSS VSS 0 0
+VREF REF 0 1.8
+IREF REF IBIAS 1u
+
+* source, clock and load
+VSRC SRC 0 {{vin_dc}}
+RSRC SRC VIN 10k
+VCKB CLKB 0 PULSE(0 {{vdd}} {TRACK} {EDGE} {EDGE} {hold} {PERIOD})
+XCKB CLKB VSS VSS VDD VDD CLK {INVERTER}
+XCL VOUT VSS sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1
+
+* trim code
+{trims}
+
+.save v(clk) v(vout) v(src) v(vdd)
+.end
+"""
+
+
+def share_deck(paths):
+    return f"""\
+* pippin_inp share of gm between the pairs
+.include {paths['SIGNOFF_HEADER']}
+.include {paths['SIGNOFF_NETLIST']}
+
+XBIAS VDD VSS IBIAS INP_P INP_N VDD VSS VDD VSS VDD VSS VSS pippin_bias
+XINP VDD VSS INP INN PDP PDN NDP NDN INP_P INP_N pippin_inp
+
+* supplies and reference
+VDD VDD 0 {SHARE_VDD}
+VSS VSS 0 0
+VREF REF 0 1.8
+IREF REF IBIAS 1u
+
+* input, common mode with a differential step
+VCM CM 0 {SHARE_VCM}
+VDIF DIF 0 0
+EINP INP CM DIF 0 0.5
+EINN INN CM DIF 0 -0.5
+
+* drains at the summing stage levels. Drain currents count out of the P
+* drains and into the N drains, so i(vndn) - i(vndp) enters with its sign flipped.
+VPDP PDP 0 {P_DRAIN_V}
+VPDN PDN 0 {P_DRAIN_V}
+VNDP NDP 0 {SHARE_VDD - N_HEADROOM:.4f}
+VNDN NDN 0 {SHARE_VDD - N_HEADROOM:.4f}
+
+.control
+option temp={SHARE_TEMP}
+dc VDIF -{SHARE_STEP} {SHARE_STEP} {SHARE_STEP}
+let width = {2 * SHARE_STEP}
+let gmp = ((i(vpdp)[2] - i(vpdn)[2]) - (i(vpdp)[0] - i(vpdn)[0])) / width
+let gmn = ((i(vndp)[2] - i(vndn)[2]) - (i(vndp)[0] - i(vndn)[0])) / width
+echo "share_gmp = $&gmp"
+echo "share_gmn = $&gmn"
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------ runs
+
+def convert(session, folder, code, vdd=TRIM_VDD, temp=TRIM_TEMP, vin=TRIM_VIN):
+    """Held offset in mV of one conversion."""
+    start = time.monotonic()
+    record = folder / "conversion.txt"
+    record.unlink(missing_ok=True)
+    levels = [f"alterparam trim_b{bit}={level}" for bit, level in zip((4, 3, 2, 1, 0), code_bits(code))]
+    reply = session.run([
+        f"alterparam vdd={vdd}",
+        f"alterparam vin_dc={vin}",
+        *levels,
+        "reset",
+        f"option temp={temp}",
+        f"tran {TRAN_STEP} {TRAN_STOP} {RECORD_FROM}",
+        f"wrdata {record.name} v(clk) v(vout) v(src) v(vdd)",
+        "destroy all",
+    ])
+
+    # reset restores the deck's own temperature, so confirm the one that ran
+    temperatures = analysis_temperatures(reply)
+    if len(temperatures) != 1 or abs(temperatures[0] - temp) > 1e-6:
+        raise BenchError(f"code {code}: ran at {temperatures} C, not {temp} C")
+    supply = read_columns(record, ["v(vdd)"])["v(vdd)"]
+    if abs(supply.mean() - vdd) > 1e-6:
+        raise BenchError(f"code {code}: supply {supply.mean():.4f} V, not {vdd} V")
+
+    offset = file_offset_mv(record, delay=HOLD_DELAY)
+    session.log.write(f"## code {code:2d} vdd {vdd} temp {temp} vin {vin:.3f}: {offset:+.4f} mV"
+                      f" in {time.monotonic() - start:.2f} s\n")
+    return offset
+
+
+def trim_sample(paths, levels):
+    folder = paths["SIGNOFF_DIR"]
+    deck = folder / "trim.sp"
+    deck.write_text(conversion_deck(paths, levels, inverter_include(paths["SIGNOFF_NETLIST"], folder)))
+
+    with open(folder / "trim.log", "w") as log, Session(deck, folder, log) as session:
+        sweep = {code: [convert(session, folder, code)] for code in range(CODES)}
+        result = pick_code(sweep, count=1)
+
+        checks = [convert(session, folder, result.code, vdd=vdd, temp=temp)
+                  for vdd in CHECK_VDDS for temp in CHECK_TEMPS]
+        edges = [convert(session, folder, result.code, vin=vin)
+                 for vin in (EDGE_MARGIN, TRIM_VDD - EDGE_MARGIN)]
+    return result, checks, [edges[0], result.trimmed_mv, edges[1]]
+
+
+def p_share(paths):
+    folder = paths["SIGNOFF_DIR"]
+    if not defines(paths["SIGNOFF_NETLIST"], "pippin_inp"):
+        raise BenchError("the cell netlist has no pippin_inp")
+    deck = folder / "share.sp"
+    deck.write_text(share_deck(paths))
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / "share.log").write_text(run.stdout + run.stderr)
+
+    values = dict(re.findall(r"^share_(gmp|gmn) = (\S+)$", run.stdout, re.MULTILINE))
+    failures = [line for line in run.stdout.splitlines() if FAILURE.search(line)]
+    if run.returncode != 0 or failures or len(values) != 2:
+        raise SimulationError(f"share run failed, see {folder / 'share.log'}")
+    if analysis_temperatures(run.stdout.splitlines()) != [SHARE_TEMP]:
+        raise BenchError(f"share run not at {SHARE_TEMP} C, see {folder / 'share.log'}")
+    gm_p, gm_n = float(values["gmp"]), float(values["gmn"])
+    share = gm_p / (gm_p + gm_n) if gm_p + gm_n != 0 else float("nan")
+    if not -SHARE_SLACK <= share <= 1 + SHARE_SLACK:
+        raise BenchError(f"pair transconductances {gm_p:.3e} and {gm_n:.3e} S differ in sign")
+    return share
+
+
+def main():
+    start = time.monotonic()
+    try:
+        paths = environment()
+        (paths["SIGNOFF_DIR"] / ".spiceinit").write_text(SPICEINIT)
+        result, checks, edges = trim_sample(paths, level_files())
+        share = p_share(paths)
+    except (BenchError, SimulationError, ValueError, OSError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        return 1
+
+    figures = {
+        "offset_trimmed_mv":   worst_mv(checks),
+        "offset_untrimmed_mv": result.untrimmed_mv,
+        "offset_span_mv":      span_mv(edges),
+        "trim_code":           result.code,
+        "trim_step_mv":        abs(result.step_mv),
+        "trim_dnl_step":       result.dnl_step,
+        "p_share_low_supply":  share,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"trim bench: {time.monotonic() - start:.1f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,117 @@
+# ------------------------------------------------------------------------------
+# trim/measure.py  held offset of one conversion
+# ------------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+HOLD_DELAY_S = 3e-6
+MIN_CLOCK_SWING_V = 0.5
+MIN_POINTS = 4
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------ values
+
+def _finite(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasurementError(f"{name} is not finite: {number}")
+    return number
+
+
+def held_offset_mv(vout_v, vin_v):
+    """Held offset in mV from VOUT sampled 3 us into hold and the applied VIN."""
+    return 1e3 * (_finite(vout_v, "VOUT") - _finite(vin_v, "VIN"))
+
+
+# ------------------------------------------------------------------ waveforms
+
+def _trace(values, name):
+    if values is None:
+        raise MeasurementError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} holds values that are not numbers") from None
+    if array.ndim != 1 or array.size < MIN_POINTS:
+        raise MeasurementError(f"{name} has {array.size} points, at least {MIN_POINTS} are needed")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name} holds values that are not finite")
+    return array
+
+
+def falling_edges(time, clk, threshold):
+    above = clk >= threshold
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (clk[index] - threshold) / (clk[index] - clk[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def waveform_offset_mv(time, clk, vout, vin, delay=HOLD_DELAY_S, threshold=None):
+    """Held offset in mV, VOUT minus VIN at `delay` after the first falling CLK edge.
+
+    CLK is the clock at the macro pin (high = track). The threshold defaults to
+    the middle of the clock swing seen in the record.
+    """
+    time = _trace(time, "time")
+    traces = [_trace(trace, name) for trace, name in ((clk, "CLK"), (vout, "VOUT"), (vin, "VIN"))]
+    if any(trace.size != time.size for trace in traces):
+        raise MeasurementError("time, CLK, VOUT and VIN differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    clk, vout, vin = traces
+
+    if threshold is None:
+        if clk.max() - clk.min() < MIN_CLOCK_SWING_V:
+            raise MeasurementError(f"CLK swings {clk.max() - clk.min():.3f} V, no clock edge")
+        threshold = 0.5 * (clk.max() + clk.min())
+    edges = falling_edges(time, clk, threshold)
+    if edges.size == 0:
+        raise MeasurementError("no falling CLK edge in the record")
+
+    instant = edges[0] + delay
+    if instant > time[-1]:
+        raise MeasurementError(
+            f"record ends at {time[-1]:.4g} s, before the sample at {instant:.4g} s")
+    return held_offset_mv(np.interp(instant, time, vout), np.interp(instant, time, vin))
+
+
+# ------------------------------------------------------------------ ngspice wrdata files
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise MeasurementError(f"{path} is empty")
+
+    header = [name.lower() for name in lines[0]]
+    wanted = [name.lower() for name in names]
+    missing = [name for name in wanted if name not in header]
+    if missing:
+        raise MeasurementError(f"{path} has no column {', '.join(missing)}")
+    body = lines[1:]
+    if len(body) < MIN_POINTS or any(len(row) != len(header) for row in body):
+        raise MeasurementError(f"{path} is short or ragged")
+    try:
+        rows = np.array([[float(field) for field in row] for row in body], dtype=float)
+    except ValueError:
+        raise MeasurementError(f"{path} holds a field that is not a number") from None
+    return {name: rows[:, header.index(name.lower())] for name in names}
+
+
+def file_offset_mv(path, time="time", clk="v(clk)", vout="v(vout)", vin="v(src)",
+                   delay=HOLD_DELAY_S):
+    columns = read_columns(path, [time, clk, vout, vin])
+    return waveform_offset_mv(columns[time], columns[clk], columns[vout], columns[vin], delay)

@@ -1,0 +1,55 @@
+# Pippin-hold offset trim
+
+## 1. Procedure
+
+The buffer's offset is trimmed once in production, at VDD 1.8 V and 27 C with VIN at 0.9 V. The trim DAC steers five binary-weighted currents to one side of the summing stage or the other, so code n gives a correction of (2n - 31) half steps. No code gives zero correction, and codes 15 and 16 give minus and plus half a step. Which direction of code corrects which sign of offset is a property of the circuit, and the procedure takes it from the measurements.
+
+The tester applies each of the 32 codes in turn on TRIM4..TRIM0 (offset binary, TRIM4 the most significant bit), runs a number of conversions at each code and measures the held offset of each. A conversion is one track of 3 us followed by a hold. Its held offset is VOUT 3 us after the falling CLK edge minus VIN. The offsets of each code are averaged, and the code whose mean offset is smallest in magnitude is programmed into the fuses or registers. A tie goes to the lower code.
+
+The clock is the one used in operation (100 kHz, CLK high for 3 us). The first conversion after power-up or after a code change must be discarded, because it does not hold the settled value.
+
+## 2. Inputs and outputs
+
+The procedure is `trim.pick_code(conversions, count)`. Its inputs and results are listed below.
+
+| Name | Direction | Unit | Description |
+|---|---|---|---|
+| conversions | in | mV | held offsets of each code 0 to 31, one a conversion, in the order taken |
+| count | in | | conversions averaged at each code, 16 on the tester and 1 in simulation |
+| code | out | | code to program |
+| offsets_mv | out | mV | mean held offset at each code |
+| trimmed_mv | out | mV | mean held offset at the chosen code |
+| untrimmed_mv | out | mV | mean of codes 15 and 16, signed |
+| step_mv | out | mV | mean step over the sweep, signed (positive when a higher code raises VOUT) |
+| dnl_step | out | | largest deviation of one step from the mean step, in mean steps |
+
+The held offset of one conversion comes from `trim.held_offset_mv(vout, vin)` for sampled values, or from `trim.waveform_offset_mv(time, clk, vout, vin)` for a recorded waveform, which uses the first falling CLK edge in the record and the middle of the clock swing as threshold. Every function raises an error on missing, short, garbled or non-finite input, and the procedure raises one when a code is missing, has fewer than count conversions, or when the offset does not move with the code.
+
+## 3. Limits
+
+The trim is designed to meet the values below at 1.8 V and 27 C.
+
+| Quantity | Min | Max | Unit |
+|---|---|---|---|
+| Trim step | 0.40 | 0.45 | mV |
+| Trim range, 15.5 steps | 5.5 | | mV |
+| DNL | | 0.1 | step |
+| Held offset at 0.9 V after trim, 1.62 to 1.98 V, -20 to 85 C | | 1.5 | mV |
+
+## 4. Simulation bench
+
+The sign-off command bench `python3 -m trim.bench` runs the procedure on the transistor netlist, once for each corner and mismatch sample, in one ngspice session. It sweeps the 32 codes at 0.9 V, 1.8 V and 27 C with one conversion a code, picks the code, and then holds the offset with that code at each combination of 1.62 V and 1.98 V with -20 C and 85 C, and at VIN 0.15 V and VDD - 0.15 V at 1.8 V and 27 C. A second, short session gives the P pair's share of the input-stage gm. Each conversion is preceded by one full clock period from the operating point, because the first hold after the operating point differs from the settled one by several mV.
+
+The bench prints the figures below.
+
+| Figure | Unit | Description |
+|---|---|---|
+| offset_trimmed_mv | mV | largest magnitude of the held offset over the four supply and temperature checks |
+| offset_untrimmed_mv | mV | mean of codes 15 and 16 at 1.8 V and 27 C, signed |
+| offset_span_mv | mV | largest minus smallest held offset at VIN 0.15 V, 0.9 V and VDD - 0.15 V |
+| trim_code | | chosen code |
+| trim_step_mv | mV | magnitude of the mean step |
+| trim_dnl_step | | largest step deviation, in mean steps |
+| p_share_low_supply | | gmP / (gmP + gmN) of pippin_inp at Vcm 0.9 V, 1.62 V and -20 C |
+
+The configuration must list every leaf of the macro in the bench's cell key, because only those reach the bench's netlist. The levels pippin_buf and pippin_sh are read from spice/, or from the folder named by the environment variable TRIM_LEVEL_DIR when it is set. The bench runs ngspice with reltol 1e-4, because the default of 1e-3 moves the held value by more than 1 mV. A sample takes about 45 s on one core with the schematic netlist.
