@@ -44,6 +44,9 @@ XCL3  hold3 vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 .param cload  = {sw_cap_mim_ca*(22.4+sw_cap_mim_dw*1e6)**2}
 .param cnode  = {4*cplate+cload}
 
+* carries the node capacitance in fF into the control block
+RCNODE cnode vss {cnode*1e15}
+
 .option method=gear
 
 .control
@@ -72,7 +75,8 @@ while case <= 3
     let valid = 0
   end
   let droop = abs(last - first)
-  echo "case $&case held $&first droop_uv" $&droop
+  let droop_uv = droop*1e6
+  echo "case $&case held $&first droop_uv $&droop_uv"
   if droop > worst
     let worst = droop
   end
@@ -86,7 +90,7 @@ end
 * ---------------------------------------------------------------- figures
 if valid > 0
   let droop_mv = worst*1e3
-  let leak_pa  = worst*@cnode[0]/5u*1e12
+  let leak_pa  = worst*@rcnode[resistance]*1e-15/5u*1e12
   echo "droop_mv = $&droop_mv"
   echo "leak_pa = $&leak_pa"
 else

@@ -1,34 +1,35 @@
 *------------------------------------------------------------------------------
 * pippin_bias.spice  bias mirror from the reference current
 *------------------------------------------------------------------------------
-* Units: nfet_01v8 W 1 L 4 and pfet_01v8_lvt W 4 L 4, 0.25 uA each.
+* Units: nfet_01v8 W 2 L 8 and pfet_01v8_lvt W 8 L 8, 0.25 uA each, sized
+* for matching because the input tails mirror them.
 * Sinks (*_P) pull from PMOS diodes in the client block, sources (*_N) push
 * into NMOS diodes there, so no gate line runs between blocks.
 
 .subckt pippin_bias VDD VSS IBIAS INP_P INP_N SUM_P SUM_N CAS_P CAS_N AB_P AB_N TRIM_N
 
 * reference diode, 1 uA in four units
-XMD1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD3 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD4 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD3 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sinks
-XMS1 INP_P IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS2 SUM_P IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS3 CAS_P IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS4 AB_P  IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS1 INP_P IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2 SUM_P IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS3 CAS_P IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS4 AB_P  IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS side, one unit turned up
-XMS5 PB    IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPD PB    PB    VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=10.58 ps=10.58
+XMS5 PB    IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD PB    PB    VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * sources
-XMP1 INP_N  PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=10.58 ps=10.58
-XMP2 SUM_N  PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=10.58 ps=10.58
-XMP3 CAS_N  PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=10.58 ps=10.58
-XMP4 AB_N   PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=10.58 ps=10.58
-XMP5 TRIM_N PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=10.58 ps=10.58
+XMP1 INP_N  PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2 SUM_N  PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP3 CAS_N  PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP4 AB_N   PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP5 TRIM_N PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * wire loads
 Ccw_ibias IBIAS VSS 10f

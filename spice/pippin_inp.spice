@@ -22,7 +22,9 @@ XMN2 NDN INN SN  VSS sky130_fd_pr__nfet_01v8_lvt W=2  L=12.5 ad=0.58 as=0.58 pd=
 * diode pair, copies of one device of each input pair
 XMZP ZM  ZM  SP  SP  sky130_fd_pr__pfet_01v8_lvt W=10 L=10   ad=2.9  as=2.9  pd=20.58 ps=20.58
 XMZN ZM  ZM  SN  VSS sky130_fd_pr__nfet_01v8_lvt W=2  L=12.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
-* sense, 1/1.2 of the diode NMOS, so the diodes settle at 1.2 times IREF
+* Sense at 1/1.2 of the diode NMOS, so the diodes run at 1.2 times IREF and
+* each pair carries a third of I_T in the plateau, not a quarter. In moderate
+* inversion a quarter leaves the plateau gm near 18 % below the rails.
 XMSN ZG  ZM  SN  VSS sky130_fd_pr__nfet_01v8_lvt W=2  L=15   ad=0.58 as=0.58 pd=4.58  ps=4.58
 * shunt, takes about 1 uA in the plateau with its gate above SN
 XMSH SN  ZG  SP  SP  sky130_fd_pr__pfet_01v8_lvt W=4  L=1    ad=1.16 as=1.16 pd=8.58  ps=8.58

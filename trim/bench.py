@@ -36,6 +36,9 @@ P_DRAIN_V   = 0.30
 N_HEADROOM  = 0.30
 
 # ------------------------------------------------------------------ timing (s)
+# Each run holds its second conversion. The first hold after the operating
+# point is about 3 mV off, because the op does not set the bootstrap charge.
+# The default reltol of 1e-3 moves the held value by about 0.5 mV.
 PERIOD      = 10e-6
 TRACK       = 3e-6
 EDGE        = 1e-9
@@ -235,7 +238,7 @@ def trim_sample(paths, levels):
         checks = [convert(session, folder, result.code, vdd=vdd, temp=temp)
                   for vdd in CHECK_VDDS for temp in CHECK_TEMPS]
         edges = [convert(session, folder, result.code, vin=vin)
-                 for vin in (EDGE_MARGIN, TRIM_VDD - EDGE_MARGIN)]
+                 for vin in (EDGE_MARGIN, round(TRIM_VDD - EDGE_MARGIN, 6))]
     return result, checks, [edges[0], result.trimmed_mv, edges[1]]
 
 

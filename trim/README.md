@@ -6,7 +6,7 @@ The buffer's offset is trimmed once in production, at VDD 1.8 V and 27 C with VI
 
 The tester applies each of the 32 codes in turn on TRIM4..TRIM0 (offset binary, TRIM4 the most significant bit), runs a number of conversions at each code and measures the held offset of each. A conversion is one track of 3 us followed by a hold. Its held offset is VOUT 3 us after the falling CLK edge minus VIN. The offsets of each code are averaged, and the code whose mean offset is smallest in magnitude is programmed into the fuses or registers. A tie goes to the lower code.
 
-The clock is the one used in operation (100 kHz, CLK high for 3 us). The first conversion after power-up or after a code change must be discarded, because it does not hold the settled value.
+The clock is the one used in operation (100 kHz, CLK high for 3 us). It must run for at least one period at each code before that code's conversions are taken.
 
 ## 2. Inputs and outputs
 
@@ -38,7 +38,7 @@ The trim is designed to meet the values below at 1.8 V and 27 C.
 
 ## 4. Simulation bench
 
-The sign-off command bench `python3 -m trim.bench` runs the procedure on the transistor netlist, once for each corner and mismatch sample, in one ngspice session. It sweeps the 32 codes at 0.9 V, 1.8 V and 27 C with one conversion a code, picks the code, and then holds the offset with that code at each combination of 1.62 V and 1.98 V with -20 C and 85 C, and at VIN 0.15 V and VDD - 0.15 V at 1.8 V and 27 C. A second, short session gives the P pair's share of the input-stage gm. Each conversion is preceded by one full clock period from the operating point, because the first hold after the operating point differs from the settled one by several mV.
+The sign-off command bench `python3 -m trim.bench` runs the procedure on the transistor netlist, once for each corner and mismatch sample, in one ngspice session. It sweeps the 32 codes at 0.9 V, 1.8 V and 27 C with one conversion a code, picks the code, and then holds the offset with that code at each combination of 1.62 V and 1.98 V with -20 C and 85 C, and at VIN 0.15 V and VDD - 0.15 V at 1.8 V and 27 C. These conditions are fixed, and the corner sets only the process and the mismatch sample. A second, short session gives the P pair's share of the input-stage gm. Each conversion is preceded by one full clock period from the operating point, because the first hold after the operating point differs from the settled one by about 3 mV.
 
 The bench prints the figures below.
 
@@ -52,4 +52,4 @@ The bench prints the figures below.
 | trim_dnl_step | | largest step deviation, in mean steps |
 | p_share_low_supply | | gmP / (gmP + gmN) of pippin_inp at Vcm 0.9 V, 1.62 V and -20 C |
 
-The configuration must list every leaf of the macro in the bench's cell key, because only those reach the bench's netlist. The levels pippin_buf and pippin_sh are read from spice/, or from the folder named by the environment variable TRIM_LEVEL_DIR when it is set. The bench runs ngspice with reltol 1e-4, because the default of 1e-3 moves the held value by more than 1 mV. A sample takes about 45 s on one core with the schematic netlist.
+The configuration must list every leaf of the macro in the bench's cell key, because only those reach the bench's netlist. The levels pippin_buf and pippin_sh are read from spice/, or from the folder named by the environment variable TRIM_LEVEL_DIR when it is set. The bench runs ngspice with reltol 1e-4, because the default of 1e-3 moves the held value by about 0.5 mV. A sample takes about 45 s on one core with the schematic netlist.
