@@ -60,6 +60,9 @@ meas tran edge when v(clk1)=0.9 fall=2
 let early = edge + 0.5u
 let late  = edge + 5.5u
 
+* held levels, to catch a sampler that never tracked
+compose level values 0.15 0.9 1.45
+
 let worst = -1
 let valid = 1
 let case = 1
@@ -68,7 +71,7 @@ while case <= 3
   let last  = -1e3
   meas tran first find v(hold$&case) at=$&early
   meas tran last  find v(hold$&case) at=$&late
-  if first > 10
+  if abs(first - level[case-1]) > 10m
     let valid = 0
   end
   if last < -10
@@ -94,7 +97,7 @@ if valid > 0
   echo "droop_mv = $&droop_mv"
   echo "leak_pa = $&leak_pa"
 else
-  echo "droop: a measure failed, no figure printed"
+  echo "droop: a measure failed or a level was not held, no figure printed"
 end
 .endc
 

@@ -8,7 +8,7 @@ VREF REF  0 1.8
 IREF REF  IB 1u
 
 * bias, unused branches tied off
-XBIAS VDD 0 IB INP_P INP_N VDD 0 VDD 0 VDD 0 0 pippin_bias
+XBIAS VDD 0 IB INP_P INP_N 0 VDD 0 VDD 0 0 pippin_bias
 
 * input stage
 XDUT VDD 0 INP INN PDP PDN NDP NDN INP_P INP_N pippin_inp

@@ -11,7 +11,7 @@ VREF REF 0 1.8
 IREF REF IBIAS 1u
 
 *---------------------------------------------------------------- buffer leaves, code 16
-XBIAS VDD 0 IBIAS INP_P INP_N SUM_P SUM_N CAS_P CAS_N AB_P AB_N TRIM_N pippin_bias
+XBIAS VDD 0 IBIAS INP_P INP_N SUM_N CAS_P CAS_N AB_P AB_N TRIM_N pippin_bias
 XINP  VDD 0 VIN INN PDP PDN NDP NDN INP_P INP_N pippin_inp
 XSUM  VDD 0 PDP PDN NDP NDN GP GN SUM_N CAS_P CAS_N AB_P AB_N pippin_sum
 XTRIM VDD 0 VDD 0 0 0 0 PDP PDN TRIM_N pippin_trim

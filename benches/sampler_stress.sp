@@ -18,42 +18,71 @@ XDUT  vdd vss clk vin hold pippin_sampler
 * buffer input stand-in
 XCL   hold vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 
+* Trapezoidal integration rings by a few mV after each clock edge, which would
+* read as overstress at 1.98 V, so the deck uses gear.
+.option method=gear
+
 .control
 tran 2n 62u
 
-* 1.8 V devices, drain gate source
-set drain  = ( xdut.ckb xdut.ckb xdut.ck  xdut.ck  xdut.bot xdut.top xdut.n   xdut.z   xdut.n   xdut.z   xdut.z   xdut.g   xdut.bot hold      )
-set gate   = ( clk      clk      xdut.ckb xdut.ckb xdut.ckb xdut.g   xdut.ckb xdut.ck  xdut.ckb xdut.ck  xdut.g   xdut.z   xdut.g   xdut.g    )
-set source = ( vss      vdd      vss      vdd      vss      vdd      vss      vdd      vdd      xdut.bot xdut.bot xdut.top vin      vin       )
-let count = 14
+* ---------------------------------------------------------------- devices
+* drain, gate and source nets, one column a device
+set thin_name   = ( min         msw         )
+set thin_drain  = ( xdut.bottom hold        )
+set thin_gate   = ( xdut.gate   xdut.gate   )
+set thin_source = ( vin         vin         )
+let thin_count  = 2
 
-let stress = 0
+set thick_name   = ( mi1n     mi1p     mi2n     mi2p     mi3n     mi3p     mge       mgl       mbot        mhof        mchg        mzp       mzn         mzk         mtg       mth         )
+set thick_drain  = ( xdut.ckb xdut.ckb xdut.ck  xdut.ck  xdut.ckd xdut.ckd xdut.gate xdut.gate xdut.bottom xdut.charge xdut.top    xdut.link xdut.link   xdut.link   xdut.gate xdut.charge )
+set thick_gate   = ( clk      clk      xdut.ckb xdut.ckb xdut.ck  xdut.ck  xdut.ckb  xdut.ckd  xdut.ckd    xdut.ckd    xdut.charge xdut.gate xdut.gate   xdut.ck     xdut.link xdut.link   )
+set thick_source = ( vss      vdd      vss      vdd      vss      vdd      vss       vss       vss         vss         vdd         xdut.top  xdut.bottom xdut.bottom xdut.top  xdut.top    )
+let thick_count  = 16
+
+* ---------------------------------------------------------------- 1.8 V oxide
+let stress = -1
 let i = 1
-while i <= count
-  set d = $drain[$&i]
-  set g = $gate[$&i]
-  set s = $source[$&i]
-  let gs = vecmax(abs(v($g) - v($s)))
-  let gd = vecmax(abs(v($g) - v($d)))
-  let ds = vecmax(abs(v($d) - v($s)))
-  let worst = max(max(gs, gd), ds)
+while i <= thin_count
+  set d = $thin_drain[$&i]
+  set g = $thin_gate[$&i]
+  set s = $thin_source[$&i]
+  let worst = max(max(vecmax(abs(v($g) - v($s))), vecmax(abs(v($g) - v($d)))), vecmax(abs(v($d) - v($s))))
   if worst > stress
     let stress = worst
+    set stress_device = $thin_name[$&i]
   end
   let i = i + 1
 end
 
-* thick-oxide gate cascode
-let gs = vecmax(abs(v(vdd) - v(xdut.n)))
-let gd = vecmax(abs(v(vdd) - v(xdut.g)))
-let ds = vecmax(abs(v(xdut.g) - v(xdut.n)))
-let thick = max(max(gs, gd), ds)
+* ---------------------------------------------------------------- thick oxide
+let thick = -1
+let i = 1
+while i <= thick_count
+  set d = $thick_drain[$&i]
+  set g = $thick_gate[$&i]
+  set s = $thick_source[$&i]
+  let worst = max(max(vecmax(abs(v($g) - v($s))), vecmax(abs(v($g) - v($d)))), vecmax(abs(v($d) - v($s))))
+  if worst > thick
+    let thick = worst
+    set thick_device = $thick_name[$&i]
+  end
+  let i = i + 1
+end
 
-let boost = vecmax(v(xdut.g))
+let boost = vecmax(v(xdut.gate))
 
-echo "stress_max_v = $&stress"
-echo "stress_thick_max_v = $&thick"
-echo "boost_v = $&boost"
+* ---------------------------------------------------------------- figures
+* A sampler that never boosts would pass the stress rows idly, so the figures
+* are printed only when the gate reached the input plus half the supply.
+let supply = vecmax(v(vdd))
+if boost > supply - 0.15 + 0.5*supply
+  echo "worst 1.8 V device $stress_device, worst thick-oxide device $thick_device"
+  echo "stress_max_v = $&stress"
+  echo "stress_thick_max_v = $&thick"
+  echo "boost_v = $&boost"
+else
+  echo "sampler_stress: gate never boosted ($&boost V), no figure printed"
+end
 .endc
 
 .end

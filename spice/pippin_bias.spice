@@ -6,7 +6,7 @@
 * Sinks (*_P) pull from PMOS diodes in the client block, sources (*_N) push
 * into NMOS diodes there, so no gate line runs between blocks.
 
-.subckt pippin_bias VDD VSS IBIAS INP_P INP_N SUM_P SUM_N CAS_P CAS_N AB_P AB_N TRIM_N
+.subckt pippin_bias VDD VSS IBIAS INP_P INP_N SUM_N CAS_P CAS_N AB_P AB_N TRIM_N
 
 * reference diode, 1 uA in four units
 XMD1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -16,12 +16,11 @@ XMD4 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58
 
 * sinks
 XMS1 INP_P IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS2 SUM_P IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS3 CAS_P IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS4 AB_P  IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2 CAS_P IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS3 AB_P  IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS side, one unit turned up
-XMS5 PB    IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS4 PB    IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD PB    PB    VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * sources

@@ -9,8 +9,8 @@ XMPO VOUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6.3 L=2 ad=1.83 as=1.83 pd=13
 XMNO VOUT GN VSS VSS sky130_fd_pr__nfet_01v8 W=6.7 L=1 ad=1.94 as=1.94 pd=13.98 ps=13.98
 
 * Miller capacitors, 0.5 pF each, bottom plate on VOUT
-XCCP CP VOUT sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3
-XCCN CN VOUT sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3
+XCCP CP VOUT sky130_fd_pr__cap_mim_m3_1 W=18.7 L=18.7
+XCCN CN VOUT sky130_fd_pr__cap_mim_m3_1 W=18.7 L=18.7
 
 * zero-setting resistors near 1/gm of the output pair
 XRCP GP CP VSS sky130_fd_pr__res_high_po W=0.35 L=30

@@ -4,52 +4,87 @@
 
 .subckt pippin_sampler VDD VSS CLK VIN HOLD
 
-* clock buffer
-XMI1N CKB CLK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMI1P CKB CLK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMI2N CK  CKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMI2P CK  CKB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI3N CKD CK  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMI3P CKD CK  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCD   CKD VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+* ---------------------------------------------------------------- clock buffer
+* All but MIN and MSW are thick oxide (g5v0d10v5). A 1.8 V inverter at
+* VDD = 1.98 V already passes 1.98 V gate to drain by its Miller overshoot,
+* and the plate devices see up to VIN + VDD.
 
-* bootstrap capacitor, top plate on TOP
-XCB TOP BOT sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5
+* sub-ns edge into MGE
+XMI1N CKB    CLK    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1.5  L=0.5  ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMI1P CKB    CLK    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 W=3    L=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* gate pull-down, early on and late off
-XMGE  G   CKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMGL  G   CKD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* light load, MZK and delay stage
+XMI2N CK     CKB    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMI2P CK     CKB    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 W=1    L=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* late pull-downs of bottom plate and charge gate
-XMBOT BOT CKD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHOF H   CKD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* CKD follows CKB by about 2 ns both ways, so the bottom plate and CHARGE are
+* pulled down only after the switch has opened, and GATE is let go only after
+* LINK has fallen.
+XMI3N CKD    CK     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMI3P CKD    CK     VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCD   CKD    VSS    sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
-* top plate charge
-XMCHG TOP H   VDD TOP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---------------------------------------------------------------- plates
+* Boost near 0.8 VDD. More would push gate to drain past 1.98 V during a
+* full-scale step through 10 kOhm.
+XCB   TOP    BOTTOM sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
-* floating inverter between the plates
-XMZP  Z   G   TOP TOP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMZN  Z   G   BOT VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMZK  Z   CK  BOT VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Holds the bottom plate still while the gate falls. Without it the falling
+* gate drags both plates, and VIN through MIN, so the pedestal moves by
+* 0.3 mV across the input range.
+XCBG  BOTTOM VSS    sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 
-* capacitor across gate and input
-XMTG  G   Z   TOP TOP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMTH  H   Z   TOP TOP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMIN  BOT G   VIN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---------------------------------------------------------------- hold phase
+* fast fall, sets sampling instant
+XMGE  GATE   CKB    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1.5  L=0.5  ad=0.44 as=0.44 pd=3.58 ps=3.58
 
-* sampling switch
-XMSW  HOLD G  VIN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* keeper until CKD falls
+XMGL  GATE   CKD    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1.5  L=0.5  ad=0.44 as=0.44 pd=3.58 ps=3.58
 
-* hold capacitor
-XCH1 HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8
-XCH2 HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8
-XCH3 HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8
-XCH4 HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8
+* late plate discharge
+XMBOT BOTTOM CKD    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHOF CHARGE CKD    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* wire loads
-Ccw_top  TOP  VSS 10f
-Ccw_g    G    VSS 5f
-Ccw_bot  BOT  VSS 5f
-Ccw_hold HOLD VSS 5f
+* Top plate recharge within the hold. Driven from GATE it would conduct back
+* into VDD as soon as the gate starts to fall, while the switch is still on.
+XMCHG TOP    CHARGE VDD    TOP    sky130_fd_pr__pfet_g5v0d10v5 W=1    L=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- plate inverter
+* LINK is GATE inverted between the plates
+
+* weak, loses to MZK at track start
+XMZP  LINK   GATE   TOP    TOP    sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* holds LINK through the track
+XMZN  LINK   GATE   BOTTOM VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* track start
+XMZK  LINK   CK     BOTTOM VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- track phase
+* weak, little top plate charge lost as the gate falls
+XMTG  GATE   LINK   TOP    TOP    sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTH  CHARGE LINK   TOP    TOP    sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* minimum, small load on GATE
+XMIN  BOTTOM GATE   VIN    VSS    sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------- switch
+* Ron 1.1 to 2.9 kOhm. L above minimum for hold leakage, short enough that
+* the body effect barely changes the channel charge across the range.
+XMSW  HOLD   GATE   VIN    VSS    sky130_fd_pr__nfet_01v8      W=1    L=0.2  ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- hold capacitor
+* 2.02 pF at cap low, 2.30 pF typical
+XCH1  HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8
+XCH2  HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8
+XCH3  HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8
+XCH4  HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8
+
+* ---------------------------------------------------------------- wire loads
+Ccw_top    TOP    VSS 10f
+Ccw_gate   GATE   VSS 5f
+Ccw_bottom BOTTOM VSS 5f
+Ccw_hold   HOLD   VSS 5f
 
 .ends pippin_sampler

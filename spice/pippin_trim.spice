@@ -9,7 +9,7 @@
 .subckt pippin_trim VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRA TRB TRIM_N
 
 *---------------------------------------------------------------- reference diode
-* ten W 4.2 fingers against W 0.42 units give 100:1, 2.5 nA a unit
+* thirteen W 4.2 fingers against W 0.42 units give 130:1, 1.9 nA a unit
 XMD0 TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=8 ad=1.22 as=1.22 pd=8.98 ps=8.98
 XMD1 TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=8 ad=1.22 as=1.22 pd=8.98 ps=8.98
 XMD2 TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=8 ad=1.22 as=1.22 pd=8.98 ps=8.98
@@ -20,6 +20,9 @@ XMD6 TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=8 ad=1.22 as=1.22 pd=
 XMD7 TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=8 ad=1.22 as=1.22 pd=8.98 ps=8.98
 XMD8 TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=8 ad=1.22 as=1.22 pd=8.98 ps=8.98
 XMD9 TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=8 ad=1.22 as=1.22 pd=8.98 ps=8.98
+XMD10 TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=8 ad=1.22 as=1.22 pd=8.98 ps=8.98
+XMD11 TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=8 ad=1.22 as=1.22 pd=8.98 ps=8.98
+XMD12 TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=8 ad=1.22 as=1.22 pd=8.98 ps=8.98
 
 *---------------------------------------------------------------- bit 0
 * local inverter, minimum size, static

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 BITS = 5
-DIODE_FINGERS = 10
+DIODE_FINGERS = 13
 
 
 def diffusion(width):
@@ -30,7 +30,7 @@ def netlist():
         ".subckt pippin_trim VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRA TRB TRIM_N",
         "",
         "*" + "-" * 64 + " reference diode",
-        "* ten W 4.2 fingers against W 0.42 units give 100:1, 2.5 nA a unit",
+        "* thirteen W 4.2 fingers against W 0.42 units give 130:1, 1.9 nA a unit",
     ]
     for finger in range(DIODE_FINGERS):
         lines.append("XMD%d TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=8 %s"

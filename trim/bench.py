@@ -158,7 +158,7 @@ def share_deck(paths):
 .include {paths['SIGNOFF_HEADER']}
 .include {paths['SIGNOFF_NETLIST']}
 
-XBIAS VDD VSS IBIAS INP_P INP_N VDD VSS VDD VSS VDD VSS VSS pippin_bias
+XBIAS VDD VSS IBIAS INP_P INP_N VSS VDD VSS VDD VSS VSS pippin_bias
 XINP VDD VSS INP INN PDP PDN NDP NDN INP_P INP_N pippin_inp
 
 * supplies and reference
