@@ -1,56 +1,67 @@
-pippin_sampler hold droop with the source at the far end of the range
+Pippin-hold droop bench
 *------------------------------------------------------------------------------
 * droop.sp  hold-node droop, three held levels
 *------------------------------------------------------------------------------
 
-* The second hold starts at the CLK falling edge near 14 us. Each source moves
-* to the far end of the range 0.2 us later, so the 0.5 us to 5.5 us window
-* sees leakage and not the feedthrough step.
-
-.param tmove = 14.2u
-.param tramp = 0.1u
-
 VSS   vss 0   0
 VDD   vdd vss {vdd}
 VPUL  clkn vss PULSE({vdd} 0 1u 1n 1n 3u 10u)
+VREF  ref  vss 1.8
+VCKS  vck  vss {vdd}
+
+* code 16 on every macro
+VT4   t4   vss {vdd}
+VT0   t0   vss 0
+
+* The second hold starts near 14 us. Each source moves 0.2 us later, so the
+* feedthrough step falls before the window opens at 0.5 us.
+.param tmove = 14.2u
+.param tramp = 0.1u
 
 * ---------------------------------------------------------------- case 1
 * held at 0.15 V, source to 1.45 V
 VSIG1 src1 vss PWL(0 0.15 {tmove} 0.15 {tmove+tramp} 1.45)
 RSRC1 src1 vin1 10k
-XCLK1 clkn vss vss vdd vdd clk1 sky130_fd_sc_hd__inv_1
-XDUT1 vdd vss clk1 vin1 hold1 pippin_sampler
-XCL1  hold1 vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+XCLK1 clkn vss vss vck vck clk1 sky130_fd_sc_hd__inv_1
+IREF1 ref  ib1 1u
+XDUT1 vdd vss vin1 out1 clk1 ib1 t4 t0 t0 t0 t0 pippin_sh
+XCL1  out1 vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 
 * ---------------------------------------------------------------- case 2
 * held at 0.9 V, source to 0.15 V
 VSIG2 src2 vss PWL(0 0.9 {tmove} 0.9 {tmove+tramp} 0.15)
 RSRC2 src2 vin2 10k
-XCLK2 clkn vss vss vdd vdd clk2 sky130_fd_sc_hd__inv_1
-XDUT2 vdd vss clk2 vin2 hold2 pippin_sampler
-XCL2  hold2 vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+XCLK2 clkn vss vss vck vck clk2 sky130_fd_sc_hd__inv_1
+IREF2 ref  ib2 1u
+XDUT2 vdd vss vin2 out2 clk2 ib2 t4 t0 t0 t0 t0 pippin_sh
+XCL2  out2 vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 
 * ---------------------------------------------------------------- case 3
 * held at 1.45 V, source to 0.15 V
 VSIG3 src3 vss PWL(0 1.45 {tmove} 1.45 {tmove+tramp} 0.15)
 RSRC3 src3 vin3 10k
-XCLK3 clkn vss vss vdd vdd clk3 sky130_fd_sc_hd__inv_1
-XDUT3 vdd vss clk3 vin3 hold3 pippin_sampler
-XCL3  hold3 vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+XCLK3 clkn vss vss vck vck clk3 sky130_fd_sc_hd__inv_1
+IREF3 ref  ib3 1u
+XDUT3 vdd vss vin3 out3 clk3 ib3 t4 t0 t0 t0 t0 pippin_sh
+XCL3  out3 vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 
-* Node capacitance for the leakage figure: four 16.8 um hold plates and the
-* 22.4 um stand-in, at the capacitance of the corner.
+* Node capacitance for the leakage figure at the corner's MIM density: the
+* four 16.8 um hold plates. The buffer's input gates add about 0.5 pF that is
+* left out, so leak_pa reads low by about a fifth.
 .param cplate = {sw_cap_mim_ca*(16.8+sw_cap_mim_dw*1e6)**2}
-.param cload  = {sw_cap_mim_ca*(22.4+sw_cap_mim_dw*1e6)**2}
-.param cnode  = {4*cplate+cload}
+.param cnode  = {4*cplate}
 
 * carries the node capacitance in fF into the control block
 RCNODE cnode vss {cnode*1e15}
 
 .option method=gear
 
+.include spice/pippin_buf.spice
+.include spice/pippin_sh.spice
+
 .control
-save v(clk1) v(hold1) v(hold2) v(hold3)
+set hold_nodes = ( xdut1.hold xdut2.hold xdut3.hold )
+save v(clk1) v(xdut1.hold) v(xdut2.hold) v(xdut3.hold)
 tran 5n 21u
 
 * ---------------------------------------------------------------- window
@@ -69,8 +80,9 @@ let case = 1
 while case <= 3
   let first = 1e3
   let last  = -1e3
-  meas tran first find v(hold$&case) at=$&early
-  meas tran last  find v(hold$&case) at=$&late
+  set node = $hold_nodes[$&case]
+  meas tran first find v($node) at=$&early
+  meas tran last  find v($node) at=$&late
   if abs(first - level[case-1]) > 10m
     let valid = 0
   end

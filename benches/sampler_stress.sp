@@ -23,10 +23,12 @@ XCL   hold vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 .option method=gear
 
 .control
+save v(vss) v(vdd) v(vin) v(hold) v(clk) v(xdut.ckb) v(xdut.ck) v(xdut.ckd) v(xdut.gate) v(xdut.bottom) v(xdut.top) v(xdut.charge) v(xdut.link)
 tran 2n 62u
 
 * ---------------------------------------------------------------- devices
-* drain, gate and source nets, one column a device
+* Drain, gate and source nets, one column a device. Every MOS of
+* pippin_sampler must appear here.
 set thin_name   = ( min         msw         )
 set thin_drain  = ( xdut.bottom hold        )
 set thin_gate   = ( xdut.gate   xdut.gate   )

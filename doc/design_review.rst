@@ -76,9 +76,9 @@ the bench or run that covers the case, or says that it is still open.
      - "Every terminal pair within 1.98 V" fails at ff_hot in every run,
        since the boosted gate is far above the substrate.
      - minor
-     - Gate-source, gate-drain and drain-source within 1.98 V. Gate to bulk
-       above 1.98 V only while the channel is inverted. Cascoded gate
-       pull-down.
+     - Gate-source, gate-drain and drain-source within 1.98 V on every
+       1.8 V device. The devices that see the boosted node are thick oxide.
+       Gate to bulk is not measured.
      - sampler_stress bench, rows bootstrap_stress and
        bootstrap_stress_thick at every corner.
    * - R8
@@ -108,7 +108,9 @@ below. Neither was simulated by the reviewers.
        pull-down holds the boosted gate, so its Vds is about 2.3 V through
        track and above 3 V at the falling edge. No bench measured stress.
      - serious
-     - The cascode is an nfet_g5v0d10v5 with its gate at VDD.
+     - Every bootstrap device but the switch and its input device is a
+       g5v0d10v5 thick-oxide device, so the gate pull-down is one thick
+       nfet and needs no cascode.
      - sampler_stress bench, rows bootstrap_stress (1.8 V devices, 1.98 V)
        and bootstrap_stress_thick (5 V devices, 5.5 V), every corner.
    * - S2

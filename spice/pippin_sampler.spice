@@ -17,28 +17,28 @@ XMI1P CKB    CLK    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 W=3    L=0.5  ad=
 XMI2N CK     CKB    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMI2P CK     CKB    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 W=1    L=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* CKD follows CKB by about 2 ns both ways, so the bottom plate and CHARGE are
-* pulled down only after the switch has opened, and GATE is let go only after
-* LINK has fallen.
+* CKD lags CKB by 1.6 to 13 ns over the corners, so the bottom plate and CHARGE
+* are pulled down only after the switch has opened, and GATE is let go only
+* after LINK has fallen.
 XMI3N CKD    CK     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMI3P CKD    CK     VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCD   CKD    VSS    sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
 * ---------------------------------------------------------------- plates
-* Boost near 0.8 VDD. More would push gate to drain past 1.98 V during a
-* full-scale step through 10 kOhm.
+* Boost near 0.8 VDD. Gate to drain then stays under 1.6 V during a
+* full-scale step through 10 kOhm at ff_hot, where the switch lags the input.
 XCB   TOP    BOTTOM sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * Holds the bottom plate still while the gate falls. Without it the falling
-* gate drags both plates, and VIN through MIN, so the pedestal moves by
-* 0.3 mV across the input range.
+* gate drags both plates, and VIN through MIN, and the pedestal moves by
+* 0.2 mV across the input range.
 XCBG  BOTTOM VSS    sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 
 * ---------------------------------------------------------------- hold phase
 * fast fall, sets sampling instant
 XMGE  GATE   CKB    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1.5  L=0.5  ad=0.44 as=0.44 pd=3.58 ps=3.58
 
-* keeper until CKD falls
+* keeps GATE at VSS through the CKB edge
 XMGL  GATE   CKD    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1.5  L=0.5  ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * late plate discharge
