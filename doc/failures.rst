@@ -1,0 +1,148 @@
+.. ----------------------------------------------------------------------------
+.. failures.rst  design failures met, with cause and fix
+.. ----------------------------------------------------------------------------
+
+=======================
+Pippin-hold failure log
+=======================
+
+1. Buffer
+=========
+
+1.1 Folding nodes out of place
+------------------------------
+
+The first summing stage put the PMOS folding nodes 0.10 V below VDD, so the
+top mirror ran near triode. The PMOS cascode gate came from a diode that was
+not starved enough. The diode is now pfet_01v8_lvt W 0.42 L 8, and the NMOS
+cascode diode nfet_01v8 W 0.42 L 10, which put the folding nodes near
+VDD - 0.2 V and 0.26 V at tt.
+
+1.2 Phase margin of 35 degrees
+------------------------------
+
+The floating class-AB devices ran at four times the current density of their
+bias replicas, so the output quiescent current was 1.2 uA and the output
+pole sat close to the unity-gain frequency. The control devices and their
+replicas now have equal densities and the output pair is 15 times its
+replicas. The zero resistors were also raised from 10 kOhm, which is below
+1/gm of the output devices and left a right-half-plane zero, to 30 kOhm.
+
+1.3 Gain of 35 dB at the top of the range at 85 C
+-------------------------------------------------
+
+The bottom sinks were single W 8 devices mirrored from a W 1 diode. The
+narrow-width shift of the diode made the ratio 11 instead of 8 (3.2 uA at
+fs_hot), the top mirror carried the excess, and the PMOS cascodes fell into
+triode. The sinks are now eight repeated units of the diode. The DC loop
+gain at VDD - 0.15 V and 85 C is still only 36 to 39 dB, because the output
+PMOS needs a gate drive that leaves the PMOS cascode little headroom there.
+Function error at fs_hot is 2.9 mV, within its 10 mV row.
+
+1.4 Untrimmed offset sigma of 12 mV
+-----------------------------------
+
+The top PMOS mirror (W 8 L 2, 16 um2) has three times the gm of the input
+stage, so its threshold mismatch dominated the offset and the worst seeds
+were beyond the trim range. The mirror is now W 8 L 8 and the sinks are
+W 2 L 8 units, which gave 4 mV in a DC check and 2.1 mV in the trim bench
+over 20 seeds. The larger mirror gate moved a pole near the unity-gain
+frequency, so the Miller capacitors grew from 0.6 to 0.7 pF each.
+
+2. Input stage
+==============
+
+2.1 Zener loop oscillation
+--------------------------
+
+During a supply ramp at tt and 0.9 V the shunt gate swung 0.5 to 1.8 V and
+the N common source jumped to 1.3 V. The sense node's pole sat near the
+other poles of the loop at about 1 MHz. A 0.2 pF MIM from the sense node to
+the N common source now gives the loop more than 85 degrees of margin.
+
+2.2 gm 18 % low in the plateau
+------------------------------
+
+With each pair at a quarter of the tail current the deviation was 12.5 % at
+tt, because the pairs work in moderate inversion, where gm rises more slowly
+than the square root of the current. The sense device is now 1/1.2 of the
+Zener NMOS, so each pair carries about a third of the tail current in the
+plateau, and the deviation is 7.9 %.
+
+2.3 Model bins
+--------------
+
+nfet_01v8_lvt and pfet_01v8_lvt at L 25 um gave "could not find a valid
+modelname", because the models stop at L 20.2 um. No device is longer than
+20 um.
+
+3. Sampler
+==========
+
+3.1 Switch gate stuck mid-rail in hold
+--------------------------------------
+
+The gate stayed at 0.6 V and the top plate charged to only 1.34 V, because
+the plate inverter's pull-down held its output low and its pull-up never
+fired. The plate inverter now has a long pull-down and a pull-up gated by
+the switch gate.
+
+3.2 Overstress at the falling edge
+----------------------------------
+
+The cascode node of the gate pull-down floated to 2.36 V in track, and clock
+nodes overshot by up to 90 mV, so one 1.8 V device saw 2.42 V. Every device
+of the bootstrap but the switch and its input device is now a g5v0d10v5
+thick-oxide device, and the stress bench integrates with gear.
+
+3.3 Pedestal of 4 mV from the recharge device
+---------------------------------------------
+
+The top-plate recharge PMOS, gated from the switch gate, conducted back into
+VDD as the gate fell, while the switch was still on. Its gate is now a node
+of its own, pulled down on a delayed clock.
+
+3.4 Pedestal moving with the input
+----------------------------------
+
+At ff_hot the pedestal moved 1.4 mV across the input, because the falling
+gate dragged the bottom plate through the device capacitances. A capacitor
+from the bottom plate to VSS and a smaller switch hold the change under
+0.1 mV.
+
+3.5 Gate below VSS at track start
+---------------------------------
+
+The gate dipped to -0.19 V as track started, giving 2.02 V gate to source.
+A keeper on the delayed clock now holds the gate until the plate inverter has
+switched.
+
+3.6 Gate to drain during a full-scale step
+------------------------------------------
+
+With a full boost the switch's gate-to-drain voltage reached 2.18 V while
+the source stepped through 10 kOhm. The boost is now about 0.8 VDD, which
+keeps it under 1.6 V.
+
+4. Trim bench
+=============
+
+4.1 Held value depending on the tolerance
+-----------------------------------------
+
+With ngspice's default reltol of 1e-3 the held value moved by 0.55 mV. The
+trim bench runs with 1e-4, which lies within 14 uV of the converged value.
+
+4.2 First conversion not settled
+--------------------------------
+
+The first hold after the operating point differed from the settled one by
+2.7 mV, because the operating point does not set the bootstrap charge. Each
+conversion now follows one full clock period.
+
+4.3 Temperature lost on reset
+-----------------------------
+
+ngspice's reset restores the deck's temperature. The bench sets the
+temperature after every reset and checks the value that the analysis
+reports.
