@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test unit signoff clean
+.PHONY: all build test unit signoff crossings clean
 
 # ---------------------------------------------------------------- main job
 all: build
@@ -30,6 +30,10 @@ signoff:
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config; \
 	done
+
+# ---------------------------------------------------------------- outside CI
+crossings:
+	$(SIGNOFF) sim runs/crossings.toml gm loop settle droop function startup sampler_stress
 
 clean:
 	rm -rf build

@@ -223,14 +223,56 @@ trim --corner C --samples 0``, is given below. The sweep always runs at
      - 0.041
      - 0.47
 
-5. Open items
+5. Crossings of the corner ranges
+=================================
+
+The shortest benches were also run once outside CI, by ``make crossings``
+(runs/crossings.toml), at five corners that cross the ranges in ways the
+signed-off corners do not: ff and fs at 1.62 V and 85 C with passives low,
+ss at 1.98 V and -20 C with passives high, ss at 1.62 V and -20 C with
+passives low, and ff at 1.98 V and 85 C with passives high. Every row held
+on schematic transistors. The worst figures are given below. The trim bench
+was not run at these corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Corner
+   * - gm deviation
+     - 9.94 %
+     - ss, 1.98 V, -20 C
+   * - Settling
+     - 0.003 mV
+     - ff, 1.62 V, 85 C
+   * - Stepped against repeated sample
+     - 0.011 mV
+     - ff, 1.98 V, 85 C, passives high
+   * - Phase margin
+     - 58.4 deg
+     - ff, 1.62 V, 85 C
+   * - Droop
+     - 0.006 mV
+     - ff, 1.98 V, 85 C, passives high
+   * - Held sample against input
+     - 2.61 mV
+     - ff, 1.62 V, 85 C
+   * - Third hold after the supply ramp
+     - 0.65 mV
+     - ff, 1.62 V, 85 C
+   * - Largest 1.8 V sampler terminal voltage
+     - 1.86 V
+     - ff, 1.98 V, 85 C, passives high
+
+6. Open items
 =============
 
 The parts of the specification not built yet, and the figures still short
 of their target, are listed in signoff/pending, which CI prints on every
 run. They are the SystemVerilog model with its SNDR and model-agreement
 rows, the drawn input stage with its DRC, LVS and extracted reruns, two of
-the planted faults, the runs at the crossings of the corner ranges, the
+the planted faults, the
 12 uA stretch current, the trim range at ss_cold and fs_hot, the trim DNL
 under mismatch, the gm-replica trim unit current and the P-pair headroom at
 1.62 V and -20 C.

@@ -32,8 +32,7 @@ replicas. The zero resistors were also raised from 10 kOhm, which is below
 -------------------------------------------------
 
 The bottom sinks were single W 8 devices mirrored from a W 1 diode. The
-narrow-width shift of the diode made the ratio 11 instead of 8 (3.2 uA at
-fs_hot), the top mirror carried the excess, and the PMOS cascodes fell into
+narrow-width shift of the diode made the ratio 11 to 12 instead of 8, the top mirror carried the excess, and the PMOS cascodes fell into
 triode. The sinks are now eight repeated units of the diode. The DC loop
 gain at VDD - 0.15 V and 85 C is still only 36 to 39 dB, because the output
 PMOS needs a gate drive that leaves the PMOS cascode little headroom there.
@@ -45,8 +44,8 @@ Function error at fs_hot is 2.9 mV, within its 10 mV row.
 The top PMOS mirror (W 8 L 2, 16 um2) has three times the gm of the input
 stage, so its threshold mismatch dominated the offset and the worst seeds
 were beyond the trim range. The mirror is now W 8 L 8 and the sinks are
-W 2 L 8 units, which gave 4 mV in a DC check and 2.1 mV in the trim bench
-over 20 seeds. The larger mirror gate moved a pole near the unity-gain
+W 2 L 8 units. The trim bench of the sign-off run now gives a sigma of
+2.1 mV over 20 seeds, and every seed trims to within 0.7 mV. The larger mirror gate moved a pole near the unity-gain
 frequency, so the Miller capacitors grew from 0.6 to 0.7 pF each.
 
 2. Input stage
