@@ -21,19 +21,16 @@ A missing, short or garbled file, pairs in the wrong order or an edge outside
 the sweep make the script exit non-zero without printing a figure.
 """
 
-import math
 import os
 import sys
+
+from measure.table import MeasureError, read_table
 
 FILE_NAME = "gm_sweep.txt"
 RANGE_MARGIN = 0.15
 STEP = 0.01
 STEP_TOLERANCE = 1e-3
 MIN_ROWS = 20
-
-
-class MeasureError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -44,33 +41,11 @@ def read_sweep(path):
     """Return the common-mode voltages and both pairs' gm from a wrdata file."""
     try:
         with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
+            scale = (handle.readline().split() or ["?"])[0].lower()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}")
-    if len(lines) < 2:
-        raise MeasureError(f"{path} holds no data")
-
-    header = lines[0]
-    for name in ("gm_p", "gm_n"):
-        if name not in header:
-            raise MeasureError(f"{path} has no column {name}")
-    column_p = header.index("gm_p")
-    column_n = header.index("gm_n")
-
-    vcm, gm_p, gm_n = [], [], []
-    for number, row in enumerate(lines[1:], start=2):
-        if len(row) != len(header):
-            raise MeasureError(f"{path} line {number}: {len(row)} columns, {len(header)} expected")
-        try:
-            values = [float(token) for token in row]
-        except ValueError:
-            raise MeasureError(f"{path} line {number}: not a number")
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path} line {number}: not finite")
-        vcm.append(values[0])
-        gm_p.append(values[column_p])
-        gm_n.append(values[column_n])
-    return vcm, gm_p, gm_n
+    table = read_table(path, (scale, "gm_p", "gm_n"))
+    return table[scale].tolist(), table["gm_p"].tolist(), table["gm_n"].tolist()
 
 
 def judged_rows(vcm, gm_p, gm_n, vdd):

@@ -20,6 +20,8 @@ import sys
 
 import numpy as np
 
+from measure.table import MeasureError, read_table
+
 FILE_NAME = "held.txt"
 SAMPLE_DELAY = 3e-6
 HOLD_TIME = 7e-6
@@ -29,38 +31,13 @@ STARTUP_HOLD = 3
 SUPPLY_SETTLED = 0.99
 
 
-class MeasureError(Exception):
-    pass
-
-
 # ------------------------------------------------------------------------------
 # reading
 # ------------------------------------------------------------------------------
 
 def read_record(path, names):
-    """Return a dict of columns from a wrdata file with a header line."""
-    try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}")
-    if len(rows) < 3:
-        raise MeasureError(f"{path} holds no record")
-
-    header = [name.lower() for name in rows[0]]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise MeasureError(f"{path} has no column {', '.join(missing)}")
-    try:
-        table = np.array([[float(token) for token in row] for row in rows[1:]])
-    except ValueError:
-        raise MeasureError(f"{path}: a line that is not numbers")
-    if table.ndim != 2 or table.shape[1] != len(header):
-        raise MeasureError(f"{path}: rows of unequal length")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: a value that is not finite")
-
-    record = {name: table[:, header.index(name)] for name in names}
+    """Return a dict of columns, with a time scale that rises."""
+    record = read_table(path, names)
     if np.any(np.diff(record["time"]) <= 0):
         raise MeasureError(f"{path}: time does not rise")
     return record

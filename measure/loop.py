@@ -23,31 +23,13 @@ import sys
 
 import numpy as np
 
-
-class MeasureError(Exception):
-    pass
+from measure.table import MeasureError, read_table
 
 
 def read_loop(path):
-    try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}")
-    if len(rows) < 4:
-        raise MeasureError(f"{path} holds no sweep")
-    header = [name.lower() for name in rows[0]]
-    for name in ("frequency", "t_re", "t_im"):
-        if name not in header:
-            raise MeasureError(f"{path} has no column {name}")
-    try:
-        table = np.array([[float(token) for token in row] for row in rows[1:]])
-    except ValueError:
-        raise MeasureError(f"{path}: a line that is not numbers")
-    if table.ndim != 2 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: garbled rows")
-    frequency = table[:, header.index("frequency")]
-    gain = table[:, header.index("t_re")] + 1j * table[:, header.index("t_im")]
+    table = read_table(path, ("frequency", "t_re", "t_im"))
+    frequency = table["frequency"]
+    gain = table["t_re"] + 1j * table["t_im"]
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise MeasureError(f"{path}: frequency does not rise")
     return frequency, gain

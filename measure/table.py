@@ -1,0 +1,40 @@
+# ------------------------------------------------------------------------------
+# measure/table.py  reads wrdata tables with a header line
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, names):
+    """Return the named columns of a wrdata file written with wr_vecnames.
+
+    A missing file or column, fewer than three rows, rows of unequal length,
+    a token that is not a number or a value that is not finite raises
+    MeasureError.
+    """
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if len(rows) < 3:
+        raise MeasureError(f"{path} holds no data")
+
+    header = [name.lower() for name in rows[0]]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path} has no column {', '.join(missing)}")
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(header):
+            raise MeasureError(f"{path} line {number}: {len(row)} columns, {len(header)} expected")
+    try:
+        table = np.array([[float(token) for token in row] for row in rows[1:]])
+    except ValueError:
+        raise MeasureError(f"{path}: a line that is not numbers")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value that is not finite")
+    return {name: table[:, header.index(name)] for name in names}
