@@ -39,13 +39,8 @@ MIN_ROWS = 20
 
 def read_sweep(path):
     """Return the common-mode voltages and both pairs' gm from a wrdata file."""
-    try:
-        with open(path) as handle:
-            scale = (handle.readline().split() or ["?"])[0].lower()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}")
-    table = read_table(path, (scale, "gm_p", "gm_n"))
-    return table[scale].tolist(), table["gm_p"].tolist(), table["gm_n"].tolist()
+    table = read_table(path, ("gm_p", "gm_n"), scale="vcm")
+    return table["vcm"].tolist(), table["gm_p"].tolist(), table["gm_n"].tolist()
 
 
 def judged_rows(vcm, gm_p, gm_n, vdd):

@@ -9,8 +9,11 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path, names):
+def read_table(path, names, scale=None):
     """Return the named columns of a wrdata file written with wr_vecnames.
+
+    With scale given, the first column is also returned under that key,
+    whatever the header calls it.
 
     A missing file or column, fewer than three rows, rows of unequal length,
     a token that is not a number or a value that is not finite raises
@@ -37,4 +40,7 @@ def read_table(path, names):
         raise MeasureError(f"{path}: a line that is not numbers")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value that is not finite")
-    return {name: table[:, header.index(name)] for name in names}
+    columns = {name: table[:, header.index(name)] for name in names}
+    if scale is not None:
+        columns[scale] = table[:, 0]
+    return columns
