@@ -59,6 +59,9 @@ RCNODE cnode vss {cnode*1e15}
 .include spice/pippin_buf.spice
 .include spice/pippin_sh.spice
 
+* held values move by about 0.5 mV at the default tolerance
+.options reltol=1e-4
+
 .control
 set hold_nodes = ( xdut1.hold xdut2.hold xdut3.hold )
 save v(clk1) v(xdut1.hold) v(xdut2.hold) v(xdut3.hold)

@@ -13,6 +13,9 @@ VSRC SRC 0 PWL(0 {lo} 20u {lo} 20.001u {lo+rise}
 
 .include benches/macro_fixture.sp
 
+* held values move by about 0.5 mV at the default tolerance
+.options reltol=1e-4
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -10,6 +10,9 @@ VSRC SRC 0 PWL(0 0.15 10u 0.15 10.001u 1.45 30u 1.45 30.001u 0.15)
 
 .include benches/macro_fixture.sp
 
+* held values move by about 0.5 mV at the default tolerance
+.options reltol=1e-4
+
 .control
 set wr_singlescale
 set wr_vecnames

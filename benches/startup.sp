@@ -28,6 +28,9 @@ XCL  VOUT 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 .include spice/pippin_buf.spice
 .include spice/pippin_sh.spice
 
+* held values move by about 0.5 mV at the default tolerance
+.options reltol=1e-4
+
 .control
 set wr_singlescale
 set wr_vecnames

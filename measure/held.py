@@ -7,7 +7,9 @@ Each bench writes held.txt in $SIGNOFF_DIR with wrdata (one time scale, named
 columns time, clk, vsrc, vout and, for the startup bench, vdd). Hold starts
 where CLK falls through half of its top level, and a sample is VOUT 3 us
 later. The input of a sample is the source voltage just before the edge,
-since the source is still during that period.
+since the source is still during that period. The function bench also
+gives the spread of the held error (largest minus smallest) over its samples.
+A time point that ngspice wrote twice is read once.
 
     python3 -m measure.held function|settle|startup
 
@@ -20,7 +22,7 @@ import sys
 
 import numpy as np
 
-from measure.table import MeasureError, read_table
+from measure.table import MeasureError, drop_repeated_times, read_table
 
 FILE_NAME = "held.txt"
 SAMPLE_DELAY = 3e-6
@@ -37,10 +39,10 @@ SUPPLY_SETTLED = 0.99
 
 def read_record(path, names):
     """Return a dict of columns, with a time scale that rises."""
-    record = read_table(path, names)
-    if np.any(np.diff(record["time"]) <= 0):
-        raise MeasureError(f"{path}: time does not rise")
-    return record
+    try:
+        return drop_repeated_times(read_table(path, names))
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
 
 
 # ------------------------------------------------------------------------------
@@ -89,7 +91,11 @@ def function_figures(record):
         raise MeasureError("no held sample after the first period")
     errors = [sample - source for source, sample, _ in samples]
     worst = max(errors, key=abs)
-    return {"function_err_mv": abs(worst) * 1e3, "function_signed_mv": worst * 1e3}
+    return {
+        "function_err_mv": abs(worst) * 1e3,
+        "function_signed_mv": worst * 1e3,
+        "function_spread_mv": (max(errors) - min(errors)) * 1e3,
+    }
 
 
 def settle_figures(record):

@@ -44,3 +44,17 @@ def read_table(path, names, scale=None):
     if scale is not None:
         columns[scale] = table[:, 0]
     return columns
+
+
+def drop_repeated_times(columns, scale="time"):
+    """Return the columns with each repeated time point kept once, the last.
+
+    ngspice can write a breakpoint's time twice in a wrdata record. A time
+    that falls raises MeasureError.
+    """
+    time = columns[scale]
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise MeasureError(f"time falls at {time[1:][step < 0][0]:.6g} s")
+    keep = np.append(step > 0, True)
+    return {name: values[keep] for name, values in columns.items()}

@@ -35,6 +35,20 @@ def test_function_picks_worst_positive_and_skips_first_period():
     assert figures["function_signed_mv"] == pytest.approx(4.5, abs=1e-3)
 
 
+# Errors after the first period: 1, -2, 3, -4.5, 2, -1 mV and -4, 2, 4.5, -1,
+# 0.5, 1 mV. The first period (9 mV off) would widen either spread.
+@pytest.mark.parametrize("name, spread", [("function_negative", 7.5), ("function_positive", 8.5)])
+def test_function_spread_largest_minus_smallest(name, spread):
+    figures = held.function_figures(record(name, "function"))
+    assert figures["function_spread_mv"] == pytest.approx(spread, abs=1e-3)
+
+
+def test_repeated_time_point_is_read_once():
+    figures = held.function_figures(record("function_repeated_time", "function"))
+    assert figures["function_signed_mv"] == pytest.approx(-4.5, abs=1e-3)
+    assert figures["function_spread_mv"] == pytest.approx(7.5, abs=1e-3)
+
+
 def test_settle_against_final_and_repeat_both_orders():
     for name in ("settle_down", "settle_up"):
         figures = held.settle_figures(record(name, "settle"))
@@ -47,7 +61,7 @@ def test_startup_takes_third_hold_after_ramp():
     assert figures["startup_err_mv"] == pytest.approx(2.0, abs=1e-3)
 
 
-@pytest.mark.parametrize("name", ["garbled", "no_source", "absent"])
+@pytest.mark.parametrize("name", ["garbled", "no_source", "absent", "function_time_falls"])
 def test_bad_record_fails(name):
     with pytest.raises(held.MeasureError):
         record(name, "function")

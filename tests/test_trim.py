@@ -40,6 +40,10 @@ def test_waveform_files(name, expected):
     assert file_offset_mv(CASES / name) == pytest.approx(expected, abs=0.005)
 
 
+def test_repeated_time_point_is_read_once():
+    assert file_offset_mv(CASES / "conversion_repeated_time.txt") == pytest.approx(2.3, abs=0.005)
+
+
 def test_waveform_edge_and_delay():
     time = np.linspace(0, 10e-6, 1001)
     clk = np.where((time >= 2e-6) & (time < 4e-6), 1.8, 0.0)
@@ -57,6 +61,7 @@ def test_waveform_edge_and_delay():
     "conversion_garbled.txt",
     "conversion_nan.txt",
     "conversion_no_clock.txt",
+    "conversion_time_falls.txt",
     "no_such_file.txt",
 ])
 def test_bad_files(name):

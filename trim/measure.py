@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.table import MeasureError, drop_repeated_times
+
 HOLD_DELAY_S = 3e-6
 MIN_CLOCK_SWING_V = 0.5
 MIN_POINTS = 4
@@ -66,9 +68,11 @@ def waveform_offset_mv(time, clk, vout, vin, delay=HOLD_DELAY_S, threshold=None)
     traces = [_trace(trace, name) for trace, name in ((clk, "CLK"), (vout, "VOUT"), (vin, "VIN"))]
     if any(trace.size != time.size for trace in traces):
         raise MeasurementError("time, CLK, VOUT and VIN differ in length")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time does not increase")
-    clk, vout, vin = traces
+    try:
+        record = drop_repeated_times(dict(zip(("time", "clk", "vout", "vin"), (time, *traces))))
+    except MeasureError as error:
+        raise MeasurementError(str(error)) from None
+    time, clk, vout, vin = (record[name] for name in ("time", "clk", "vout", "vin"))
 
     if threshold is None:
         if clk.max() - clk.min() < MIN_CLOCK_SWING_V:

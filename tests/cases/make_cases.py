@@ -5,7 +5,8 @@
 """Types out the records in tests/cases/held and tests/cases/loop.
 
 Every file there except the deliberately garbled ones is written by this
-script; run it from the project root after changing a case.
+script; run it from the project root after changing a case. It also writes
+the repeated and falling time-point variants of one trim conversion record.
 """
 
 from pathlib import Path
@@ -95,6 +96,29 @@ def loop_cases():
           {"frequency": frequency, "t_re": positive.real, "t_im": positive.imag})
 
 
+def repeat_row(source, target, at, swap=False):
+    """Copy a record with the row at time `at` written twice, or swapped with the next."""
+    lines = source.read_text().splitlines()
+    index = next(k for k, line in enumerate(lines[1:], start=1)
+                 if abs(float(line.split()[0]) - at) < 1e-12)
+    if swap:
+        lines[index], lines[index + 1] = lines[index + 1], lines[index]
+    else:
+        lines.insert(index, lines[index])
+    target.write_text("\n".join(lines) + "\n")
+
+
+def time_point_cases():
+    """Records with the time point just after a falling edge repeated, and with time falling there."""
+    held = HERE / "held"
+    repeat_row(held / "function_negative.txt", held / "function_repeated_time.txt", 23.001e-6)
+    repeat_row(held / "function_negative.txt", held / "function_time_falls.txt", 23.001e-6, swap=True)
+    trim = HERE / "trim"
+    repeat_row(trim / "conversion_plus_2p3.txt", trim / "conversion_repeated_time.txt", 13.001e-6)
+    repeat_row(trim / "conversion_plus_2p3.txt", trim / "conversion_time_falls.txt", 13.001e-6, swap=True)
+
+
 if __name__ == "__main__":
     held_cases()
     loop_cases()
+    time_point_cases()
