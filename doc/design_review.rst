@@ -119,3 +119,128 @@ below. Neither was simulated by the reviewers.
      - serious
      - The repeat of each level is compared with the stepped sample.
      - Project row settle_history, 1 mV at every corner.
+
+3. Review of the revised plan
+=============================
+
+The plan was revised from the first cut's sign-off run and read again by a
+reviewer who had no part in it, with the first cut's figures. The findings
+below were worked by hand on the cases given. No limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R9
+     - A planted slip that bends the held error, aimed at model_match: the
+       model takes its table from the same faulty netlist, so both ramps
+       move together and the fault is never caught. At tt the held error
+       is 0.46 mV, so a model with no table would pass too.
+     - serious
+     - The model fault is aimed at sndr, whose bench must run in under a
+       minute a corner. A project row repeats model_match at fs_hot.
+     - Open. The model and its benches are not built (signoff/pending).
+   * - R10
+     - Untrimmed sigma 2.13 mV over 20 seeds, of which the pairs give
+       about 0.8 mV. Larger pairs barely move it.
+     - serious
+     - The summing stage's NMOS sinks are lengthened first.
+     - Trim bench over 20 seeds (offset_untrimmed_sigma). The split between
+       pairs, sinks and top mirror is printed by the offset_split deck
+       (make offset-split).
+   * - R11
+     - Nominal trim step 0.33 mV at ss, 0.59 mV at sf, 0.56 mV at ff and
+       0.32 mV at fs, set by the narrow-width shift between the W 4.2
+       reference fingers and the W 0.42 units.
+     - serious
+     - Unit and reference built from devices of one width, as a fixed
+       fraction of the input tail current.
+     - Trim bench at every corner prints trim_step_mv, trim_range_mv and
+       trim_unit_na. Project row trim_range.
+   * - R12
+     - A unit referred to res_high_po moves 1.29 to 1 between the resistor
+       corners, which the 6.4 mV range and 0.5 mV step cannot both hold.
+     - serious
+     - The tail-fraction unit of R11. Its drift with temperature is
+       measured by the offset_trimmed row at -20 C and 85 C.
+     - Same as R11, and the offset_trimmed row.
+   * - R13
+     - The top PMOS mirror and the PMOS cascode share the output PMOS's
+       source-gate voltage, smallest at 85 C with the fast PMOS, where the
+       loop gain falls to 36 to 38 dB.
+     - serious
+     - Offset work goes into the sinks. The top mirror is sized once for
+       linearity and phase margin, and phase margin is closed last.
+     - Loop bench at every corner, with the headroom of the top mirror and
+       the PMOS cascode printed. Project row function_spread.
+
+4. Review of the first cut's sign-off run
+=========================================
+
+The netlists, benches and waveforms of the first cut's sign-off run were
+read. Each case below is a failing case with its figure from that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - F1
+     - Held error 2.93 mV at fs_hot against a 1.76 mV LSB. DC loop gain 36
+       to 38 dB near VDD - 0.15 V at ff_hot and fs_hot.
+     - serious
+     - Headroom of the top mirror and the PMOS cascode restored.
+     - Project row function_spread (1.76 mV, every corner). The loop bench
+       prints the headroom at VDD - 0.15 V.
+   * - F2
+     - Phase margin 57.2 deg at sf_cold leaves 2 deg for extraction.
+     - serious
+     - At least 60 deg on the schematic at every corner before drawing.
+     - Loop bench at every corner on the extracted input stage.
+   * - F3
+     - The default reltol moves a held value by about 0.5 mV, and four
+       held-sample benches ran at the default.
+     - minor
+     - Every bench that judges a held sample runs at reltol 1e-4.
+     - function, settle, startup, droop and trim decks. One comparison
+       with 1e-5 is in the failure log.
+   * - F4
+     - Trim range 4.9 mV at fs_hot, step 0.59 mV at sf_cold, DNL 0.91 step
+       over 20 seeds.
+     - serious
+     - Sinks lengthened for sigma, unit and reference of one width.
+     - Project rows trim_range, trim_step, trim_max_step and
+       trim_monotonic.
+   * - F5
+     - No run measured gm flatness under mismatch, although the Zener
+       works only while its diodes match the pairs.
+     - serious
+     - None needed beyond the row.
+     - Project row gm_flatness_mismatch, 20 seeds.
+   * - F6
+     - The crossing runs left out the trim bench. The P pair's share of gm
+       at 0.9 V, 1.62 V, -20 C is 0.17 at sf.
+     - serious
+     - Trim bench with 20 seeds at sf_cold and fs_hot outside CI.
+     - make trim-corners, figures in the datasheet.
+   * - F7
+     - Supply current 12.25 uA at tt against the 12 uA stretch goal.
+     - minor
+     - Reduced where the repairs allow.
+     - Row supply_current_stretch.
+   * - F8
+     - A wrdata record that repeats a breakpoint's time was rejected as
+       garbled, so one trim sample gave no figure.
+     - minor
+     - A repeated time point is read once, a falling time still fails.
+     - Unit tests with both records for the held-sample and trim
+       measurements.

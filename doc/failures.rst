@@ -145,3 +145,20 @@ conversion now follows one full clock period.
 ngspice's reset restores the deck's temperature. The bench sets the
 temperature after every reset and checks the value that the analysis
 reports.
+
+4.4 Held-sample benches at the default tolerance
+------------------------------------------------
+
+The function, settle, startup and droop decks ran at ngspice's default
+reltol of 1e-3, which moves a held value by about 0.5 mV. They now run at
+1e-4. One comparison with 1e-5 at fs_hot on the schematic (signoff sim of
+both decks) gave a function error of 3.0676 mV against 3.0564 mV, a spread
+of 3.7003 mV against 3.6936 mV, and a settle error of 3.736 uV in both.
+
+4.5 Record rejected for a repeated time point
+---------------------------------------------
+
+ngspice can write a breakpoint's time twice in a wrdata record. The
+held-sample and trim measurements took that as a garbled record, so one
+trim sample at 1.98 V and -20 C gave no figure. A repeated time point is
+now read once, keeping the last row, and a time that falls still fails.
