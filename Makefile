@@ -6,18 +6,31 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test unit signoff crossings clean
+.PHONY: all build layout layout-png test unit signoff crossings clean
 
 # ---------------------------------------------------------------- main job
 all: build
 	$(SIGNOFF) sim signoff/pippin.toml function --corner tt
 
 # ---------------------------------------------------------------- generated views
-build: build/gen/pippin_trim.spice
+build: build/gen/pippin_trim.spice layout
 
 build/gen/pippin_trim.spice: tools/trim_netlist.py
 	mkdir -p build/gen
 	$(PYTHON) tools/trim_netlist.py $@
+
+# ---------------------------------------------------------------- layout
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/gds/pippin_inp.gds
+
+build/gds/pippin_inp.gds: layout/pippin_inp.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pippin_inp.tcl </dev/null
+	test -s $@
+
+layout-png: build/gds/pippin_inp.gds tools/layout_png.py
+	$(PYTHON) tools/layout_png.py build/gds/pippin_inp.gds doc/img/pippin_inp.png
 
 # ---------------------------------------------------------------- checks
 test: build unit signoff

@@ -66,14 +66,4 @@ XMTN7 SN    INP_N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.5
 XMTN8 SN    INP_N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTN9 SN    INP_N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-*------------------------------------------------------------------------------
-* wire loads
-*------------------------------------------------------------------------------
-Ccw_sp    SP    VSS 30f
-Ccw_sn    SN    VSS 30f
-Ccw_zm    ZM    VSS 10f
-Ccw_zg    ZG    VSS 5f
-Ccw_inp_p INP_P VSS 10f
-Ccw_inp_n INP_N VSS 10f
-
 .ends pippin_inp
