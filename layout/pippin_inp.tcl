@@ -7,7 +7,7 @@ units internal
 snap internal
 set scale [expr {round(1.0 / [magic::i2u 1])}]
 
-proc i {microns} {
+proc internal {microns} {
     return [expr {round($microns * $::scale)}]
 }
 
@@ -77,9 +77,11 @@ foreach {kind model size} $kinds {
 # Rows
 #------------------------------------------------------------------------------
 # Each entry: instance, kind, gate, left and right diffusion. Rows are listed
-# from the bottom up. The input pairs are split into halves and placed ABBA
-# with their Zener diode copies outside them, and every row ends in dummies
-# whose terminals all sit on the rail of their well.
+# from the bottom up. The input pairs are split into halves with their Zener
+# diode copies beside them. The P halves are placed ABBA in one row, the
+# narrower N halves in two rows, crossed so that every N device has its
+# centroid at the middle of the pair. Every row ends in dummies whose
+# terminals all sit on the rail of their well.
 
 set rows {
     tail_n VSS {
@@ -96,17 +98,21 @@ set rows {
         XMTN9  tail_n  INP_N SN    VSS
         DTN2   tail_n  VSS   VSS   VSS
     }
-    pair_n VSS {
+    pair_n_low VSS {
         DPN1   pair_n  VSS   VSS   VSS
         XMSN_1 sense_n ZM    ZG    SN
         XMZN_1 pair_n  ZM    SN    ZM
         XMN1_1 pair_n  INP   SN    NDP
         XMN2_1 pair_n  INN   SN    NDN
+        DPN2   pair_n  VSS   VSS   VSS
+    }
+    pair_n_high VSS {
+        DPN3   pair_n  VSS   VSS   VSS
         XMN2_2 pair_n  INN   NDN   SN
         XMN1_2 pair_n  INP   NDP   SN
         XMZN_2 pair_n  ZM    ZM    SN
         XMSN_2 sense_n ZM    SN    ZG
-        DPN2   pair_n  VSS   VSS   VSS
+        DPN4   pair_n  VSS   VSS   VSS
     }
     pair_p SP {
         DPP1   pair_p  SP    SP    SP
@@ -142,23 +148,23 @@ set rows {
 # it and the source and drain wires in a channel below it. Channels run in
 # metal 2 and reach a bus of metal 3 risers on the left, one for each net.
 
-set pitch      [i 0.8]
-set track      [i 0.4]
-set stub       [i 0.23]
-set landing    [i 0.13]
-set clearance  [i 1.0]
-set ring_gap   [i 1.0]
-set ring_side  [i 1.5]
-set region_gap [i 3.0]
-set device_gap [i 1.0]
-set riser_step [i 1.0]
-set riser      [i 0.4]
+set pitch      [internal 0.8]
+set track      [internal 0.4]
+set stub       [internal 0.23]
+set landing    [internal 0.13]
+set clearance  [internal 1.0]
+set ring_gap   [internal 1.0]
+set ring_side  [internal 1.5]
+set region_gap [internal 3.0]
+set device_gap [internal 1.0]
+set riser_step [internal 1.0]
+set riser      [internal 0.4]
 
 set nets  {SN ZG SP ZM INP INN PDP PDN NDP NDN INP_P INP_N VDD VSS}
 set ports {VDD VSS INP INN PDP PDN NDP NDN INP_P INP_N}
 
 set ring_left 0
-set bus_left  [expr {$ring_left - [i 2.0] - ([llength $nets] - 1) * $riser_step}]
+set bus_left  [expr {$ring_left - [internal 2.0] - ([llength $nets] - 1) * $riser_step}]
 set riser_x   [dict create]
 foreach net $nets {
     dict set riser_x $net [expr {$bus_left + [lsearch $nets $net] * $riser_step}]
@@ -260,9 +266,9 @@ foreach {name rail x0 y0 x1 y1} $rings {
     } else {
         sky130::subconn_guard_draw
     }
-    set half [i 0.085]
-    set metal [i 0.115]
-    set inset [i 0.3]
+    set half [internal 0.085]
+    set metal [internal 0.115]
+    set inset [internal 0.3]
     foreach {ax0 ay0 ax1 ay1} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1] {
         box values [expr {$ax0 + $inset}]i [expr {$ay0 - $half}]i [expr {$ax1 - $inset}]i [expr {$ay1 + $half}]i
         sky130::mcon_draw horz
@@ -295,23 +301,23 @@ select clear
 set plate [probe mimcapcontact $cx0 $cy0 $cx1 $cy1]
 
 load pippin_inp
-lassign [lrange $rings 8 11] -> ny0 -> ny1
-set cap_y [expr {($ny0 + $ny1) / 2}]
-set cap_x [expr {$bus_left - $riser / 2 - [i 2.0] - $cx1}]
+set at [lsearch -exact $rings pair_n_high]
+set cap_y [lindex $rings [expr {$at + 3}]]
+set cap_x [expr {$bus_left - $riser / 2 - [internal 2.0] - $cx1}]
 box values 0 0 0 0
 getcell pippin_inp_cap child 0 0 parent ${cap_x}i ${cap_y}i
 identify XCZG
 
 set sn_x [dict get $riser_x SN]
 set zg_x [dict get $riser_x ZG]
-rect m3 [expr {$cap_x + $cx1 - [i 1.0]}] [expr {$cap_y - [i 0.5]}] \
-        [expr {$sn_x + $riser / 2}] [expr {$cap_y + [i 0.5]}]
+rect m3 [expr {$cap_x + $cx1 - [internal 1.0]}] [expr {$cap_y - [internal 0.5]}] \
+        [expr {$sn_x + $riser / 2}] [expr {$cap_y + [internal 0.5]}]
 set strap_x [expr {$cap_x + ([lindex $plate 0] + [lindex $plate 2]) / 2}]
-set strap_y [expr {$cap_y + $cy1 + [i 1.0]}]
-rect m4 [expr {$strap_x - $riser / 2}] [expr {$cap_y + [lindex $plate 3] - [i 1.0]}] \
+set strap_y [expr {$cap_y + $cy1 + [internal 1.0]}]
+rect m4 [expr {$strap_x - $riser / 2}] [expr {$cap_y + [lindex $plate 3] - [internal 1.0]}] \
         [expr {$strap_x + $riser / 2}] [expr {$strap_y + $riser / 2}]
 rect m4 [expr {$strap_x - $riser / 2}] [expr {$strap_y - $riser / 2}] \
-        [expr {$zg_x + $riser / 2 + [i 0.1]}] [expr {$strap_y + $riser / 2}]
+        [expr {$zg_x + $riser / 2 + [internal 0.1]}] [expr {$strap_y + $riser / 2}]
 via via3 $zg_x $strap_y
 set extra [dict create SN [list $cap_y] ZG [list $strap_y]]
 
@@ -319,7 +325,7 @@ set extra [dict create SN [list $cap_y] ZG [list $strap_y]]
 # Tracks and risers
 #------------------------------------------------------------------------------
 
-set pad [i 0.2]
+set pad [internal 0.2]
 set spans [dict create]
 foreach {channel net y} $tracks {
     set xs [dict get $stubs "$channel $net"]
@@ -350,7 +356,7 @@ foreach net $nets {
     set ys [dict get $spans $net]
     set x  [dict get $riser_x $net]
     set y0 [expr {[tcl::mathfunc::min {*}$ys] - $pad}]
-    set y1 [expr {max([tcl::mathfunc::max {*}$ys] + $pad, $y0 + [i 1.0])}]
+    set y1 [expr {max([tcl::mathfunc::max {*}$ys] + $pad, $y0 + [internal 1.0])}]
     rect m3 [expr {$x - $riser / 2}] $y0 [expr {$x + $riser / 2}] $y1
 }
 
