@@ -17,7 +17,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", type=Path)
     parser.add_argument("png", type=Path)
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=1200)
     args = parser.parse_args(argv)
 
     # layer colours
