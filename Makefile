@@ -25,7 +25,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/gds/pippin_inp.gds
 
+# Magic exits 0 after a script error, so a missing GDS is the only sign of one.
 build/gds/pippin_inp.gds: layout/pippin_inp.tcl
+	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pippin_inp.tcl </dev/null
 	test -s $@
 
