@@ -62,7 +62,7 @@ The figures below come from `signoff run signoff/pippin_inp.toml` on the extract
 
 Most of the capacitance on SP is the n-well of the P pair, which is tied to SP.
 
-The gm of the extracted stage is given below at each corner. The bias mirror in the gm bench (pippin_bias) is simulated from its schematic, because it has no layout yet. signoff therefore marks the row as met on the schematic and fails it, and the run ends in SIGNOFF FAIL until the bias mirror is drawn or the row is listed as pending.
+The gm of the extracted stage is given below at each corner. The bias mirror in the gm bench (pippin_bias) is simulated from its schematic, because it has no layout yet. signoff therefore marks the row as met on the schematic and fails it. The row stands in signoff/pending until the bias mirror is drawn, so the run ends in SIGNOFF OPEN.
 
 | Corner | gm deviation (%) | Mean gm (uS) | P edge (V) | N edge (V) |
 |---|---|---|---|---|
