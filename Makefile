@@ -47,7 +47,7 @@ signoff:
 	done
 
 # ---------------------------------------------------------------- outside CI
-crossings:
+crossings: layout
 	$(SIGNOFF) sim runs/crossings.toml gm loop settle droop function startup sampler_stress
 
 clean:
