@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test unit signoff crossings clean
+.PHONY: all build test unit signoff crossings trim-corners clean
 
 # ---------------------------------------------------------------- main job
 all: build
@@ -34,6 +34,11 @@ signoff:
 # ---------------------------------------------------------------- outside CI
 crossings:
 	$(SIGNOFF) sim runs/crossings.toml gm loop settle droop function startup sampler_stress
+
+# trimmed offset and trim steps under mismatch at the skewed corners
+trim-corners:
+	$(SIGNOFF) sim signoff/pippin.toml trim --corner sf_cold --samples 20 -j 2 --out build/signoff/trim_sf_cold
+	$(SIGNOFF) sim signoff/pippin.toml trim --corner fs_hot --samples 20 -j 2 --out build/signoff/trim_fs_hot
 
 clean:
 	rm -rf build

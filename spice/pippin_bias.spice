@@ -28,7 +28,13 @@ XMP1 INP_N  PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16
 XMP2 SUM_N  PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP3 CAS_N  PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP4 AB_N   PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP5 TRIM_N PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Trim DAC reference, four units in series for a quarter unit, so the trim
+* unit stays a fixed fraction of the tail current with fewer reference devices
+XMP5A TS1    PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP5B TS2    PB TS1 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP5C TS3    PB TS2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP5D TRIM_N PB TS3 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * wire loads
 Ccw_ibias IBIAS VSS 10f

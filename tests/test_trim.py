@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from trim.measure import MeasurementError, file_offset_mv, held_offset_mv, waveform_offset_mv
+from trim.bench import UNIT_DEVICE
+from trim.measure import (MeasurementError, file_offset_mv, held_offset_mv, printed_value,
+                          unit_current_na, waveform_offset_mv)
 from trim.procedure import CODES, TrimError, code_bits, pick_code, span_mv, worst_mv
 
 CASES = Path(__file__).parent / "cases" / "trim"
@@ -16,6 +18,10 @@ CASES = Path(__file__).parent / "cases" / "trim"
 
 def ramp(untrimmed_mv, step_mv):
     return {code: [untrimmed_mv + step_mv * (code - 15.5)] for code in range(CODES)}
+
+
+def read_reply(name):
+    return (CASES / name).read_text().splitlines()
 
 
 def read_sweep(name):
@@ -89,6 +95,32 @@ def test_bad_waveforms():
         waveform_offset_mv(time[::-1], clk, vout, vout)
 
 
+# ------------------------------------------------------------------ unit current
+
+def test_unit_current():
+    assert unit_current_na(read_reply("unit_op.txt"), UNIT_DEVICE) == pytest.approx(1.926661, abs=1e-6)
+
+
+def test_printed_value_ignores_case_and_echo():
+    reply = ["ngspice 12 -> print @M.X1.M1[ID]", "@m.x1.m1[id] = -2.5e-09"]
+    assert printed_value(reply, "@M.X1.M1[id]") == pytest.approx(-2.5e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("reply", [
+    read_reply("unit_op_missing.txt"),
+    read_reply("unit_op_garbled.txt"),
+    ["@%s[id] = 1.9e-09" % UNIT_DEVICE, "@%s[id] = 2.1e-09" % UNIT_DEVICE],
+    ["@%s[id] = -1.9e-09" % UNIT_DEVICE],
+    ["@%s[id] = 0" % UNIT_DEVICE],
+    ["@%s[id] = nan" % UNIT_DEVICE],
+    ["@%s[id] =" % UNIT_DEVICE],
+    [],
+])
+def test_unit_current_rejects(reply):
+    with pytest.raises(MeasurementError):
+        unit_current_na(reply, UNIT_DEVICE)
+
+
 # ------------------------------------------------------------------ procedure
 
 # 2.3 mV needs 5.48 steps of 0.42 mV, so the code is 21 or 10 by the sign of
@@ -106,6 +138,8 @@ def test_pick_both_signs(untrimmed, step, code):
     assert result.untrimmed_mv == pytest.approx(untrimmed, abs=1e-9)
     assert result.step_mv == pytest.approx(step, abs=1e-9)
     assert result.dnl_step == pytest.approx(0, abs=1e-9)
+    assert result.largest_step == pytest.approx(1, abs=1e-9)
+    assert result.smallest_step == pytest.approx(1, abs=1e-9)
 
 
 @pytest.mark.parametrize("low, high, code", [(-0.05, 0.06, 9), (-0.06, 0.05, 10)])
@@ -122,6 +156,34 @@ def test_dnl():
     result = pick_code(sweep, count=1)
     assert result.step_mv == pytest.approx(0.4 + 0.1 / 31, abs=1e-9)
     assert result.dnl_step == pytest.approx(0.5 / (0.4 + 0.1 / 31) - 1, abs=1e-9)
+
+
+# A carry 0.3 mV too large in a 0.4 mV ramp, with the mean step 0.4 + 0.3 / 31
+@pytest.mark.parametrize("carry", [3, 15, 27])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_extremes(carry, sign):
+    sweep = {code: [sign * (0.4 * code + 0.3 * (code > carry))] for code in range(CODES)}
+    result = pick_code(sweep, count=1)
+    mean = 0.4 + 0.3 / 31
+    assert result.largest_step == pytest.approx(0.7 / mean, abs=1e-9)
+    assert result.smallest_step == pytest.approx(0.4 / mean, abs=1e-9)
+    assert result.range_mv == pytest.approx(15.5 * mean, abs=1e-9)
+
+
+# A carry that falls 0.5 mV in a 0.4 mV ramp, before and after a step of 0.8 mV
+@pytest.mark.parametrize("fall, rise", [(8, 20), (20, 8)])
+def test_step_non_monotonic(fall, rise):
+    sweep = {code: [0.4 * code - 0.9 * (code > fall) + 0.4 * (code > rise)] for code in range(CODES)}
+    result = pick_code(sweep, count=1)
+    mean = 0.4 - 0.5 / 31
+    assert result.smallest_step == pytest.approx(-0.5 / mean, abs=1e-9)
+    assert result.largest_step == pytest.approx(0.8 / mean, abs=1e-9)
+    assert result.range_mv == pytest.approx(15.5 * mean, abs=1e-9)
+
+
+def test_range():
+    assert pick_code(ramp(1.0, 0.42), count=1).range_mv == pytest.approx(6.51, abs=1e-9)
+    assert pick_code(ramp(1.0, -0.42), count=1).range_mv == pytest.approx(6.51, abs=1e-9)
 
 
 def test_average():

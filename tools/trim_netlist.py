@@ -8,13 +8,23 @@ import sys
 from pathlib import Path
 
 BITS = 5
-DIODE_FINGERS = 13
+REFERENCE_DEVICES = 34
+
+# One device for the reference diode and every unit, so that the ratio is a
+# count of devices and no width or length effect enters it.
+UNIT_W = 2
+UNIT_L = 8
 
 
 def diffusion(width):
     """Drain and source area and perimeter for a single-finger device."""
     return "ad=%.3g as=%.3g pd=%.3g ps=%.3g" % (
         width * 0.29, width * 0.29, 2 * (width + 0.29), 2 * (width + 0.29))
+
+
+def nfet(name, drain, gate, width, length):
+    return "%s %s %s VSS VSS sky130_fd_pr__nfet_01v8 W=%g L=%g %s" % (
+        name, drain, gate, width, length, diffusion(width))
 
 
 def netlist():
@@ -30,11 +40,13 @@ def netlist():
         ".subckt pippin_trim VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRA TRB TRIM_N",
         "",
         "*" + "-" * 64 + " reference diode",
-        "* thirteen W 4.2 fingers against W 0.42 units give 130:1, 1.9 nA a unit",
+        "* TRIM_N brings a quarter of a bias unit, so %d copies of the unit device"
+        % REFERENCE_DEVICES,
+        "* set about 1.9 nA a unit. The step then follows the tail current and the",
+        "* Zener-held gm, not the NMOS corner.",
     ]
-    for finger in range(DIODE_FINGERS):
-        lines.append("XMD%d TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=8 %s"
-                     % (finger, diffusion(4.2)))
+    for device in range(REFERENCE_DEVICES):
+        lines.append(nfet("XMD%d" % device, "TRIM_N", "TRIM_N", UNIT_W, UNIT_L))
     for bit in range(BITS):
         lines += [
             "",
@@ -49,11 +61,10 @@ def netlist():
             % (bit, bit, bit, diffusion(0.42)),
             "XMSB%d TRB TRIMB%d D%d VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 %s"
             % (bit, bit, bit, diffusion(0.42)),
-            "* units, repeated so that each draws its own mismatch",
+            "* units of 16 um2 for a monotonic MSB carry, repeated to draw their own mismatch",
         ]
         for unit in range(2 ** bit):
-            lines.append("XMU%d_%d D%d TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 %s"
-                         % (bit, unit, bit, diffusion(0.42)))
+            lines.append(nfet("XMU%d_%d" % (bit, unit), "D%d" % bit, "TRIM_N", UNIT_W, UNIT_L))
     lines += ["", "Ccw_bias TRIM_N VSS 5f", "", ".ends pippin_trim"]
     return "\n".join(lines) + "\n"
 

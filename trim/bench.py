@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from trim.measure import file_offset_mv, read_columns
+from trim.measure import file_offset_mv, read_columns, unit_current_na
 from trim.procedure import CODES, code_bits, pick_code, span_mv, worst_mv
 from trim.spice import FAILURE, Session, SimulationError, analysis_temperatures
 
@@ -19,6 +19,7 @@ LEVEL_DIR_VARIABLE = "TRIM_LEVEL_DIR"
 LEVEL_FILES = ("pippin_buf.spice", "pippin_sh.spice")
 INVERTER = "sky130_fd_sc_hd__inv_1"
 INVERTER_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+UNIT_DEVICE = "m.xdut.xbuf.xtrim.xmu4_0.msky130_fd_pr__nfet_01v8"
 
 # ------------------------------------------------------------------ conditions
 TRIM_VDD    = 1.8
@@ -195,6 +196,25 @@ echo "share_gmn = $&gmn"
 
 # ------------------------------------------------------------------ runs
 
+def unit_current(session):
+    """Current in nA of one MSB unit sink at the trim conditions."""
+    reply = session.run([
+        f"alterparam vdd={TRIM_VDD}",
+        f"alterparam vin_dc={TRIM_VIN}",
+        "reset",
+        f"option temp={TRIM_TEMP}",
+        "op",
+        f"print @{UNIT_DEVICE}[id]",
+        "destroy all",
+    ])
+    temperatures = analysis_temperatures(reply)
+    if len(temperatures) != 1 or abs(temperatures[0] - TRIM_TEMP) > 1e-6:
+        raise BenchError(f"unit current: ran at {temperatures} C, not {TRIM_TEMP} C")
+    current = unit_current_na(reply, UNIT_DEVICE)
+    session.log.write(f"## unit current {current:.4f} nA\n")
+    return current
+
+
 def convert(session, folder, code, vdd=TRIM_VDD, temp=TRIM_TEMP, vin=TRIM_VIN):
     """Held offset in mV of one conversion."""
     start = time.monotonic()
@@ -232,6 +252,7 @@ def trim_sample(paths, levels):
     deck.write_text(conversion_deck(paths, levels, inverter_include(paths["SIGNOFF_NETLIST"], folder)))
 
     with open(folder / "trim.log", "w") as log, Session(deck, folder, log) as session:
+        unit_na = unit_current(session)
         sweep = {code: [convert(session, folder, code)] for code in range(CODES)}
         result = pick_code(sweep, count=1)
 
@@ -239,7 +260,7 @@ def trim_sample(paths, levels):
                   for vdd in CHECK_VDDS for temp in CHECK_TEMPS]
         edges = [convert(session, folder, result.code, vin=vin)
                  for vin in (EDGE_MARGIN, round(TRIM_VDD - EDGE_MARGIN, 6))]
-    return result, checks, [edges[0], result.trimmed_mv, edges[1]]
+    return result, checks, [edges[0], result.trimmed_mv, edges[1]], unit_na
 
 
 def p_share(paths):
@@ -269,7 +290,7 @@ def main():
     try:
         paths = environment()
         (paths["SIGNOFF_DIR"] / ".spiceinit").write_text(SPICEINIT)
-        result, checks, edges = trim_sample(paths, level_files())
+        result, checks, edges, unit_na = trim_sample(paths, level_files())
         share = p_share(paths)
     except (BenchError, SimulationError, ValueError, OSError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
@@ -283,6 +304,10 @@ def main():
         "trim_step_mv":        abs(result.step_mv),
         "trim_dnl_step":       result.dnl_step,
         "p_share_low_supply":  share,
+        "trim_range_mv":       result.range_mv,
+        "trim_max_step":       result.largest_step,
+        "trim_min_step":       result.smallest_step,
+        "trim_unit_na":        unit_na,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -35,6 +35,27 @@ def held_offset_mv(vout_v, vin_v):
     return 1e3 * (_finite(vout_v, "VOUT") - _finite(vin_v, "VIN"))
 
 
+def printed_value(reply, name):
+    """Value that ngspice printed as `name = value`, from the lines of its reply."""
+    wanted = name.lower()
+    values = []
+    for line in reply:
+        label, equals, value = line.partition("=")
+        if equals and label.strip().lower() == wanted:
+            values.append(value.strip())
+    if len(values) != 1:
+        raise MeasurementError(f"{name} printed {len(values)} times, once expected")
+    return _finite(values[0], name)
+
+
+def unit_current_na(reply, device):
+    """Drain current in nA of one unit sink, from `print @device[id]` after an op."""
+    current = printed_value(reply, f"@{device}[id]")
+    if current <= 0:
+        raise MeasurementError(f"{device} carries {current:.4g} A, not a sink current")
+    return 1e9 * current
+
+
 # ------------------------------------------------------------------ waveforms
 
 def _trace(values, name):

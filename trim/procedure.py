@@ -12,6 +12,7 @@ CODES = 32
 LOW_MID_CODE = 15
 HIGH_MID_CODE = 16
 TESTER_AVERAGE = 16
+HALF_SPAN_STEPS = 15.5
 
 
 class TrimError(ValueError):
@@ -25,10 +26,17 @@ class TrimResult:
     step_mv: float
     dnl_step: float
     untrimmed_mv: float
+    largest_step: float
+    smallest_step: float
 
     @property
     def trimmed_mv(self):
         return self.offsets_mv[self.code]
+
+    @property
+    def range_mv(self):
+        """Correction reach either side of the untrimmed offset, 15.5 mean steps."""
+        return HALF_SPAN_STEPS * abs(self.step_mv)
 
 
 def code_bits(code):
@@ -65,7 +73,8 @@ def pick_code(conversions, count=TESTER_AVERAGE):
     mean_step = (offsets[-1] - offsets[0]) / (CODES - 1)
     if mean_step == 0:
         raise TrimError("the held offset does not move with the code")
-    dnl = float(np.max(np.abs(steps / mean_step - 1)))
+    relative = steps / mean_step
+    dnl = float(np.max(np.abs(relative - 1)))
 
     return TrimResult(
         code=code,
@@ -73,6 +82,8 @@ def pick_code(conversions, count=TESTER_AVERAGE):
         step_mv=float(mean_step),
         dnl_step=dnl,
         untrimmed_mv=float(0.5 * (offsets[LOW_MID_CODE] + offsets[HIGH_MID_CODE])),
+        largest_step=float(np.max(relative)),
+        smallest_step=float(np.min(relative)),
     )
 
 

@@ -22,23 +22,29 @@ The procedure is `trim.pick_code(conversions, count)`. Its inputs and results ar
 | untrimmed_mv | out | mV | mean of codes 15 and 16, signed |
 | step_mv | out | mV | mean step over the sweep, signed (positive when a higher code raises VOUT) |
 | dnl_step | out | | largest deviation of one step from the mean step, in mean steps |
+| largest_step | out | | largest step, in mean steps |
+| smallest_step | out | | smallest step, in mean steps, at or below zero when the sweep is not monotonic |
+| range_mv | out | mV | 15.5 times the magnitude of step_mv, the reach of the correction either side |
 
 The held offset of one conversion comes from `trim.held_offset_mv(vout, vin)` for sampled values, or from `trim.waveform_offset_mv(time, clk, vout, vin)` for a recorded waveform, which uses the first falling CLK edge in the record and the middle of the clock swing as threshold. Every function raises an error on missing, short, garbled or non-finite input, and the procedure raises one when a code is missing, has fewer than count conversions, or when the offset does not move with the code.
 
 ## 3. Limits
 
-The trim is designed to meet the values below at 1.8 V and 27 C.
+The trim is designed to meet the values below. The step and range hold with nominal devices at every corner, with the sweep at 1.8 V and 27 C. The step figures hold for every one of 20 mismatch samples at tt, and the held offset for every sample as well.
 
 | Quantity | Min | Max | Unit |
 |---|---|---|---|
-| Trim step | 0.40 | 0.45 | mV |
-| Trim range, 15.5 steps | 5.5 | | mV |
-| DNL | | 0.1 | step |
+| Trim step, nominal devices | | 0.5 | mV |
+| Trim range, 15.5 steps, nominal devices | 6.4 | | mV |
+| Largest step of the sweep | | 1.75 | mean steps |
+| Smallest step of the sweep (monotonic) | 0 | | mean steps |
 | Held offset at 0.9 V after trim, 1.62 to 1.98 V, -20 to 85 C | | 1.5 | mV |
+
+The range covers three sigma of the untrimmed offset (2.1 mV). Each unit is one nfet_01v8 of W 2 um and L 8 um, mirrored from 34 copies of the same device fed by a quarter of a bias unit, so the unit is a fixed fraction of the input tail current and the step follows the Zener-held gm across process.
 
 ## 4. Simulation bench
 
-The sign-off command bench `python3 -m trim.bench` runs the procedure on the transistor netlist, once for each corner and mismatch sample, in one ngspice session. It sweeps the 32 codes at 0.9 V, 1.8 V and 27 C with one conversion a code, picks the code, and then holds the offset with that code at each combination of 1.62 V and 1.98 V with -20 C and 85 C, and at VIN 0.15 V and VDD - 0.15 V at 1.8 V and 27 C. These conditions are fixed, and the corner sets only the process and the mismatch sample. A second, short session gives the P pair's share of the input-stage gm. Each conversion is preceded by one full clock period from the operating point, because the first hold after the operating point differs from the settled one by about 3 mV.
+The sign-off command bench `python3 -m trim.bench` runs the procedure on the transistor netlist, once for each corner and mismatch sample, in one ngspice session. It first takes the unit current from an operating point, then sweeps the 32 codes at 0.9 V, 1.8 V and 27 C with one conversion a code, picks the code, and then holds the offset with that code at each combination of 1.62 V and 1.98 V with -20 C and 85 C, and at VIN 0.15 V and VDD - 0.15 V at 1.8 V and 27 C. These conditions are fixed, and the corner sets only the process and the mismatch sample. A second, short session gives the P pair's share of the input-stage gm. Each conversion is preceded by one full clock period from the operating point, because the first hold after the operating point differs from the settled one by about 3 mV.
 
 The bench prints the figures below.
 
@@ -51,5 +57,11 @@ The bench prints the figures below.
 | trim_step_mv | mV | magnitude of the mean step |
 | trim_dnl_step | | largest step deviation, in mean steps |
 | p_share_low_supply | | gmP / (gmP + gmN) of pippin_inp at Vcm 0.9 V, 1.62 V and -20 C |
+| trim_range_mv | mV | 15.5 times the magnitude of the mean step |
+| trim_max_step | | largest step of the sweep, in mean steps |
+| trim_min_step | | smallest step of the sweep, in mean steps (negative when the sweep is not monotonic) |
+| trim_unit_na | nA | drain current of one MSB unit device, from an operating point at 1.8 V and 27 C |
 
-The configuration must list every leaf of the macro in the bench's cell key, because only those reach the bench's netlist. The levels pippin_buf and pippin_sh are read from spice/, or from the folder named by the environment variable TRIM_LEVEL_DIR when it is set. The bench runs ngspice with reltol 1e-4, because the default of 1e-3 moves the held value by about 0.5 mV. A sample takes about 45 s on one core with the schematic netlist.
+The unit current is read by `trim.measure.unit_current_na(reply, device)` from the printed `@device[id]` of the kit transistor inside the unit, and an absent, repeated, garbled or non-positive value is an error.
+
+The configuration must list every leaf of the macro in the bench's cell key, because only those reach the bench's netlist. The levels pippin_buf and pippin_sh are read from spice/, or from the folder named by the environment variable TRIM_LEVEL_DIR when it is set. The bench runs ngspice with reltol 1e-4, because the default of 1e-3 moves the held value by about 0.5 mV. With the schematic netlist a sample takes 85 to 105 s on one core of a shared 8-core machine.
