@@ -51,7 +51,7 @@ crossings: layout
 	$(SIGNOFF) sim runs/crossings.toml gm loop settle droop function startup sampler_stress
 
 # trimmed offset and trim steps under mismatch at the skewed corners
-trim-corners:
+trim-corners: build
 	$(SIGNOFF) sim signoff/pippin.toml trim --corner sf_cold --samples 20 -j 2 --out build/signoff/trim_sf_cold
 	$(SIGNOFF) sim signoff/pippin.toml trim --corner fs_hot --samples 20 -j 2 --out build/signoff/trim_fs_hot
 
