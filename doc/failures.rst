@@ -75,6 +75,28 @@ nfet_01v8_lvt and pfet_01v8_lvt at L 25 um gave "could not find a valid
 modelname", because the models stop at L 20.2 um. No device is longer than
 20 um.
 
+2.4 gm flatness lost to the finger split
+----------------------------------------
+
+Drawing each W 2 N-pair device as two W 1 fingers raised the gm deviation
+from 7.85 % to 8.77 % at tt and from 7.83 % to 10.25 % at ss_cold, because
+the narrow-width threshold shift lowers the gm of the W 1 fingers. The
+schematic with only that split gives the same figures, so wiring is not the
+cause. The binding 15 % row holds, and the 8 % stretch goal is listed as
+missed.
+
+2.5 Metal 3 minimum area
+------------------------
+
+Port risers with a single landing (PDP, PDN, NDP, NDN) were 0.16 um2 and
+failed met3.6 in both DRC decks. Every riser is now at least 1 um long.
+
+2.6 Wire loads in LVS
+---------------------
+
+LVS refuses the estimated wire-load capacitors as ideal elements, so they
+were removed from the input stage's netlist before the first LVS run.
+
 3. Sampler
 ==========
 
@@ -162,3 +184,33 @@ ngspice can write a breakpoint's time twice in a wrdata record. The
 held-sample and trim measurements took that as a garbled record, so one
 trim sample at 1.98 V and -20 C gave no figure. A repeated time point is
 now read once, keeping the last row, and a time that falls still fails.
+
+4.6 Seeds not comparable across netlist changes
+-----------------------------------------------
+
+Mismatch draws are handed out in device order, so a change in the device
+count of one block gives every later block new draws. Seed 3 moved from
+-4.65 mV to -0.19 mV untrimmed when only the trim DAC changed. Figures over
+the 20 seeds are compared as spreads, never seed by seed.
+
+5. Trim DAC
+===========
+
+5.1 Trim step following the NMOS corner
+---------------------------------------
+
+The W 0.42 units were mirrored from W 4.2 fingers in weak inversion, where
+the narrow-width threshold shift set the ratio, so the nominal step ran from
+0.32 mV at fs_hot to 0.59 mV at sf_cold. The reference and every unit are
+now one device, nfet_01v8 W 2 L 8, with the ratio set by the device count,
+fed by a quarter of a bias unit. The nominal step is 0.459 to 0.467 mV at
+the five corners.
+
+5.2 Trim DNL at the MSB carry
+-----------------------------
+
+Units of 3.4 um2 in weak inversion have a current sigma near 7 %, and the
+carry from code 15 to 16 adds the errors of all 31 units, so the largest
+step reached 1.74 mean steps and one seed nearly lost monotonicity (0.09
+mean steps). The 16 um2 units keep every step of the 20 seeds between 0.75
+and 1.21 mean steps.
