@@ -1,9 +1,11 @@
 Pippin-hold loop bench
 *------------------------------------------------------------------------------
-* loop.sp  buffer loop gain in unity gain with 2 pF
+* loop.sp  buffer loop gain and stack headroom in unity gain with 2 pF
 *------------------------------------------------------------------------------
 * The loop is broken at the inverting input: a 1 GH choke closes it for the
 * operating point and a 1 F capacitor injects the test signal.
+* The operating point at each level also gives the source-drain and
+* saturation voltages of the top mirror and PMOS cascode on the GP side.
 
 *---------------------------------------------------------------- supplies
 VDD  VDD 0 {vdd}
@@ -33,9 +35,15 @@ VIN VIN 0 0.9
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+echo vcm top_vsd top_vdsat cas_vsd cas_vdsat > headroom.txt
 let point = 0
 foreach level 0.15 $&vmid $&vtop
   alter VIN dc = $level
+  op
+  echo $level $&@m.xsum.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]
++ $&@m.xsum.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ $&@m.xsum.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vds]
++ $&@m.xsum.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat] >> headroom.txt
   ac dec 40 10 100meg
   let t = -v(vout) / v(inn)
   let t_re = real(t)

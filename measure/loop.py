@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
-# measure/loop.py  phase margin of the broken buffer loop
+# measure/loop.py  phase margin and stack headroom of the buffer loop
 # ------------------------------------------------------------------------------
-"""Phase margin from the loop bench.
+"""Phase margin and output-stack headroom from the loop bench.
 
 The bench writes loop_K.txt in $SIGNOFF_DIR for each common-mode point K,
 with wrdata columns frequency, t_re and t_im of the loop gain T (positive at
@@ -9,12 +9,19 @@ low frequency for negative feedback). The phase is unwrapped from the lowest
 frequency, the unity-gain frequency is interpolated in log frequency, and the
 margin is 180 degrees plus the phase there.
 
+It also writes headroom.txt, one row for each common-mode point (columns vcm,
+top_vsd, top_vdsat, cas_vsd, cas_vdsat), from the operating point of the top
+mirror and the PMOS cascode on the output side of the summing stage. The row
+with the highest common mode, VDD - 0.15 V, is the one printed, because the
+stack from VDD to GP is shortest there.
+
     python3 -m measure.loop
 
-prints pm_deg (the lowest margin), ugf_mhz (the lowest unity-gain frequency)
-and gain_db (the lowest gain at the first frequency). A missing or garbled
-file, a gain that never crosses unity or a loop that is positive at low
-frequency exits non-zero without a figure.
+prints pm_deg (the lowest margin), ugf_mhz (the lowest unity-gain frequency),
+gain_db (the lowest gain at the first frequency), and the source-drain and
+saturation voltages of both devices with their margins in volts. A missing or
+garbled file, a gain that never crosses unity, a loop that is positive at low
+frequency or a voltage that is not positive exits non-zero without a figure.
 """
 
 import glob
@@ -55,6 +62,31 @@ def margin(frequency, gain):
     return ugf, 180.0 + phase_at, 20 * np.log10(magnitude[0])
 
 
+HEADROOM_FILE = "headroom.txt"
+HEADROOM_COLUMNS = ("vcm", "top_vsd", "top_vdsat", "cas_vsd", "cas_vdsat")
+
+
+def read_headroom(path):
+    table = read_table(path, HEADROOM_COLUMNS)
+    for name in HEADROOM_COLUMNS[1:]:
+        if np.any(table[name] <= 0):
+            raise MeasureError(f"{path}: {name} is not positive")
+    return table
+
+
+def headroom(table):
+    """Source-drain and saturation voltages at the highest common mode, in V."""
+    top = int(np.argmax(table["vcm"]))
+    figures = {}
+    for device in ("top", "cas"):
+        vsd = float(table[f"{device}_vsd"][top])
+        vdsat = float(table[f"{device}_vdsat"][top])
+        figures[f"{device}_vsd_v"] = vsd
+        figures[f"{device}_vdsat_v"] = vdsat
+        figures[f"{device}_margin_v"] = vsd - vdsat
+    return figures
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     paths = sorted(glob.glob(os.path.join(folder, "loop_*.txt")))
@@ -62,12 +94,15 @@ def main():
         if not paths:
             raise MeasureError(f"no loop_*.txt in {folder}")
         results = [margin(*read_loop(path)) for path in paths]
+        stack = headroom(read_headroom(os.path.join(folder, HEADROOM_FILE)))
     except MeasureError as error:
         print(f"measure.loop: {error}", file=sys.stderr)
         return 1
     print(f"pm_deg = {min(pm for _, pm, _ in results):.4g}")
     print(f"ugf_mhz = {min(ugf for ugf, _, _ in results) / 1e6:.4g}")
     print(f"gain_db = {min(gain for _, _, gain in results):.4g}")
+    for name, value in stack.items():
+        print(f"{name} = {value:.4g}")
     return 0
 
 

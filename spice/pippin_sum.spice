@@ -7,59 +7,65 @@
 .subckt pippin_sum VDD VSS PDP PDN NDP NDN GP GN SUM_N CAS_P CAS_N AB_P AB_N
 
 *---------------------------------------------------------------- bias
-* bottom sink gate, 8:1 from SUM_N
-XMNBD SUM_N SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bottom sink gate, 8:1 from SUM_N, same size as the sink units
+XMNBD SUM_N SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * NMOS cascode gate, starved diode sets PDP, PDN near 0.3 V
 XMNCD CAS_N CAS_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* PMOS cascode gate, starved diode sets NDP, NDN near VDD-0.3 V
+* PMOS cascode gate. The starved diode sets NDP, NDN so that the top mirror
+* sits about 0.1 V above its Vdsat at VDD-0.15 V, 85 C, and the cascode
+* takes the rest of the output PMOS's source-gate voltage.
 XMPCD CAS_P CAS_P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* class-AB gate bias, replicas at the density of the output pair (1/15)
-* and of the floating control devices (1/4)
-XMAP1 ABP1 ABP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* class-AB gate bias, replicas at the density of the output pair (about
+* 1/12, 3.1 uA quiescent at tt) and of the floating control devices (1/4)
+XMAP1 ABP1 ABP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=3.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMAP2 AB_P AB_P ABP1 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMAN2 AB_N AB_N ABN1 VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAN1 ABN1 ABN1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMAN1 ABN1 ABN1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 *---------------------------------------------------------------- left branch
-* Top mirror 64 um2, L 8. Its gm is three times the input gm, so its
-* mismatch dominated the untrimmed offset at 16 um2.
-XMP1  NDN X     VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* cascodes, short L for headroom at the top of the range
-XMPC1 X   CAS_P NDN VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Top mirror, W/L 2 for a Vdsat near 0.27 V at ff_hot, so that it and the
+* cascode fit under GP at VDD-0.15 V. Its gm is twice the input gm, and
+* 288 um2 holds its offset share near 1.9 mV. Its gate area sets the pole
+* on X, already near the unity-gain frequency, so it was not grown further.
+XMP1  NDN X     VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* cascodes, W/L 16 for a Vdsat near 0.1 V at the top of the range
+XMPC1 X   CAS_P NDN VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * floating replica, weak inversion so the stack fits at 1.62 V
 XMAB1 Y   AB_P  X   VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMAB2 X   AB_N  Y   VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNC1 Y   CAS_N PDN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Sink, eight units of the diode, 2 uA. A single W 8 device gave 11:1
-* through the narrow-width shift of the W 1 diode.
-XMN1a PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN1b PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN1c PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN1d PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN1e PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN1f PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN1g PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN1h PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* through the narrow-width shift of the W 1 diode. The units run in weak
+* inversion, where gm is set by the current, so only area lowers their
+* offset share. L 20 at W/L 1/4 gives 0.7 mV.
+XMN1a PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN1b PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN1c PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN1d PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN1e PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN1f PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN1g PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN1h PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 *---------------------------------------------------------------- right branch
-XMP2  NDP X     VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2  NDP X     VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * as the left branch
-XMPC2 GP  CAS_P NDP VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPC2 GP  CAS_P NDP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMAB3 GN  AB_P  GP  VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMAB4 GP  AB_N  GN  VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNC2 GN  CAS_N PDP VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * sink, eight units of the diode, 2 uA
-XMN2a PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2b PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2c PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2d PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2e PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2f PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2g PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2h PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2a PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN2b PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN2c PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN2d PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN2e PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN2f PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN2g PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN2h PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 *---------------------------------------------------------------- wire loads
 Ccw_x  X   VSS 5f

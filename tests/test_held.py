@@ -112,6 +112,7 @@ def test_margin_of_two_pole_loop(name, second_pole):
 def test_loop_command_reports_lowest_margin(tmp_path, order):
     for index, name in enumerate(order):
         shutil.copy(CASES / "loop" / f"{name}.txt", tmp_path / f"loop_{index}.txt")
+    shutil.copy(CASES / "loop" / "headroom_rising.txt", tmp_path / loop.HEADROOM_FILE)
     result = subprocess.run([sys.executable, "-m", "measure.loop"], cwd=ROOT,
                             env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
                             capture_output=True, text=True)

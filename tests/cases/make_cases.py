@@ -96,6 +96,27 @@ def loop_cases():
           {"frequency": frequency, "t_re": positive.real, "t_im": positive.imag})
 
 
+def headroom_cases():
+    """Operating-point rows of the loop bench, rising and falling in common mode.
+
+    Only the row at 1.65 V is read: top mirror 0.30 V against 0.22 V, cascode
+    0.25 V against 0.10 V. The other rows are worse, so a pick of the wrong
+    row shows. A negative source-drain voltage, as a PMOS sign convention
+    would give, must fail.
+    """
+    folder = HERE / "loop"
+    rows = [(0.15, 0.40, 0.20, 0.05, 0.10),
+            (0.90, 0.20, 0.30, 0.45, 0.08),
+            (1.65, 0.30, 0.22, 0.25, 0.10)]
+    names = ("vcm", "top_vsd", "top_vdsat", "cas_vsd", "cas_vdsat")
+    negative = [(vcm, -top_vsd, top_vdsat, cas_vsd, cas_vdsat)
+                for vcm, top_vsd, top_vdsat, cas_vsd, cas_vdsat in rows]
+    for name, order in (("headroom_rising", rows), ("headroom_falling", rows[::-1]),
+                        ("headroom_negative", negative)):
+        table = np.array(order)
+        write(folder / f"{name}.txt", {column: table[:, k] for k, column in enumerate(names)})
+
+
 def repeat_row(source, target, at, swap=False):
     """Copy a record with the row at time `at` written twice, or swapped with the next."""
     lines = source.read_text().splitlines()
@@ -121,4 +142,5 @@ def time_point_cases():
 if __name__ == "__main__":
     held_cases()
     loop_cases()
+    headroom_cases()
     time_point_cases()
