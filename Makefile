@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout layout-png test unit signoff crossings trim-corners clean
+.PHONY: all build layout layout-png test unit signoff crossings trim-corners offset-split clean
 
 # ---------------------------------------------------------------- main job
 all: build
@@ -54,6 +54,13 @@ crossings: layout
 trim-corners: build
 	$(SIGNOFF) sim signoff/pippin.toml trim --corner sf_cold --samples 20 -j 2 --out build/signoff/trim_sf_cold
 	$(SIGNOFF) sim signoff/pippin.toml trim --corner fs_hot --samples 20 -j 2 --out build/signoff/trim_fs_hot
+
+# The split deck is no row of the specification, so it gets a configuration
+# of its own in build/, on top of the macro's.
+offset-split:
+	mkdir -p build
+	printf 'include = "signoff/pippin.toml"\n\n[[bench]]\nname = "offset_split"\ndeck = "benches/offset_split.sp"\n' > build/offset_split.toml
+	$(SIGNOFF) sim build/offset_split.toml offset_split --corner tt --schematic
 
 clean:
 	rm -rf build
