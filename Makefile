@@ -51,9 +51,11 @@ crossings: layout
 	$(SIGNOFF) sim runs/crossings.toml gm loop settle droop function startup sampler_stress
 
 # trimmed offset and trim steps under mismatch at the skewed corners
-trim-corners: build
-	$(SIGNOFF) sim signoff/pippin.toml trim --corner sf_cold --samples 20 -j 2 --out build/signoff/trim_sf_cold
-	$(SIGNOFF) sim signoff/pippin.toml trim --corner fs_hot --samples 20 -j 2 --out build/signoff/trim_fs_hot
+trim-corners: trim-sf_cold trim-fs_hot
+
+trim-%: build
+	$(SIGNOFF) sim signoff/pippin.toml trim --corner $* --samples 20 -j 4 --out build/signoff/trim_$* > build/trim_$*.log 2>&1
+	grep -E '^(trim|row)' build/trim_$*.log
 
 # The split deck is no row of the specification, so it gets a configuration
 # of its own in build/, on top of the macro's.

@@ -138,6 +138,7 @@ set rows {
         XMTP7  tail_p  INP_P VDD   SP
         XMTP8  tail_p  INP_P SP    VDD
         DTP2   tail_p  VDD   VDD   VDD
+        XMCL   tail_p  SP    ZG    VSS
     }
 }
 
@@ -294,7 +295,7 @@ foreach {name rail x0 y0 x1 y1} $rings {
 set model sky130_fd_pr__cap_mim_m3_1
 cellname create pippin_inp_cap
 load pippin_inp_cap
-sky130::${model}_draw [dict merge [sky130::${model}_defaults] {w 10 l 10}]
+sky130::${model}_draw [dict merge [sky130::${model}_defaults] {w 7 l 7}]
 select top cell
 lassign [box values] cx0 cy0 cx1 cy1
 select clear

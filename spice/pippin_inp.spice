@@ -28,9 +28,11 @@ XMZN ZM  ZM  SN  VSS sky130_fd_pr__nfet_01v8_lvt W=2  L=12.5 ad=0.58 as=0.58 pd=
 XMSN ZG  ZM  SN  VSS sky130_fd_pr__nfet_01v8_lvt W=2  L=15   ad=0.58 as=0.58 pd=4.58  ps=4.58
 * shunt, takes about 1 uA in the plateau with its gate above SN
 XMSH SN  ZG  SP  SP  sky130_fd_pr__pfet_01v8_lvt W=4  L=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
-* The regulation loop oscillates without this capacitor. Placed from ZG to
-* SN it gives the loop more than 85 degrees of phase margin at every corner.
-XCZG ZG  SN  sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* The regulation loop oscillates without this capacitor. 0.1 pF from ZG to
+* SN leaves it more than 80 degrees of phase margin at every corner. ZG must
+* slew about 1.3 V when the N pair turns on, and 0.2 pF kept it moving into
+* hold, which kicked the hold node through the P pair's gates.
+XCZG ZG  SN  sky130_fd_pr__cap_mim_m3_1 W=7  L=7
 
 *------------------------------------------------------------------------------
 * P tail and Zener reference
@@ -49,6 +51,12 @@ XMTP7 SP    INP_P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd
 XMTP8 SP    INP_P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Zener reference IREF, one unit
 XMRP  ZG    INP_P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Clamps ZG near SP + |Vtp| while the N pair is off. Left to rise to VDD,
+* ZG was still slewing down into hold after a step that turns the N pair
+* on, and SP kicked the hold node by 3 mV. It is off in the plateau, and it
+* returns IREF to VSS, so the P pair's current is unchanged. A tail unit, so
+* it sits in the tail row.
+XMCL  VSS   SP    ZG  VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 *------------------------------------------------------------------------------
 * N tail

@@ -6,7 +6,7 @@ The input stage of the hold buffer (pippin_inp) is drawn in Magic by one Tcl scr
 
 ## 1. Floorplan and matching
 
-The stage is built as five rows of transistors, each in its own guard ring. The gate wires of a row run in a metal 2 channel above it and the source and drain wires in a channel below it. Every channel reaches a bus of metal 3 risers on the left, one riser for each net. The Zener capacitor XCZG (cap_mim_m3_1, W 10 L 10) sits left of the bus, with its top plate on ZG and its bottom plate on SN.
+The stage is built as five rows of transistors, each in its own guard ring. The gate wires of a row run in a metal 2 channel above it and the source and drain wires in a channel below it. Every channel reaches a bus of metal 3 risers on the left, one riser for each net. The Zener capacitor XCZG (cap_mim_m3_1, W 7 L 7) sits left of the bus, with its top plate on ZG and its bottom plate on SN.
 
 The rows are listed below from the bottom up, with their devices from left to right. D marks a dummy.
 
