@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout layout-png test unit signoff crossings trim-corners offset-split clean
+.PHONY: all build layout layout-png test unit signoff crossings trim-corners offset-split zener-loop clean
 
 # ---------------------------------------------------------------- main job
 all: build
@@ -63,6 +63,9 @@ offset-split:
 	mkdir -p build
 	printf 'include = "signoff/pippin.toml"\n\n[[bench]]\nname = "offset_split"\ndeck = "benches/offset_split.sp"\n' > build/offset_split.toml
 	$(SIGNOFF) sim build/offset_split.toml offset_split --corner tt --schematic
+
+zener-loop:
+	$(PYTHON) tools/zener_loop.py
 
 clean:
 	rm -rf build
