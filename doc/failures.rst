@@ -32,11 +32,10 @@ replicas. The zero resistors were also raised from 10 kOhm, which is below
 -------------------------------------------------
 
 The bottom sinks were single W 8 devices mirrored from a W 1 diode. The
-narrow-width shift of the diode made the ratio 11 to 12 instead of 8, the top mirror carried the excess, and the PMOS cascodes fell into
-triode. The sinks are now eight repeated units of the diode. The DC loop
-gain at VDD - 0.15 V and 85 C is still only 36 to 39 dB, because the output
-PMOS needs a gate drive that leaves the PMOS cascode little headroom there.
-Function error at fs_hot is 2.9 mV, within its 10 mV row.
+narrow-width shift of the diode made the ratio 11 to 12 instead of 8, the
+top mirror carried the excess, and the PMOS cascodes fell into triode. The
+sinks became eight repeated units of the diode. The loop gain at
+VDD - 0.15 V and 85 C was still only 36 to 39 dB, which 1.5 repairs.
 
 1.4 Untrimmed offset sigma of 12 mV
 -----------------------------------
@@ -47,6 +46,32 @@ were beyond the trim range. The mirror is now W 8 L 8 and the sinks are
 W 2 L 8 units. The trim bench of the sign-off run now gives a sigma of
 2.1 mV over 20 seeds, and every seed trims to within 0.7 mV. The larger mirror gate moved a pole near the unity-gain
 frequency, so the Miller capacitors grew from 0.6 to 0.7 pF each.
+
+1.5 Held-error spread of 2.7 to 3.7 mV at 85 C
+---------------------------------------------
+
+The top mirror (W/L 1) needed 0.37 V of saturation voltage, and at
+VDD - 0.15 V and 85 C the PMOS cascode was left 0.18 V of the 0.50 V from
+VDD to GP, so the loop gain fell to 36 to 38 dB. The top mirror is now
+W 24 L 12 (W/L 2), the PMOS cascodes W 16 L 1, and the output PMOS L 4 with
+its class-AB replica, which holds GP at least 0.63 V below VDD. The loop
+gain at ff_hot and fs_hot is now 57 to 58 dB on the schematic.
+
+1.6 Untrimmed sigma of 2.1 mV
+-----------------------------
+
+The summing stage's NMOS sinks ran in weak inversion with a gm near four
+times the input gm, so their threshold mismatch set most of the offset.
+They are now W 5 L 20 at the same W/L, which lowered the sigma over 20
+seeds at tt to 1.41 mV on the schematic (trim bench).
+
+1.7 Phase margin of 44.7 degrees after the headroom repair
+---------------------------------------------------------
+
+The larger top mirror put more gate capacitance on its node, whose pole
+fell toward the unity-gain frequency, and sf_cold dropped to 44.7 deg. The
+zero resistors were lengthened from 30 kOhm to about 190 kOhm, which gives
+68.6 deg at sf_cold and at least 60 deg at every corner on the schematic.
 
 2. Input stage
 ==============
@@ -96,6 +121,21 @@ failed met3.6 in both DRC decks. Every riser is now at least 1 um long.
 
 LVS refuses the estimated wire-load capacitors as ideal elements, so they
 were removed from the input stage's netlist before the first LVS run.
+
+2.7 Hold node kicked by the Zener gate
+--------------------------------------
+
+After a step from 0.15 V to 0.49 V, which turns the N pair on, the Zener
+gate ZG had to slew from VDD down to about 0.8 V on the difference between
+the sense current and IREF. With 0.2 pF it was still moving 3 us later, so
+SP fell by 11 to 22 mV during hold and pulled the floating hold node down
+through the P pair's gates. The held error of that sample was -3.9 mV at
+ff_hot and -2.8 mV at fs_hot with the extracted stage (function bench). A
+PMOS clamp (XMCL) now holds ZG near SP + |Vtp| while the N pair is off,
+returning IREF to VSS so that the P pair's current does not change, and the
+capacitor is halved to 0.1 pF. The Zener loop keeps at least 83 deg of
+phase margin (make zener-loop, schematic), and the spread over the
+staircase is at most 0.79 mV at every corner.
 
 3. Sampler
 ==========
