@@ -53,9 +53,13 @@ crossings: layout
 # trimmed offset and trim steps under mismatch at the skewed corners
 trim-corners: trim-sf_cold trim-fs_hot
 
+# A missed row fails the target, after its figures are printed.
 trim-%: build
-	$(SIGNOFF) sim signoff/pippin.toml trim --corner $* --samples 20 -j 4 --out build/signoff/trim_$* > build/trim_$*.log 2>&1
-	grep -E '^(trim|row)' build/trim_$*.log
+	@status=0; \
+	$(SIGNOFF) sim signoff/pippin.toml trim --corner $* --samples 20 -j 4 --out build/signoff/trim_$* \
+	  > build/trim_$*.log 2>&1 || status=$$?; \
+	grep -E '^(trim|row)' build/trim_$*.log; \
+	exit $$status
 
 # The split deck is no row of the specification, so it gets a configuration
 # of its own in build/, on top of the macro's.
