@@ -47,8 +47,9 @@ the bench or run that covers the case, or says that it is still open.
      - serious
      - Untrimmed sigma held near 1.2 mV by pair area. A gm-replica unit
        current is preferred.
-     - Trim bench over the 20 seeds. The first cut uses a fixed unit
-       current, so the gm replica is still open (signoff/pending).
+     - Trim bench over the 20 seeds, whose checks at -20 C and 85 C
+       measure the drift. The unit became a fixed fraction of the tail
+       current instead of a gm replica (R11, R12).
    * - R4
      - A 0.7 mV step with a steered DAC covers only 10.85 mV. No code gives
        zero. One conversion a code is fragile on a tester.
@@ -218,7 +219,7 @@ read. Each case below is a failing case with its figure from that run.
        over 20 seeds.
      - serious
      - Sinks lengthened for sigma, unit and reference of one width.
-     - Project rows trim_range, trim_step, trim_max_step and
+     - Project rows trim_range, trim_step, trim_largest_step and
        trim_monotonic.
    * - F5
      - No run measured gm flatness under mismatch, although the Zener
@@ -231,7 +232,8 @@ read. Each case below is a failing case with its figure from that run.
        at 0.9 V, 1.62 V, -20 C is 0.17 at sf.
      - serious
      - Trim bench with 20 seeds at sf_cold and fs_hot outside CI.
-     - make trim-corners, figures in the datasheet.
+     - make trim-corners, figures in the datasheet. At sf_cold two of 20
+       seeds miss 1.5 mV (worst 1.70 mV), listed in signoff/pending.
    * - F7
      - Supply current 12.25 uA at tt against the 12 uA stretch goal.
      - minor

@@ -1,6 +1,6 @@
 # Pippin-hold
 
-Pippin-hold is a sample-and-hold hard macro for the 10-bit SAR ADC of a wearable ECG and PPG chip on SKY130. It tracks a rail-to-rail input from 0.15 V to VDD - 0.15 V at 1.62 to 1.98 V and -20 to 85 C, and hands the converter's 2 pF DAC a sample settled to 1 mV within 3 us, drawing about 12 uA. The hold buffer has a constant-gm rail-to-rail input stage in which an electronic Zener between the tails of the complementary pairs holds the sum of their gate-source voltages, and so the total gm, fixed across the common-mode range.
+Pippin-hold is a sample-and-hold hard macro for the 10-bit SAR ADC of a wearable ECG and PPG chip on SKY130. It tracks a rail-to-rail input from 0.15 V to VDD - 0.15 V at 1.62 to 1.98 V and -20 to 85 C, and hands the converter's 2 pF DAC a sample settled to 1 mV within 3 us, drawing 11.7 uA at typical. The hold buffer has a constant-gm rail-to-rail input stage in which an electronic Zener between the tails of the complementary pairs holds the sum of their gate-source voltages, and so the total gm, fixed across the common-mode range.
 
 ```
  CLK ──► clock buffer ──► bootstrap ──┐ gate
@@ -16,30 +16,43 @@ Pippin-hold is a sample-and-hold hard macro for the 10-bit SAR ADC of a wearable
 
 ## Results
 
-The figures below come from one `signoff run signoff/pippin.toml` on the schematic netlists (no block is drawn yet), with the worst corner of each row. Mismatch rows use 20 fixed seeds at tt. The full datasheet is doc/datasheet.rst.
+The figures below come from `signoff run signoff/pippin.toml` as .ci/run runs it, with the worst corner of each row. Every bench simulates the input stage extracted from its Magic layout (capacitance only) and every other block from its schematic. The trimmed-offset figures at sf_cold and fs_hot come from `make trim-corners` on the same netlists, outside CI. Mismatch rows use 20 fixed seeds. The full datasheet is doc/datasheet.rst.
 
-| Row | Limit | Worst | Corner | Source |
+| Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| gm_flatness | at most 15 % | 7.85 % | tt | schematic, gm bench |
-| settling | at most 1 mV | 0.004 mV | fs_hot | schematic, settle bench |
-| settle_history (project row) | at most 1 mV | 0.18 mV | sf_cold | schematic, settle bench |
-| phase_margin | at least 55 deg | 57.2 deg | sf_cold | schematic, loop bench |
-| offset_trimmed | at most 1.5 mV | 0.68 mV | tt, 20 seeds | schematic, trim bench |
-| droop | at most 0.5 mV | 0.0025 mV | ff_hot | schematic, droop bench |
-| supply_current | at most 20 uA | 12.25 uA | tt | schematic, current bench |
-| function_typical | at most 10 mV | 0.46 mV | tt | schematic, function bench |
-| function_corners | at most 10 mV | 2.93 mV | fs_hot | schematic, function bench |
-| startup | at most 10 mV | 0.40 mV | ff_hot | schematic, startup bench |
-| bootstrap_stress (project row) | at most 1.98 V | 1.86 V | ff_hot | schematic, sampler_stress bench |
-| bootstrap_stress_thick (project row) | at most 5.5 V | 3.63 V | ff_hot | schematic, sampler_stress bench |
+| gm_flatness | at most 15 % | 10.25 % | ss_cold | gm |
+| settling | at most 1 mV | 0.087 mV | sf_cold | settle |
+| phase_margin | at least 55 deg | 60.3 deg | fs_hot | loop |
+| offset_trimmed | at most 1.5 mV | 0.84 mV | tt, 20 seeds | trim |
+| droop | at most 0.5 mV | 0.0087 mV | ff_hot | droop |
+| supply_current | at most 20 uA | 11.72 uA | tt | current |
+| function_typical | at most 10 mV | 0.53 mV | tt | function |
+| function_corners | at most 10 mV | 1.48 mV | fs_hot | function |
+| startup | at most 10 mV | 0.74 mV | fs_hot | startup |
 | sndr | at least 58 dB | not measured | | model not built |
-| model_match | at most 1 mV | not measured | | model and layout not built |
-| gm_flatness_stretch | at most 8 % | 7.85 % | tt | schematic, met |
-| supply_current_stretch | at most 12 uA | 12.25 uA | tt | schematic, missed |
-| offset_untrimmed_sigma | reported | 2.13 mV | tt, 20 seeds | schematic, trim bench |
-| offset_span | reported | 0.30 to 3.09 mV | tt, 20 seeds | schematic, trim bench |
+| model_match | at most 1 mV | not measured | | model not built |
+| gm_flatness_stretch | at most 8 % | 10.25 %, missed | ss_cold | gm |
+| supply_current_stretch | at most 12 uA | 11.72 uA | tt | current |
+| offset_untrimmed_sigma | reported | 2.01 mV | tt, 20 seeds | trim |
+| offset_span | reported | 0.21 to 5.33 mV | tt, 20 seeds | trim |
 
-The specification asks for settling, phase margin and model match with the extracted input stage. The input stage is not drawn yet, so these rows are judged on the schematic, and the layout stands in signoff/pending with every other part not yet built.
+The project adds the rows below to hold hazards that the specification's rows leave open.
+
+| Row | Limit | Worst | Corner | Bench |
+|---|---|---|---|---|
+| settle_history | at most 1 mV | 0.12 mV | sf_cold | settle |
+| function_spread | at most 1.76 mV | 0.79 mV | fs_hot | function |
+| top_mirror_headroom | at least 0.05 V | 0.095 V | ff_hot | loop |
+| cascode_headroom | at least 0.05 V | 0.139 V | ff_hot | loop |
+| gm_flatness_mismatch | at most 15 % | 12.40 % | tt, 20 seeds | gm |
+| trim_range | at least 6.4 mV | 7.19 mV | ff_hot | trim |
+| trim_step | at most 0.5 mV | 0.473 mV | fs_hot | trim |
+| trim_largest_step | at most 1.75 steps | 1.13 steps | tt, 20 seeds | trim |
+| trim_monotonic | at least 0 steps | 0.76 steps | tt, 20 seeds | trim |
+| bootstrap_stress | at most 1.98 V | 1.86 V | ff_hot | sampler_stress |
+| bootstrap_stress_thick | at most 5.5 V | 3.63 V | ff_hot | sampler_stress |
+
+The drawn input stage has its own configuration, signoff/pippin_inp.toml, in which Magic and KLayout DRC, netgen LVS and the extraction pass, and the extracted stage's gm deviation is at most 10.25 % (ss_cold). That configuration ends in SIGNOFF OPEN, because its row is simulated with the bias mirror from its schematic, and the bias mirror is not drawn. Every open item is listed with its figure in signoff/pending.
 
 ## Use
 
@@ -47,8 +60,14 @@ The sign-off tool `signoff` must be on PATH, with ngspice and the sky130A PDK un
 
 | Command | What it does |
 |---|---|
-| `make` | runs the function bench at tt and prints its figures |
-| `make test` | builds the generated netlist, runs the project's own tests (pytest), then `signoff run` on every configuration in signoff/ |
+| `make` | builds the netlists and the layout, then runs the function bench at tt and prints its figures |
+| `make test` | builds everything, runs the project's own tests (pytest), then `signoff run` on every configuration in signoff/ |
+| `make layout` | draws the input stage in Magic into build/gds/pippin_inp.gds |
+| `make layout-png` | renders the drawn input stage to doc/img/pippin_inp.png |
+| `make crossings` | runs the shortest benches at the crossings of the corner ranges (outside CI) |
+| `make trim-corners` | runs the trim bench with 20 seeds at sf_cold and fs_hot (outside CI) |
+| `make offset-split` | prints the untrimmed offset sigma split between the input pairs, the sinks and the top mirror |
+| `make zener-loop` | prints the phase margin of the Zener regulation loop on a broken copy of the input stage |
 
 `bash .ci/run` installs the Python packages it needs, runs `make test` and prints signoff/pending.
 
@@ -57,9 +76,12 @@ The sign-off tool `signoff` must be on PATH, with ngspice and the sky130A PDK un
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a leaf block, the levels pippin_buf and pippin_sh, and pippin_trim.spice, typed out by tools/trim_netlist.py |
+| layout/ | the Magic script that draws the input stage, and its description |
 | benches/ | ngspice testbenches |
 | measure/ | figure extraction of the gm, loop and held-sample benches |
 | trim/ | the production trim procedure and its command bench |
-| signoff/ | configuration, the copy of the locked limits, and the pending list |
-| tests/ | unit tests, their inputs in tests/cases/ and the planted fault in tests/faults/ |
-| doc/ | datasheet, design review and failure log |
+| signoff/ | the macro's configuration, the drawn input stage's configuration, the copy of the locked limits, and the pending list |
+| runs/ | the crossing corners, run outside CI |
+| tools/ | netlist, layout picture and Zener loop scripts |
+| tests/ | unit tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | datasheet, design review, failure log and the layout picture |

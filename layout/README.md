@@ -16,9 +16,9 @@ The rows are listed below from the bottom up, with their devices from left to ri
 | N pair, lower | substrate, ring at VSS | D, XMSN, XMZN, XMN1, XMN2, D | nfet_01v8_lvt W 1 L 12.5 (XMSN L 15) |
 | N pair, upper | substrate, ring at VSS | D, XMN2, XMN1, XMZN, XMSN, D | as the lower row |
 | P pair | n-well at SP, ring at SP | D, XMZP, XMP1, XMP2, XMP2, XMP1, XMZP, D, XMSH | pfet_01v8_lvt W 5 L 10 (XMSH W 4 L 1) |
-| P tail | n-well at VDD, ring at VDD | D, XMTP1 to XMTP4, XMBP, XMRP, XMTP5 to XMTP8, D | pfet_01v8_lvt W 8 L 2 |
+| P tail | n-well at VDD, ring at VDD | D, XMTP1 to XMTP4, XMBP, XMRP, XMTP5 to XMTP8, D, XMCL | pfet_01v8_lvt W 8 L 2 |
 
-Each input device is split into two fingers of half its width at the same L, and LVS merges them back. The P fingers are placed ABBA with the fingers of the diode PMOS XMZP outside them. The N fingers are narrow, so they are crossed over two rows instead of one long row. The pair devices, the diode NMOS XMZN and the sense device XMSN then each have their centroid at the middle of the two rows. Each Zener diode sits beside the pair device that it copies. The P pair, XMZP and the shunt XMSH share one n-well tied to SP, as in the schematic, and the P tail units sit in their own n-well at VDD.
+Each input device is split into two fingers of half its width at the same L, and LVS merges them back. The P fingers are placed ABBA with the fingers of the diode PMOS XMZP outside them. The N fingers are narrow, so they are crossed over two rows instead of one long row. The pair devices, the diode NMOS XMZN and the sense device XMSN then each have their centroid at the middle of the two rows. Each Zener diode sits beside the pair device that it copies. The P pair, XMZP and the shunt XMSH share one n-well tied to SP, as in the schematic, and the P tail units sit in their own n-well at VDD. The Zener gate clamp XMCL is a tail-sized device at the end of the tail row, outside its dummy.
 
 Every dummy has its gate, source, drain and body on the rail of its well (VSS, SP or VDD), so LVS drops it as shorted.
 
@@ -52,13 +52,13 @@ The planted fault tests/faults/layout_pair_gate_swapped.patch moves the gate of 
 
 ## 4. Results
 
-The figures below come from `signoff run signoff/pippin_inp.toml` on the extracted layout. DRC (Magic and KLayout) reports no violation, LVS matches 29 devices and 10 ports, and the planted fault is caught by LVS.
+The figures below come from `signoff run signoff/pippin_inp.toml` on the extracted layout. DRC (Magic and KLayout) reports no violation, LVS matches every device and port, and the planted fault is caught by LVS.
 
 | Figure | Value |
 |---|---|
-| Cell area (bounding box) | 10,162 um² |
-| Extracted wiring capacitance | 664 fF |
-| Wiring capacitance of SP, ZM, SN, ZG | 292, 102, 70, 54 fF |
+| Cell area (bounding box) | 10,129 um² |
+| Extracted wiring capacitance | 696 fF |
+| Wiring capacitance of SP, ZM, SN, ZG | 303, 102, 64, 55 fF |
 
 Most of the capacitance on SP is the n-well of the P pair, which is tied to SP.
 
