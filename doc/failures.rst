@@ -225,7 +225,16 @@ held-sample and trim measurements took that as a garbled record, so one
 trim sample at 1.98 V and -20 C gave no figure. A repeated time point is
 now read once, keeping the last row, and a time that falls still fails.
 
-4.6 Seeds not comparable across netlist changes
+4.6 Trim sample over its time budget
+------------------------------------
+
+With the extracted input stage and the larger DAC, one trim sample took
+100 s on an idle core at tt, over its 90 s budget. The transient's largest
+step had defaulted to the 10 ns print step. It is now 50 ns, which takes
+the sample to 50 s and moves no conversion of that sample by more than
+14 uV (signoff sim of the trim bench at tt, both settings).
+
+4.7 Seeds not comparable across netlist changes
 -----------------------------------------------
 
 Mismatch draws are handed out in device order, so a change in the device

@@ -39,12 +39,15 @@ N_HEADROOM  = 0.30
 # ------------------------------------------------------------------ timing (s)
 # Each run holds its second conversion. The first hold after the operating
 # point is about 3 mV off, because the op does not set the bootstrap charge.
-# The default reltol of 1e-3 moves the held value by about 0.5 mV.
+# The default reltol of 1e-3 moves the held value by about 0.5 mV. Without
+# an explicit maximum step ngspice caps it at the 10 ns print step. 50 ns
+# halves the run time and moves a held value by at most 14 uV.
 PERIOD      = 10e-6
 TRACK       = 3e-6
 EDGE        = 1e-9
 HOLD_DELAY  = 3e-6
 TRAN_STEP   = 10e-9
+MAX_STEP    = 50e-9
 RECORD_FROM = PERIOD - 0.5e-6
 TRAN_STOP   = PERIOD + TRACK + HOLD_DELAY + 0.2e-6
 RELTOL      = 1e-4
@@ -227,7 +230,7 @@ def convert(session, folder, code, vdd=TRIM_VDD, temp=TRIM_TEMP, vin=TRIM_VIN):
         *levels,
         "reset",
         f"option temp={temp}",
-        f"tran {TRAN_STEP} {TRAN_STOP} {RECORD_FROM}",
+        f"tran {TRAN_STEP} {TRAN_STOP} {RECORD_FROM} {MAX_STEP}",
         f"wrdata {record.name} v(clk) v(vout) v(src) v(vdd)",
         "destroy all",
     ])
