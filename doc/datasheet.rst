@@ -327,7 +327,7 @@ seeds miss 1.5 mV. The item stands in signoff/pending.
      - 1.15
    * - Smallest step, in mean steps
      - 0.76
-     - 0.73
+     - 0.76
    * - P share of gm at 0.9 V, 1.62 V, -20 C
      - 0.16 to 0.20
      - 0.36 to 0.55
