@@ -183,7 +183,7 @@ design review.
      - fs_hot
    * - Largest trim step, in mean steps
      - 1.75 max
-     - 1.13
+     - 1.15
      - tt, 20 seeds
    * - Smallest trim step, in mean steps
      - 0 min
@@ -268,21 +268,21 @@ the process. The unit current is the drain current of one DAC unit.
      - 0.43
    * - ss_cold
      - 0.471
-     - 7.31
+     - 7.30
      - 1.95
-     - 0.043
+     - 0.034
      - 0.31
    * - sf_cold
      - 0.465
      - 7.21
      - 1.98
-     - 0.040
+     - 0.001
      - 0.19
    * - ff_hot
      - 0.464
      - 7.19
      - 1.94
-     - 0.035
+     - 0.027
      - 0.46
    * - fs_hot
      - 0.473

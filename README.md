@@ -47,7 +47,7 @@ The project adds the rows below to hold hazards that the specification's rows le
 | gm_flatness_mismatch | at most 15 % | 12.40 % | tt, 20 seeds | gm |
 | trim_range | at least 6.4 mV | 7.19 mV | ff_hot | trim |
 | trim_step | at most 0.5 mV | 0.473 mV | fs_hot | trim |
-| trim_largest_step | at most 1.75 steps | 1.13 steps | tt, 20 seeds | trim |
+| trim_largest_step | at most 1.75 steps | 1.15 steps | tt, 20 seeds | trim |
 | trim_monotonic | at least 0 steps | 0.76 steps | tt, 20 seeds | trim |
 | bootstrap_stress | at most 1.98 V | 1.86 V | ff_hot | sampler_stress |
 | bootstrap_stress_thick | at most 5.5 V | 3.63 V | ff_hot | sampler_stress |
