@@ -199,6 +199,13 @@ echo "share_gmn = $&gmn"
 
 # ------------------------------------------------------------------ runs
 
+def confirm_temperature(reply, temp, what):
+    """Fail unless the one analysis in reply ran at temp, since reset restores the deck's own."""
+    temperatures = analysis_temperatures(reply)
+    if len(temperatures) != 1 or abs(temperatures[0] - temp) > 1e-6:
+        raise BenchError(f"{what}: ran at {temperatures} C, not {temp} C")
+
+
 def unit_current(session):
     """Current in nA of one MSB unit sink at the trim conditions."""
     reply = session.run([
@@ -210,9 +217,7 @@ def unit_current(session):
         f"print @{UNIT_DEVICE}[id]",
         "destroy all",
     ])
-    temperatures = analysis_temperatures(reply)
-    if len(temperatures) != 1 or abs(temperatures[0] - TRIM_TEMP) > 1e-6:
-        raise BenchError(f"unit current: ran at {temperatures} C, not {TRIM_TEMP} C")
+    confirm_temperature(reply, TRIM_TEMP, "unit current")
     current = unit_current_na(reply, UNIT_DEVICE)
     session.log.write(f"## unit current {current:.4f} nA\n")
     return current
@@ -235,10 +240,7 @@ def convert(session, folder, code, vdd=TRIM_VDD, temp=TRIM_TEMP, vin=TRIM_VIN):
         "destroy all",
     ])
 
-    # reset restores the deck's own temperature, so confirm the one that ran
-    temperatures = analysis_temperatures(reply)
-    if len(temperatures) != 1 or abs(temperatures[0] - temp) > 1e-6:
-        raise BenchError(f"code {code}: ran at {temperatures} C, not {temp} C")
+    confirm_temperature(reply, temp, f"code {code}")
     supply = read_columns(record, ["v(vdd)"])["v(vdd)"]
     if abs(supply.mean() - vdd) > 1e-6:
         raise BenchError(f"code {code}: supply {supply.mean():.4f} V, not {vdd} V")
