@@ -39,8 +39,9 @@ SUPPLY_SETTLED = 0.99
 
 def read_record(path, names):
     """Return a dict of columns, with a time scale that rises."""
+    columns = read_table(path, names)
     try:
-        return drop_repeated_times(read_table(path, names))
+        return drop_repeated_times(columns)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
 

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from trim.bench import UNIT_DEVICE
-from trim.measure import (MeasurementError, file_offset_mv, held_offset_mv, printed_value,
+from trim.measure import (MeasureError, file_offset_mv, held_offset_mv, printed_value,
                           unit_current_na, waveform_offset_mv)
 from trim.procedure import CODES, TrimError, code_bits, pick_code, span_mv, worst_mv
 
@@ -71,13 +71,13 @@ def test_waveform_edge_and_delay():
     "no_such_file.txt",
 ])
 def test_bad_files(name):
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasureError):
         file_offset_mv(CASES / name)
 
 
 @pytest.mark.parametrize("vout, vin", [(None, 0.9), ("0.9x", 0.9), (math.nan, 0.9), (0.9, math.inf)])
 def test_bad_values(vout, vin):
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasureError):
         held_offset_mv(vout, vin)
 
 
@@ -85,13 +85,13 @@ def test_bad_waveforms():
     time = np.linspace(0, 10e-6, 101)
     clk = np.where(time < 4e-6, 1.8, 0.0)
     vout = np.full_like(time, 0.9)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasureError):
         waveform_offset_mv(time, clk, None, vout)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasureError):
         waveform_offset_mv(time[:3], clk[:3], vout[:3], vout[:3])
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasureError):
         waveform_offset_mv(time, clk, vout[:-1], vout)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasureError):
         waveform_offset_mv(time[::-1], clk, vout, vout)
 
 
@@ -117,7 +117,7 @@ def test_printed_value_ignores_case_and_echo():
     [],
 ])
 def test_unit_current_rejects(reply):
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasureError):
         unit_current_na(reply, UNIT_DEVICE)
 
 

@@ -9,7 +9,8 @@ import sys
 import time
 from pathlib import Path
 
-from trim.measure import file_offset_mv, read_columns, unit_current_na
+from measure.table import read_table
+from trim.measure import file_offset_mv, unit_current_na
 from trim.procedure import CODES, code_bits, pick_code, span_mv, worst_mv
 from trim.spice import FAILURE, Session, SimulationError, analysis_temperatures
 
@@ -241,7 +242,7 @@ def convert(session, folder, code, vdd=TRIM_VDD, temp=TRIM_TEMP, vin=TRIM_VIN):
     ])
 
     confirm_temperature(reply, temp, f"code {code}")
-    supply = read_columns(record, ["v(vdd)"])["v(vdd)"]
+    supply = read_table(record, ["v(vdd)"])["v(vdd)"]
     if abs(supply.mean() - vdd) > 1e-6:
         raise BenchError(f"code {code}: supply {supply.mean():.4f} V, not {vdd} V")
 

@@ -3,19 +3,14 @@
 # ------------------------------------------------------------------------------
 
 import math
-from pathlib import Path
 
 import numpy as np
 
-from measure.table import MeasureError, drop_repeated_times
+from measure.table import MeasureError, drop_repeated_times, read_table
 
 HOLD_DELAY_S = 3e-6
 MIN_CLOCK_SWING_V = 0.5
 MIN_POINTS = 4
-
-
-class MeasurementError(ValueError):
-    pass
 
 
 # ------------------------------------------------------------------ values
@@ -24,9 +19,9 @@ def _finite(value, name):
     try:
         number = float(value)
     except (TypeError, ValueError):
-        raise MeasurementError(f"{name} is not a number: {value!r}") from None
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
     if not math.isfinite(number):
-        raise MeasurementError(f"{name} is not finite: {number}")
+        raise MeasureError(f"{name} is not finite: {number}")
     return number
 
 
@@ -44,7 +39,7 @@ def printed_value(reply, name):
         if equals and label.strip().lower() == wanted:
             values.append(value.strip())
     if len(values) != 1:
-        raise MeasurementError(f"{name} printed {len(values)} times, once expected")
+        raise MeasureError(f"{name} printed {len(values)} times, once expected")
     return _finite(values[0], name)
 
 
@@ -52,7 +47,7 @@ def unit_current_na(reply, device):
     """Drain current in nA of one unit sink, from `print @device[id]` after an op."""
     current = printed_value(reply, f"@{device}[id]")
     if current <= 0:
-        raise MeasurementError(f"{device} carries {current:.4g} A, not a sink current")
+        raise MeasureError(f"{device} carries {current:.4g} A, not a sink current")
     return 1e9 * current
 
 
@@ -60,15 +55,15 @@ def unit_current_na(reply, device):
 
 def _trace(values, name):
     if values is None:
-        raise MeasurementError(f"{name} is missing")
+        raise MeasureError(f"{name} is missing")
     try:
         array = np.asarray(values, dtype=float)
     except (TypeError, ValueError):
-        raise MeasurementError(f"{name} holds values that are not numbers") from None
+        raise MeasureError(f"{name} holds values that are not numbers") from None
     if array.ndim != 1 or array.size < MIN_POINTS:
-        raise MeasurementError(f"{name} has {array.size} points, at least {MIN_POINTS} are needed")
+        raise MeasureError(f"{name} has {array.size} points, at least {MIN_POINTS} are needed")
     if not np.all(np.isfinite(array)):
-        raise MeasurementError(f"{name} holds values that are not finite")
+        raise MeasureError(f"{name} holds values that are not finite")
     return array
 
 
@@ -88,55 +83,28 @@ def waveform_offset_mv(time, clk, vout, vin, delay=HOLD_DELAY_S, threshold=None)
     time = _trace(time, "time")
     traces = [_trace(trace, name) for trace, name in ((clk, "CLK"), (vout, "VOUT"), (vin, "VIN"))]
     if any(trace.size != time.size for trace in traces):
-        raise MeasurementError("time, CLK, VOUT and VIN differ in length")
-    try:
-        record = drop_repeated_times(dict(zip(("time", "clk", "vout", "vin"), (time, *traces))))
-    except MeasureError as error:
-        raise MeasurementError(str(error)) from None
+        raise MeasureError("time, CLK, VOUT and VIN differ in length")
+    record = drop_repeated_times(dict(zip(("time", "clk", "vout", "vin"), (time, *traces))))
     time, clk, vout, vin = (record[name] for name in ("time", "clk", "vout", "vin"))
 
     if threshold is None:
         if clk.max() - clk.min() < MIN_CLOCK_SWING_V:
-            raise MeasurementError(f"CLK swings {clk.max() - clk.min():.3f} V, no clock edge")
+            raise MeasureError(f"CLK swings {clk.max() - clk.min():.3f} V, no clock edge")
         threshold = 0.5 * (clk.max() + clk.min())
     edges = falling_edges(time, clk, threshold)
     if edges.size == 0:
-        raise MeasurementError("no falling CLK edge in the record")
+        raise MeasureError("no falling CLK edge in the record")
 
     instant = edges[0] + delay
     if instant > time[-1]:
-        raise MeasurementError(
+        raise MeasureError(
             f"record ends at {time[-1]:.4g} s, before the sample at {instant:.4g} s")
     return held_offset_mv(np.interp(instant, time, vout), np.interp(instant, time, vin))
 
 
 # ------------------------------------------------------------------ ngspice wrdata files
 
-def read_columns(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise MeasurementError(f"{path} is empty")
-
-    header = [name.lower() for name in lines[0]]
-    wanted = [name.lower() for name in names]
-    missing = [name for name in wanted if name not in header]
-    if missing:
-        raise MeasurementError(f"{path} has no column {', '.join(missing)}")
-    body = lines[1:]
-    if len(body) < MIN_POINTS or any(len(row) != len(header) for row in body):
-        raise MeasurementError(f"{path} is short or ragged")
-    try:
-        rows = np.array([[float(field) for field in row] for row in body], dtype=float)
-    except ValueError:
-        raise MeasurementError(f"{path} holds a field that is not a number") from None
-    return {name: rows[:, header.index(name.lower())] for name in names}
-
-
 def file_offset_mv(path, time="time", clk="v(clk)", vout="v(vout)", vin="v(src)",
                    delay=HOLD_DELAY_S):
-    columns = read_columns(path, [time, clk, vout, vin])
+    columns = read_table(path, [time, clk, vout, vin], min_rows=MIN_POINTS)
     return waveform_offset_mv(columns[time], columns[clk], columns[vout], columns[vin], delay)
