@@ -6,7 +6,8 @@
 
 Every file there except the deliberately garbled ones is written by this
 script; run it from the project root after changing a case. It also writes
-the repeated and falling time-point variants of one trim conversion record.
+the repeated and falling time-point variants of one trim conversion record,
+and the tester logs tests/cases/trim/log_*.csv.
 """
 
 from pathlib import Path
@@ -139,8 +140,74 @@ def time_point_cases():
     repeat_row(trim / "conversion_plus_2p3.txt", trim / "conversion_time_falls.txt", 13.001e-6, swap=True)
 
 
+# ------------------------------------------------------------------------------
+# tester logs of the production trim
+# ------------------------------------------------------------------------------
+
+CODES = 32
+SPREAD = (0.5, -0.5)
+
+
+def sweep(untrimmed, step, carry=0.0, carry_code=24):
+    """Mean held offset of each code, a ramp with one carry step off by `carry`."""
+    return [untrimmed + step * (code - 15.5) + carry * (code >= carry_code) for code in range(CODES)]
+
+
+def log_lines(means, count):
+    """Conversions that alternate 0.5 mV either side of each mean, codes in order."""
+    return [(code, mean + SPREAD[k % 2]) for code, mean in enumerate(means) for k in range(count)]
+
+
+def write_log(path, rows, header="code,offset_mv"):
+    path.write_text("\n".join([header] + [f"{code},{offset:.6f}" for code, offset in rows]) + "\n")
+
+
+def replace_line(rows, index, text):
+    lines = [f"{code},{offset:.6f}" for code, offset in rows]
+    lines[index] = text
+    return lines
+
+
+def trim_log_cases():
+    trim = HERE / "trim"
+
+    # known answers, the carry at code 24 adds a tenth of a millivolt in the
+    # direction of the ramp
+    negative = log_lines(sweep(-2.3, 0.42, 0.1), 16)
+    write_log(trim / "log_negative.csv", negative)
+    write_log(trim / "log_positive.csv", log_lines(sweep(2.3, 0.42, 0.1), 16))
+    write_log(trim / "log_falling.csv", log_lines(sweep(2.3, -0.42, -0.1), 16))
+    write_log(trim / "log_tie.csv", log_lines(sweep(0.0, 0.5), 16))
+
+    # the negative log with its lines shuffled
+    order = np.random.default_rng(7).permutation(len(negative))
+    write_log(trim / "log_shuffled.csv", [negative[k] for k in order])
+
+    # one conversion a code, each with one fault
+    single = log_lines(sweep(2.3, 0.42), 1)
+    (trim / "log_empty.csv").write_text("")
+    write_log(trim / "log_header_only.csv", [])
+    write_log(trim / "log_header_swapped.csv", single, header="offset_mv,code")
+    write_log(trim / "log_missing_code.csv", single[:7] + single[8:])
+    few = log_lines(sweep(2.3, 0.42), 16)
+    write_log(trim / "log_few.csv", few[:9 * 16] + few[9 * 16 + 1:])
+    faults = {
+        "garbled": "12,0.3l",
+        "columns": "12,0.31,0.29",
+        "code_32": "32,0.31",
+        "code_minus_1": "-1,0.31",
+        "code_3p5": "3.5,0.31",
+        "nan": "12,nan",
+        "inf": "12,inf",
+    }
+    for name, text in faults.items():
+        lines = replace_line(single, 12, text)
+        (trim / f"log_{name}.csv").write_text("\n".join(["code,offset_mv"] + lines) + "\n")
+
+
 if __name__ == "__main__":
     held_cases()
     loop_cases()
     headroom_cases()
     time_point_cases()
+    trim_log_cases()

@@ -78,8 +78,8 @@ The sign-off tool `signoff` must be on PATH, with ngspice and the sky130A PDK un
 | spice/ | one hand-written subcircuit a leaf block, the levels pippin_buf and pippin_sh, and pippin_trim.spice, typed out by tools/trim_netlist.py |
 | layout/ | the Magic script that draws the input stage, and its description |
 | benches/ | ngspice testbenches |
-| measure/ | figure extraction of the gm, loop and held-sample benches |
-| trim/ | the production trim procedure and its command bench |
+| measure/ | figure extraction of the gm, loop and held-sample benches, and the table reader that trim/ shares |
+| trim/ | the production trim procedure, its tester command and its command bench |
 | signoff/ | the macro's configuration, the drawn input stage's configuration, the copy of the locked limits, and the pending list |
 | runs/ | the crossing corners, run outside CI |
 | tools/ | netlist, layout picture and Zener loop scripts |

@@ -8,7 +8,62 @@ The tester applies each of the 32 codes in turn on TRIM4..TRIM0 (offset binary, 
 
 The clock is the one used in operation (100 kHz, CLK high for 3 us). It must run for at least one period at each code before that code's conversions are taken.
 
-## 2. Inputs and outputs
+## 2. Production command
+
+The tester runs the procedure on its own log of conversions.
+
+    python3 -m trim.production LOG OUTPUT [--count N]
+
+It averages the first N conversions at each code (16 by default), picks the code through `trim.pick_code` and writes the result to OUTPUT. The result is also printed on standard output. A code with fewer than N conversions fails the run, and conversions beyond N are not used.
+
+### 2.1 Log
+
+The log is a comma-separated file with the header line `code,offset_mv` and one line a conversion below it. The code is a whole number from 0 to 31 and the held offset is in mV. Codes may appear in any order, and the conversions of one code are taken in the order of the file. Blank lines and spaces around a field are ignored. An example is given below.
+
+    code,offset_mv
+    0,-8.310
+    0,-9.310
+    1,-7.890
+
+### 2.2 Result
+
+OUTPUT holds one `name = value` line for each figure below, in this order, with the figures in mV and in mean steps printed to six decimals.
+
+| Name | Unit | Description |
+|---|---|---|
+| code | | code to program |
+| trimmed_mv | mV | mean held offset at the chosen code, signed |
+| step_mv | mV | mean step over the sweep, signed |
+| untrimmed_mv | mV | mean of codes 15 and 16, signed |
+| largest_step | | largest step, in mean steps |
+| smallest_step | | smallest step, in mean steps |
+| conversions | | conversions averaged at each code |
+
+The result is written to a temporary file in the folder of OUTPUT and renamed into place, so OUTPUT is never left half written.
+
+### 2.3 Errors
+
+The command exits with status 1 and one line on standard error, and writes nothing, in each of the cases below.
+
+| Case | Example |
+|---|---|
+| missing, unreadable or empty log | |
+| header other than `code,offset_mv` | `offset_mv,code` |
+| header without a conversion | |
+| line with other than two fields | `12,0.31,0.29` |
+| field that is not a number | `12,0.3l` |
+| offset that is not finite | `12,nan`, `12,inf` |
+| code outside 0 to 31 or not whole | `32`, `-1`, `3.5` |
+| code with no conversion, or with fewer than N | |
+| count below 1 | `--count 0` |
+| held offset that does not move with the code | |
+| OUTPUT in a folder that does not exist, or not writable | |
+
+A command line that cannot be parsed exits with status 2 and a usage message.
+
+A failed run leaves an existing OUTPUT exactly as it was, which can be the result of an earlier part. The tester must therefore act on the exit status and never on the presence of OUTPUT.
+
+## 3. Procedure functions
 
 The procedure is `trim.pick_code(conversions, count)`. Its inputs and results are listed below.
 
@@ -28,7 +83,9 @@ The procedure is `trim.pick_code(conversions, count)`. Its inputs and results ar
 
 The held offset of one conversion comes from `trim.held_offset_mv(vout, vin)` for sampled values, or from `trim.waveform_offset_mv(time, clk, vout, vin)` for a recorded waveform, which uses the first falling CLK edge in the record and the middle of the clock swing as threshold. Every function raises an error on missing, short, garbled or non-finite input, and the procedure raises one when a code is missing, has fewer than count conversions, or when the offset does not move with the code.
 
-## 3. Limits
+Waveform records and the tester log are read by `measure.table`, the reader that the other benches use. `read_table` reads ngspice wrdata files and `read_csv` reads comma-separated logs, and both apply the same checks to every file: a missing or empty file, too few rows, a row of another length than the header, a field that is not a number and a value that is not finite are errors. Column names match the header in any case.
+
+## 4. Limits
 
 The trim is designed to meet the values below. The step and range hold with nominal devices at every corner, with the sweep at 1.8 V and 27 C. The step figures hold for every one of 20 mismatch samples at tt, and the held offset for every sample as well.
 
@@ -42,7 +99,7 @@ The trim is designed to meet the values below. The step and range hold with nomi
 
 The range covers three sigma of the untrimmed offset (2.1 mV). Each unit is one nfet_01v8 of W 2 um and L 8 um, mirrored from 34 copies of the same device fed by a quarter of a bias unit, so the unit is a fixed fraction of the input tail current and the step follows the Zener-held gm across process.
 
-## 4. Simulation bench
+## 5. Simulation bench
 
 The sign-off command bench `python3 -m trim.bench` runs the procedure on the transistor netlist, once for each corner and mismatch sample, in one ngspice session. It first takes the unit current from an operating point, then sweeps the 32 codes at 0.9 V, 1.8 V and 27 C with one conversion a code, picks the code, and then holds the offset with that code at each combination of 1.62 V and 1.98 V with -20 C and 85 C, and at VIN 0.15 V and VDD - 0.15 V at 1.8 V and 27 C. These conditions are fixed, and the corner sets only the process and the mismatch sample. A second, short session gives the P pair's share of the input-stage gm. Each conversion is preceded by one full clock period from the operating point, because the first hold after the operating point differs from the settled one by about 3 mV.
 
