@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# tests/cases/make_cases.py  writes the held and loop test records
+# tests/cases/make_cases.py  writes the held, acquisition and loop records
 # ------------------------------------------------------------------------------
-"""Types out the records in tests/cases/held and tests/cases/loop.
+"""Types out the records in tests/cases/held, acquisition and loop.
 
 Every file there except the deliberately garbled ones is written by this
 script; run it from the project root after changing a case. It also writes
@@ -85,6 +85,97 @@ def held_cases():
           {"time": time, "clk": clock(time), "vsrc": vsrc, "vout": vout, "vdd": vdd})
 
 
+# ------------------------------------------------------------------------------
+# acquisition records
+# ------------------------------------------------------------------------------
+
+LEADS = (3.0, 2.5, 2.0, 1.75, 1.5, 1.25, 1.0, 0.75, 0.5)
+
+
+def acquisition_plan(rise, fall, leads=LEADS, high_reference=True):
+    """Periods as (step leads in us or None, held error against the source).
+
+    rise and fall are the held errors against the reference at each lead.
+    The references are 0.5 mV low (0.15 V) and 0.35 mV low (top level), and
+    the first hold, 90 mV off, is the warm-up.
+    """
+    low_error, high_error = -0.5e-3, -0.35e-3
+    plan = [(None, 90e-3), (None, -0.4e-3), (None, low_error), (leads[0], high_error + rise[0])]
+    if high_reference:
+        plan += [(None, -0.3e-3), (None, high_error)]
+    plan.append((leads[0], low_error + fall[0]))
+    for lead, up, down in zip(leads[1:], rise[1:], fall[1:]):
+        plan += [(lead, high_error + up), (lead, low_error + down)]
+    return plan
+
+
+def acquisition_record(plan, vdd=1.8, top=None, stop=None):
+    """Clock, source and output of the acquisition bench for one plan.
+
+    The source starts at 0.15 V and each step, 1 ns long, flips it to the
+    other level, so three leads in one period give three steps. The output holds the source plus the period's error from
+    the falling edge, and the clock overshoots by 30 mV after each rise.
+    """
+    low, high = 0.15, (vdd - 0.15 if top is None else top)
+    stop = len(plan) * PERIOD if stop is None else stop
+    corners_t, corners_v, level, hold_levels = [0.0], [low], low, []
+    for number, (leads, _) in enumerate(plan):
+        for lead in sorted(np.atleast_1d(leads if leads is not None else []), reverse=True):
+            start = number * PERIOD + FALL - lead * 1e-6
+            other = high if level == low else low
+            corners_t += [start, start + 1e-9]
+            corners_v += [level, other]
+            level = other
+        hold_levels.append(level)
+
+    time = np.unique(np.concatenate([grid(stop), corners_t[1:]]))
+    time = time[time <= stop]
+    vsrc = np.interp(time, corners_t, corners_v)
+    period = np.minimum((time // PERIOD).astype(int), len(plan) - 1)
+    in_hold = np.mod(time, PERIOD) >= FALL
+    errors = np.array([error for _, error in plan])
+    vout = np.where(in_hold, np.array(hold_levels)[period] + errors[period], vsrc)
+    phase = np.mod(time, PERIOD)
+    clk = np.where(phase < FALL, vdd, 0.0) + np.where((phase > 0) & (phase <= 1.5e-9), 0.03, 0.0)
+    return {"time": time, "clk": clk, "vsrc": vsrc, "vout": vout}
+
+
+def acquisition_cases():
+    folder = HERE / "acquisition"
+    folder.mkdir(exist_ok=True)
+
+    # rise 1.25 us, fall 1.0 us; the rise passes again at 0.75 us, and at
+    # 1.5 us it is 1.2 mV off the source but 0.85 mV off the reference
+    rise = [0.1e-3, 0.2e-3, 0.3e-3, 0.6e-3, -0.85e-3, 0.9e-3, 3.0e-3, 0.8e-3, 40e-3]
+    fall = [-0.05e-3, -0.1e-3, -0.2e-3, -0.3e-3, -0.4e-3, -0.6e-3, -0.95e-3, -4e-3, -12e-3]
+    write(folder / "rise_worse.txt", acquisition_record(acquisition_plan(rise, fall)))
+
+    # at 1.62 V: rise 1.0 us, fall 1.75 us
+    rise = [0.1e-3, 0.1e-3, 0.2e-3, 0.3e-3, 0.5e-3, 0.7e-3, 0.9e-3, 2.5e-3, 30e-3]
+    fall = [-0.05e-3, -0.1e-3, 0.2e-3, 0.95e-3, -1.1e-3, -2e-3, -3e-3, -8e-3, -15e-3]
+    write(folder / "fall_worse.txt", acquisition_record(acquisition_plan(rise, fall), vdd=1.62))
+
+    # not bracketed: the longest rise misses, or every fall passes
+    passing = [0.1e-3] * 9
+    rise = [1.5e-3, 0.5e-3, 0.3e-3, 0.3e-3, 0.3e-3, 0.3e-3, 2e-3, 5e-3, 30e-3]
+    fall = [-0.1e-3, -0.1e-3, -0.2e-3, -0.3e-3, -0.4e-3, -0.6e-3, -1.5e-3, -4e-3, -12e-3]
+    write(folder / "longest_misses.txt", acquisition_record(acquisition_plan(rise, fall)))
+    rise = [0.1e-3, 0.2e-3, 0.3e-3, 0.6e-3, 0.7e-3, 0.9e-3, 3.0e-3, 5e-3, 40e-3]
+    write(folder / "shortest_passes.txt", acquisition_record(acquisition_plan(rise, passing)))
+
+    # faulty records: a top level fixed at 1.45 V, no reference at the top
+    # level, the record ending 1 us into a hold, three steps in one period
+    rise = [0.1e-3, 0.2e-3, 0.3e-3, 0.6e-3, 0.7e-3, 0.9e-3, 3.0e-3, 5e-3, 40e-3]
+    fall = [-0.1e-3, -0.1e-3, -0.2e-3, -0.3e-3, -0.4e-3, -0.6e-3, -1.5e-3, -4e-3, -12e-3]
+    plan = acquisition_plan(rise, fall)
+    write(folder / "fixed_top.txt", acquisition_record(plan, top=1.45))
+    write(folder / "no_top_reference.txt",
+          acquisition_record(acquisition_plan(rise, fall, high_reference=False)))
+    write(folder / "short.txt", acquisition_record(plan, stop=(len(plan) - 1) * PERIOD + FALL + 1e-6))
+    plan[12] = ((1.75, 1.5, 1.25), plan[12][1])
+    write(folder / "three_steps.txt", acquisition_record(plan))
+
+
 def loop_cases():
     folder = HERE / "loop"
     frequency = np.logspace(1, 8, 281)
@@ -141,6 +232,7 @@ def time_point_cases():
 
 if __name__ == "__main__":
     held_cases()
+    acquisition_cases()
     loop_cases()
     headroom_cases()
     time_point_cases()
