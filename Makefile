@@ -34,6 +34,13 @@ build/gds/pippin_inp.gds: layout/pippin_inp.tcl
 layout-png: build/gds/pippin_inp.gds tools/layout_png.py
 	$(PYTHON) tools/layout_png.py build/gds/pippin_inp.gds doc/img/pippin_inp.png
 
+# ---------------------------------------------------------------- datasheet plots
+PLOT_RUN ?= build/signoff/pippin
+
+.PHONY: plots
+plots: layout-png
+	$(PYTHON) tools/plots.py $(PLOT_RUN) doc/img
+
 # ---------------------------------------------------------------- checks
 test: build unit signoff
 

@@ -1,0 +1,134 @@
+# ------------------------------------------------------------------------------
+# tests/test_plots.py  record parsing of the datasheet plots
+# ------------------------------------------------------------------------------
+
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tools import plots
+from tools.plots import PlotError, Values, chosen_code, read_spectrum, read_trim_log
+
+CASES = Path(__file__).parent / "cases" / "plots"
+
+
+# ------------------------------------------------------------------ trim.log
+
+# The checks at other supplies, temperatures and inputs repeat code 17 with
+# offsets far from the sweep's, so reading one of them moves code 17.
+def test_trim_sweep_read_from_log():
+    offsets = read_trim_log(CASES / "trim_sweep.log")
+    assert len(offsets) == 32
+    assert offsets[0] == pytest.approx(-0.6 - 0.466 * 15.5, abs=1e-4)
+    assert offsets[31] == pytest.approx(-0.6 + 0.466 * 15.5, abs=1e-4)
+    assert offsets[17] == pytest.approx(0.099, abs=1e-4)
+    assert np.all(np.diff(offsets) > 0)
+
+
+def test_chosen_code_is_nearest_zero():
+    assert chosen_code(read_trim_log(CASES / "trim_sweep.log")) == 17
+
+
+def test_chosen_code_follows_the_sign_of_the_step():
+    falling = [-value for value in read_trim_log(CASES / "trim_sweep.log")]
+    assert chosen_code(falling) == 17
+    assert chosen_code(falling[::-1]) == 14
+
+
+@pytest.mark.parametrize("name, words", [
+    ("trim_garbled.log", "line 38"),
+    ("trim_code_missing.log", "code 9"),
+    ("no_such.log", "no_such.log"),
+])
+def test_bad_trim_log_fails(name, words):
+    with pytest.raises(PlotError, match=words):
+        read_trim_log(CASES / name)
+
+
+# ------------------------------------------------------------------ values.csv
+
+@pytest.mark.parametrize("name", ["values_worst_last.csv", "values_worst_first.csv"])
+def test_worst_corner_is_lowest_margin(name):
+    worst = Values(CASES / name).worst_corner("phase_margin")
+    assert worst["where"] == "fs_hot"
+    assert worst["value"] == pytest.approx(60.33)
+
+
+def test_worst_corner_leaves_samples_out():
+    assert Values(CASES / "values_sample_lowest.csv").worst_corner("gm_flatness_mismatch")["where"] == "ss_cold"
+
+
+def test_figure_and_source():
+    values = Values(CASES / "values_worst_last.csv")
+    assert values.entry("sndr", "tt")["value"] == pytest.approx(72.55)
+    assert values.source("phase_margin", "tt") == "schematic with extracted input stage"
+    assert Values(CASES / "values_worst_first.csv").source("phase_margin", "tt") == "schematic"
+
+
+@pytest.mark.parametrize("row, where", [("sndr", "ff_hot"), ("settling", "tt")])
+def test_missing_figure_fails(row, where):
+    with pytest.raises(PlotError, match=f"values_worst_last.csv: no figure of row {row}"):
+        Values(CASES / "values_worst_last.csv").entry(row, where)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("values_garbled.csv", "line 3"),
+    ("spectrum_tone11.txt", "header"),
+    ("no_such.csv", "no_such.csv"),
+])
+def test_bad_values_fail(name, words):
+    with pytest.raises(PlotError, match=words):
+        Values(CASES / name)
+
+
+# ------------------------------------------------------------------ spectrum.txt
+
+def test_spectrum_tone_at_bin_11():
+    bins, frequency, power = read_spectrum(CASES / "spectrum_tone11.txt")
+    assert len(bins) == 501
+    assert frequency[11] == pytest.approx(1100.0)
+    assert frequency[-1] == pytest.approx(50e3)
+    assert int(np.argmax(power)) == 11
+    assert power[11] == pytest.approx(20 * np.log10(0.6 / 0.9), abs=0.01)
+    assert np.max(np.delete(power, 11)) < -90
+
+
+def test_spectrum_empty_bin_is_read(tmp_path):
+    lines = (CASES / "spectrum_tone11.txt").read_text().splitlines()
+    lines[1] = "0 0.0 -inf"
+    (tmp_path / "spectrum.txt").write_text("\n".join(lines) + "\n")
+    assert read_spectrum(tmp_path / "spectrum.txt")[2][0] == -np.inf
+
+
+@pytest.mark.parametrize("name, words", [
+    ("spectrum_garbled.txt", "line 43"),
+    ("spectrum_bin_missing.txt", "bins"),
+    ("trim_sweep.log", "header"),
+    ("no_such.txt", "no_such.txt"),
+])
+def test_bad_spectrum_fails(name, words):
+    with pytest.raises(PlotError, match=words):
+        read_spectrum(CASES / name)
+
+
+# ------------------------------------------------------------------ run folder
+
+def test_missing_run_fails(tmp_path, capsys):
+    assert plots.main([str(tmp_path / "pippin"), str(tmp_path / "img")]) == 1
+    assert str(tmp_path / "pippin") in capsys.readouterr().err
+
+
+# A run with values.csv and no records fails on the first record it reads,
+# and leaves no PNG behind.
+def test_missing_record_fails(tmp_path, capsys):
+    spec = tmp_path / "pippin" / "spec"
+    spec.mkdir(parents=True)
+    shutil.copy(CASES / "values_worst_last.csv", spec / "values.csv")
+    (tmp_path / "img").mkdir()
+    (tmp_path / "img" / "trim_sweep.png").write_bytes(b"old")
+
+    assert plots.main([str(tmp_path / "pippin"), str(tmp_path / "img"), "--only", "trim_sweep"]) == 1
+    assert str(spec / "trim" / "tt" / "trim.log") in capsys.readouterr().err
+    assert not (tmp_path / "img" / "trim_sweep.png").exists()
