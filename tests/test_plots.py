@@ -91,7 +91,7 @@ def test_spectrum_tone_at_bin_11():
     assert frequency[11] == pytest.approx(1100.0)
     assert frequency[-1] == pytest.approx(50e3)
     assert int(np.argmax(power)) == 11
-    assert power[11] == pytest.approx(20 * np.log10(0.6 / 0.9), abs=0.01)
+    assert power[11] == pytest.approx(0.0, abs=0.01)
     assert np.max(np.delete(power, 11)) < -90
 
 

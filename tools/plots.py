@@ -35,7 +35,7 @@ CORNERS       = ("tt", "ss_cold", "sf_cold", "ff_hot", "fs_hot")
 TYPICAL       = "tt"
 VALUES_FILE   = "values.csv"
 VALUES_HEAD   = ["row", "where", "value", "unit", "netlist"]
-SPECTRUM_HEAD = ["bin", "frequency_hz", "power_dbfs"]
+SPECTRUM_HEAD = ["bin", "frequency_hz", "power_dbc"]
 
 # spec rows that carry each plot's figure or netlist
 GM_ROW        = "gm_flatness"
@@ -181,7 +181,7 @@ def chosen_code(offsets_mv):
 
 
 def read_spectrum(path):
-    """Bin, frequency in Hz and power in dBFS of each FFT bin from 0 up."""
+    """Bin, frequency in Hz and power in dB against the signal of each FFT bin from 0 up."""
     path = Path(path)
     try:
         lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
@@ -210,7 +210,7 @@ def read_spectrum(path):
         raise PlotError(f"{path}: frequency of bin 1 is not positive")
     if not np.allclose(frequency, bins * frequency[1], rtol=1e-6, atol=1e-9 * frequency[1]):
         raise PlotError(f"{path}: frequency is not proportional to the bin")
-    # -inf dBFS is an empty bin, but NaN or a positive infinity is a broken FFT.
+    # -inf dB is an empty bin, but NaN or a positive infinity is a broken FFT.
     if np.any(np.isnan(power)) or np.any(power == np.inf):
         raise PlotError(f"{path}: a power that is not a number")
     if not np.any(np.isfinite(power)):
@@ -373,7 +373,7 @@ def plot_spectrum(run, values, path):
     axes.set_ylim(floor, 5)
     axes.set_xlim(0, frequency[-1] / 1e3)
     axes.set_xlabel("Frequency (kHz)")
-    axes.set_ylabel("Power (dBFS)")
+    axes.set_ylabel("Power against the signal (dBc)")
     axes.set_title(f"Output spectrum of the model, {TYPICAL}, {len(bins) * 2 - 2} samples, "
                    f"SNDR {sndr:.1f} dB", fontsize=10)
     save(figure, path)

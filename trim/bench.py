@@ -2,24 +2,17 @@
 # trim/bench.py  trim search and trimmed-offset checks
 # ------------------------------------------------------------------------------
 
-import os
 import re
 import subprocess
 import sys
 import time
-from pathlib import Path
 
 from measure.table import read_table
+from sim.fixture import PERIOD, TRACK, BenchError, defines, environment, macro_deck
+from sim.session import FAILURE, Session, SimulationError, analysis_temperatures
 from trim.measure import file_offset_mv, unit_current_na
 from trim.procedure import CODES, code_bits, pick_code, span_mv, worst_mv
-from trim.spice import FAILURE, Session, SimulationError, analysis_temperatures
 
-# The levels above the leaves come from the repository. Development against a
-# stand-in points this variable at another folder holding both level files.
-LEVEL_DIR_VARIABLE = "TRIM_LEVEL_DIR"
-LEVEL_FILES = ("pippin_buf.spice", "pippin_sh.spice")
-INVERTER = "sky130_fd_sc_hd__inv_1"
-INVERTER_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 UNIT_DEVICE = "m.xdut.xbuf.xtrim.xmu4_0.msky130_fd_pr__nfet_01v8"
 
 # ------------------------------------------------------------------ conditions
@@ -43,118 +36,20 @@ N_HEADROOM  = 0.30
 # The default reltol of 1e-3 moves the held value by about 0.5 mV. Without
 # an explicit maximum step ngspice caps it at the 10 ns print step. 50 ns
 # halves the run time and moves a held value by at most 14 uV.
-PERIOD      = 10e-6
-TRACK       = 3e-6
-EDGE        = 1e-9
 HOLD_DELAY  = 3e-6
 TRAN_STEP   = 10e-9
 MAX_STEP    = 50e-9
 RECORD_FROM = PERIOD - 0.5e-6
 TRAN_STOP   = PERIOD + TRACK + HOLD_DELAY + 0.2e-6
-RELTOL      = 1e-4
-
-SPICEINIT = """\
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-set noaskquit
-set wr_singlescale
-set wr_vecnames
-"""
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# ------------------------------------------------------------------ inputs
-
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not set: {', '.join(missing)}")
-    paths = {name: Path(os.environ[name]).resolve() for name in names}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not paths[name].is_file():
-            raise BenchError(f"{name} names no file: {paths[name]}")
-    paths["SIGNOFF_DIR"].mkdir(parents=True, exist_ok=True)
-    return paths
-
-
-def level_files():
-    folder = Path(os.environ.get(LEVEL_DIR_VARIABLE) or Path.cwd() / "spice").resolve()
-    files = [folder / name for name in LEVEL_FILES]
-    missing = [str(path) for path in files if not path.is_file()]
-    if missing:
-        raise BenchError(f"level netlist missing: {', '.join(missing)}")
-    return files
-
-
-def defines(netlist, cell):
-    pattern = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}\s", re.IGNORECASE | re.MULTILINE)
-    return bool(pattern.search(netlist.read_text(errors="replace")))
-
-
-def inverter_include(netlist, folder):
-    """Include line for the clock inverter, unless the cell netlist has it already."""
-    if defines(netlist, INVERTER):
-        return ""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise BenchError("PDK_ROOT is not set")
-    library = Path(pdk) / INVERTER_LIBRARY
-    if not library.is_file():
-        raise BenchError(f"no standard-cell netlist at {library}")
-
-    # Copy the one cell, because the whole library costs seconds to parse.
-    text = library.read_text(errors="replace")
-    match = re.search(rf"^\.subckt\s+{INVERTER}\s.*?^\.ends\b.*?$", text,
-                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise BenchError(f"{library} does not define {INVERTER}")
-    path = folder / f"{INVERTER}.spice"
-    path.write_text(f"* {INVERTER} from the PDK\n{match.group(0)}\n")
-    return f".include {path}\n"
 
 
 # ------------------------------------------------------------------ decks
 
-def conversion_deck(paths, levels, inverter):
-    hold = PERIOD - TRACK - EDGE
+def conversion_deck(paths):
     bits = " ".join(f"trim_b{bit}=0" for bit in (4, 3, 2, 1, 0))
-    trims = "\n".join(f"VT{bit} TRIM{bit} 0 {{vdd*trim_b{bit}}}" for bit in (4, 3, 2, 1, 0))
-    return f"""\
-* pippin_sh held offset against trim code
-.include {paths['SIGNOFF_HEADER']}
-.include {paths['SIGNOFF_NETLIST']}
-{inverter}.include {levels[0]}
-.include {levels[1]}
-.param vin_dc={TRIM_VIN} {bits}
-.options reltol={RELTOL}
-
-XDUT VDD VSS VIN VOUT CLK IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pippin_sh
-
-* supplies and reference
-VDD VDD 0 {{vdd}}
-VSS VSS 0 0
-VREF REF 0 1.8
-IREF REF IBIAS 1u
-
-* source, clock and load
-VSRC SRC 0 {{vin_dc}}
-RSRC SRC VIN 10k
-VCKB CLKB 0 PULSE(0 {{vdd}} {TRACK} {EDGE} {EDGE} {hold} {PERIOD})
-XCKB CLKB VSS VSS VDD VDD CLK {INVERTER}
-XCL VOUT VSS sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1
-
-* trim code
-{trims}
-
-.save v(clk) v(vout) v(src) v(vdd)
-.end
-"""
+    trims = {bit: f"{{vdd*trim_b{bit}}}" for bit in (4, 3, 2, 1, 0)}
+    return macro_deck(paths, "pippin_sh held offset against trim code", "{vin_dc}", trims,
+                      params=f"vin_dc={TRIM_VIN} {bits}")
 
 
 def share_deck(paths):
@@ -252,10 +147,10 @@ def convert(session, folder, code, vdd=TRIM_VDD, temp=TRIM_TEMP, vin=TRIM_VIN):
     return offset
 
 
-def trim_sample(paths, levels):
+def trim_sample(paths):
     folder = paths["SIGNOFF_DIR"]
     deck = folder / "trim.sp"
-    deck.write_text(conversion_deck(paths, levels, inverter_include(paths["SIGNOFF_NETLIST"], folder)))
+    deck.write_text(conversion_deck(paths))
 
     with open(folder / "trim.log", "w") as log, Session(deck, folder, log) as session:
         unit_na = unit_current(session)
@@ -295,8 +190,7 @@ def main():
     start = time.monotonic()
     try:
         paths = environment()
-        (paths["SIGNOFF_DIR"] / ".spiceinit").write_text(SPICEINIT)
-        result, checks, edges, unit_na = trim_sample(paths, level_files())
+        result, checks, edges, unit_na = trim_sample(paths)
         share = p_share(paths)
     except (BenchError, SimulationError, ValueError, OSError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)

@@ -22,20 +22,19 @@ POINTS       = 1000
 RATE_HZ      = 100e3
 TONE_BIN     = 11
 AMPLITUDE_V  = 0.6
-FULL_SCALE_V = 0.9
 NOISE_V_RMS  = 100e-6
 SEED         = 11
 
 
 def spectrum_lines():
-    """A 1.2 Vpp tone at bin 11 on white noise, in dBFS against a 1.8 Vpp sine."""
+    """A 1.2 Vpp tone at bin 11 on white noise, in dB against the tone."""
     time = np.arange(POINTS) / RATE_HZ
     noise = np.random.default_rng(SEED).normal(0.0, NOISE_V_RMS, POINTS)
     signal = AMPLITUDE_V * np.sin(2 * np.pi * TONE_BIN * RATE_HZ / POINTS * time) + noise
     amplitude = 2 * np.abs(np.fft.rfft(signal - signal.mean())) / POINTS
     amplitude[0] /= 2
-    power = 20 * np.log10(np.maximum(amplitude, 1e-12) / FULL_SCALE_V)
-    lines = ["bin frequency_hz power_dbfs"]
+    power = 20 * np.log10(np.maximum(amplitude, 1e-12) / amplitude[TONE_BIN])
+    lines = ["bin frequency_hz power_dbc"]
     lines += [f"{k} {k * RATE_HZ / POINTS:.1f} {value:.3f}" for k, value in enumerate(power)]
     return lines
 

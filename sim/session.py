@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# trim/spice.py  interactive ngspice session over a pipe
+# sim/session.py  interactive ngspice session over a pipe
 # ------------------------------------------------------------------------------
 
 import re

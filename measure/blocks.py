@@ -1,0 +1,201 @@
+# ------------------------------------------------------------------------------
+# measure/blocks.py  model parameters from the block simulations
+# ------------------------------------------------------------------------------
+"""Model parameters from the block simulations of the model benches.
+
+The staircase record (columns time, clk, vsrc, vhold, vout) holds one period
+a level: a warm-up period, the evenly spaced levels from 0.15 V to
+VDD - 0.15 V at trim code 16, a full-scale step down and one up at track
+start, then VDD / 2 at codes 0 and 31. At each level the pedestal is the hold
+node 0.5 us after the falling edge less the input, with the droop over those
+0.5 us taken off, the droop rate is the slope of the hold node from 0.5 us to
+5.5 us, and the buffer error is VOUT less the hold node at the sample, 3 us
+after the edge. The nonlinearity is the buffer error less its value at
+VDD / 2, and the untrimmed offset is that value less half a trim step, since
+code 16 corrects by +0.5 step.
+
+The slew rates are 60 % of the step over the time from 20 % to 80 % of it,
+and the track time constant is the time from the source edge until the hold
+node has covered 1 - 1/e of its step, the mean of both directions.
+"""
+
+import math
+
+import numpy as np
+
+from measure.held import falling_edges, read_record, value_at
+from measure.table import MeasureError
+
+RECORD_COLUMNS = ("time", "clk", "vsrc", "vhold", "vout")
+LEVELS = 13
+LEVEL_MARGIN_V = 0.15
+WARM_UP = 1
+FALL_PERIOD = WARM_UP + LEVELS
+RISE_PERIOD = FALL_PERIOD + 1
+LOW_CODE_PERIOD = RISE_PERIOD + 1
+HIGH_CODE_PERIOD = LOW_CODE_PERIOD + 1
+PERIODS = HIGH_CODE_PERIOD + 1
+TABLE_CODE = 16
+LOW_CODE = 0
+HIGH_CODE = 31
+MID_CODE = 15.5
+
+PERIOD_S = 10e-6
+TRACK_S = 3e-6
+PEDESTAL_DELAY_S = 0.5e-6
+SAMPLE_DELAY_S = 3e-6
+DROOP_END_S = 5.5e-6
+INPUT_LEAD_S = 10e-9
+LEVEL_SLACK_V = 1e-3
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+
+def levels(vdd):
+    """Staircase input levels in volts, VDD / 2 in the middle."""
+    return np.linspace(LEVEL_MARGIN_V, vdd - LEVEL_MARGIN_V, LEVELS)
+
+
+# ------------------------------------------------------------------------------
+# staircase
+# ------------------------------------------------------------------------------
+
+def crossing(time, signal, start, stop, level):
+    """First time in [start, stop] at which signal crosses level."""
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], signal[inside] - level
+    change = np.nonzero(np.sign(v[:-1]) != np.sign(v[1:]))[0]
+    if change.size == 0:
+        raise MeasureError(f"no crossing of {level:.4f} V between {start:.4g} and {stop:.4g} s")
+    k = change[0]
+    return float(t[k] + (t[k + 1] - t[k]) * v[k] / (v[k] - v[k + 1]))
+
+
+def step_figures(record, start, edge):
+    """Slew rate of VOUT in V/us and track time constant of the hold node in s,
+    for the step that the source takes at the start of a period."""
+    time = record["time"]
+    before = value_at(time, record["vsrc"], start - INPUT_LEAD_S)
+    after = value_at(time, record["vsrc"], edge - INPUT_LEAD_S)
+    if abs(after - before) < 0.5:
+        raise MeasureError(f"the source steps only {after - before:+.3f} V at {start:.4g} s")
+
+    source_edge = crossing(time, record["vsrc"], start - PERIOD_S / 2, edge, 0.5 * (before + after))
+    hold_start = value_at(time, record["vhold"], source_edge)
+    hold_end = value_at(time, record["vhold"], edge - INPUT_LEAD_S)
+    hold_mark = hold_start + (1 - math.exp(-1)) * (hold_end - hold_start)
+    track_tau = crossing(time, record["vhold"], source_edge, edge, hold_mark) - source_edge
+
+    out_start = value_at(time, record["vout"], source_edge)
+    out_end = value_at(time, record["vout"], edge - INPUT_LEAD_S)
+    low = crossing(time, record["vout"], source_edge, edge, out_start + 0.2 * (out_end - out_start))
+    high = crossing(time, record["vout"], source_edge, edge, out_start + 0.8 * (out_end - out_start))
+    slew = 0.6 * abs(out_end - out_start) / (high - low) * 1e-6
+    return slew, track_tau
+
+
+def staircase(record, vdd):
+    """Model parameters of the staircase record at supply vdd."""
+    time = record["time"]
+    edges = falling_edges(time, record["clk"])
+    if edges.size < PERIODS:
+        raise MeasureError(f"{edges.size} falling clock edges, {PERIODS} expected")
+    edges = edges[:PERIODS]
+    expected = levels(vdd)
+
+    def held_error(period):
+        edge = edges[period]
+        return (value_at(time, record["vout"], edge + SAMPLE_DELAY_S)
+                - value_at(time, record["vsrc"], edge - INPUT_LEAD_S))
+
+    # static table
+    table = []
+    for index, level in enumerate(expected):
+        edge = edges[WARM_UP + index]
+        vin = value_at(time, record["vsrc"], edge - INPUT_LEAD_S)
+        if abs(vin - level) > LEVEL_SLACK_V:
+            raise MeasureError(f"sample {WARM_UP + index} is at {vin:.4f} V, not {level:.4f} V")
+        early = value_at(time, record["vhold"], edge + PEDESTAL_DELAY_S)
+        sample = value_at(time, record["vhold"], edge + SAMPLE_DELAY_S)
+        late = value_at(time, record["vhold"], edge + DROOP_END_S)
+        droop = (late - early) / (DROOP_END_S - PEDESTAL_DELAY_S)
+        pedestal = early - droop * PEDESTAL_DELAY_S - level
+        buffer = value_at(time, record["vout"], edge + SAMPLE_DELAY_S) - sample
+        table.append((level, pedestal, buffer, droop))
+    table = np.array(table)
+
+    # trim step from codes 0 and 31 at VDD / 2
+    for period in (LOW_CODE_PERIOD, HIGH_CODE_PERIOD):
+        vin = value_at(time, record["vsrc"], edges[period] - INPUT_LEAD_S)
+        if abs(vin - vdd / 2) > LEVEL_SLACK_V:
+            raise MeasureError(f"sample {period} is at {vin:.4f} V, not {vdd / 2:.4f} V")
+    trim_step = (held_error(HIGH_CODE_PERIOD) - held_error(LOW_CODE_PERIOD)) / (HIGH_CODE - LOW_CODE)
+    if trim_step <= 0:
+        raise MeasureError(f"the held error falls with the trim code ({trim_step * 1e3:+.4f} mV a step)")
+
+    middle = LEVELS // 2
+    offset = table[middle, 2] - trim_step * (TABLE_CODE - MID_CODE)
+
+    slew_fall, tau_fall = step_figures(record, edges[FALL_PERIOD] - TRACK_S, edges[FALL_PERIOD])
+    slew_rise, tau_rise = step_figures(record, edges[RISE_PERIOD] - TRACK_S, edges[RISE_PERIOD])
+    if slew_fall <= 0 or slew_rise <= 0:
+        raise MeasureError("a slew rate is not positive")
+
+    return {
+        "offset_mv":          offset * 1e3,
+        "trim_step_mv":       trim_step * 1e3,
+        "slew_rise_v_per_us": slew_rise,
+        "slew_fall_v_per_us": slew_fall,
+        "track_tau_ns":       0.5 * (tau_rise + tau_fall) * 1e9,
+        "table": [
+            (level, pedestal * 1e3, (buffer - table[middle, 2]) * 1e3, droop * 1e3 * 1e-6)
+            for level, pedestal, buffer, droop in table
+        ],
+    }
+
+
+def read_staircase(path, vdd):
+    return staircase(read_record(path, RECORD_COLUMNS), vdd)
+
+
+# ------------------------------------------------------------------------------
+# loop, noise and hold capacitance
+# ------------------------------------------------------------------------------
+
+def settle_tau_ns(ugf_hz):
+    if not ugf_hz > 0:
+        raise MeasureError(f"unity-gain frequency {ugf_hz} Hz is not positive")
+    return 1e9 / (2 * math.pi * ugf_hz)
+
+
+def ktc_noise_uv(capacitance_f, temp_c):
+    """RMS kT/C noise in uV of a capacitance at a temperature in degrees C."""
+    if not capacitance_f > 0:
+        raise MeasureError(f"hold capacitance {capacitance_f} F is not positive")
+    if temp_c + KELVIN <= 0:
+        raise MeasureError(f"temperature {temp_c} C is below absolute zero")
+    return math.sqrt(BOLTZMANN * (temp_c + KELVIN) / capacitance_f) * 1e6
+
+
+# ------------------------------------------------------------------------------
+# parameter file
+# ------------------------------------------------------------------------------
+
+SCALARS = ("track_tau_ns", "settle_tau_ns", "slew_rise_v_per_us", "slew_fall_v_per_us",
+           "offset_mv", "trim_step_mv", "noise_ktc_uv", "noise_buffer_uv")
+
+
+def parameter_text(parameters):
+    """Text of the model's parameter file: one scalar a line, then the table."""
+    lines = []
+    for name in SCALARS:
+        value = float(parameters[name])
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        lines.append(f"{name:<20s} {value:.9g}")
+    for row in parameters["table"]:
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError("a table value is not finite")
+        lines.append("level " + " ".join(f"{value:.9g}" for value in row))
+    return "\n".join(lines) + "\n"

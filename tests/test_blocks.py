@@ -1,0 +1,183 @@
+# ------------------------------------------------------------------------------
+# tests/test_blocks.py  model parameters from a made-up staircase record
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from measure import blocks
+from measure.table import MeasureError
+from model.bench import hold_capacitors, staircase_points
+from sim.fixture import BenchError
+
+VDD = 1.8
+STEP_S = 5e-9
+TRACK_TAU = 50e-9
+SLEW_RISE = 1.5e6            # V/s
+SLEW_FALL = 2.0e6
+OFFSET = 0.3e-3
+TRIM_STEP = 0.45e-3
+DROOP = -2.0                 # V/s, -0.002 mV/us
+
+
+def pedestal(level):
+    return -0.5e-3 - 0.1e-3 * (level - VDD / 2) / 0.75
+
+
+def nonlinear(level):
+    return 0.2e-3 * ((level - VDD / 2) / 0.75) ** 2
+
+
+def record(periods=None):
+    """Time, clock, source, hold node and output of the staircase run."""
+    periods = periods or staircase_points(VDD)
+    time = np.arange(0, (len(periods) - 1) * 10e-6 + 8.7e-6, STEP_S)
+    phase = np.mod(time, 10e-6)
+    index = np.minimum((time // 10e-6).astype(int), len(periods) - 1)
+    level = np.array([periods[k][0] for k in index])
+    code = np.array([periods[k][1] for k in index])
+    clk = np.where(phase < 3e-6, VDD, 0.0)
+
+    hold = np.empty_like(time)
+    start = periods[0][0]
+    for k, (value, _) in enumerate(periods):
+        track = (index == k) & (phase < 3e-6)
+        held = (index == k) & (phase >= 3e-6)
+        hold[track] = value + (start - value) * np.exp(-phase[track] / TRACK_TAU)
+        hold[held] = value + pedestal(value) + DROOP * (phase[held] - 3e-6)
+        start = hold[held][-1] if held.any() else value
+
+    target = hold + OFFSET + TRIM_STEP * (code - 15.5) + nonlinear(level)
+    vout = np.empty_like(time)
+    vout[0] = target[0]
+    for k in range(1, time.size):
+        move = target[k] - vout[k - 1]
+        vout[k] = vout[k - 1] + min(max(move, -SLEW_FALL * STEP_S), SLEW_RISE * STEP_S)
+    return {"time": time, "clk": clk, "vsrc": level, "vhold": hold, "vout": vout}
+
+
+def write(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, table, header=" ".join(names), comments="", fmt="%.12e")
+    return path
+
+
+@pytest.fixture(scope="module")
+def parameters():
+    return blocks.staircase(record(), VDD)
+
+
+# ------------------------------------------------------------------ known answers
+
+def test_offset_and_trim_step(parameters):
+    assert parameters["offset_mv"] == pytest.approx(OFFSET * 1e3, abs=1e-4)
+    assert parameters["trim_step_mv"] == pytest.approx(TRIM_STEP * 1e3, abs=1e-5)
+
+
+def test_slew_rates_each_way(parameters):
+    assert parameters["slew_rise_v_per_us"] == pytest.approx(SLEW_RISE * 1e-6, rel=0.01)
+    assert parameters["slew_fall_v_per_us"] == pytest.approx(SLEW_FALL * 1e-6, rel=0.01)
+
+
+def test_track_time_constant(parameters):
+    # the source edge falls half a record step before the hold node moves
+    assert parameters["track_tau_ns"] == pytest.approx(TRACK_TAU * 1e9, abs=3)
+
+
+def test_static_table(parameters):
+    table = np.array(parameters["table"])
+    levels = blocks.levels(VDD)
+    assert table[:, 0] == pytest.approx(levels)
+    assert table[:, 1] == pytest.approx([pedestal(v) * 1e3 for v in levels], abs=1e-5)
+    assert table[:, 2] == pytest.approx([nonlinear(v) * 1e3 for v in levels], abs=1e-5)
+    assert table[:, 3] == pytest.approx([DROOP * 1e-3] * len(levels), abs=1e-6)
+
+
+def test_record_file_reads(tmp_path):
+    path = write(tmp_path / "staircase.txt", record())
+    assert blocks.read_staircase(path, VDD)["offset_mv"] == pytest.approx(OFFSET * 1e3, abs=1e-4)
+
+
+# ------------------------------------------------------------------ derived figures
+
+def test_settle_time_constant_from_unity_gain():
+    assert blocks.settle_tau_ns(1e6) == pytest.approx(1e3 / (2 * math.pi))
+    with pytest.raises(MeasureError):
+        blocks.settle_tau_ns(0.0)
+
+
+def test_ktc_noise():
+    # 2 pF at 27 C
+    assert blocks.ktc_noise_uv(2e-12, 27) == pytest.approx(45.5, abs=0.1)
+    assert blocks.ktc_noise_uv(2e-12, 85) > blocks.ktc_noise_uv(2e-12, -20)
+    with pytest.raises(MeasureError):
+        blocks.ktc_noise_uv(-2e-12, 27)
+
+
+def test_parameter_text_rejects_non_finite(parameters):
+    text = blocks.parameter_text(dict(parameters, settle_tau_ns=170, noise_ktc_uv=45,
+                                      noise_buffer_uv=300))
+    assert text.splitlines()[0].split() == ["track_tau_ns", f"{parameters['track_tau_ns']:.9g}"]
+    assert sum(line.startswith("level ") for line in text.splitlines()) == blocks.LEVELS
+    with pytest.raises(MeasureError):
+        blocks.parameter_text(dict(parameters, settle_tau_ns=math.nan, noise_ktc_uv=45,
+                                   noise_buffer_uv=300))
+
+
+# ------------------------------------------------------------------ bad records
+
+def test_swapped_trim_codes_fail():
+    periods = staircase_points(VDD)
+    periods[-2], periods[-1] = periods[-1], periods[-2]
+    with pytest.raises(MeasureError, match="falls with the trim code"):
+        blocks.staircase(record(periods), VDD)
+
+
+def test_record_at_another_supply_fails():
+    with pytest.raises(MeasureError, match="not"):
+        blocks.staircase(record(), 1.62)
+
+
+def test_short_record_fails():
+    columns = record()
+    keep = columns["time"] < 100e-6
+    with pytest.raises(MeasureError, match="falling clock edges"):
+        blocks.staircase({name: values[keep] for name, values in columns.items()}, VDD)
+
+
+def test_missing_column_fails(tmp_path):
+    columns = record()
+    del columns["vhold"]
+    with pytest.raises(MeasureError, match="vhold"):
+        blocks.read_staircase(write(tmp_path / "staircase.txt", columns), VDD)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        blocks.read_staircase(tmp_path / "staircase.txt", VDD)
+
+
+# ------------------------------------------------------------------ hold capacitors
+
+def test_hold_capacitors_from_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        ".subckt pippin_sampler VDD VSS CLK VIN HOLD\n"
+        "XMSW HOLD GATE VIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.2\n"
+        "XCH1 HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8\n"
+        "XCH2 VSS HOLD sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8\n"
+        "XCB TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n"
+        "Ccw_hold HOLD VSS 5f\n"
+        ".ends\n")
+    assert hold_capacitors(netlist) == ["c.xdut.xsamp.xch1.c1", "c.xdut.xsamp.xch2.c1",
+                                        "c.xdut.xsamp.ccw_hold"]
+
+
+def test_sampler_without_hold_capacitor_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pippin_sampler VDD VSS CLK VIN HOLD\nR1 HOLD VSS 1k\n.ends\n")
+    with pytest.raises(BenchError, match="no capacitor"):
+        hold_capacitors(netlist)

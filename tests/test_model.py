@@ -1,0 +1,131 @@
+# ------------------------------------------------------------------------------
+# tests/test_model.py  real-number model against known answers
+# ------------------------------------------------------------------------------
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.spectrum import read_samples
+from measure.table import read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "model"
+SOURCES = [ROOT / "model" / "pippin_sh.sv", ROOT / "model" / "pippin_sh_tb.sv"]
+
+# quiet.txt, code 16: offset 0.5 mV, step 0.4 mV, so +0.2 mV of trim
+OFFSET_MV = 0.5
+STEP_MV = 0.4
+
+
+@pytest.fixture(scope="module")
+def image(tmp_path_factory):
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        pytest.fail("Icarus Verilog is not on PATH")
+    path = tmp_path_factory.mktemp("model") / "pippin_sh.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(path), *map(str, SOURCES)], check=True)
+    return path
+
+
+def run(image, folder, case, stimulus="ramp", samples=2, start=0.525, stop=0.525, extra=()):
+    output = folder / "held.txt"
+    trace = folder / "trace.txt"
+    command = ["vvp", "-n", str(image), f"+pippin_params={CASES / case}", f"+stimulus={stimulus}",
+               "+vdd=1.8", f"+samples={samples}", f"+out={output}", f"+trace={trace}",
+               f"+start_v={start}", f"+stop_v={stop}", *extra]
+    result = subprocess.run(command, capture_output=True, text=True)
+    return result, output, trace
+
+
+def held_mv(image, folder, case, level, extra=()):
+    result, output, _ = run(image, folder, case, start=level, stop=level, extra=extra)
+    assert result.returncode == 0, result.stdout
+    table = read_samples(output, 2)
+    return 1e3 * (table["held_v"] - table["vin_v"])
+
+
+# ------------------------------------------------------------------ held error
+
+def test_held_error_between_levels(image, tmp_path):
+    # pedestal -0.75 mV and nonlinearity +0.15 mV halfway from 0.15 V to 0.9 V
+    error = held_mv(image, tmp_path, "quiet.txt", 0.525)
+    assert error == pytest.approx([-0.75 + OFFSET_MV + STEP_MV / 2 + 0.15] * 2, abs=2e-3)
+
+
+def test_held_error_clamps_above_the_table(image, tmp_path):
+    error = held_mv(image, tmp_path, "quiet.txt", 1.70)
+    assert error == pytest.approx([-2.0 + OFFSET_MV + STEP_MV / 2 - 0.6] * 2, abs=2e-3)
+
+
+def test_trim_code_moves_the_held_error(image, tmp_path):
+    error = held_mv(image, tmp_path, "quiet.txt", 0.9, extra=["+trim=0"])
+    assert error == pytest.approx([-0.5 + OFFSET_MV - 15.5 * STEP_MV] * 2, abs=2e-3)
+    error = held_mv(image, tmp_path, "quiet.txt", 0.9, extra=["+trim=31"])
+    assert error == pytest.approx([-0.5 + OFFSET_MV + 15.5 * STEP_MV] * 2, abs=2e-3)
+
+
+def test_droop_lowers_the_sample_over_3_us(image, tmp_path):
+    quiet = held_mv(image, tmp_path, "quiet.txt", 0.9)
+    drooped = held_mv(image, tmp_path, "droop.txt", 0.9)
+    assert drooped - quiet == pytest.approx([-0.01 * 3] * 2, abs=1e-3)
+
+
+def test_ramp_samples_follow_the_input(image, tmp_path):
+    result, output, _ = run(image, tmp_path, "quiet.txt", samples=4, start=0.15, stop=1.65)
+    assert result.returncode == 0, result.stdout
+    table = read_samples(output, 4)
+    # held from the last step of track, 5 ns before the edge at 50 mV/us
+    assert table["vin_v"][0] == pytest.approx(0.15, abs=1e-6)
+    assert table["vin_v"][-1] == pytest.approx(1.65 - 0.25e-3, abs=1e-6)
+    assert np.all(np.diff(table["held_v"]) > 0.4)
+
+
+# ------------------------------------------------------------------ dynamics
+
+def slew_v_per_us(trace, rising):
+    table = read_table(trace, ("time_s", "vout_v"))
+    time, vout = table["time_s"], table["vout_v"]
+    late = time > 20e-6
+    time, vout = time[late], vout[late]
+    start, end = vout[0], vout[-1]
+    marks = [start + share * (end - start) for share in (0.2, 0.8)]
+    crossed = [time[np.argmax(vout >= mark if rising else vout <= mark)] for mark in marks]
+    return 0.6 * abs(end - start) / (crossed[1] - crossed[0]) * 1e-6
+
+
+@pytest.mark.parametrize("start, stop, rate", [(0.15, 1.65, 2.0), (1.65, 0.15, 1.0)])
+def test_full_scale_step_slews_at_its_own_rate(image, tmp_path, start, stop, rate):
+    result, _, trace = run(image, tmp_path, "quiet.txt", stimulus="step", start=start, stop=stop)
+    assert result.returncode == 0, result.stdout
+    assert slew_v_per_us(trace, stop > start) == pytest.approx(rate, rel=0.02)
+
+
+def test_noise_draws_have_their_rms(image, tmp_path):
+    result, output, _ = run(image, tmp_path, "noisy.txt", samples=200, start=0.9, stop=0.9)
+    assert result.returncode == 0, result.stdout
+    held = read_samples(output, 200)["held_v"]
+    assert np.std(held) * 1e6 == pytest.approx(500, rel=0.15)
+
+
+def test_fixed_seed_repeats(image, tmp_path):
+    runs = []
+    for name in ("first", "second"):
+        folder = tmp_path / name
+        folder.mkdir()
+        result, output, _ = run(image, folder, "noisy.txt", samples=5, start=0.9, stop=0.9)
+        assert result.returncode == 0
+        runs.append(read_samples(output, 5)["held_v"])
+    assert np.array_equal(runs[0], runs[1])
+
+
+# ------------------------------------------------------------------ bad parameter files
+
+@pytest.mark.parametrize("case", ["missing_step.txt", "garbled.txt", "falling_levels.txt",
+                                  "no_such_file.txt"])
+def test_bad_parameters_stop_the_run(image, tmp_path, case):
+    result, output, _ = run(image, tmp_path, case)
+    assert result.returncode != 0
+    assert "pippin_sh" in result.stdout

@@ -121,4 +121,4 @@ The bench prints the figures below.
 
 The unit current is read by `trim.measure.unit_current_na(reply, device)` from the printed `@device[id]` of the kit transistor inside the unit, and an absent, repeated, garbled or non-positive value is an error.
 
-The configuration must list every leaf of the macro in the bench's cell key, because only those reach the bench's netlist. The levels pippin_buf and pippin_sh are read from spice/, or from the folder named by the environment variable TRIM_LEVEL_DIR when it is set. The bench runs ngspice with reltol 1e-4, because the default of 1e-3 moves the held value by about 0.5 mV. The transient's largest step is 50 ns, which halves the run time against the 10 ns that ngspice takes from the print step and moves a held value by at most 14 uV. With the extracted input stage a sample takes about 50 s on an idle core at tt.
+The configuration must list every leaf of the macro in the bench's cell key, because only those reach the bench's netlist. The levels pippin_buf and pippin_sh are read from spice/. The deck's fixture (supplies, clock, source resistor and load) is shared with the model benches. The bench runs ngspice with reltol 1e-4, because the default of 1e-3 moves the held value by about 0.5 mV. The transient's largest step is 50 ns, which halves the run time against the 10 ns that ngspice takes from the print step and moves a held value by at most 14 uV. With the extracted input stage a sample takes about 50 s on an idle core at tt.
