@@ -17,6 +17,12 @@ code 16 corrects by +0.5 step.
 The slew rates are 60 % of the step over the time from 20 % to 80 % of it,
 and the track time constant is the time from the source edge until the hold
 node has covered 1 - 1/e of its step, the mean of both directions.
+
+In the last period the source ramps through the falling edge. The hold node
+follows a ramp one track time constant late, so the input that it holds,
+once the pedestal and droop are taken off, dates from the moment that the
+switch opens less that time constant. The aperture delay is that moment
+after the clock edge.
 """
 
 import math
@@ -34,7 +40,10 @@ FALL_PERIOD = WARM_UP + LEVELS
 RISE_PERIOD = FALL_PERIOD + 1
 LOW_CODE_PERIOD = RISE_PERIOD + 1
 HIGH_CODE_PERIOD = LOW_CODE_PERIOD + 1
-PERIODS = HIGH_CODE_PERIOD + 1
+APERTURE_PERIOD = HIGH_CODE_PERIOD + 1
+PERIODS = APERTURE_PERIOD + 1
+APERTURE_SLOPE = 0.05e6      # V/s, through the falling edge
+APERTURE_LEAD_V = 0.15       # below VDD / 2 at track start
 TABLE_CODE = 16
 LOW_CODE = 0
 HIGH_CODE = 31
@@ -141,18 +150,41 @@ def staircase(record, vdd):
     slew_rise, tau_rise = step_figures(record, edges[RISE_PERIOD] - TRACK_S, edges[RISE_PERIOD])
     if slew_fall <= 0 or slew_rise <= 0:
         raise MeasureError("a slew rate is not positive")
+    track_tau = 0.5 * (tau_rise + tau_fall)
+    aperture = aperture_delay(record, edges[APERTURE_PERIOD], table, track_tau)
 
     return {
         "offset_mv":          offset * 1e3,
         "trim_step_mv":       trim_step * 1e3,
         "slew_rise_v_per_us": slew_rise,
         "slew_fall_v_per_us": slew_fall,
-        "track_tau_ns":       0.5 * (tau_rise + tau_fall) * 1e9,
+        "track_tau_ns":       track_tau * 1e9,
+        "aperture_ns":        aperture * 1e9,
         "table": [
             (level, pedestal * 1e3, (buffer - table[middle, 2]) * 1e3, droop * 1e3 * 1e-6)
             for level, pedestal, buffer, droop in table
         ],
     }
+
+
+def aperture_delay(record, edge, table, track_tau):
+    """Time in s from the falling clock edge until the switch opens."""
+    time = record["time"]
+    span = 1e-6
+    slope = (value_at(time, record["vsrc"], edge + span)
+             - value_at(time, record["vsrc"], edge - span)) / (2 * span)
+    if abs(slope - APERTURE_SLOPE) > 0.1 * APERTURE_SLOPE:
+        raise MeasureError(f"the source ramps at {slope * 1e-6:.4f} V/us through the last edge, "
+                           f"not {APERTURE_SLOPE * 1e-6:.4f} V/us")
+    level = value_at(time, record["vsrc"], edge)
+    early = value_at(time, record["vhold"], edge + PEDESTAL_DELAY_S)
+    pedestal = np.interp(level, table[:, 0], table[:, 1])
+    droop = np.interp(level, table[:, 0], table[:, 3])
+    held_input = early - droop * PEDESTAL_DELAY_S - pedestal
+    aperture = (held_input - level) / slope + track_tau
+    if aperture < 0:
+        raise MeasureError(f"the switch opens {-aperture * 1e9:.1f} ns before the clock edge")
+    return aperture
 
 
 def read_staircase(path, vdd):
@@ -182,7 +214,7 @@ def ktc_noise_uv(capacitance_f, temp_c):
 # parameter file
 # ------------------------------------------------------------------------------
 
-SCALARS = ("track_tau_ns", "settle_tau_ns", "slew_rise_v_per_us", "slew_fall_v_per_us",
+SCALARS = ("track_tau_ns", "aperture_ns", "settle_tau_ns", "slew_rise_v_per_us", "slew_fall_v_per_us",
            "offset_mv", "trim_step_mv", "noise_ktc_uv", "noise_buffer_uv")
 
 

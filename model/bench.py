@@ -54,8 +54,15 @@ def staircase_points(vdd):
     periods += [(level, TABLE_CODE) for level in levels]
     periods += [(low, TABLE_CODE), (high, TABLE_CODE)]
     periods += [(middle, blocks.LOW_CODE), (middle, blocks.HIGH_CODE)]
-    assert len(periods) == blocks.PERIODS
+    assert len(periods) == blocks.APERTURE_PERIOD
     return periods
+
+
+def aperture_points(vdd):
+    """PWL points of the last period, a ramp through its falling edge at VDD / 2."""
+    start = blocks.APERTURE_PERIOD * PERIOD
+    low = vdd / 2 - blocks.APERTURE_SLOPE * TRACK
+    return [(start, vdd / 2), (start + EDGE, low), (start + PERIOD, low + blocks.APERTURE_SLOPE * PERIOD)]
 
 
 def stepped(values):
@@ -69,7 +76,9 @@ def stepped(values):
 
 def staircase_deck(paths, vdd):
     periods = staircase_points(vdd)
-    source = pwl(stepped([f"{level:.6f}" for level, _ in periods]))
+    source = pwl(stepped([round(level, 6) for level, _ in periods])
+                 + [(time, round(value, 6)) for time, value in aperture_points(vdd)])
+    periods.append((vdd / 2, TABLE_CODE))
     trims = {bit: pwl(stepped([vdd if (code >> bit) & 1 else 0 for _, code in periods]))
              for bit in (4, 3, 2, 1, 0)}
     return macro_deck(paths, "pippin_sh staircase, full-scale steps and trim codes", source, trims,

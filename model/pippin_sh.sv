@@ -19,6 +19,7 @@ module pippin_sh #(
 
   // ---------------------------------------------------------------- parameters
   real track_tau_ns;          // hold node through switch and source resistor
+  real aperture_ns;           // falling clock edge to the switch opening
   real settle_tau_ns;         // 1 / (2 pi unity-gain frequency)
   real slew_rise_v_per_ns;
   real slew_fall_v_per_ns;
@@ -51,6 +52,9 @@ module pippin_sh #(
   real  share;
   real  pedestal_v, nonlinear_v, droop_v_per_ns;
   logic clk_last = 1'b0;
+  logic switch_on = 1'b1;
+  int   aperture_steps;
+  int   countdown;
 
   function automatic real normal();
     return $dist_normal(seed, 0, 1000000) / 1.0e6;
@@ -97,6 +101,7 @@ module pippin_sh #(
           fail({"no value for ", key});
         found++;
         if      (key == "track_tau_ns")       track_tau_ns       = value;
+        else if (key == "aperture_ns")        aperture_ns        = value;
         else if (key == "settle_tau_ns")      settle_tau_ns      = value;
         else if (key == "slew_rise_v_per_us") slew_rise_v_per_ns = value * 1e-3;
         else if (key == "slew_fall_v_per_us") slew_fall_v_per_ns = value * 1e-3;
@@ -109,16 +114,19 @@ module pippin_sh #(
     end
     $fclose(file);
 
-    if (found != 8)
-      fail($sformatf("%0d of 8 parameters given", found));
+    if (found != 9)
+      fail($sformatf("%0d of 9 parameters given", found));
     if (levels < 2)
       fail("fewer than two table levels");
     if (track_tau_ns <= 0 || settle_tau_ns <= 0 || slew_rise_v_per_ns <= 0 || slew_fall_v_per_ns <= 0)
       fail("a time constant or slew rate is not positive");
+    if (aperture_ns < 0)
+      fail("the aperture delay is negative");
 
     level_step_v  = (level_v[levels - 1] - level_v[0]) / (levels - 1);
     track_weight  = 1.0 - $exp(-STEP_NS / track_tau_ns);
     settle_weight = 1.0 - $exp(-STEP_NS / settle_tau_ns);
+    aperture_steps = $rtoi(aperture_ns / STEP_NS + 0.5);
   end
 
   // ---------------------------------------------------------------- behaviour
@@ -147,21 +155,29 @@ module pippin_sh #(
     nonlinear_v    = column[NONLINEAR][below] + share * (column[NONLINEAR][below + 1] - column[NONLINEAR][below]);
     droop_v_per_ns = column[DROOP][below]     + share * (column[DROOP][below + 1]     - column[DROOP][below]);
 
-    // sample on the falling edge
-    if (clk_last && !CLK) begin
-      hold_v         = hold_v + pedestal_v + noise_ktc_v * normal();
-      buffer_noise_v = noise_buffer_v * normal();
+    // sample once the switch opens, a little after the falling edge
+    if (CLK)
+      switch_on = 1'b1;
+    else if (clk_last)
+      countdown = aperture_steps;
+    if (!CLK && switch_on) begin
+      if (countdown == 0) begin
+        hold_v         = hold_v + pedestal_v + noise_ktc_v * normal();
+        buffer_noise_v = noise_buffer_v * normal();
+        switch_on      = 1'b0;
+      end else
+        countdown--;
     end
 
     // track through the switch, or droop
-    if (CLK)
+    if (switch_on)
       hold_v = hold_v + (VIN - hold_v) * track_weight;
     else
       hold_v = hold_v + droop_v_per_ns * STEP_NS;
 
     // buffer error
     target_v = hold_v + offset_v + trim_step_v * (TRIM - 15.5) + nonlinear_v;
-    if (!CLK)
+    if (!switch_on)
       target_v = target_v + buffer_noise_v;
 
     // slew, then settle

@@ -9,7 +9,7 @@ import pytest
 
 from measure import blocks
 from measure.table import MeasureError
-from model.bench import hold_capacitors, staircase_points
+from model.bench import aperture_points, hold_capacitors, staircase_points
 from sim.fixture import BenchError
 
 VDD = 1.8
@@ -20,6 +20,7 @@ SLEW_FALL = 2.0e6
 OFFSET = 0.3e-3
 TRIM_STEP = 0.45e-3
 DROOP = -2.0                 # V/s, -0.002 mV/us
+APERTURE = 30e-9
 
 
 def pedestal(level):
@@ -32,7 +33,7 @@ def nonlinear(level):
 
 def record(periods=None):
     """Time, clock, source, hold node and output of the staircase run."""
-    periods = periods or staircase_points(VDD)
+    periods = (periods or staircase_points(VDD)) + [(VDD / 2, blocks.TABLE_CODE)]
     time = np.arange(0, (len(periods) - 1) * 10e-6 + 8.7e-6, STEP_S)
     phase = np.mod(time, 10e-6)
     index = np.minimum((time // 10e-6).astype(int), len(periods) - 1)
@@ -40,14 +41,28 @@ def record(periods=None):
     code = np.array([periods[k][1] for k in index])
     clk = np.where(phase < 3e-6, VDD, 0.0)
 
+    # the last period ramps through its edge
+    ramp = aperture_points(VDD)
+    last = index == len(periods) - 1
+    source = level.copy()
+    source[last] = np.interp(time[last], [ramp[1][0], ramp[2][0]], [ramp[1][1], ramp[2][1]])
+
     hold = np.empty_like(time)
     start = periods[0][0]
     for k, (value, _) in enumerate(periods):
         track = (index == k) & (phase < 3e-6)
         held = (index == k) & (phase >= 3e-6)
-        hold[track] = value + (start - value) * np.exp(-phase[track] / TRACK_TAU)
-        hold[held] = value + pedestal(value) + DROOP * (phase[held] - 3e-6)
-        start = hold[held][-1] if held.any() else value
+        if k < len(periods) - 1:
+            hold[track] = value + (start - value) * np.exp(-phase[track] / TRACK_TAU)
+            hold[held] = value + pedestal(value) + DROOP * (phase[held] - 3e-6)
+            start = hold[held][-1]
+        else:
+            late = source[track | held] - blocks.APERTURE_SLOPE * TRACK_TAU
+            opening = 3e-6 + APERTURE
+            sampled = np.interp(opening, phase[track | held], late)
+            hold[track | held] = np.where(phase[track | held] < opening, late,
+                                          sampled + pedestal(VDD / 2)
+                                          + DROOP * (phase[track | held] - opening))
 
     target = hold + OFFSET + TRIM_STEP * (code - 15.5) + nonlinear(level)
     vout = np.empty_like(time)
@@ -55,7 +70,7 @@ def record(periods=None):
     for k in range(1, time.size):
         move = target[k] - vout[k - 1]
         vout[k] = vout[k - 1] + min(max(move, -SLEW_FALL * STEP_S), SLEW_RISE * STEP_S)
-    return {"time": time, "clk": clk, "vsrc": level, "vhold": hold, "vout": vout}
+    return {"time": time, "clk": clk, "vsrc": source, "vhold": hold, "vout": vout}
 
 
 def write(path, columns):
@@ -85,6 +100,10 @@ def test_slew_rates_each_way(parameters):
 def test_track_time_constant(parameters):
     # the source edge falls half a record step before the hold node moves
     assert parameters["track_tau_ns"] == pytest.approx(TRACK_TAU * 1e9, abs=3)
+
+
+def test_aperture_delay(parameters):
+    assert parameters["aperture_ns"] == pytest.approx(APERTURE * 1e9, abs=3)
 
 
 def test_static_table(parameters):

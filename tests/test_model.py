@@ -83,6 +83,18 @@ def test_ramp_samples_follow_the_input(image, tmp_path):
     assert np.all(np.diff(table["held_v"]) > 0.4)
 
 
+def test_aperture_delay_samples_a_ramp_later(image, tmp_path):
+    held = []
+    for case in ("quiet.txt", "late.txt"):
+        folder = tmp_path / case
+        folder.mkdir()
+        result, output, _ = run(image, folder, case, samples=4, start=0.15, stop=1.65)
+        assert result.returncode == 0, result.stdout
+        held.append(read_samples(output, 4)["held_v"])
+    # 100 ns at 50 mV/us, once the ramp has started before the edge
+    assert (held[1] - held[0])[1:3] * 1e3 == pytest.approx([5.0] * 2, abs=0.05)
+
+
 # ------------------------------------------------------------------ dynamics
 
 def slew_v_per_us(trace, rising):
