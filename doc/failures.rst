@@ -263,3 +263,36 @@ carry from code 15 to 16 adds the errors of all 31 units, so the largest
 step reached 1.74 mean steps and one seed nearly lost monotonicity (0.09
 mean steps). The 16 um2 units keep every step of the 20 seeds between 0.75
 and 1.21 mean steps.
+
+6. Model
+========
+
+6.1 Model run of 12 s for 1000 samples
+--------------------------------------
+
+The first model looked up its table through a function on every 10 ns step.
+Icarus spends about a microsecond on each function call with real
+arguments, so the sine run took 12 s of the sndr bench's minute. The table
+levels are now evenly spaced, the position is found by one division, and
+the interpolation is written out in the step. The run takes about 10 s,
+most of it in the real arithmetic of the step itself.
+
+6.2 Model samples 0.16 mV low on the ramp at fs_hot
+---------------------------------------------------
+
+The model sampled its hold node at the falling clock edge, one track time
+constant (44 ns) behind the input. The transistors' switch opens about as
+late after the edge as that time constant, so on the model_match ramp
+(3.4 mV/us) every model sample read 0.16 mV low. The staircase now ends
+with a period in which the source ramps through the edge at 0.05 V/us, the
+aperture delay is taken from the held value there, and the model keeps
+tracking for that delay after the edge. The RMS difference at fs_hot fell
+from 0.14 to 0.067 mV.
+
+6.3 First hold after the operating point
+----------------------------------------
+
+The operating point does not set the bootstrap charge, so the first hold of
+every transient is off, by 96 mV at tt in the acquisition bench. Every
+bench that reads held samples starts with a warm-up period at its first
+level, and the acquisition bench holds two.
