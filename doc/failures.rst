@@ -293,6 +293,6 @@ from 0.14 to 0.067 mV.
 ----------------------------------------
 
 The operating point does not set the bootstrap charge, so the first hold of
-every transient is off, by 96 mV at tt in the acquisition bench. Every
-bench that reads held samples starts with a warm-up period at its first
-level, and the acquisition bench holds two.
+every transient is off, by 96 mV at tt in the acquisition bench. The
+function, settle, trim, acquisition and model benches judge no hold of
+their first period, and the acquisition bench holds two warm-up periods.
