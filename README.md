@@ -68,8 +68,10 @@ The sign-off tool `signoff` must be on PATH, with ngspice and the sky130A PDK un
 | `make trim-corners` | runs the trim bench with 20 seeds at sf_cold and fs_hot (outside CI) |
 | `make offset-split` | prints the untrimmed offset sigma split between the input pairs, the sinks and the top mirror |
 | `make zener-loop` | prints the phase margin of the Zener regulation loop on a broken copy of the input stage |
+| `make plots` | draws the datasheet's plots in doc/img/ from the sign-off run in build/signoff/pippin (PLOT_RUN) |
+| `python3 -m trim.production LOG OUTPUT` | picks the trim code from a tester's log of conversions (trim/README.md) |
 
-`bash .ci/run` installs the Python packages it needs, runs `make test` and prints signoff/pending.
+`bash .ci/run` installs Icarus Verilog where the machine lacks it and the Python packages it needs (NumPy, pytest, Matplotlib), runs `make test` and prints signoff/pending.
 
 ## Layout of the repository
 
@@ -78,10 +80,12 @@ The sign-off tool `signoff` must be on PATH, with ngspice and the sky130A PDK un
 | spice/ | one hand-written subcircuit a leaf block, the levels pippin_buf and pippin_sh, and pippin_trim.spice, typed out by tools/trim_netlist.py |
 | layout/ | the Magic script that draws the input stage, and its description |
 | benches/ | ngspice testbenches |
-| measure/ | figure extraction of the gm, loop and held-sample benches, and the table reader that trim/ shares |
+| model/ | the real-number SystemVerilog model, its testbench, and the sndr and model_match command benches |
+| sim/ | the ngspice session and the macro fixture that the command benches share |
+| measure/ | figure extraction of the benches, the model's parameters, SNDR and model match, and the one table reader |
 | trim/ | the production trim procedure, its tester command and its command bench |
 | signoff/ | the macro's configuration, the drawn input stage's configuration, the copy of the locked limits, and the pending list |
 | runs/ | the crossing corners, run outside CI |
-| tools/ | netlist, layout picture and Zener loop scripts |
+| tools/ | netlist, layout picture, plot and Zener loop scripts |
 | tests/ | unit tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | datasheet, design review, failure log and the layout picture |
+| doc/ | datasheet, design review, failure log and the plots in doc/img/ |
