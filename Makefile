@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout layout-png test unit signoff crossings trim-corners offset-split zener-loop clean
+.PHONY: all build layout layout-png test unit signoff crossings trim-corners offset-split noise zener-loop clean
 
 # ---------------------------------------------------------------- main job
 all: build
@@ -67,6 +67,14 @@ offset-split:
 	mkdir -p build
 	printf 'include = "signoff/pippin.toml"\n\n[[bench]]\nname = "offset_split"\ndeck = "benches/offset_split.sp"\n' > build/offset_split.toml
 	$(SIGNOFF) sim build/offset_split.toml offset_split --corner tt --schematic
+
+# integrated output noise of the buffer, 100 Hz to 100 MHz, at one corner
+CORNER ?= tt
+
+noise: build
+	mkdir -p build
+	printf 'include = "signoff/pippin.toml"\n\n[[bench]]\nname = "noise"\ndeck = "benches/noise.sp"\n' > build/noise.toml
+	$(SIGNOFF) sim build/noise.toml noise --corner $(CORNER)
 
 zener-loop:
 	$(PYTHON) tools/zener_loop.py

@@ -36,6 +36,16 @@ XMP5B TS2    PB TS1 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=1
 XMP5C TS3    PB TS2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP5D TRIM_N PB TS3 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* Line filters, to the rail of each client diode. With the diodes near
+* 150 kOhm, 3 pF puts the pole near 350 kHz, under the loop's unity-gain
+* frequency. The tail lines get 1 pF only, because a full-scale step kicks
+* them through the tail devices and 3 pF left 0.5 mV of settle history.
+XCF_INP_P INP_P VDD sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+XCF_INP_N INP_N VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+XCF_AB_P  AB_P  VDD sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7
+XCF_AB_N  AB_N  VSS sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7
+XCF_CAS_N CAS_N VSS sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7
+
 * wire loads
 Ccw_ibias IBIAS VSS 10f
 Ccw_pb    PB    VSS 10f

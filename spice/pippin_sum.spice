@@ -7,8 +7,17 @@
 .subckt pippin_sum VDD VSS PDP PDN NDP NDN GP GN SUM_N CAS_P CAS_N AB_P AB_N
 
 *---------------------------------------------------------------- bias
-* bottom sink gate, 8:1 from SUM_N, same size as the sink units
-XMNBD SUM_N SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* bottom sink gate, 8:1 from SUM_N, same size as the sink units, its source
+* resistor eight of the sink's in series
+XMNBD SUM_N SUM_N SD0 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRBD1 SD0 SD1 VSS sky130_fd_pr__res_high_po W=1 L=175
+XRBD2 SD1 SD2 VSS sky130_fd_pr__res_high_po W=1 L=175
+XRBD3 SD2 SD3 VSS sky130_fd_pr__res_high_po W=1 L=175
+XRBD4 SD3 SD4 VSS sky130_fd_pr__res_high_po W=1 L=175
+XRBD5 SD4 SD5 VSS sky130_fd_pr__res_high_po W=1 L=175
+XRBD6 SD5 SD6 VSS sky130_fd_pr__res_high_po W=1 L=175
+XRBD7 SD6 SD7 VSS sky130_fd_pr__res_high_po W=1 L=175
+XRBD8 SD7 VSS VSS sky130_fd_pr__res_high_po W=1 L=175
 
 * NMOS cascode gate, starved diode sets PDP, PDN near 0.3 V
 XMNCD CAS_N CAS_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -40,15 +49,20 @@ XMNC1 Y   CAS_N PDN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=1
 * Sink, eight units of the diode, 2 uA. A single W 8 device gave 11:1
 * through the narrow-width shift of the W 1 diode. The units run in weak
 * inversion, where gm is set by the current, so only area lowers their
-* offset share. L 20 at W/L 1/4 gives 0.7 mV.
-XMN1a PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN1b PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN1c PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN1d PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN1e PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN1f PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN1g PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN1h PDN SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* offset share. L 20 at W/L 1/4 gave 0.7 mV.
+* The source resistor, about 59 kOhm (gm R near 2), cuts the sinks' output
+* noise, which was the largest share of the buffer's. Its 0.12 V drop leaves
+* the sinks only 0.02 V above saturation at sf_cold, because PDP stays where
+* the P pair needs it at fs_hot. A longer resistor would need a higher PDP.
+XMN1a PDN SUM_N SN1 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN1b PDN SUM_N SN1 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN1c PDN SUM_N SN1 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN1d PDN SUM_N SN1 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN1e PDN SUM_N SN1 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN1f PDN SUM_N SN1 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN1g PDN SUM_N SN1 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN1h PDN SUM_N SN1 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRN1  SN1 VSS VSS sky130_fd_pr__res_high_po W=1 L=175
 
 *---------------------------------------------------------------- right branch
 XMP2  NDP X     VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -57,15 +71,16 @@ XMPC2 GP  CAS_P NDP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=
 XMAB3 GN  AB_P  GP  VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMAB4 GP  AB_N  GN  VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNC2 GN  CAS_N PDP VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* sink, eight units of the diode, 2 uA
-XMN2a PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN2b PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN2c PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN2d PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN2e PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN2f PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN2g PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN2h PDP SUM_N VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* sink, eight units of the diode, 2 uA, degenerated as the left one
+XMN2a PDP SUM_N SN2 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN2b PDP SUM_N SN2 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN2c PDP SUM_N SN2 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN2d PDP SUM_N SN2 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN2e PDP SUM_N SN2 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN2f PDP SUM_N SN2 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN2g PDP SUM_N SN2 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN2h PDP SUM_N SN2 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRN2  SN2 VSS VSS sky130_fd_pr__res_high_po W=1 L=175
 
 *---------------------------------------------------------------- wire loads
 Ccw_x  X   VSS 5f
