@@ -58,11 +58,23 @@ foreach device xmn1 xmn2
 end
 
 *---------------------------------------------------------------- sinks
+* Each group of eight shares a source resistor, which divides the group's
+* current error by 1 + gm R. The resistors' own mismatch is not counted.
 let sink_sum = 0
-foreach device xmn1a xmn1b xmn1c xmn1d xmn1e xmn1f xmn1g xmn1h xmn2a xmn2b xmn2c xmn2d xmn2e xmn2f xmn2g xmn2h
-  let gm = @m.xsum.{$device}.msky130_fd_pr__nfet_01v8[gm]
-  let area = @m.xsum.{$device}.msky130_fd_pr__nfet_01v8[w] * @m.xsum.{$device}.msky130_fd_pr__nfet_01v8[l] * 1e12
-  let sink_sum = sink_sum + (gm * a_n) ^ 2 / area
+foreach side 1 2
+  let group_sum = 0
+  let group_gm = 0
+  let group_id = 0
+  foreach unit a b c d e f g h
+    let gm = @m.xsum.xmn{$side}{$unit}.msky130_fd_pr__nfet_01v8[gm]
+    let area = @m.xsum.xmn{$side}{$unit}.msky130_fd_pr__nfet_01v8[w] * @m.xsum.xmn{$side}{$unit}.msky130_fd_pr__nfet_01v8[l] * 1e12
+    let group_sum = group_sum + (gm * a_n) ^ 2 / area
+    let group_gm = group_gm + gm
+    let group_id = group_id + @m.xsum.xmn{$side}{$unit}.msky130_fd_pr__nfet_01v8[id]
+  end
+  let degeneration = 1 + group_gm * v(xsum.sn{$side}) / group_id
+  let sink_sum = sink_sum + group_sum / degeneration ^ 2
+  echo sink_degeneration_{$side} = $&degeneration
 end
 
 *---------------------------------------------------------------- top mirror
