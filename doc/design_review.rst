@@ -145,7 +145,8 @@ below were worked by hand on the cases given. No limit was changed.
      - serious
      - The model fault is aimed at sndr, whose bench must run in under a
        minute a corner. A project row repeats model_match at fs_hot.
-     - Open. The model and its benches are not built (signoff/pending).
+     - Project row model_match_hot at fs_hot. The fault
+       bootstrap_bottom_to_vss is aimed at sndr (section 5).
    * - R10
      - Untrimmed sigma 2.13 mV over 20 seeds, of which the pairs give
        about 0.8 mV. Larger pairs barely move it.
@@ -246,3 +247,49 @@ read. Each case below is a failing case with its figure from that run.
      - A repeated time point is read once, a falling time still fails.
      - Unit tests with both records for the held-sample and trim
        measurements.
+
+5. Review of the model's first runs
+===================================
+
+The model's parameter files, its sine and ramp runs and the buffer's .noise
+analysis were read at the five corners. Each case below is a failing case
+with its figure from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - M1
+     - SNDR 57.4 dB at tt and 54.7 dB at fs_hot. The buffer's integrated
+       output noise was 0.60 mV RMS at tt and 0.81 mV at fs_hot against
+       the 0.15 mV noise share of the SNDR budget. The summing stage's
+       sinks and the bias lines of the tails, the class-AB control and the
+       NMOS cascodes gave most of it.
+     - serious
+     - Source resistors under the sinks, MIM filter capacitors on five
+       bias lines, Miller capacitors from 0.7 to 1 pF.
+     - Row sndr at every corner. The noise is printed beside the SNDR, and
+       ``make noise`` runs the buffer's .noise alone at one corner.
+   * - M2
+     - The model sampled the hold node at the clock edge, one track time
+       constant behind the input, while the transistors' switch opens about
+       that much later. The model read 0.16 mV low on the whole ramp at
+       fs_hot (0.14 mV RMS).
+     - minor
+     - The aperture delay is measured on a ramp through the last
+       staircase edge and the model tracks for that long after the edge.
+     - Rows model_match (tt) and model_match_hot (fs_hot).
+   * - M3
+     - A model fault aimed at model_match would pass, because the model
+       follows the faulty netlist (R9).
+     - serious
+     - The planted fault bootstrap_bottom_to_vss ties the bootstrap's
+       bottom plate to VSS during track. The switch then barely turns on
+       in the upper half of the range.
+     - [[fault]] with fails = spec:sndr. The sndr bench gives 8.1 dB at tt
+       with the fault.

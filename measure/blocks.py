@@ -22,7 +22,9 @@ In the last period the source ramps through the falling edge. The hold node
 follows a ramp one track time constant late, so the input that it holds,
 once the pedestal and droop are taken off, dates from the moment that the
 switch opens less that time constant. The aperture delay is that moment
-after the clock edge.
+after the clock edge. A switch that does not follow the input gives a
+negative delay, which the model cannot take. The parameter is then zero, and
+the measured delay is kept beside it.
 """
 
 import math
@@ -159,7 +161,8 @@ def staircase(record, vdd):
         "slew_rise_v_per_us": slew_rise,
         "slew_fall_v_per_us": slew_fall,
         "track_tau_ns":       track_tau * 1e9,
-        "aperture_ns":        aperture * 1e9,
+        "aperture_ns":        max(aperture, 0.0) * 1e9,
+        "aperture_measured_ns": aperture * 1e9,
         "table": [
             (level, pedestal * 1e3, (buffer - table[middle, 2]) * 1e3, droop * 1e3 * 1e-6)
             for level, pedestal, buffer, droop in table
@@ -181,10 +184,7 @@ def aperture_delay(record, edge, table, track_tau):
     pedestal = np.interp(level, table[:, 0], table[:, 1])
     droop = np.interp(level, table[:, 0], table[:, 3])
     held_input = early - droop * PEDESTAL_DELAY_S - pedestal
-    aperture = (held_input - level) / slope + track_tau
-    if aperture < 0:
-        raise MeasureError(f"the switch opens {-aperture * 1e9:.1f} ns before the clock edge")
-    return aperture
+    return (held_input - level) / slope + track_tau
 
 
 def read_staircase(path, vdd):

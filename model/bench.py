@@ -292,6 +292,7 @@ def sndr_bench(paths, vdd, temp):
         "noise_ktc_uv":      parameters["noise_ktc_uv"],
         "spur_dbc":          spur,
         "spur_khz":          spur_bin * rate / SINE_SAMPLES / 1e3,
+        "aperture_ns":       parameters["aperture_measured_ns"],
     }
 
 

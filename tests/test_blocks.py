@@ -31,7 +31,7 @@ def nonlinear(level):
     return 0.2e-3 * ((level - VDD / 2) / 0.75) ** 2
 
 
-def record(periods=None):
+def record(periods=None, aperture=APERTURE):
     """Time, clock, source, hold node and output of the staircase run."""
     periods = (periods or staircase_points(VDD)) + [(VDD / 2, blocks.TABLE_CODE)]
     time = np.arange(0, (len(periods) - 1) * 10e-6 + 8.7e-6, STEP_S)
@@ -58,7 +58,7 @@ def record(periods=None):
             start = hold[held][-1]
         else:
             late = source[track | held] - blocks.APERTURE_SLOPE * TRACK_TAU
-            opening = 3e-6 + APERTURE
+            opening = 3e-6 + aperture
             sampled = np.interp(opening, phase[track | held], late)
             hold[track | held] = np.where(phase[track | held] < opening, late,
                                           sampled + pedestal(VDD / 2)
@@ -104,6 +104,13 @@ def test_track_time_constant(parameters):
 
 def test_aperture_delay(parameters):
     assert parameters["aperture_ns"] == pytest.approx(APERTURE * 1e9, abs=3)
+
+
+def test_switch_that_opens_early_gives_zero_delay():
+    # a sampler that stops following the input before the edge
+    parameters = blocks.staircase(record(aperture=-200e-9), VDD)
+    assert parameters["aperture_measured_ns"] == pytest.approx(-200, abs=3)
+    assert parameters["aperture_ns"] == 0.0
 
 
 def test_static_table(parameters):
