@@ -67,6 +67,16 @@ def test_figure_and_source():
     assert Values(CASES / "values_worst_first.csv").source("phase_margin", "tt") == "schematic"
 
 
+def test_extracted_stage_found_in_the_run(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "netlists").mkdir()
+    shutil.copy(CASES / "values_worst_first.csv", tmp_path / "spec" / "values.csv")
+    values = Values(tmp_path / "spec" / "values.csv")
+    assert values.source("phase_margin", "tt") == "schematic"
+    (tmp_path / "netlists" / "pippin_inp.spice").write_text("* extracted\n")
+    assert values.source("phase_margin", "tt") == "schematic with extracted input stage"
+
+
 @pytest.mark.parametrize("row, where", [("sndr", "ff_hot"), ("settling", "tt")])
 def test_missing_figure_fails(row, where):
     with pytest.raises(PlotError, match=f"values_worst_last.csv: no figure of row {row}"):

@@ -48,13 +48,15 @@ SNDR_ROW      = "sndr"
 # which has four digits.
 MARGIN_SLACK  = 0.1
 
-# A run with a drawn layout names its netlist "configured" in a models
-# configuration and "layout" otherwise. Both simulate the extracted input stage.
+# values.csv can say "schematic" for a run whose drawn input stage is
+# extracted, so the run's own netlist folder decides: an extracted cell has
+# no .schematic in its file name there.
 NETLISTS = {
     "schematic":  "schematic",
     "configured": "schematic with extracted input stage",
     "layout":     "schematic with extracted input stage",
 }
+EXTRACTED_STAGE = "netlists/pippin_inp.spice"
 
 # ------------------------------------------------------------------------------
 # drawing
@@ -125,6 +127,8 @@ class Values:
         netlist = self.entry(row, where)["netlist"]
         if netlist not in NETLISTS:
             raise PlotError(f"{self.path}: row {row} at {where} has unknown netlist {netlist!r}")
+        if netlist == "schematic" and (self.path.parent.parent / EXTRACTED_STAGE).is_file():
+            return NETLISTS["layout"]
         return NETLISTS[netlist]
 
 
@@ -281,7 +285,7 @@ def plot_gm(run, values, path):
     axes.set_ylabel("Input-stage gm, both pairs (uS)")
     axes.set_ylim(bottom=0)
     axes.legend(loc="lower center", ncol=5, fontsize=8)
-    axes.set_title(f"Input-stage gm against common mode, five corners, {' and '.join(sources)}", fontsize=10)
+    axes.set_title(f"Input-stage gm against common mode, five corners\n{' and '.join(sources)}", fontsize=10)
     save(figure, path)
 
 
