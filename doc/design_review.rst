@@ -273,8 +273,9 @@ with its figure from those runs.
      - serious
      - Source resistors under the sinks, MIM filter capacitors on five
        bias lines, Miller capacitors from 0.7 to 1 pF.
-     - Row sndr at every corner. The noise is printed beside the SNDR, and
-       ``make noise`` runs the buffer's .noise alone at one corner.
+     - Row sndr at every corner, now 61.07 dB at worst (fs_hot) with 0.39
+       mV of noise. The noise is printed beside the SNDR, and ``make
+       noise`` runs the buffer's .noise alone at one corner.
    * - M2
      - The model sampled the hold node at the clock edge, one track time
        constant behind the input, while the transistors' switch opens about
@@ -283,7 +284,8 @@ with its figure from those runs.
      - minor
      - The aperture delay is measured on a ramp through the last
        staircase edge and the model tracks for that long after the edge.
-     - Rows model_match (tt) and model_match_hot (fs_hot).
+     - Rows model_match (tt) and model_match_hot (fs_hot), now 0.066 and
+       0.067 mV RMS.
    * - M3
      - A model fault aimed at model_match would pass, because the model
        follows the faulty netlist (R9).

@@ -73,6 +73,30 @@ fell toward the unity-gain frequency, and sf_cold dropped to 44.7 deg. The
 zero resistors were lengthened from 30 kOhm to about 190 kOhm, which gives
 68.6 deg at sf_cold and at least 60 deg at every corner on the schematic.
 
+1.8 Buffer output noise of 0.81 mV RMS
+--------------------------------------
+
+The buffer's integrated output noise from 100 Hz to 100 MHz, from .noise,
+was 0.60 mV RMS at tt and 0.81 mV at fs_hot, so the model's SNDR was
+57.4 dB at tt and 54.7 dB at fs_hot. The summing stage's sinks run at 2 uA
+with several times the input gm and gave a flat 130 nV/rtHz, and the bias
+lines of the tails, the class-AB control and the NMOS cascodes entered near
+1 MHz, where the top mirror no longer cancels common-mode current. Three
+steps were taken and each was kept:
+
+- MIM capacitors of 3 pF on five bias lines: 0.40 and 0.47 mV. A
+  full-scale step then left 0.49 mV of settle history at fs_hot, so the two
+  tail lines have 1 pF (0.42 and 0.50 mV).
+- A 59 kOhm res_high_po source resistor under each group of eight sinks,
+  and eight in series under their diode: 0.36 and 0.44 mV. The phase
+  margin fell to 59.8 deg at ff_hot on the schematic.
+- Miller capacitors from 0.7 to 1 pF: 0.33 and 0.39 mV, and at least 71.8
+  deg of margin.
+
+The SNDR is now 61.07 dB at worst (fs_hot), at the cost of a lower
+unity-gain frequency (0.31 MHz at fs_hot) and an acquisition time of up to
+2.0 us.
+
 2. Input stage
 ==============
 

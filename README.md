@@ -1,6 +1,6 @@
 # Pippin-hold
 
-Pippin-hold is a sample-and-hold hard macro for the 10-bit SAR ADC of a wearable ECG and PPG chip on SKY130. It tracks a rail-to-rail input from 0.15 V to VDD - 0.15 V at 1.62 to 1.98 V and -20 to 85 C, and hands the converter's 2 pF DAC a sample settled to 1 mV within 3 us, drawing 11.7 uA at typical. The hold buffer has a constant-gm rail-to-rail input stage in which an electronic Zener between the tails of the complementary pairs holds the sum of their gate-source voltages, and so the total gm, fixed across the common-mode range.
+Pippin-hold is a sample-and-hold hard macro for the 10-bit SAR ADC of a wearable ECG and PPG chip on SKY130. It tracks a rail-to-rail input from 0.15 V to VDD - 0.15 V at 1.62 to 1.98 V and -20 to 85 C, and hands the converter's 2 pF DAC a sample settled to 1 mV within 3 us, drawing 11.7 uA at typical, with an SNDR of at least 61 dB for a 1.1 kHz sine on its model. The hold buffer has a constant-gm rail-to-rail input stage in which an electronic Zener between the tails of the complementary pairs holds the sum of their gate-source voltages, and so the total gm, fixed across the common-mode range.
 
 ```
  CLK ──► clock buffer ──► bootstrap ──┐ gate
@@ -10,49 +10,51 @@ Pippin-hold is a sample-and-hold hard macro for the 10-bit SAR ADC of a wearable
                                                │                │  Zener  ─┼────┤  class-AB control  + Miller   │    (2 pF)
                                               VSS      ┌ IN− ───┘  P pair ─┘    └► trim DAC                      │
                                                        └─────────────────────────────────────────────────────────┘
- IBIAS (1 uA) ──► bias mirror ──► tails, cascodes, class-AB bias, trim unit current
+ IBIAS (1 uA) ──► bias mirror ──► tails, cascodes, class-AB bias, trim unit current (filtered lines)
  TRIM[4:0] ──► trim DAC steering
 ```
 
 ## Results
 
-The figures below come from `signoff run signoff/pippin.toml` as .ci/run runs it, with the worst corner of each row. Every bench simulates the input stage extracted from its Magic layout (capacitance only) and every other block from its schematic. The trimmed-offset figures at sf_cold and fs_hot come from `make trim-corners` on the same netlists, outside CI. Mismatch rows use 20 fixed seeds. The full datasheet is doc/datasheet.rst.
+The figures below come from `signoff run signoff/pippin.toml` as .ci/run runs it, with the worst corner of each row. Every transistor bench simulates the input stage extracted from its Magic layout (capacitance only) and every other block from its schematic. SNDR is judged on the real-number model, whose parameters the sndr bench takes from block simulations at the same corner. Mismatch rows use 20 fixed seeds. The full datasheet is doc/datasheet.rst.
 
-| Row | Limit | Worst | Corner | Bench |
-|---|---|---|---|---|
-| gm_flatness | at most 15 % | 10.25 % | ss_cold | gm |
-| settling | at most 1 mV | 0.087 mV | sf_cold | settle |
-| phase_margin | at least 55 deg | 60.3 deg | fs_hot | loop |
-| offset_trimmed | at most 1.5 mV | 0.84 mV | tt, 20 seeds | trim |
-| droop | at most 0.5 mV | 0.0087 mV | ff_hot | droop |
-| supply_current | at most 20 uA | 11.72 uA | tt | current |
-| function_typical | at most 10 mV | 0.53 mV | tt | function |
-| function_corners | at most 10 mV | 1.48 mV | fs_hot | function |
-| startup | at most 10 mV | 0.74 mV | fs_hot | startup |
-| sndr | at least 58 dB | not measured | | model not built |
-| model_match | at most 1 mV | not measured | | model not built |
-| gm_flatness_stretch | at most 8 % | 10.25 %, missed | ss_cold | gm |
-| supply_current_stretch | at most 12 uA | 11.72 uA | tt | current |
-| offset_untrimmed_sigma | reported | 2.01 mV | tt, 20 seeds | trim |
-| offset_span | reported | 0.21 to 5.33 mV | tt, 20 seeds | trim |
+| Row | Limit | Worst | Corner | Bench | Source |
+|---|---|---|---|---|---|
+| gm_flatness | at most 15 % | 10.25 % | ss_cold | gm | extracted stage |
+| settling | at most 1 mV | 0.114 mV | ff_hot | settle | extracted stage |
+| phase_margin | at least 55 deg | 71.8 deg | ff_hot | loop | extracted stage |
+| offset_trimmed | at most 1.5 mV | 0.83 mV | tt, 20 seeds | trim | extracted stage |
+| droop | at most 0.5 mV | 0.020 mV | ff_hot | droop | extracted stage |
+| supply_current | at most 20 uA | 11.72 uA | tt | current | extracted stage |
+| sndr | at least 58 dB | 61.07 dB | fs_hot | sndr | model |
+| model_match | at most 1 mV | 0.066 mV | tt | model_match | model and extracted stage |
+| function_typical | at most 10 mV | 0.53 mV | tt | function | extracted stage |
+| function_corners | at most 10 mV | 1.42 mV | fs_hot | function | extracted stage |
+| startup | at most 10 mV | 0.67 mV | fs_hot | startup | extracted stage |
+| gm_flatness_stretch | at most 8 % | 10.25 %, missed | ss_cold | gm | extracted stage |
+| supply_current_stretch | at most 12 uA | 11.72 uA | tt | current | extracted stage |
+| offset_untrimmed_sigma | reported | 1.91 mV | tt, 20 seeds | trim | extracted stage |
+| offset_span | reported | 0.09 to 7.09 mV | tt, 20 seeds | trim | extracted stage |
 
 The project adds the rows below to hold hazards that the specification's rows leave open.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| settle_history | at most 1 mV | 0.12 mV | sf_cold | settle |
-| function_spread | at most 1.76 mV | 0.79 mV | fs_hot | function |
+| settle_history | at most 1 mV | 0.24 mV | fs_hot | settle |
+| acquisition_time | at most 3 us | 2.00 us | tt, ss_cold, sf_cold | acquisition |
+| model_match_hot | at most 1 mV | 0.067 mV | fs_hot | model_match |
+| function_spread | at most 1.76 mV | 0.76 mV | fs_hot | function |
 | top_mirror_headroom | at least 0.05 V | 0.095 V | ff_hot | loop |
 | cascode_headroom | at least 0.05 V | 0.139 V | ff_hot | loop |
-| gm_flatness_mismatch | at most 15 % | 12.40 % | tt, 20 seeds | gm |
-| trim_range | at least 6.4 mV | 7.19 mV | ff_hot | trim |
+| gm_flatness_mismatch | at most 15 % | 12.41 % | tt, 20 seeds | gm |
+| trim_range | at least 6.4 mV | 7.21 mV | tt | trim |
 | trim_step | at most 0.5 mV | 0.473 mV | fs_hot | trim |
-| trim_largest_step | at most 1.75 steps | 1.15 steps | tt, 20 seeds | trim |
-| trim_monotonic | at least 0 steps | 0.76 steps | tt, 20 seeds | trim |
+| trim_largest_step | at most 1.75 steps | 1.32 steps | tt, 20 seeds | trim |
+| trim_monotonic | at least 0 steps | 0.74 steps | tt, 20 seeds | trim |
 | bootstrap_stress | at most 1.98 V | 1.86 V | ff_hot | sampler_stress |
 | bootstrap_stress_thick | at most 5.5 V | 3.63 V | ff_hot | sampler_stress |
 
-The drawn input stage has its own configuration, signoff/pippin_inp.toml, in which Magic and KLayout DRC, netgen LVS and the extraction pass, and the extracted stage's gm deviation is at most 10.25 % (ss_cold). That configuration ends in SIGNOFF OPEN, because its row is simulated with the bias mirror from its schematic, and the bias mirror is not drawn. Every open item is listed with its figure in signoff/pending.
+Two planted circuit faults are caught: buffer_inputs_swapped by function_typical, and bootstrap_bottom_to_vss (the bootstrap's bottom plate on VSS during track) by sndr, 8.1 dB at tt. The drawn input stage has its own configuration, signoff/pippin_inp.toml, in which Magic and KLayout DRC, netgen LVS and the extraction pass, and the extracted stage's gm deviation is at most 10.25 % (ss_cold). That configuration ends in SIGNOFF OPEN, because its row is simulated with the bias mirror from its schematic, and the bias mirror is not drawn. The trimmed offset at sf_cold, run with 20 seeds outside CI by `make trim-corners`, misses 1.5 mV on one seed (1.82 mV). Every open item is listed with its figure in signoff/pending.
 
 ## Use
 
