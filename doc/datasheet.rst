@@ -177,7 +177,7 @@ the same corner.
 ----------------------
 
 The specification's binding rows are given below with the bench that
-measures each.
+measures each. Every row is met, and the run ends in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1

@@ -1,9 +1,6 @@
 // -----------------------------------------------------------------------------
 // pippin_sh.sv  timed real-number model of the sample-and-hold
 // -----------------------------------------------------------------------------
-// Parameters come from a file written by the model benches from block
-// simulations at one corner (plusarg +pippin_params=FILE). The noise draws use
-// +pippin_seed=N, 1 by default.
 
 `timescale 1ns / 1ps
 
@@ -66,9 +63,10 @@ module pippin_sh #(
     $fatal(1);
   endtask
 
+  // The model benches write the file from block simulations at one corner.
   initial begin : load
     string path, key;
-    int    file, count, found;
+    int    file, count, found, k;
     real   value, v, pedestal, nonlinear, droop;
 
     if (!$value$plusargs("pippin_params=%s", path))
@@ -124,6 +122,9 @@ module pippin_sh #(
       fail("the aperture delay is negative");
 
     level_step_v  = (level_v[levels - 1] - level_v[0]) / (levels - 1);
+    for (k = 1; k < levels; k++)
+      if ($abs(level_v[k] - level_v[k - 1] - level_step_v) > 1e-6)
+        fail("table levels are not evenly spaced");
     track_weight  = 1.0 - $exp(-STEP_NS / track_tau_ns);
     settle_weight = 1.0 - $exp(-STEP_NS / settle_tau_ns);
     aperture_steps = $rtoi(aperture_ns / STEP_NS + 0.5);

@@ -1,12 +1,6 @@
 // -----------------------------------------------------------------------------
-// pippin_sh_tb.sv  sine and ramp testbench for the model
+// pippin_sh_tb.sv  sine, ramp and step testbench for the model
 // -----------------------------------------------------------------------------
-// Plusargs: +stimulus=sine|ramp|step +vdd=V +samples=N +out=FILE, with
-// +frequency_hz and +amplitude_v for the sine (centred at VDD / 2), or
-// +start_v and +stop_v for the ramp, which reaches them at the first and the
-// last falling edge, and for the step, which moves from one to the other at
-// the start of the second sample's track. +trim=CODE sets the trim code, 16
-// by default, and +trace=FILE records every step.
 
 `timescale 1ns / 1ps
 
@@ -57,6 +51,10 @@ module pippin_sh_tb;
   // value in the step that writes it. The model sees the falling edge one
   // step late and holds the input of the last step of track, which is the
   // input recorded with the sample.
+  // The sine is centred at VDD / 2. The ramp reaches +start_v and +stop_v
+  // at the first and the last falling edge, and the step moves from one to
+  // the other at the start of the second sample's track. +trace=FILE records
+  // every step.
   initial begin : run
     int  tick, sample;
     real t_ns, edge_vin;

@@ -135,7 +135,7 @@ def test_fixed_seed_repeats(image, tmp_path):
 
 # ------------------------------------------------------------------ bad parameter files
 
-@pytest.mark.parametrize("case", ["missing_step.txt", "garbled.txt", "falling_levels.txt",
+@pytest.mark.parametrize("case", ["missing_step.txt", "garbled.txt", "falling_levels.txt", "uneven_levels.txt",
                                   "no_such_file.txt"])
 def test_bad_parameters_stop_the_run(image, tmp_path, case):
     result, output, _ = run(image, tmp_path, case)

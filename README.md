@@ -54,7 +54,7 @@ The project adds the rows below to hold hazards that the specification's rows le
 | bootstrap_stress | at most 1.98 V | 1.86 V | ff_hot | sampler_stress |
 | bootstrap_stress_thick | at most 5.5 V | 3.63 V | ff_hot | sampler_stress |
 
-Two planted circuit faults are caught: buffer_inputs_swapped by function_typical, and bootstrap_bottom_to_vss (the bootstrap's bottom plate on VSS during track) by sndr, 8.1 dB at tt. The drawn input stage has its own configuration, signoff/pippin_inp.toml, in which Magic and KLayout DRC, netgen LVS and the extraction pass, and the extracted stage's gm deviation is at most 10.25 % (ss_cold). That configuration ends in SIGNOFF OPEN, because its row is simulated with the bias mirror from its schematic, and the bias mirror is not drawn. The trimmed offset at sf_cold, run with 20 seeds outside CI by `make trim-corners`, misses 1.5 mV on one seed (1.82 mV). Every open item is listed with its figure in signoff/pending.
+`signoff run signoff/pippin.toml` ends in SIGNOFF PASS. Two planted circuit faults are caught: buffer_inputs_swapped by function_typical, and bootstrap_bottom_to_vss (the bootstrap's bottom plate on VSS during track) by sndr, 8.1 dB at tt. The drawn input stage has its own configuration, signoff/pippin_inp.toml, in which Magic and KLayout DRC, netgen LVS and the extraction pass, and the extracted stage's gm deviation is at most 10.25 % (ss_cold). That configuration ends in SIGNOFF OPEN, because its row is simulated with the bias mirror from its schematic, and the bias mirror is not drawn. The trimmed offset at sf_cold, run with 20 seeds outside CI by `make trim-corners`, misses 1.5 mV on one seed (1.82 mV). Every open item is listed with its figure in signoff/pending.
 
 ## Use
 
