@@ -76,9 +76,11 @@ zero resistors were lengthened from 30 kOhm to about 190 kOhm, which gives
 1.8 Buffer output noise of 0.81 mV RMS
 --------------------------------------
 
-The buffer's integrated output noise from 100 Hz to 100 MHz, from .noise,
-was 0.60 mV RMS at tt and 0.81 mV at fs_hot, so the model's SNDR was
-57.4 dB at tt and 54.7 dB at fs_hot. The summing stage's sinks run at 2 uA
+The buffer's integrated output noise from 100 Hz to 100 MHz, from .noise
+(``make noise``, schematic with the extracted input stage), was 0.60 mV RMS
+at tt and 0.81 mV at fs_hot, so the model's SNDR was 57.4 dB at tt and
+54.7 dB at fs_hot (sndr bench). The figures of each step below are the
+noise at tt and fs_hot from the same target. The summing stage's sinks run at 2 uA
 with several times the input gm and gave a flat 130 nV/rtHz, and the bias
 lines of the tails, the class-AB control and the NMOS cascodes entered near
 1 MHz, where the top mirror no longer cancels common-mode current. Three
