@@ -31,7 +31,7 @@ import math
 
 import numpy as np
 
-from measure.held import falling_edges, read_record, value_at
+from measure.held import INPUT_LEAD, SAMPLE_DELAY, falling_edges, read_record, value_at
 from measure.table import MeasureError
 
 RECORD_COLUMNS = ("time", "clk", "vsrc", "vhold", "vout")
@@ -54,9 +54,9 @@ MID_CODE = 15.5
 PERIOD_S = 10e-6
 TRACK_S = 3e-6
 PEDESTAL_DELAY_S = 0.5e-6
-SAMPLE_DELAY_S = 3e-6
+SAMPLE_DELAY_S = SAMPLE_DELAY
 DROOP_END_S = 5.5e-6
-INPUT_LEAD_S = 10e-9
+INPUT_LEAD_S = INPUT_LEAD
 LEVEL_SLACK_V = 1e-3
 
 BOLTZMANN = 1.380649e-23

@@ -12,14 +12,15 @@ from pathlib import Path
 import numpy as np
 
 from measure import blocks
-from measure.held import falling_edges, read_record, value_at
+from measure.held import falling_edges, held_samples, read_record
 from measure.loop import margin, read_loop
 from measure.spectrum import read_samples, rms_difference, sndr, spectrum_dbc
 from measure.table import MeasureError
 from sim.fixture import (EDGE, PERIOD, TRACK, BenchError, corner_value, environment,
                          level_files, macro_deck, pwl)
-from sim.session import Session, SimulationError, analysis_temperatures
+from sim.session import Session, SimulationError, confirm_temperature
 from trim.measure import printed_value
+from trim.procedure import code_bits
 
 MODEL_FILES = ("model/pippin_sh.sv", "model/pippin_sh_tb.sv")
 SIMULATION_LIMIT_S = 600
@@ -41,10 +42,17 @@ NOISE_START = 100
 NOISE_STOP  = 100e6
 HOLD_CELL   = "pippin_sampler"
 HOLD_NET    = "hold"
-SAMPLE_LEAD = 10e-9
 
 
 # ------------------------------------------------------------------ decks
+
+TRIM_BITS = (4, 3, 2, 1, 0)
+
+
+def trim_levels(code, high, low):
+    """Level of each trim bit, TRIM4 to TRIM0, for a code."""
+    return {bit: high if level else low for bit, level in zip(TRIM_BITS, code_bits(code))}
+
 
 def staircase_points(vdd):
     """Source level and trim code of each period of the staircase run."""
@@ -79,8 +87,8 @@ def staircase_deck(paths, vdd):
     source = pwl(stepped([round(level, 6) for level, _ in periods])
                  + [(time, round(value, 6)) for time, value in aperture_points(vdd)])
     periods.append((vdd / 2, TABLE_CODE))
-    trims = {bit: pwl(stepped([vdd if (code >> bit) & 1 else 0 for _, code in periods]))
-             for bit in (4, 3, 2, 1, 0)}
+    levels = [trim_levels(code, vdd, 0) for _, code in periods]
+    trims = {bit: pwl(stepped([level[bit] for level in levels])) for bit in TRIM_BITS}
     return macro_deck(paths, "pippin_sh staircase, full-scale steps and trim codes", source, trims,
                       saves=f"v(clk) v(src) v(xdut.{HOLD_NET}) v(vout)")
 
@@ -89,14 +97,14 @@ def ramp_deck(paths, vdd):
     first = PERIOD + TRACK
     last = RAMP_SAMPLES * PERIOD + TRACK
     source = pwl([(0.0, RAMP_MARGIN), (first, RAMP_MARGIN), (last, round(vdd - RAMP_MARGIN, 6))])
-    trims = {bit: vdd if (TABLE_CODE >> bit) & 1 else 0 for bit in (4, 3, 2, 1, 0)}
-    return macro_deck(paths, "pippin_sh ramp against the model", source, trims,
+    return macro_deck(paths, "pippin_sh ramp against the model", source, trim_levels(TABLE_CODE, vdd, 0),
                       saves="v(clk) v(src) v(vout)")
 
 
 def buffer_deck(paths, vdd):
     """Buffer with its loop broken for ac, and a second one in unity gain for noise."""
-    code = " ".join("VDD" if (TABLE_CODE >> bit) & 1 else "0" for bit in (4, 3, 2, 1, 0))
+    levels = trim_levels(TABLE_CODE, "VDD", "0")
+    code = " ".join(levels[bit] for bit in TRIM_BITS)
     return f"""\
 * pippin_buf loop gain and output noise
 .include {paths['SIGNOFF_HEADER']}
@@ -153,12 +161,6 @@ def hold_capacitors(netlist):
 
 # ------------------------------------------------------------------ block simulations
 
-def confirm_temperature(reply, temp, what):
-    temperatures = analysis_temperatures(reply)
-    if not temperatures or any(abs(value - temp) > 1e-6 for value in temperatures):
-        raise BenchError(f"{what}: ran at {temperatures} C, not {temp} C")
-
-
 def block_parameters(session, paths, vdd, temp):
     """Model parameters at the corner, from the staircase, the loop and .noise."""
     folder = paths["SIGNOFF_DIR"]
@@ -190,7 +192,7 @@ def block_parameters(session, paths, vdd, temp):
         f"noise v(vout2) vin2 dec 20 {NOISE_START} {NOISE_STOP}",
         "print onoise_total",
     ])
-    confirm_temperature(reply, temp, "buffer")
+    confirm_temperature(reply, temp, "buffer", analyses=3)
     ugf, _, _ = margin(*read_loop(folder / "loop.txt"))
     noise = printed_value(reply, "onoise_total")
     if not noise > 0:
@@ -201,7 +203,6 @@ def block_parameters(session, paths, vdd, temp):
         "noise_buffer_uv": noise * 1e6,
         "noise_ktc_uv":    blocks.ktc_noise_uv(capacitance, temp),
     })
-    (folder / "params.txt").write_text(blocks.parameter_text(parameters))
     session.log.write(f"## hold capacitance {capacitance * 1e12:.4f} pF, "
                       f"unity-gain frequency {ugf / 1e6:.4f} MHz\n")
     return parameters
@@ -211,7 +212,8 @@ def transistor_ramp(session, paths, vdd, temp):
     """Held samples of the ramp on the transistors, input and held voltage."""
     folder = paths["SIGNOFF_DIR"]
     (folder / "ramp.sp").write_text(ramp_deck(paths, vdd))
-    stop = RAMP_SAMPLES * PERIOD + TRACK + blocks.SAMPLE_DELAY_S + RECORD_TAIL
+    # held_samples also reads each hold's end, so the run covers the last hold
+    stop = (RAMP_SAMPLES + 1) * PERIOD + RECORD_TAIL
     reply = session.run([
         "source ramp.sp",
         f"tran {TRAN_STEP} {stop} 0 {MAX_STEP}",
@@ -225,21 +227,19 @@ def transistor_ramp(session, paths, vdd, temp):
     edges = falling_edges(record["time"], record["clk"])
     if edges.size != RAMP_SAMPLES + 1:
         raise BenchError(f"{edges.size} falling clock edges in the ramp, {RAMP_SAMPLES + 1} expected")
-    edges = edges[1:]
-    vin = np.array([value_at(record["time"], record["vsrc"], edge - SAMPLE_LEAD) for edge in edges])
-    held = np.array([value_at(record["time"], record["vout"], edge + blocks.SAMPLE_DELAY_S)
-                     for edge in edges])
-    return vin, held
+    samples = np.array(held_samples(record, edges[1:]))
+    return samples[:, 0], samples[:, 1]
 
 
 # ------------------------------------------------------------------ model
 
-def run_model(folder, vdd, stimulus, samples, extra):
-    """Compile and run the model's testbench, and return its held samples."""
+def run_model(folder, parameters, vdd, stimulus, samples, extra):
+    """Compile and run the model's testbench with these parameters, and return its held samples."""
     sources = [Path.cwd() / name for name in MODEL_FILES]
     missing = [str(path) for path in sources if not path.is_file()]
     if missing:
         raise BenchError(f"model source missing: {', '.join(missing)}")
+    (folder / "params.txt").write_text(blocks.parameter_text(parameters))
     image = folder / "pippin_sh.vvp"
     output = folder / f"model_{stimulus}.txt"
     output.unlink(missing_ok=True)
@@ -280,7 +280,7 @@ def sndr_bench(paths, vdd, temp):
             Session(_first_deck(paths, vdd), folder, log) as session:
         parameters = block_parameters(session, paths, vdd, temp)
 
-    table = run_model(folder, vdd, "sine", SINE_SAMPLES,
+    table = run_model(folder, parameters, vdd, "sine", SINE_SAMPLES,
                       [f"+frequency_hz={SINE_HZ}", f"+amplitude_v={SINE_VPP / 2}"])
     result, spur, spur_bin = sndr(table["held_v"], SINE_CYCLES)
     rate = 1 / PERIOD
@@ -305,8 +305,7 @@ def match_bench(paths, vdd, temp):
 
     # The transient carries no noise, so the model is compared without its draws.
     quiet = dict(parameters, noise_buffer_uv=0.0, noise_ktc_uv=0.0)
-    (folder / "params.txt").write_text(blocks.parameter_text(quiet))
-    table = run_model(folder, vdd, "ramp", RAMP_SAMPLES,
+    table = run_model(folder, quiet, vdd, "ramp", RAMP_SAMPLES,
                       [f"+start_v={RAMP_MARGIN}", f"+stop_v={round(vdd - RAMP_MARGIN, 6)}"])
     if np.max(np.abs(table["vin_v"] - vin)) > 1e-3:
         raise BenchError("the model's ramp and the transistors' ramp differ by more than 1 mV")

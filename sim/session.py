@@ -87,3 +87,13 @@ class Session:
 
 def analysis_temperatures(reply):
     return [float(match.group(1)) for line in reply for match in [TEMPERATURE.search(line)] if match]
+
+
+def confirm_temperature(reply, temp, what, analyses=1):
+    """Fail unless reply holds exactly `analyses` analyses, each at temp.
+
+    A reset restores the deck's own temperature, so every run checks it.
+    """
+    temperatures = analysis_temperatures(reply)
+    if len(temperatures) != analyses or any(abs(value - temp) > 1e-6 for value in temperatures):
+        raise SimulationError(f"{what}: ran at {temperatures} C, not {analyses} analyses at {temp} C")

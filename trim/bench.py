@@ -9,7 +9,8 @@ import time
 
 from measure.table import read_table
 from sim.fixture import PERIOD, TRACK, BenchError, defines, environment, macro_deck
-from sim.session import FAILURE, Session, SimulationError, analysis_temperatures
+from sim.session import (FAILURE, Session, SimulationError, analysis_temperatures,
+                         confirm_temperature)
 from trim.measure import file_offset_mv, unit_current_na
 from trim.procedure import CODES, code_bits, pick_code, span_mv, worst_mv
 
@@ -94,13 +95,6 @@ echo "share_gmn = $&gmn"
 
 
 # ------------------------------------------------------------------ runs
-
-def confirm_temperature(reply, temp, what):
-    """Fail unless the one analysis in reply ran at temp, since reset restores the deck's own."""
-    temperatures = analysis_temperatures(reply)
-    if len(temperatures) != 1 or abs(temperatures[0] - temp) > 1e-6:
-        raise BenchError(f"{what}: ran at {temperatures} C, not {temp} C")
-
 
 def unit_current(session):
     """Current in nA of one MSB unit sink at the trim conditions."""
