@@ -25,6 +25,8 @@ VSRC SRC 0 PWL(0 {lo} 30u {lo} 30.001u {hi} 60u {hi} 60.001u {lo}
 + 252.5u {lo} 252.501u {hi} 262.5u {hi} 262.501u {lo}
 + 272.75u {lo} 272.751u {hi} 282.75u {hi} 282.751u {lo})
 
+* 1.8 V range
+.param range_v = 0
 .include benches/macro_fixture.sp
 
 * held values move by about 0.5 mV at the default tolerance

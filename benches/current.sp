@@ -6,6 +6,8 @@ Pippin-hold current bench
 *---------------------------------------------------------------- source
 VSRC SRC 0 0.9
 
+* 1.8 V range
+.param range_v = 0
 .include benches/macro_fixture.sp
 
 .control

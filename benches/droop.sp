@@ -9,7 +9,7 @@ VPUL  clkn vss PULSE({vdd} 0 1u 1n 1n 3u 10u)
 VREF  ref  vss 1.8
 VCKS  vck  vss {vdd}
 
-* code 16 on every macro
+* code 16 and the 1.8 V range on every macro
 VT4   t4   vss {vdd}
 VT0   t0   vss 0
 
@@ -24,7 +24,7 @@ VSIG1 src1 vss PWL(0 0.15 {tmove} 0.15 {tmove+tramp} 1.45)
 RSRC1 src1 vin1 10k
 XCLK1 clkn vss vss vck vck clk1 sky130_fd_sc_hd__inv_1
 IREF1 ref  ib1 1u
-XDUT1 vdd vss vin1 out1 clk1 ib1 t4 t0 t0 t0 t0 pippin_sh
+XDUT1 vdd vss vin1 out1 clk1 ib1 t4 t0 t0 t0 t0 t0 pippin_sh
 XCL1  out1 vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 
 * ---------------------------------------------------------------- case 2
@@ -33,7 +33,7 @@ VSIG2 src2 vss PWL(0 0.9 {tmove} 0.9 {tmove+tramp} 0.15)
 RSRC2 src2 vin2 10k
 XCLK2 clkn vss vss vck vck clk2 sky130_fd_sc_hd__inv_1
 IREF2 ref  ib2 1u
-XDUT2 vdd vss vin2 out2 clk2 ib2 t4 t0 t0 t0 t0 pippin_sh
+XDUT2 vdd vss vin2 out2 clk2 ib2 t4 t0 t0 t0 t0 t0 pippin_sh
 XCL2  out2 vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 
 * ---------------------------------------------------------------- case 3
@@ -42,7 +42,7 @@ VSIG3 src3 vss PWL(0 1.45 {tmove} 1.45 {tmove+tramp} 0.15)
 RSRC3 src3 vin3 10k
 XCLK3 clkn vss vss vck vck clk3 sky130_fd_sc_hd__inv_1
 IREF3 ref  ib3 1u
-XDUT3 vdd vss vin3 out3 clk3 ib3 t4 t0 t0 t0 t0 pippin_sh
+XDUT3 vdd vss vin3 out3 clk3 ib3 t4 t0 t0 t0 t0 t0 pippin_sh
 XCL3  out3 vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 
 * Node capacitance for the leakage figure at the corner's MIM density: the

@@ -11,6 +11,8 @@ VSRC SRC 0 PWL(0 {lo} 20u {lo} 20.001u {lo+rise}
 + 30u {lo+rise} 30.001u {lo+2*rise} 40u {lo+2*rise} 40.001u {lo+3*rise}
 + 50u {lo+3*rise} 50.001u {lo+4*rise} 60u {lo+4*rise} 60.001u {lo+5*rise})
 
+* 1.8 V range
+.param range_v = 0
 .include benches/macro_fixture.sp
 
 * held values move by about 0.5 mV at the default tolerance

@@ -15,13 +15,15 @@ VCK  CKIN 0 PULSE(0 {vdd} 3u 1n 1n 7u 10u)
 XCK  CKIN 0 0 VCK VCK CLK sky130_fd_sc_hd__inv_1
 
 *---------------------------------------------------------------- macro, code 16
+* The including deck sets range_v, 0 for the 1.8 V range or {vdd} for 1.2 V.
+VRNG RANGE 0 {range_v}
 VT4 TRIM4 0 {vdd}
 VT3 TRIM3 0 0
 VT2 TRIM2 0 0
 VT1 TRIM1 0 0
 VT0 TRIM0 0 0
 RSRC SRC VIN 10k
-XDUT VDD 0 VIN VOUT CLK IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pippin_sh
+XDUT VDD 0 VIN VOUT CLK IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE pippin_sh
 XCL  VOUT 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 
 .include spice/pippin_buf.spice

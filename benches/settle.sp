@@ -8,6 +8,8 @@ Pippin-hold settle bench
 *---------------------------------------------------------------- source
 VSRC SRC 0 PWL(0 0.15 10u 0.15 10.001u 1.45 30u 1.45 30.001u 0.15)
 
+* 1.8 V range
+.param range_v = 0
 .include benches/macro_fixture.sp
 
 * held values move by about 0.5 mV at the default tolerance

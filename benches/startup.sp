@@ -22,7 +22,7 @@ VT2 TRIM2 0 0
 VT1 TRIM1 0 0
 VT0 TRIM0 0 0
 RSRC SRC VIN 10k
-XDUT VDD 0 VIN VOUT CLK IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pippin_sh
+XDUT VDD 0 VIN VOUT CLK IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 pippin_sh
 XCL  VOUT 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 
 .include spice/pippin_buf.spice

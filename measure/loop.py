@@ -3,8 +3,9 @@
 # ------------------------------------------------------------------------------
 """Phase margin and output-stack headroom from the loop bench.
 
-The bench writes loop_K.txt in $SIGNOFF_DIR for each common-mode point K,
-with wrdata columns frequency, t_re and t_im of the loop gain T (positive at
+The bench writes loop_K.txt in $SIGNOFF_DIR for each of three common-mode
+points K in the 1.8 V range, and loop12_K.txt in the 1.2 V range, with wrdata
+columns frequency, t_re and t_im of the loop gain T (positive at
 low frequency for negative feedback). The phase is unwrapped from the lowest
 frequency, the unity-gain frequency is interpolated in log frequency, and the
 margin is 180 degrees plus the phase there.
@@ -18,7 +19,8 @@ stack from VDD to GP is shortest there.
     python3 -m measure.loop
 
 prints pm_deg (the lowest margin), ugf_mhz (the lowest unity-gain frequency),
-gain_db (the lowest gain at the first frequency), and the source-drain and
+gain_db (the lowest gain at the first frequency), the same with the prefix
+range12_ for the 1.2 V range, and the source-drain and
 saturation voltages of both devices with their margins in volts. A missing or
 garbled file, a gain that never crosses unity, a loop that is positive at low
 frequency or a voltage that is not positive exits non-zero without a figure.
@@ -87,21 +89,35 @@ def headroom(table):
     return figures
 
 
+# file prefix and figure prefix of each range
+RANGES = (("loop", ""), ("loop12", "range12_"))
+LEVELS = 3
+
+
+def range_figures(folder, stem, prefix):
+    """Lowest margin, unity-gain frequency and gain over one range's levels."""
+    paths = sorted(glob.glob(os.path.join(folder, f"{stem}_*.txt")))
+    if len(paths) != LEVELS:
+        raise MeasureError(f"{len(paths)} {stem}_*.txt in {folder}, {LEVELS} expected")
+    results = [margin(*read_loop(path)) for path in paths]
+    return {
+        f"{prefix}pm_deg": min(pm for _, pm, _ in results),
+        f"{prefix}ugf_mhz": min(ugf for ugf, _, _ in results) / 1e6,
+        f"{prefix}gain_db": min(gain for _, _, gain in results),
+    }
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    paths = sorted(glob.glob(os.path.join(folder, "loop_*.txt")))
     try:
-        if not paths:
-            raise MeasureError(f"no loop_*.txt in {folder}")
-        results = [margin(*read_loop(path)) for path in paths]
-        stack = headroom(read_headroom(os.path.join(folder, HEADROOM_FILE)))
+        figures = {}
+        for stem, prefix in RANGES:
+            figures.update(range_figures(folder, stem, prefix))
+        figures.update(headroom(read_headroom(os.path.join(folder, HEADROOM_FILE))))
     except MeasureError as error:
         print(f"measure.loop: {error}", file=sys.stderr)
         return 1
-    print(f"pm_deg = {min(pm for _, pm, _ in results):.4g}")
-    print(f"ugf_mhz = {min(ugf for ugf, _, _ in results) / 1e6:.4g}")
-    print(f"gain_db = {min(gain for _, _, gain in results):.4g}")
-    for name, value in stack.items():
+    for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0
 

@@ -103,11 +103,12 @@ def pwl(points):
     return "PWL(" + " ".join(f"{time:.9g} {value}" for time, value in points) + ")"
 
 
-def macro_deck(paths, title, source, trims, params="", saves="v(clk) v(vout) v(src) v(vdd)"):
+def macro_deck(paths, title, source, trims, params="", saves="v(clk) v(vout) v(src) v(vdd)", range_level="0"):
     """Whole macro with its supplies, clock, source resistor and 2 pF load.
 
     source is the value of VSRC, trims maps each trim bit 4..0 to the value of
-    its source, and params adds a .param line.
+    its source, range_level is that of RANGE (0 for the 1.8 V range), and
+    params adds a .param line.
     """
     levels = level_files()
     inverter = inverter_include(paths["SIGNOFF_NETLIST"], paths["SIGNOFF_DIR"])
@@ -122,7 +123,7 @@ def macro_deck(paths, title, source, trims, params="", saves="v(clk) v(vout) v(s
 .include {levels[1]}
 {param_line}.options reltol={RELTOL}
 
-XDUT VDD VSS VIN VOUT CLK IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pippin_sh
+XDUT VDD VSS VIN VOUT CLK IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE pippin_sh
 
 * supplies and reference
 VDD VDD 0 {{vdd}}
@@ -137,8 +138,9 @@ VCKB CLKB 0 PULSE(0 {{vdd}} {TRACK} {EDGE} {EDGE} {hold} {PERIOD})
 XCKB CLKB VSS VSS VDD VDD CLK {INVERTER}
 XCL VOUT VSS sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1
 
-* trim code
+* trim code and range
 {trim_lines}
+VRNG RANGE 0 {range_level}
 
 .save {saves}
 .end

@@ -108,17 +108,43 @@ def test_margin_of_two_pole_loop(name, second_pole):
     assert gain == pytest.approx(80, abs=0.1)
 
 
-@pytest.mark.parametrize("order", [("two_pole_2meg", "two_pole_5meg"), ("two_pole_5meg", "two_pole_2meg")])
-def test_loop_command_reports_lowest_margin(tmp_path, order):
-    for index, name in enumerate(order):
-        shutil.copy(CASES / "loop" / f"{name}.txt", tmp_path / f"loop_{index}.txt")
+def run_loop(tmp_path, ranges):
+    """Run measure.loop on loop files named by stem, one list of cases a range."""
+    for stem, names in ranges.items():
+        for index, name in enumerate(names):
+            shutil.copy(CASES / "loop" / f"{name}.txt", tmp_path / f"{stem}_{index}.txt")
     shutil.copy(CASES / "loop" / "headroom_rising.txt", tmp_path / loop.HEADROOM_FILE)
     result = subprocess.run([sys.executable, "-m", "measure.loop"], cwd=ROOT,
                             env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
                             capture_output=True, text=True)
-    assert result.returncode == 0
     figures = dict(line.split(" = ") for line in result.stdout.split("\n") if " = " in line)
-    assert float(figures["pm_deg"]) == pytest.approx(two_pole(2e6)[1], abs=0.3)
+    return result.returncode, {name: float(value) for name, value in figures.items()}
+
+
+# The 1.2 V range holds only the 5 MHz case, so a swap of the ranges shows.
+@pytest.mark.parametrize("order", [("two_pole_2meg", "two_pole_5meg", "two_pole_5meg"),
+                                   ("two_pole_5meg", "two_pole_5meg", "two_pole_2meg")])
+def test_loop_command_reports_lowest_margin(tmp_path, order):
+    code, figures = run_loop(tmp_path, {"loop": order, "loop12": ["two_pole_5meg"] * 3})
+    assert code == 0
+    assert figures["pm_deg"] == pytest.approx(two_pole(2e6)[1], abs=0.3)
+    assert figures["range12_pm_deg"] == pytest.approx(two_pole(5e6)[1], abs=0.3)
+
+
+def test_loop_command_reports_each_range_own_margin(tmp_path):
+    code, figures = run_loop(tmp_path, {"loop": ["two_pole_5meg"] * 3,
+                                        "loop12": ["two_pole_5meg", "two_pole_2meg", "two_pole_5meg"]})
+    assert code == 0
+    assert figures["pm_deg"] == pytest.approx(two_pole(5e6)[1], abs=0.3)
+    assert figures["range12_pm_deg"] == pytest.approx(two_pole(2e6)[1], abs=0.3)
+
+
+@pytest.mark.parametrize("ranges", [{"loop": ["two_pole_2meg"] * 3},
+                                    {"loop": ["two_pole_2meg"] * 3, "loop12": ["two_pole_2meg"] * 2}])
+def test_loop_command_fails_on_missing_range_level(tmp_path, ranges):
+    code, figures = run_loop(tmp_path, ranges)
+    assert code != 0
+    assert not figures
 
 
 def test_positive_feedback_fails():

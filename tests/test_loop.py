@@ -17,8 +17,9 @@ ROOT = CASES.parent.parent.parent
 
 
 def run(tmp_path, headroom_case):
-    for index, name in enumerate(("two_pole_2meg", "two_pole_5meg")):
-        shutil.copy(CASES / f"{name}.txt", tmp_path / f"loop_{index}.txt")
+    for stem in ("loop", "loop12"):
+        for index, name in enumerate(("two_pole_2meg", "two_pole_5meg", "two_pole_5meg")):
+            shutil.copy(CASES / f"{name}.txt", tmp_path / f"{stem}_{index}.txt")
     if headroom_case:
         shutil.copy(CASES / f"{headroom_case}.txt", tmp_path / loop.HEADROOM_FILE)
     result = subprocess.run([sys.executable, "-m", "measure.loop"], cwd=ROOT,
