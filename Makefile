@@ -68,20 +68,14 @@ trim-%: build
 	grep -E '^(trim|row)' build/trim_$*.log; \
 	exit $$status
 
-# The split deck is no row of the specification, so it gets a configuration
-# of its own in build/, on top of the macro's.
-offset-split:
-	mkdir -p build
-	printf 'include = "signoff/pippin.toml"\n\n[[bench]]\nname = "offset_split"\ndeck = "benches/offset_split.sp"\n' > build/offset_split.toml
-	$(SIGNOFF) sim build/offset_split.toml offset_split --corner tt --schematic
+offset-split: layout
+	$(SIGNOFF) sim runs/offset_split.toml offset_split --corner tt --schematic
 
 # integrated output noise of the buffer, 100 Hz to 100 MHz, at one corner
 CORNER ?= tt
 
 noise: build
-	mkdir -p build
-	printf 'include = "signoff/pippin.toml"\n\n[[bench]]\nname = "noise"\ndeck = "benches/noise.sp"\n' > build/noise.toml
-	$(SIGNOFF) sim build/noise.toml noise --corner $(CORNER)
+	$(SIGNOFF) sim runs/noise.toml noise --corner $(CORNER)
 
 zener-loop:
 	$(PYTHON) tools/zener_loop.py
