@@ -50,11 +50,12 @@ def read_record(path, names):
 # samples
 # ------------------------------------------------------------------------------
 
-def falling_edges(time, clk):
-    """Times at which CLK falls through half of its top level."""
-    threshold = 0.5 * np.max(clk)
-    if threshold <= 0:
-        raise MeasureError("the clock never rises")
+def falling_edges(time, clk, threshold=None):
+    """Times at which CLK falls through threshold, by default half of its top level."""
+    if threshold is None:
+        threshold = 0.5 * np.max(clk)
+        if threshold <= 0:
+            raise MeasureError("the clock never rises")
     above = clk > threshold
     index = np.nonzero(above[:-1] & ~above[1:])[0]
     fraction = (clk[index] - threshold) / (clk[index] - clk[index + 1])

@@ -61,6 +61,17 @@ def test_startup_takes_third_hold_after_ramp():
     assert figures["startup_err_mv"] == pytest.approx(2.0, abs=1e-3)
 
 
+# A clock from 1.0 V to 1.8 V falls once, linearly from 1 us to 2 us.
+def test_falling_edge_at_given_threshold():
+    import numpy as np
+    time = np.array([0.0, 1e-6, 2e-6, 3e-6])
+    clk = np.array([1.8, 1.8, 1.0, 1.0])
+    assert held.falling_edges(time, clk) == pytest.approx([])
+    assert held.falling_edges(time, clk, 1.4) == pytest.approx([1.5e-6])
+    assert held.falling_edges(time, clk, 1.6) == pytest.approx([1.25e-6])
+    assert held.falling_edges(time, clk[::-1], 1.4).size == 0
+
+
 @pytest.mark.parametrize("name", ["garbled", "no_source", "absent", "function_time_falls"])
 def test_bad_record_fails(name):
     with pytest.raises(held.MeasureError):

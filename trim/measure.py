@@ -6,6 +6,7 @@ import math
 
 import numpy as np
 
+from measure.held import falling_edges
 from measure.table import MeasureError, drop_repeated_times, read_table
 
 HOLD_DELAY_S = 3e-6
@@ -65,13 +66,6 @@ def _trace(values, name):
     if not np.all(np.isfinite(array)):
         raise MeasureError(f"{name} holds values that are not finite")
     return array
-
-
-def falling_edges(time, clk, threshold):
-    above = clk >= threshold
-    index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (clk[index] - threshold) / (clk[index] - clk[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def waveform_offset_mv(time, clk, vout, vin, delay=HOLD_DELAY_S, threshold=None):
