@@ -24,12 +24,12 @@ short or garbled record, or an answer that the leads do not bracket, exits
 non-zero without a figure.
 """
 
-import os
 import sys
 
 import numpy as np
 
-from measure.held import FILE_NAME, INPUT_LEAD, SAMPLE_DELAY, falling_edges, read_record, value_at
+from measure.held import (FILE_NAME, INPUT_LEAD, SAMPLE_DELAY, falling_edges, print_figures, read_record,
+                          record_path, value_at)
 from measure.table import MeasureError
 
 NAMES = ("time", "clk", "vsrc", "vout")
@@ -165,20 +165,15 @@ def main(argv):
     if len(argv) != 1:
         print(f"usage: {argv[0]}", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        record = read_record(os.path.join(folder, FILE_NAME), NAMES)
-        rise, fall = held_errors(record)
-        for direction, pairs in (("rise", rise), ("fall", fall)):
-            for lead, error in sorted(pairs, reverse=True):
-                print(f"{direction} lead {lead * 1e6:6.3f} us  held error {error * 1e3:+8.3f} mV")
-        result = acquisition_figures(rise, fall)
-    except MeasureError as error:
-        print(f"measure.acquisition: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("measure.acquisition", figures)
+
+
+def figures():
+    rise, fall = held_errors(read_record(record_path(), NAMES))
+    for direction, pairs in (("rise", rise), ("fall", fall)):
+        for lead, error in sorted(pairs, reverse=True):
+            print(f"{direction} lead {lead * 1e6:6.3f} us  held error {error * 1e3:+8.3f} mV")
+    return acquisition_figures(rise, fall)
 
 
 if __name__ == "__main__":

@@ -137,20 +137,28 @@ BENCHES = {
 }
 
 
+def record_path():
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), FILE_NAME)
+
+
+def print_figures(tool, figures):
+    """Print the figures that figures() returns, or its error; the exit status."""
+    try:
+        result = figures()
+    except MeasureError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: {argv[0]} {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
     names, figures = BENCHES[argv[1]]
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        result = figures(read_record(os.path.join(folder, FILE_NAME), names))
-    except MeasureError as error:
-        print(f"measure.held: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("measure.held", lambda: figures(read_record(record_path(), names)))
 
 
 if __name__ == "__main__":
