@@ -5,13 +5,14 @@ Pippin-hold is a sample-and-hold hard macro for the 10-bit SAR ADC of a wearable
 ```
  CLK ──► clock buffer ──► bootstrap ──┐ gate
  VIN ──────────────────────────► [nfet_01v8] ──┬── HOLD ──► IN+ ─┐
-                                             C_hold             │  input stage      summing stage     class-AB out
-                                             (MIM)              ├► N pair ─┐    ┌► folded cascode ► push-pull ──┬──► VOUT
-                                               │                │  Zener  ─┼────┤  class-AB control  + Miller   │    (2 pF)
+                                             C_hold             │  input stage      summing stage     class-AB out         range
+                                             (MIM)              ├► N pair ─┐    ┌► folded cascode ► push-pull ──┬─ BUF ─► gate or ──► VOUT
+                                               │                │  Zener  ─┼────┤  class-AB control  + Miller   │        2/3 divider  (2 pF)
                                               VSS      ┌ IN− ───┘  P pair ─┘    └► trim DAC                      │
                                                        └─────────────────────────────────────────────────────────┘
  IBIAS (1 uA) ──► bias mirror ──► tails, cascodes, class-AB bias, trim unit current (filtered lines)
  TRIM[4:0] ──► trim DAC steering
+ RANGE ──► pippin_range: low joins BUF to VOUT, high sets VOUT to 2/3 of BUF
 ```
 
 ## Results
