@@ -4,19 +4,27 @@
 """Model parameters from the block simulations of the model benches.
 
 The staircase record (columns time, clk, vsrc, vhold, vout) holds one period
-a level: a warm-up period, the evenly spaced levels from 0.15 V to
-VDD - 0.15 V at trim code 16, a full-scale step down and one up at track
-start, then VDD / 2 at codes 0 and 31. At each level the pedestal is the hold
-node 0.5 us after the falling edge less the input, with the droop over those
-0.5 us taken off, the droop rate is the slope of the hold node from 0.5 us to
-5.5 us, and the buffer error is VOUT less the hold node at the sample, 3 us
-after the edge. The nonlinearity is the buffer error less its value at
-VDD / 2, and the untrimmed offset is that value less half a trim step, since
-code 16 corrects by +0.5 step.
+a level: a warm-up period, the evenly spaced levels from 0.15 V to the top of
+the range at trim code 16, a full-scale step down and one up at track start,
+then the middle level at codes 0 and 31. The top is VDD - 0.15 V in the
+1.8 V range and min(VDD - 0.15 V, 1.65 V) in the 1.2 V range. At each level
+the pedestal is the hold node 0.5 us after the falling edge less the input,
+with the droop over those 0.5 us taken off, the droop rate is the slope of
+the hold node from 0.5 us to 5.5 us, and the buffer error is VOUT less the
+gain times the hold node at the sample, 3 us after the edge. The gain is one
+in the 1.8 V range. In the 1.2 V range it is the rise of VOUT over the rise
+of the hold node between the end levels, so the buffer error there is the
+offset and the nonlinearity about that line. The nonlinearity is the buffer
+error less its value at the middle level, and the untrimmed offset is that
+value less half a trim step, since code 16 corrects by +0.5 step.
 
 The slew rates are 60 % of the step over the time from 20 % to 80 % of it,
 and the track time constant is the time from the source edge until the hold
-node has covered 1 - 1/e of its step, the mean of both directions.
+node has covered 1 - 1/e of its step, the mean of both directions. The
+settling time constant of VOUT is taken from the tail of the same steps, the
+time from 10 % to 1 % of the step left over ln 10, the mean of both
+directions. The 1.2 V range's model uses it, because VOUT recovers there
+through the divider, outside the buffer's loop.
 
 In the last period the source ramps through the falling edge. The hold node
 follows a ramp one track time constant late, so the input that it holds,
@@ -37,6 +45,7 @@ from measure.table import MeasureError
 RECORD_COLUMNS = ("time", "clk", "vsrc", "vhold", "vout")
 LEVELS = 13
 LEVEL_MARGIN_V = 0.15
+RANGE12_TOP_V = 1.65
 WARM_UP = 1
 FALL_PERIOD = WARM_UP + LEVELS
 RISE_PERIOD = FALL_PERIOD + 1
@@ -58,14 +67,29 @@ SAMPLE_DELAY_S = SAMPLE_DELAY
 DROOP_END_S = 5.5e-6
 INPUT_LEAD_S = INPUT_LEAD
 LEVEL_SLACK_V = 1e-3
+TAIL_START = 0.1             # of the step left, settling tail
+TAIL_END = 0.01
+RANGE12_GAIN = 2 / 3
+RANGE12_GAIN_SLACK = 0.05
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
 
-def levels(vdd):
-    """Staircase input levels in volts, VDD / 2 in the middle."""
-    return np.linspace(LEVEL_MARGIN_V, vdd - LEVEL_MARGIN_V, LEVELS)
+def range_top(vdd, range12=False):
+    """Top of the input range in volts."""
+    top = vdd - LEVEL_MARGIN_V
+    return min(top, RANGE12_TOP_V) if range12 else top
+
+
+def levels(vdd, range12=False):
+    """Staircase input levels in volts, evenly spaced over the input range."""
+    return np.linspace(LEVEL_MARGIN_V, range_top(vdd, range12), LEVELS)
+
+
+def middle(vdd, range12=False):
+    """Middle staircase level, VDD / 2 in the 1.8 V range."""
+    return float(levels(vdd, range12)[LEVELS // 2])
 
 
 # ------------------------------------------------------------------------------
@@ -84,8 +108,9 @@ def crossing(time, signal, start, stop, level):
 
 
 def step_figures(record, start, edge):
-    """Slew rate of VOUT in V/us and track time constant of the hold node in s,
-    for the step that the source takes at the start of a period."""
+    """Slew rate of VOUT in V/us, track time constant of the hold node in s and
+    settling time constant of VOUT in s, for the step that the source takes at
+    the start of a period."""
     time = record["time"]
     before = value_at(time, record["vsrc"], start - INPUT_LEAD_S)
     after = value_at(time, record["vsrc"], edge - INPUT_LEAD_S)
@@ -103,25 +128,26 @@ def step_figures(record, start, edge):
     low = crossing(time, record["vout"], source_edge, edge, out_start + 0.2 * (out_end - out_start))
     high = crossing(time, record["vout"], source_edge, edge, out_start + 0.8 * (out_end - out_start))
     slew = 0.6 * abs(out_end - out_start) / (high - low) * 1e-6
-    return slew, track_tau
+
+    # settling tail
+    tail_start = crossing(time, record["vout"], source_edge, edge, out_end + TAIL_START * (out_start - out_end))
+    tail_end = crossing(time, record["vout"], tail_start, edge, out_end + TAIL_END * (out_start - out_end))
+    settle_tau = (tail_end - tail_start) / math.log(TAIL_START / TAIL_END)
+    return slew, track_tau, settle_tau
 
 
-def staircase(record, vdd):
-    """Model parameters of the staircase record at supply vdd."""
+def staircase(record, vdd, range12=False):
+    """Model parameters of the staircase record at supply vdd, in one range."""
     time = record["time"]
     edges = falling_edges(time, record["clk"])
     if edges.size < PERIODS:
         raise MeasureError(f"{edges.size} falling clock edges, {PERIODS} expected")
     edges = edges[:PERIODS]
-    expected = levels(vdd)
+    expected = levels(vdd, range12)
+    centre = middle(vdd, range12)
 
-    def held_error(period):
-        edge = edges[period]
-        return (value_at(time, record["vout"], edge + SAMPLE_DELAY_S)
-                - value_at(time, record["vsrc"], edge - INPUT_LEAD_S))
-
-    # static table
-    table = []
+    # levels, hold node and VOUT at each sample
+    rows = []
     for index, level in enumerate(expected):
         edge = edges[WARM_UP + index]
         vin = value_at(time, record["vsrc"], edge - INPUT_LEAD_S)
@@ -132,40 +158,55 @@ def staircase(record, vdd):
         late = value_at(time, record["vhold"], edge + DROOP_END_S)
         droop = (late - early) / (DROOP_END_S - PEDESTAL_DELAY_S)
         pedestal = early - droop * PEDESTAL_DELAY_S - level
-        buffer = value_at(time, record["vout"], edge + SAMPLE_DELAY_S) - sample
-        table.append((level, pedestal, buffer, droop))
-    table = np.array(table)
+        out = value_at(time, record["vout"], edge + SAMPLE_DELAY_S)
+        rows.append((level, pedestal, sample, out, droop))
+    rows = np.array(rows)
 
-    # trim step from codes 0 and 31 at VDD / 2
+    # gain from the end levels
+    gain = 1.0
+    if range12:
+        gain = (rows[-1, 3] - rows[0, 3]) / (rows[-1, 2] - rows[0, 2])
+        if abs(gain - RANGE12_GAIN) > RANGE12_GAIN_SLACK * RANGE12_GAIN:
+            raise MeasureError(f"the 1.2 V range has a gain of {gain:.4f}, not near {RANGE12_GAIN:.4f}")
+    buffer = rows[:, 3] - gain * rows[:, 2]
+
+    # trim step from codes 0 and 31 at the middle level
+    outputs = {}
     for period in (LOW_CODE_PERIOD, HIGH_CODE_PERIOD):
         vin = value_at(time, record["vsrc"], edges[period] - INPUT_LEAD_S)
-        if abs(vin - vdd / 2) > LEVEL_SLACK_V:
-            raise MeasureError(f"sample {period} is at {vin:.4f} V, not {vdd / 2:.4f} V")
-    trim_step = (held_error(HIGH_CODE_PERIOD) - held_error(LOW_CODE_PERIOD)) / (HIGH_CODE - LOW_CODE)
+        if abs(vin - centre) > LEVEL_SLACK_V:
+            raise MeasureError(f"sample {period} is at {vin:.4f} V, not {centre:.4f} V")
+        outputs[period] = value_at(time, record["vout"], edges[period] + SAMPLE_DELAY_S)
+    trim_step = (outputs[HIGH_CODE_PERIOD] - outputs[LOW_CODE_PERIOD]) / (HIGH_CODE - LOW_CODE)
     if trim_step <= 0:
         raise MeasureError(f"the held error falls with the trim code ({trim_step * 1e3:+.4f} mV a step)")
 
-    middle = LEVELS // 2
-    offset = table[middle, 2] - trim_step * (TABLE_CODE - MID_CODE)
+    centre_index = LEVELS // 2
+    offset = buffer[centre_index] - trim_step * (TABLE_CODE - MID_CODE)
 
-    slew_fall, tau_fall = step_figures(record, edges[FALL_PERIOD] - TRACK_S, edges[FALL_PERIOD])
-    slew_rise, tau_rise = step_figures(record, edges[RISE_PERIOD] - TRACK_S, edges[RISE_PERIOD])
+    slew_fall, tau_fall, settle_fall = step_figures(record, edges[FALL_PERIOD] - TRACK_S, edges[FALL_PERIOD])
+    slew_rise, tau_rise, settle_rise = step_figures(record, edges[RISE_PERIOD] - TRACK_S, edges[RISE_PERIOD])
     if slew_fall <= 0 or slew_rise <= 0:
         raise MeasureError("a slew rate is not positive")
+    if settle_fall <= 0 or settle_rise <= 0:
+        raise MeasureError("a settling time constant is not positive")
     track_tau = 0.5 * (tau_rise + tau_fall)
+    table = np.column_stack([rows[:, 0], rows[:, 1], buffer, rows[:, 4]])
     aperture = aperture_delay(record, edges[APERTURE_PERIOD], table, track_tau)
 
     return {
+        "gain":               gain,
         "offset_mv":          offset * 1e3,
         "trim_step_mv":       trim_step * 1e3,
         "slew_rise_v_per_us": slew_rise,
         "slew_fall_v_per_us": slew_fall,
+        "settle_tail_ns":     0.5 * (settle_rise + settle_fall) * 1e9,
         "track_tau_ns":       track_tau * 1e9,
         "aperture_ns":        max(aperture, 0.0) * 1e9,
         "aperture_measured_ns": aperture * 1e9,
         "table": [
-            (level, pedestal * 1e3, (buffer - table[middle, 2]) * 1e3, droop * 1e3 * 1e-6)
-            for level, pedestal, buffer, droop in table
+            (level, pedestal * 1e3, (error - buffer[centre_index]) * 1e3, droop * 1e3 * 1e-6)
+            for level, pedestal, error, droop in table
         ],
     }
 
@@ -187,8 +228,8 @@ def aperture_delay(record, edge, table, track_tau):
     return (held_input - level) / slope + track_tau
 
 
-def read_staircase(path, vdd):
-    return staircase(read_record(path, RECORD_COLUMNS), vdd)
+def read_staircase(path, vdd, range12=False):
+    return staircase(read_record(path, RECORD_COLUMNS), vdd, range12)
 
 
 # ------------------------------------------------------------------------------
@@ -204,10 +245,21 @@ def settle_tau_ns(ugf_hz):
 def ktc_noise_uv(capacitance_f, temp_c):
     """RMS kT/C noise in uV of a capacitance at a temperature in degrees C."""
     if not capacitance_f > 0:
-        raise MeasureError(f"hold capacitance {capacitance_f} F is not positive")
+        raise MeasureError(f"capacitance {capacitance_f} F is not positive")
     if temp_c + KELVIN <= 0:
         raise MeasureError(f"temperature {temp_c} C is below absolute zero")
     return math.sqrt(BOLTZMANN * (temp_c + KELVIN) / capacitance_f) * 1e6
+
+
+def largest_noise_uv(figures):
+    """Largest of the integrated output noise figures in uV, each from .noise at one input level."""
+    values = [float(value) for value in figures]
+    if not values:
+        raise MeasureError("no noise figure")
+    for value in values:
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"integrated output noise {value} uV is not positive")
+    return max(values)
 
 
 # ------------------------------------------------------------------------------
@@ -215,19 +267,24 @@ def ktc_noise_uv(capacitance_f, temp_c):
 # ------------------------------------------------------------------------------
 
 SCALARS = ("track_tau_ns", "aperture_ns", "settle_tau_ns", "slew_rise_v_per_us", "slew_fall_v_per_us",
-           "offset_mv", "trim_step_mv", "noise_ktc_uv", "noise_buffer_uv")
+           "offset_mv", "trim_step_mv", "noise_ktc_uv", "noise_buffer_uv",
+           "range12_gain", "range12_settle_tau_ns", "range12_slew_rise_v_per_us",
+           "range12_slew_fall_v_per_us", "range12_offset_mv", "range12_trim_step_mv",
+           "range12_noise_buffer_uv", "range12_noise_divider_uv")
+TABLES = (("table", "level"), ("range12_table", "range12_level"))
 
 
 def parameter_text(parameters):
-    """Text of the model's parameter file: one scalar a line, then the table."""
+    """Text of the model's parameter file: one scalar a line, then each range's table."""
     lines = []
     for name in SCALARS:
         value = float(parameters[name])
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")
-        lines.append(f"{name:<20s} {value:.9g}")
-    for row in parameters["table"]:
-        if not all(math.isfinite(value) for value in row):
-            raise MeasureError("a table value is not finite")
-        lines.append("level " + " ".join(f"{value:.9g}" for value in row))
+        lines.append(f"{name:<27s} {value:.9g}")
+    for table, key in TABLES:
+        for row in parameters[table]:
+            if not all(math.isfinite(value) for value in row):
+                raise MeasureError(f"a value of {table} is not finite")
+            lines.append(f"{key} " + " ".join(f"{value:.9g}" for value in row))
     return "\n".join(lines) + "\n"

@@ -42,6 +42,7 @@ NOISE_START = 100
 NOISE_STOP  = 100e6
 HOLD_CELL   = "pippin_sampler"
 HOLD_NET    = "hold"
+LOAD        = "c.xcl.c1"
 
 
 # ------------------------------------------------------------------ decks
@@ -54,10 +55,10 @@ def trim_levels(code, high, low):
     return {bit: high if level else low for bit, level in zip(TRIM_BITS, code_bits(code))}
 
 
-def staircase_points(vdd):
+def staircase_points(vdd, range12=False):
     """Source level and trim code of each period of the staircase run."""
-    levels = blocks.levels(vdd)
-    low, high, middle = levels[0], levels[-1], vdd / 2
+    levels = blocks.levels(vdd, range12)
+    low, high, middle = levels[0], levels[-1], blocks.middle(vdd, range12)
     periods = [(low, TABLE_CODE)]
     periods += [(level, TABLE_CODE) for level in levels]
     periods += [(low, TABLE_CODE), (high, TABLE_CODE)]
@@ -66,11 +67,12 @@ def staircase_points(vdd):
     return periods
 
 
-def aperture_points(vdd):
-    """PWL points of the last period, a ramp through its falling edge at VDD / 2."""
+def aperture_points(vdd, range12=False):
+    """PWL points of the last period, a ramp through its falling edge at the middle level."""
     start = blocks.APERTURE_PERIOD * PERIOD
-    low = vdd / 2 - blocks.APERTURE_SLOPE * TRACK
-    return [(start, vdd / 2), (start + EDGE, low), (start + PERIOD, low + blocks.APERTURE_SLOPE * PERIOD)]
+    middle = blocks.middle(vdd, range12)
+    low = middle - blocks.APERTURE_SLOPE * TRACK
+    return [(start, middle), (start + EDGE, low), (start + PERIOD, low + blocks.APERTURE_SLOPE * PERIOD)]
 
 
 def stepped(values):
@@ -82,29 +84,41 @@ def stepped(values):
     return points
 
 
-def staircase_deck(paths, vdd):
-    periods = staircase_points(vdd)
+def range_name(range12):
+    return "1.2 V" if range12 else "1.8 V"
+
+
+def range_level(range12):
+    return "{vdd}" if range12 else "0"
+
+
+def staircase_deck(paths, vdd, range12=False):
+    periods = staircase_points(vdd, range12)
     source = pwl(stepped([round(level, 6) for level, _ in periods])
-                 + [(time, round(value, 6)) for time, value in aperture_points(vdd)])
-    periods.append((vdd / 2, TABLE_CODE))
+                 + [(time, round(value, 6)) for time, value in aperture_points(vdd, range12)])
+    periods.append((blocks.middle(vdd, range12), TABLE_CODE))
     levels = [trim_levels(code, vdd, 0) for _, code in periods]
     trims = {bit: pwl(stepped([level[bit] for level in levels])) for bit in TRIM_BITS}
-    return macro_deck(paths, "pippin_sh staircase, full-scale steps and trim codes", source, trims,
-                      saves=f"v(clk) v(src) v(xdut.{HOLD_NET}) v(vout)")
+    return macro_deck(paths, f"pippin_sh staircase, full-scale steps and trim codes, {range_name(range12)} range",
+                      source, trims, saves=f"v(clk) v(src) v(xdut.{HOLD_NET}) v(vout)",
+                      range_level=range_level(range12))
 
 
-def ramp_deck(paths, vdd):
+def ramp_deck(paths, vdd, range12=False):
     first = PERIOD + TRACK
     last = RAMP_SAMPLES * PERIOD + TRACK
-    source = pwl([(0.0, RAMP_MARGIN), (first, RAMP_MARGIN), (last, round(vdd - RAMP_MARGIN, 6))])
-    return macro_deck(paths, "pippin_sh ramp against the model", source, trim_levels(TABLE_CODE, vdd, 0),
-                      saves="v(clk) v(src) v(vout)")
+    top = round(blocks.range_top(vdd, range12), 6)
+    source = pwl([(0.0, RAMP_MARGIN), (first, RAMP_MARGIN), (last, top)])
+    return macro_deck(paths, f"pippin_sh ramp against the model, {range_name(range12)} range", source,
+                      trim_levels(TABLE_CODE, vdd, 0), saves="v(clk) v(src) v(vout)",
+                      range_level=range_level(range12))
 
 
 def buffer_deck(paths, vdd):
-    """Buffer with its loop broken for ac, and a second one in unity gain for noise."""
+    """Buffer with its loop broken for ac, and one in unity gain for noise in each range."""
     levels = trim_levels(TABLE_CODE, "VDD", "0")
     code = " ".join(levels[bit] for bit in TRIM_BITS)
+    load = "sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1"
     return f"""\
 * pippin_buf loop gain and output noise
 .include {paths['SIGNOFF_HEADER']}
@@ -114,27 +128,43 @@ def buffer_deck(paths, vdd):
 VDD VDD 0 {{vdd}}
 VREF REF 0 1.8
 
-* loop broken at the inverting input, as in the loop bench
+* loop broken at the inverting input and closed at BUF, as in the loop bench
 IREF REF IBIAS 1u
 XBIAS VDD 0 IBIAS INP_P INP_N SUM_N CAS_P CAS_N AB_P AB_N TRIM_N pippin_bias
 XINP  VDD 0 VIN INN PDP PDN NDP NDN INP_P INP_N pippin_inp
 XSUM  VDD 0 PDP PDN NDP NDN GP GN SUM_N CAS_P CAS_N AB_P AB_N pippin_sum
 XTRIM VDD 0 {code} PDP PDN TRIM_N pippin_trim
-XOUT  VDD 0 GP GN VOUT pippin_out
-XCL   VOUT 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1
-LBRK  VOUT INN 1e9
+XOUT  VDD 0 GP GN BUF pippin_out
+XRNG  VDD 0 BUF VOUT 0 pippin_range
+XCL   VOUT 0 {load}
+LBRK  BUF INN 1e9
 CINJ  INN ACIN 1
 VAC   ACIN 0 dc 0 ac 1
 VIN   VIN 0 {vdd / 2:.6f}
 
-* unity gain for noise
-IREF2 REF IBIAS2 1u
+* unity gain for noise, 1.8 V range
+IREF2  REF IBIAS2 1u
 XBIAS2 VDD 0 IBIAS2 INP_P2 INP_N2 SUM_N2 CAS_P2 CAS_N2 AB_P2 AB_N2 TRIM_N2 pippin_bias
-XBUF2  VDD 0 VIN2 VOUT2 {code} INP_P2 INP_N2 SUM_N2 CAS_P2 CAS_N2 AB_P2 AB_N2 TRIM_N2 pippin_buf
-XCL2   VOUT2 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1
-VIN2   VIN2 0 dc {vdd / 2:.6f} ac 1
+XBUF2  VDD 0 VNOISE BUF2 {code} INP_P2 INP_N2 SUM_N2 CAS_P2 CAS_N2 AB_P2 AB_N2 TRIM_N2 pippin_buf
+XRNG2  VDD 0 BUF2 VOUT2 0 pippin_range
+XCL2   VOUT2 0 {load}
+
+* unity gain for noise, 1.2 V range. res_high_po is noiseless in ngspice, so
+* the divider's own share is left out here and added by the model as kT/C.
+IREF3  REF IBIAS3 1u
+XBIAS3 VDD 0 IBIAS3 INP_P3 INP_N3 SUM_N3 CAS_P3 CAS_N3 AB_P3 AB_N3 TRIM_N3 pippin_bias
+XBUF3  VDD 0 VNOISE BUF3 {code} INP_P3 INP_N3 SUM_N3 CAS_P3 CAS_N3 AB_P3 AB_N3 TRIM_N3 pippin_buf
+XRNG3  VDD 0 BUF3 VOUT3 VDD pippin_range
+XCL3   VOUT3 0 {load}
+
+VNOISE VNOISE 0 dc {vdd / 2:.6f} ac 1
 .end
 """
+
+
+def noise_levels(vdd, range12=False):
+    """Input levels of the noise runs, the ends of the input range and VDD / 2."""
+    return {"low": blocks.LEVEL_MARGIN_V, "mid": vdd / 2, "high": blocks.range_top(vdd, range12)}
 
 
 def hold_capacitors(netlist):
@@ -161,69 +191,123 @@ def hold_capacitors(netlist):
 
 # ------------------------------------------------------------------ block simulations
 
-def block_parameters(session, paths, vdd, temp):
-    """Model parameters at the corner, from the staircase, the loop and .noise."""
-    folder = paths["SIGNOFF_DIR"]
+def staircase_run(session, folder, vdd, temp, range12, prints=()):
+    """Staircase parameters of one range, and the reply to the extra prints."""
+    name = "staircase12" if range12 else "staircase"
     stop = (blocks.PERIODS - 1) * PERIOD + TRACK + blocks.DROOP_END_S + RECORD_TAIL
-    capacitors = hold_capacitors(paths["SIGNOFF_NETLIST"])
     reply = session.run([
         f"tran {TRAN_STEP} {stop} 0 {MAX_STEP}",
         "let clk = v(clk)",
         "let vsrc = v(src)",
         f"let vhold = v(xdut.{HOLD_NET})",
         "let vout = v(vout)",
-        "wrdata staircase.txt clk vsrc vhold vout",
-        *[f"print @{path}[capacitance]" for path in capacitors],
+        f"wrdata {name}.txt clk vsrc vhold vout",
+        *prints,
         "destroy all",
     ])
-    confirm_temperature(reply, temp, "staircase")
+    confirm_temperature(reply, temp, f"{range_name(range12)} staircase")
+    return blocks.read_staircase(folder / f"{name}.txt", vdd, range12), reply
+
+
+def noise_runs(session, vdd, temp):
+    """Integrated output noise in uV of the buffer in each range at each noise level.
+
+    ngspice has no periodic noise analysis, so the noise of the held sample is
+    estimated from .noise of the buffer in unity gain at a fixed input.
+    """
+    figures = {}
+    for range12, output in ((False, "vout2"), (True, "vout3")):
+        for level, value in noise_levels(vdd, range12).items():
+            reply = session.run([
+                f"alter vnoise dc = {value:.6f}",
+                f"noise v({output}) vnoise dec 20 {NOISE_START} {NOISE_STOP}",
+                "print onoise_total",
+            ])
+            confirm_temperature(reply, temp, f"{range_name(range12)} noise at {value:.4f} V")
+            figures[("range12_" if range12 else "") + f"noise_{level}_uv"] = \
+                printed_value(reply, "onoise_total") * 1e6
+    return figures
+
+
+def block_parameters(session, paths, vdd, temp, noise=True):
+    """Model parameters at the corner, from both staircases, the loop and .noise.
+
+    Without noise the runs of .noise are left out and every noise figure is zero.
+    """
+    folder = paths["SIGNOFF_DIR"]
+    capacitors = hold_capacitors(paths["SIGNOFF_NETLIST"])
+    prints = [f"print @{path}[capacitance]" for path in capacitors + [LOAD]]
+    wide, reply = staircase_run(session, folder, vdd, temp, False, prints)
     capacitance = sum(printed_value(reply, f"@{path}[capacitance]") for path in capacitors)
-    parameters = blocks.read_staircase(folder / "staircase.txt", vdd)
+    load = printed_value(reply, f"@{LOAD}[capacitance]")
+
+    (folder / "staircase12.sp").write_text(staircase_deck(paths, vdd, range12=True))
+    session.run(["source staircase12.sp"])
+    narrow, _ = staircase_run(session, folder, vdd, temp, True)
 
     (folder / "buffer.sp").write_text(buffer_deck(paths, vdd))
     reply = session.run([
         "source buffer.sp",
         "op",
         "ac dec 40 10 100meg",
-        "let t = -v(vout) / v(inn)",
+        "let t = -v(buf) / v(inn)",
         "let t_re = real(t)",
         "let t_im = imag(t)",
         "wrdata loop.txt t_re t_im",
-        f"noise v(vout2) vin2 dec 20 {NOISE_START} {NOISE_STOP}",
-        "print onoise_total",
     ])
-    confirm_temperature(reply, temp, "buffer", analyses=3)
+    confirm_temperature(reply, temp, "buffer", analyses=2)
     ugf, _, _ = margin(*read_loop(folder / "loop.txt"))
-    noise = printed_value(reply, "onoise_total")
-    if not noise > 0:
-        raise BenchError(f"integrated output noise {noise} V is not positive")
 
+    parameters = dict(wide)
     parameters.update({
-        "settle_tau_ns":   blocks.settle_tau_ns(ugf),
-        "noise_buffer_uv": noise * 1e6,
-        "noise_ktc_uv":    blocks.ktc_noise_uv(capacitance, temp),
+        "settle_tau_ns":         blocks.settle_tau_ns(ugf),
+        "range12_settle_tau_ns": narrow["settle_tail_ns"],
+        "range12_table":         narrow["table"],
     })
-    session.log.write(f"## hold capacitance {capacitance * 1e12:.4f} pF, "
-                      f"unity-gain frequency {ugf / 1e6:.4f} MHz\n")
+    for name in ("gain", "offset_mv", "trim_step_mv", "slew_rise_v_per_us", "slew_fall_v_per_us"):
+        parameters[f"range12_{name}"] = narrow[name]
+
+    if noise:
+        figures = noise_runs(session, vdd, temp)
+        parameters.update(figures)
+        parameters.update({
+            "noise_buffer_uv":          blocks.largest_noise_uv(
+                figures[f"noise_{level}_uv"] for level in ("low", "mid", "high")),
+            "range12_noise_buffer_uv":  blocks.largest_noise_uv(
+                figures[f"range12_noise_{level}_uv"] for level in ("low", "mid", "high")),
+            "noise_ktc_uv":             blocks.ktc_noise_uv(capacitance, temp),
+            "range12_noise_divider_uv": blocks.ktc_noise_uv(load, temp),
+        })
+    else:
+        parameters.update({name: 0.0 for name in
+                           ("noise_buffer_uv", "range12_noise_buffer_uv", "noise_ktc_uv",
+                            "range12_noise_divider_uv")})
+
+    session.log.write(f"## hold capacitance {capacitance * 1e12:.4f} pF, load {load * 1e12:.4f} pF, "
+                      f"unity-gain frequency {ugf / 1e6:.4f} MHz, settling tail "
+                      f"{wide['settle_tail_ns']:.1f} ns (1.8 V range, not used) and "
+                      f"{narrow['settle_tail_ns']:.1f} ns (1.2 V range)\n")
     return parameters
 
 
-def transistor_ramp(session, paths, vdd, temp):
-    """Held samples of the ramp on the transistors, input and held voltage."""
+def transistor_ramp(session, paths, vdd, temp, range12=False):
+    """Held samples of the ramp on the transistors in one range, input and held voltage."""
     folder = paths["SIGNOFF_DIR"]
-    (folder / "ramp.sp").write_text(ramp_deck(paths, vdd))
+    name = "ramp12" if range12 else "ramp"
+    (folder / f"{name}.sp").write_text(ramp_deck(paths, vdd, range12))
     # held_samples also reads each hold's end, so the run covers the last hold
     stop = (RAMP_SAMPLES + 1) * PERIOD + RECORD_TAIL
     reply = session.run([
-        "source ramp.sp",
+        f"source {name}.sp",
         f"tran {TRAN_STEP} {stop} 0 {MAX_STEP}",
         "let clk = v(clk)",
         "let vsrc = v(src)",
         "let vout = v(vout)",
-        "wrdata ramp.txt clk vsrc vout",
+        f"wrdata {name}.txt clk vsrc vout",
+        "destroy all",
     ])
-    confirm_temperature(reply, temp, "ramp")
-    record = read_record(folder / "ramp.txt", ("time", "clk", "vsrc", "vout"))
+    confirm_temperature(reply, temp, f"{range_name(range12)} ramp")
+    record = read_record(folder / f"{name}.txt", ("time", "clk", "vsrc", "vout"))
     edges = falling_edges(record["time"], record["clk"])
     if edges.size != RAMP_SAMPLES + 1:
         raise BenchError(f"{edges.size} falling clock edges in the ramp, {RAMP_SAMPLES + 1} expected")
@@ -233,35 +317,42 @@ def transistor_ramp(session, paths, vdd, temp):
 
 # ------------------------------------------------------------------ model
 
-def run_model(folder, parameters, vdd, stimulus, samples, extra):
-    """Compile and run the model's testbench with these parameters, and return its held samples."""
+def build_model(folder, parameters):
+    """Write the parameter file and compile the model, and return the image."""
     sources = [Path.cwd() / name for name in MODEL_FILES]
     missing = [str(path) for path in sources if not path.is_file()]
     if missing:
         raise BenchError(f"model source missing: {', '.join(missing)}")
     (folder / "params.txt").write_text(blocks.parameter_text(parameters))
     image = folder / "pippin_sh.vvp"
-    output = folder / f"model_{stimulus}.txt"
+    image.unlink(missing_ok=True)
+    _call(folder, ["iverilog", "-g2012", "-o", str(image), *map(str, sources)])
+    return image
+
+
+def run_model(folder, image, vdd, stimulus, samples, range12, extra):
+    """Run the model's testbench in one range, and return its held samples."""
+    output = folder / f"model_{stimulus}{'12' if range12 else ''}.txt"
     output.unlink(missing_ok=True)
-    commands = [
-        ["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
-        ["vvp", "-n", str(image), f"+pippin_params={folder / 'params.txt'}", f"+stimulus={stimulus}",
-         f"+vdd={vdd}", f"+samples={samples}", f"+out={output}", *extra],
-    ]
-    with open(folder / "model.log", "a") as log:
-        for command in commands:
-            log.write("$ " + " ".join(command) + "\n")
-            log.flush()
-            try:
-                run = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                     timeout=SIMULATION_LIMIT_S)
-            except FileNotFoundError:
-                raise BenchError(f"{command[0]} is not on PATH") from None
-            except subprocess.TimeoutExpired:
-                raise BenchError(f"{command[0]} ran over {SIMULATION_LIMIT_S} s") from None
-            if run.returncode != 0:
-                raise BenchError(f"{command[0]} exited {run.returncode}, see {folder / 'model.log'}")
+    _call(folder, ["vvp", "-n", str(image), f"+pippin_params={folder / 'params.txt'}",
+                   f"+stimulus={stimulus}", f"+vdd={vdd}", f"+samples={samples}", f"+out={output}",
+                   f"+range={'1.2' if range12 else '1.8'}", *extra])
     return read_samples(output, samples)
+
+
+def _call(folder, command):
+    with open(folder / "model.log", "a") as log:
+        log.write("$ " + " ".join(command) + "\n")
+        log.flush()
+        try:
+            run = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                 timeout=SIMULATION_LIMIT_S)
+        except FileNotFoundError:
+            raise BenchError(f"{command[0]} is not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{command[0]} ran over {SIMULATION_LIMIT_S} s") from None
+    if run.returncode != 0:
+        raise BenchError(f"{command[0]} exited {run.returncode}, see {folder / 'model.log'}")
 
 
 def write_spectrum(path, samples, sample_rate):
@@ -280,46 +371,71 @@ def sndr_bench(paths, vdd, temp):
             Session(_first_deck(paths, vdd), folder, log) as session:
         parameters = block_parameters(session, paths, vdd, temp)
 
-    table = run_model(folder, parameters, vdd, "sine", SINE_SAMPLES,
-                      [f"+frequency_hz={SINE_HZ}", f"+amplitude_v={SINE_VPP / 2}"])
-    result, spur, spur_bin = sndr(table["held_v"], SINE_CYCLES)
+    image = build_model(folder, parameters)
     rate = 1 / PERIOD
-    write_spectrum(folder / "spectrum.txt", table["held_v"], rate)
-    return {
-        "sndr_db":           result,
-        "noise_uv_rms":      math.hypot(parameters["noise_buffer_uv"], parameters["noise_ktc_uv"]),
-        "noise_buffer_uv":   parameters["noise_buffer_uv"],
-        "noise_ktc_uv":      parameters["noise_ktc_uv"],
-        "spur_dbc":          spur,
-        "spur_khz":          spur_bin * rate / SINE_SAMPLES / 1e3,
-        "aperture_ns":       parameters["aperture_measured_ns"],
-    }
+    figures = {}
+    for range12, prefix in ((False, ""), (True, "range12_")):
+        table = run_model(folder, image, vdd, "sine", SINE_SAMPLES, range12,
+                          [f"+frequency_hz={SINE_HZ}", f"+amplitude_v={SINE_VPP / 2}"])
+        result, spur, spur_bin = sndr(table["held_v"], SINE_CYCLES)
+        write_spectrum(folder / f"{prefix}spectrum.txt", table["held_v"], rate)
+        figures.update({
+            f"{prefix}sndr_db":  result,
+            f"{prefix}spur_dbc": spur,
+            f"{prefix}spur_khz": spur_bin * rate / SINE_SAMPLES / 1e3,
+        })
+
+    # noise at VOUT, the hold capacitor's share through the range's gain
+    ktc = parameters["noise_ktc_uv"]
+    for prefix in ("", "range12_"):
+        for level in ("low", "mid", "high"):
+            figures[f"{prefix}noise_{level}_uv"] = parameters[f"{prefix}noise_{level}_uv"]
+    figures.update({
+        "noise_buffer_uv":          parameters["noise_buffer_uv"],
+        "noise_ktc_uv":             ktc,
+        "noise_uv_rms":             math.hypot(parameters["noise_buffer_uv"], ktc),
+        "range12_noise_buffer_uv":  parameters["range12_noise_buffer_uv"],
+        "range12_noise_divider_uv": parameters["range12_noise_divider_uv"],
+        "range12_noise_uv_rms":     math.sqrt((parameters["range12_gain"] * ktc) ** 2
+                                              + parameters["range12_noise_buffer_uv"] ** 2
+                                              + parameters["range12_noise_divider_uv"] ** 2),
+        "range12_gain":             parameters["range12_gain"],
+        "aperture_ns":              parameters["aperture_measured_ns"],
+    })
+    return figures
 
 
 def match_bench(paths, vdd, temp):
     folder = paths["SIGNOFF_DIR"]
-    with open(folder / "blocks.log", "w") as log, \
-            Session(_first_deck(paths, vdd), folder, log) as session:
-        parameters = block_parameters(session, paths, vdd, temp)
-        vin, held = transistor_ramp(session, paths, vdd, temp)
 
     # The transient carries no noise, so the model is compared without its draws.
-    quiet = dict(parameters, noise_buffer_uv=0.0, noise_ktc_uv=0.0)
-    table = run_model(folder, quiet, vdd, "ramp", RAMP_SAMPLES,
-                      [f"+start_v={RAMP_MARGIN}", f"+stop_v={round(vdd - RAMP_MARGIN, 6)}"])
-    if np.max(np.abs(table["vin_v"] - vin)) > 1e-3:
-        raise BenchError("the model's ramp and the transistors' ramp differ by more than 1 mV")
+    with open(folder / "blocks.log", "w") as log, \
+            Session(_first_deck(paths, vdd), folder, log) as session:
+        parameters = block_parameters(session, paths, vdd, temp, noise=False)
+        ramps = {range12: transistor_ramp(session, paths, vdd, temp, range12) for range12 in (False, True)}
 
-    lines = ["sample vin_v transistor_v model_v"]
-    lines += [f"{index + 1} {a:.9f} {b:.9f} {c:.9f}"
-              for index, (a, b, c) in enumerate(zip(vin, held, table["held_v"]))]
-    (folder / "match.txt").write_text("\n".join(lines) + "\n")
-    difference = 1e3 * (table["held_v"] - held)
-    return {
-        "model_err_mv_rms":  rms_difference(table["held_v"], held) * 1e3,
-        "model_err_mv_max":  float(np.max(np.abs(difference))),
-        "held_err_mv_max":   float(np.max(np.abs(held - vin)) * 1e3),
-    }
+    image = build_model(folder, parameters)
+    figures = {}
+    for range12, prefix in ((False, ""), (True, "range12_")):
+        vin, held = ramps[range12]
+        top = round(blocks.range_top(vdd, range12), 6)
+        table = run_model(folder, image, vdd, "ramp", RAMP_SAMPLES, range12,
+                          [f"+start_v={RAMP_MARGIN}", f"+stop_v={top}"])
+        if np.max(np.abs(table["vin_v"] - vin)) > 1e-3:
+            raise BenchError(f"the model's ramp and the transistors' ramp differ by more than 1 mV "
+                             f"in the {range_name(range12)} range")
+
+        lines = ["sample vin_v transistor_v model_v"]
+        lines += [f"{index + 1} {a:.9f} {b:.9f} {c:.9f}"
+                  for index, (a, b, c) in enumerate(zip(vin, held, table["held_v"]))]
+        (folder / f"{prefix}match.txt").write_text("\n".join(lines) + "\n")
+        ideal = blocks.RANGE12_GAIN if range12 else 1.0
+        figures.update({
+            f"{prefix}model_err_mv_rms": rms_difference(table["held_v"], held) * 1e3,
+            f"{prefix}model_err_mv_max": float(np.max(np.abs(table["held_v"] - held)) * 1e3),
+            f"{prefix}held_err_mv_max":  float(np.max(np.abs(held - ideal * vin)) * 1e3),
+        })
+    return figures
 
 
 def _first_deck(paths, vdd):

@@ -15,12 +15,13 @@ module pippin_sh_tb;
   real        vin;
   logic       clk;
   logic [4:0] trim;
+  logic       range_high;
   real        vout;
 
-  pippin_sh #(.STEP_NS(STEP_NS)) dut (.VIN(vin), .CLK(clk), .TRIM(trim), .VOUT(vout));
+  pippin_sh #(.STEP_NS(STEP_NS)) dut (.VIN(vin), .CLK(clk), .TRIM(trim), .RANGE(range_high), .VOUT(vout));
 
   // ---------------------------------------------------------------- stimulus
-  string stimulus, path, trace_path;
+  string stimulus, path, trace_path, range_name;
   real   vdd, frequency_hz, amplitude_v, start_v, stop_v;
   int    samples, code, file, trace;
 
@@ -53,8 +54,8 @@ module pippin_sh_tb;
   // input recorded with the sample.
   // The sine is centred at VDD / 2. The ramp reaches +start_v and +stop_v
   // at the first and the last falling edge, and the step moves from one to
-  // the other at the start of the second sample's track. +trace=FILE records
-  // every step.
+  // the other at the start of the second sample's track. +range=1.2 selects
+  // the 1.2 V range, and +trace=FILE records every step.
   initial begin : run
     int  tick, sample;
     real t_ns, edge_vin;
@@ -75,6 +76,16 @@ module pippin_sh_tb;
     end
     code = 16;
     void'($value$plusargs("trim=%d", code));
+    range_name = "1.8";
+    void'($value$plusargs("range=%s", range_name));
+    if (range_name == "1.8")
+      range_high = 1'b0;
+    else if (range_name == "1.2")
+      range_high = 1'b1;
+    else begin
+      $display("pippin_sh_tb: unknown range %s", range_name);
+      $fatal(1);
+    end
 
     file = $fopen(path, "w");
     if (file == 0) begin

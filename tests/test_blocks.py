@@ -9,7 +9,7 @@ import pytest
 
 from measure import blocks
 from measure.table import MeasureError
-from model.bench import aperture_points, hold_capacitors, staircase_points
+from model.bench import aperture_points, hold_capacitors, noise_levels, staircase_points
 from sim.fixture import BenchError
 
 VDD = 1.8
@@ -21,28 +21,36 @@ OFFSET = 0.3e-3
 TRIM_STEP = 0.45e-3
 DROOP = -2.0                 # V/s, -0.002 mV/us
 APERTURE = 30e-9
+SETTLE_TAU = 100e-9         # slew times tau between 10 % and 20 % of the step
+RANGE12_GAIN = 2 / 3
 
 
-def pedestal(level):
-    return -0.5e-3 - 0.1e-3 * (level - VDD / 2) / 0.75
+def pedestal(level, middle=VDD / 2):
+    return -0.5e-3 - 0.1e-3 * (level - middle) / 0.75
 
 
-def nonlinear(level):
-    return 0.2e-3 * ((level - VDD / 2) / 0.75) ** 2
+def nonlinear(level, middle=VDD / 2):
+    return 0.2e-3 * ((level - middle) / 0.75) ** 2
 
 
-def record(periods=None, aperture=APERTURE):
-    """Time, clock, source, hold node and output of the staircase run."""
-    periods = (periods or staircase_points(VDD)) + [(VDD / 2, blocks.TABLE_CODE)]
+def record(periods=None, aperture=APERTURE, vdd=VDD, range12=False, gain=1.0):
+    """Time, clock, source, hold node and output of the staircase run.
+
+    VOUT slews, then settles with SETTLE_TAU toward gain times the hold node
+    plus the buffer error. The nonlinearity is even about the middle level,
+    so the line through the end levels has the gain given.
+    """
+    middle = blocks.middle(vdd, range12)
+    periods = (periods or staircase_points(vdd, range12)) + [(middle, blocks.TABLE_CODE)]
     time = np.arange(0, (len(periods) - 1) * 10e-6 + 8.7e-6, STEP_S)
     phase = np.mod(time, 10e-6)
     index = np.minimum((time // 10e-6).astype(int), len(periods) - 1)
     level = np.array([periods[k][0] for k in index])
     code = np.array([periods[k][1] for k in index])
-    clk = np.where(phase < 3e-6, VDD, 0.0)
+    clk = np.where(phase < 3e-6, vdd, 0.0)
 
     # the last period ramps through its edge
-    ramp = aperture_points(VDD)
+    ramp = aperture_points(vdd, range12)
     last = index == len(periods) - 1
     source = level.copy()
     source[last] = np.interp(time[last], [ramp[1][0], ramp[2][0]], [ramp[1][1], ramp[2][1]])
@@ -54,21 +62,22 @@ def record(periods=None, aperture=APERTURE):
         held = (index == k) & (phase >= 3e-6)
         if k < len(periods) - 1:
             hold[track] = value + (start - value) * np.exp(-phase[track] / TRACK_TAU)
-            hold[held] = value + pedestal(value) + DROOP * (phase[held] - 3e-6)
+            hold[held] = value + pedestal(value, middle) + DROOP * (phase[held] - 3e-6)
             start = hold[held][-1]
         else:
             late = source[track | held] - blocks.APERTURE_SLOPE * TRACK_TAU
             opening = 3e-6 + aperture
             sampled = np.interp(opening, phase[track | held], late)
             hold[track | held] = np.where(phase[track | held] < opening, late,
-                                          sampled + pedestal(VDD / 2)
+                                          sampled + pedestal(middle, middle)
                                           + DROOP * (phase[track | held] - opening))
 
-    target = hold + OFFSET + TRIM_STEP * (code - 15.5) + nonlinear(level)
+    target = gain * hold + OFFSET + TRIM_STEP * (code - 15.5) + nonlinear(level, middle)
+    weight = 1 - math.exp(-STEP_S / SETTLE_TAU)
     vout = np.empty_like(time)
     vout[0] = target[0]
     for k in range(1, time.size):
-        move = target[k] - vout[k - 1]
+        move = (target[k] - vout[k - 1]) * weight
         vout[k] = vout[k - 1] + min(max(move, -SLEW_FALL * STEP_S), SLEW_RISE * STEP_S)
     return {"time": time, "clk": clk, "vsrc": source, "vhold": hold, "vout": vout}
 
@@ -88,7 +97,7 @@ def parameters():
 # ------------------------------------------------------------------ known answers
 
 def test_offset_and_trim_step(parameters):
-    assert parameters["offset_mv"] == pytest.approx(OFFSET * 1e3, abs=1e-4)
+    assert parameters["offset_mv"] == pytest.approx(OFFSET * 1e3, abs=1e-3)
     assert parameters["trim_step_mv"] == pytest.approx(TRIM_STEP * 1e3, abs=1e-5)
 
 
@@ -113,18 +122,79 @@ def test_switch_that_opens_early_gives_zero_delay():
     assert parameters["aperture_ns"] == 0.0
 
 
+def test_settling_tail(parameters):
+    assert parameters["settle_tail_ns"] == pytest.approx(SETTLE_TAU * 1e9, rel=0.05)
+
+
 def test_static_table(parameters):
     table = np.array(parameters["table"])
     levels = blocks.levels(VDD)
+    assert parameters["gain"] == 1.0
     assert table[:, 0] == pytest.approx(levels)
     assert table[:, 1] == pytest.approx([pedestal(v) * 1e3 for v in levels], abs=1e-5)
     assert table[:, 2] == pytest.approx([nonlinear(v) * 1e3 for v in levels], abs=1e-5)
     assert table[:, 3] == pytest.approx([DROOP * 1e-3] * len(levels), abs=1e-6)
 
 
+# ------------------------------------------------------------------ 1.2 V range
+
+@pytest.mark.parametrize("vdd, top, top12", [(1.62, 1.47, 1.47), (1.8, 1.65, 1.65), (1.98, 1.83, 1.65)])
+def test_range_tops(vdd, top, top12):
+    assert blocks.range_top(vdd) == pytest.approx(top)
+    assert blocks.range_top(vdd, range12=True) == pytest.approx(top12)
+    assert blocks.levels(vdd, range12=True)[[0, -1]] == pytest.approx([0.15, top12])
+    assert blocks.middle(vdd, range12=True) == pytest.approx((0.15 + top12) / 2)
+    assert blocks.middle(vdd) == pytest.approx(vdd / 2)
+
+
+@pytest.mark.parametrize("vdd", [1.8, 1.98])
+def test_range12_gain_offset_and_table(vdd):
+    parameters = blocks.staircase(record(vdd=vdd, range12=True, gain=RANGE12_GAIN), vdd, range12=True)
+    middle = blocks.middle(vdd, range12=True)
+    levels = blocks.levels(vdd, range12=True)
+    table = np.array(parameters["table"])
+    assert parameters["gain"] == pytest.approx(RANGE12_GAIN, abs=1e-6)
+    assert parameters["offset_mv"] == pytest.approx(OFFSET * 1e3, abs=1e-3)
+    assert parameters["trim_step_mv"] == pytest.approx(TRIM_STEP * 1e3, abs=1e-5)
+    assert table[:, 0] == pytest.approx(levels)
+    assert table[:, 1] == pytest.approx([pedestal(v, middle) * 1e3 for v in levels], abs=1e-5)
+    assert table[:, 2] == pytest.approx([nonlinear(v, middle) * 1e3 for v in levels], abs=1e-5)
+
+
+@pytest.mark.parametrize("gain", [1 / 3, 1.0])
+def test_range12_wrong_gain_fails(gain):
+    with pytest.raises(MeasureError, match="gain of"):
+        blocks.staircase(record(range12=True, gain=gain), VDD, range12=True)
+
+
+def test_range12_record_read_as_the_other_range_fails():
+    # at 1.98 V the 1.8 V range's levels run to 1.83 V, not 1.65 V
+    with pytest.raises(MeasureError, match="not"):
+        blocks.staircase(record(vdd=1.98, range12=True, gain=RANGE12_GAIN), 1.98)
+    with pytest.raises(MeasureError, match="not"):
+        blocks.staircase(record(vdd=1.98), 1.98, range12=True)
+
+
+def test_noise_levels_at_high_supply():
+    assert noise_levels(1.98) == pytest.approx({"low": 0.15, "mid": 0.99, "high": 1.83})
+    assert noise_levels(1.98, range12=True) == pytest.approx({"low": 0.15, "mid": 0.99, "high": 1.65})
+
+
+def test_range12_staircase_at_high_supply():
+    periods = staircase_points(1.98, range12=True)
+    assert max(level for level, _ in periods) == pytest.approx(1.65)
+    assert periods[blocks.LOW_CODE_PERIOD] == (pytest.approx(0.9), blocks.LOW_CODE)
+    assert aperture_points(1.98, range12=True)[0][1] == pytest.approx(0.9)
+
+
+def test_range12_settling_tail():
+    parameters = blocks.staircase(record(range12=True, gain=RANGE12_GAIN), VDD, range12=True)
+    assert parameters["settle_tail_ns"] == pytest.approx(SETTLE_TAU * 1e9, rel=0.05)
+
+
 def test_record_file_reads(tmp_path):
     path = write(tmp_path / "staircase.txt", record())
-    assert blocks.read_staircase(path, VDD)["offset_mv"] == pytest.approx(OFFSET * 1e3, abs=1e-4)
+    assert blocks.read_staircase(path, VDD)["offset_mv"] == pytest.approx(OFFSET * 1e3, abs=1e-3)
 
 
 # ------------------------------------------------------------------ derived figures
@@ -143,14 +213,43 @@ def test_ktc_noise():
         blocks.ktc_noise_uv(-2e-12, 27)
 
 
-def test_parameter_text_rejects_non_finite(parameters):
-    text = blocks.parameter_text(dict(parameters, settle_tau_ns=170, noise_ktc_uv=45,
-                                      noise_buffer_uv=300))
-    assert text.splitlines()[0].split() == ["track_tau_ns", f"{parameters['track_tau_ns']:.9g}"]
-    assert sum(line.startswith("level ") for line in text.splitlines()) == blocks.LEVELS
+@pytest.mark.parametrize("figures", [(300.0, 410.0, 220.0), (410.0, 300.0, 220.0), (220.0, 300.0, 410.0)])
+def test_largest_noise_whatever_level(figures):
+    assert blocks.largest_noise_uv(figures) == 410.0
+
+
+@pytest.mark.parametrize("figures", [(), (300.0, 0.0, 220.0), (300.0, -410.0), (300.0, math.nan)])
+def test_bad_noise_figures_fail(figures):
     with pytest.raises(MeasureError):
-        blocks.parameter_text(dict(parameters, settle_tau_ns=math.nan, noise_ktc_uv=45,
-                                   noise_buffer_uv=300))
+        blocks.largest_noise_uv(figures)
+
+
+def full_parameters(parameters):
+    full = dict(parameters)
+    full.update({f"range12_{name}": value for name, value in parameters.items()})
+    full.update(settle_tau_ns=170, noise_ktc_uv=45, noise_buffer_uv=300, range12_settle_tau_ns=250,
+                range12_gain=0.667, range12_noise_buffer_uv=100, range12_noise_divider_uv=45)
+    return full
+
+
+def test_parameter_text(parameters):
+    text = blocks.parameter_text(full_parameters(parameters)).splitlines()
+    assert text[0].split() == ["track_tau_ns", f"{parameters['track_tau_ns']:.9g}"]
+    assert "range12_gain 0.667" in [" ".join(line.split()) for line in text]
+    assert sum(line.startswith("level ") for line in text) == blocks.LEVELS
+    assert sum(line.startswith("range12_level ") for line in text) == blocks.LEVELS
+    assert len(text) == len(blocks.SCALARS) + 2 * blocks.LEVELS
+
+
+def test_parameter_text_rejects_non_finite_or_missing(parameters):
+    with pytest.raises(MeasureError):
+        blocks.parameter_text(dict(full_parameters(parameters), settle_tau_ns=math.nan))
+    with pytest.raises(MeasureError):
+        blocks.parameter_text(dict(full_parameters(parameters), range12_table=[(0.15, math.inf, 0, 0)]))
+    missing = full_parameters(parameters)
+    del missing["range12_noise_divider_uv"]
+    with pytest.raises(KeyError):
+        blocks.parameter_text(missing)
 
 
 # ------------------------------------------------------------------ bad records

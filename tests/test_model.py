@@ -16,9 +16,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model"
 SOURCES = [ROOT / "model" / "pippin_sh.sv", ROOT / "model" / "pippin_sh_tb.sv"]
 
-# quiet.txt, code 16: offset 0.5 mV, step 0.4 mV, so +0.2 mV of trim
+# quiet.txt, code 16: offset 0.5 mV, step 0.4 mV, so +0.2 mV of trim; in
+# the 1.2 V range gain 2/3, offset 0.3 mV and step 0.25 mV
 OFFSET_MV = 0.5
 STEP_MV = 0.4
+RANGE12_GAIN = 2 / 3
+RANGE12_OFFSET_MV = 0.3
+RANGE12_STEP_MV = 0.25
 
 
 @pytest.fixture(scope="module")
@@ -40,11 +44,17 @@ def run(image, folder, case, stimulus="ramp", samples=2, start=0.525, stop=0.525
     return result, output, trace
 
 
-def held_mv(image, folder, case, level, extra=()):
+def held_mv(image, folder, case, level, extra=(), gain=1.0):
     result, output, _ = run(image, folder, case, start=level, stop=level, extra=extra)
     assert result.returncode == 0, result.stdout
     table = read_samples(output, 2)
-    return 1e3 * (table["held_v"] - table["vin_v"])
+    return 1e3 * (table["held_v"] - gain * table["vin_v"])
+
+
+def held_v(image, folder, case, level, extra=()):
+    result, output, _ = run(image, folder, case, start=level, stop=level, extra=extra)
+    assert result.returncode == 0, result.stdout
+    return read_samples(output, 2)["held_v"]
 
 
 # ------------------------------------------------------------------ held error
@@ -95,6 +105,80 @@ def test_aperture_delay_samples_a_ramp_later(image, tmp_path):
     assert (held[1] - held[0])[1:3] * 1e3 == pytest.approx([5.0] * 2, abs=0.05)
 
 
+# ------------------------------------------------------------------ 1.2 V range
+
+def test_range12_held_error_on_its_own_table(image, tmp_path):
+    # gain times the pedestal -0.6 mV halfway, then offset, trim and nonlinearity +0.1 mV
+    error = held_mv(image, tmp_path, "quiet.txt", 0.525, extra=["+range=1.2"], gain=RANGE12_GAIN)
+    expected = RANGE12_GAIN * -0.6 + RANGE12_OFFSET_MV + RANGE12_STEP_MV / 2 + 0.1
+    assert error == pytest.approx([expected] * 2, abs=2e-3)
+
+
+@pytest.mark.parametrize("case, gain", [("quiet.txt", 2 / 3), ("wrong_gain.txt", 1 / 3)])
+def test_range12_gain(image, tmp_path, case, gain):
+    # from 0.15 V to 0.9 V the 1.2 V range's pedestal rises by 0.4 mV and its
+    # nonlinearity falls by 0.2 mV, and in the 1.8 V range the held error
+    # rises by 0.2 mV
+    low = held_v(image, tmp_path, case, 0.15, extra=["+range=1.2"])
+    high = held_v(image, tmp_path, case, 0.9, extra=["+range=1.2"])
+    slope = (high - low - gain * 0.4e-3 + 0.2e-3) / 0.75
+    assert slope == pytest.approx([gain] * 2, abs=1e-6)
+    wide = held_v(image, tmp_path, case, 0.9) - held_v(image, tmp_path, case, 0.15)
+    assert wide == pytest.approx([0.75 + 0.5e-3 - 0.3e-3] * 2, abs=1e-6)
+
+
+def test_range12_trim_step(image, tmp_path):
+    low = held_v(image, tmp_path, "quiet.txt", 0.9, extra=["+range=1.2", "+trim=0"])
+    high = held_v(image, tmp_path, "quiet.txt", 0.9, extra=["+range=1.2", "+trim=31"])
+    assert 1e3 * (high - low) == pytest.approx([31 * RANGE12_STEP_MV] * 2, abs=2e-3)
+
+
+@pytest.mark.parametrize("start, stop, rate", [(0.15, 1.65, 0.6), (1.65, 0.15, 0.4)])
+def test_range12_step_slews_at_its_own_rate(image, tmp_path, start, stop, rate):
+    result, _, trace = run(image, tmp_path, "quiet.txt", stimulus="step", start=start, stop=stop,
+                           extra=["+range=1.2"])
+    assert result.returncode == 0, result.stdout
+    assert slew_v_per_us(trace, stop > start) == pytest.approx(rate, rel=0.02)
+
+
+def test_range12_settles_with_its_own_time_constant(image, tmp_path):
+    # a 10 mV step settles without slewing, 100 ns against 300 ns
+    remains = []
+    for name in ("1.8", "1.2"):
+        folder = tmp_path / name
+        folder.mkdir()
+        result, _, trace = run(image, folder, "quiet.txt", stimulus="step", start=0.9, stop=0.91,
+                               extra=[f"+range={name}"])
+        assert result.returncode == 0, result.stdout
+        table = read_table(trace, ("time_s", "vout_v"))
+        time, vout = table["time_s"], table["vout_v"]
+        start = np.argmax(time > 20e-6)
+        final = vout[np.argmax(time > 29.9e-6)]
+        moved = np.abs(final - vout[start:start + 200]) / abs(final - vout[start])
+        remains.append(time[start + np.argmax(moved < np.exp(-1))] - time[start])
+    assert remains[0] == pytest.approx(100e-9, abs=15e-9)
+    assert remains[1] == pytest.approx(300e-9, abs=15e-9)
+
+
+@pytest.mark.parametrize("range_name, rms_uv", [("1.8", 0.0), ("1.2", 300.0)])
+def test_divider_noise_only_in_the_1_2_v_range(image, tmp_path, range_name, rms_uv):
+    result, output, _ = run(image, tmp_path, "divider_noise.txt", samples=200, start=0.9, stop=0.9,
+                            extra=[f"+range={range_name}"])
+    assert result.returncode == 0, result.stdout
+    held = read_samples(output, 200)["held_v"]
+    assert np.std(held) * 1e6 == pytest.approx(rms_uv, rel=0.15, abs=1e-3)
+
+
+def test_range12_noise_adds_buffer_and_divider(image, tmp_path):
+    # hold 400 uV times 2/3, buffer 200 uV and divider 150 uV at VOUT
+    result, output, _ = run(image, tmp_path, "noisy.txt", samples=200, start=0.9, stop=0.9,
+                            extra=["+range=1.2"])
+    assert result.returncode == 0, result.stdout
+    held = read_samples(output, 200)["held_v"]
+    expected = np.sqrt((400 * 2 / 3) ** 2 + 200 ** 2 + 150 ** 2)
+    assert np.std(held) * 1e6 == pytest.approx(expected, rel=0.15)
+
+
 # ------------------------------------------------------------------ dynamics
 
 def slew_v_per_us(trace, rising):
@@ -135,9 +219,23 @@ def test_fixed_seed_repeats(image, tmp_path):
 
 # ------------------------------------------------------------------ bad parameter files
 
-@pytest.mark.parametrize("case", ["missing_step.txt", "garbled.txt", "falling_levels.txt", "uneven_levels.txt",
-                                  "no_such_file.txt"])
-def test_bad_parameters_stop_the_run(image, tmp_path, case):
+@pytest.mark.parametrize("case, words", [
+    ("missing_step.txt", "16 of 17 parameters"),
+    ("garbled.txt", "no value for offset_mv"),
+    ("falling_levels.txt", "levels do not rise"),
+    ("uneven_levels.txt", "not evenly spaced"),
+    ("no_range12_table.txt", "fewer than two table levels"),
+    ("repeated.txt", "repeated parameter range12_offset_mv"),
+    ("no_such_file.txt", "cannot open"),
+])
+def test_bad_parameters_stop_the_run(image, tmp_path, case, words):
     result, output, _ = run(image, tmp_path, case)
     assert result.returncode != 0
-    assert "pippin_sh" in result.stdout
+    assert "pippin_sh: " in result.stdout
+    assert words in result.stdout
+
+
+def test_unknown_range_stops_the_run(image, tmp_path):
+    result, output, _ = run(image, tmp_path, "quiet.txt", extra=["+range=1.5"])
+    assert result.returncode != 0
+    assert "unknown range 1.5" in result.stdout
