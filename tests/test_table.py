@@ -53,18 +53,19 @@ def test_too_few_rows():
 # ------------------------------------------------------------------ comma-separated logs
 
 def test_csv_columns():
-    columns = read_csv(CASES / "trim" / "log_negative.csv", ["code", "offset_mv"])
+    columns = read_csv(CASES / "trim" / "log_negative.csv", ["code", "offset_mv", "range"])
     assert columns["code"].size == 512
     assert columns["code"][16] == 1
     assert columns["offset_mv"][16] == pytest.approx(-2.3 + 0.42 * -14.5 + 0.5, abs=1e-9)
+    assert set(columns["range"]) == {1.8}
 
 
 @pytest.mark.parametrize("name, words", [
     ("log_header_only.csv", "0 rows, at least 1 expected"),
-    ("log_header_swapped.csv", "header is offset_mv,code"),
-    ("log_columns.csv", "line 14: 3 columns"),
+    ("log_header_swapped.csv", "header is offset_mv,code,range"),
+    ("log_columns.csv", "line 14: 4 columns"),
     ("log_inf.csv", "line 14: inf is not finite"),
 ])
 def test_csv_rejects(name, words):
     with pytest.raises(MeasureError, match=re.escape(words)):
-        read_csv(CASES / "trim" / name, ["code", "offset_mv"])
+        read_csv(CASES / "trim" / name, ["code", "offset_mv", "range"])

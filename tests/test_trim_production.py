@@ -9,7 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from measure.table import read_csv
 from trim import production
+from trim.procedure import pick_code
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "trim"
@@ -78,7 +80,7 @@ def test_noisy_conversions(tmp_path, seed, code, step):
     rows = [(number, untrimmed + step * (number - 15.5) + rng.normal(0, 0.3))
             for number in rng.permutation(np.repeat(np.arange(32), 16))]
     log = tmp_path / "log.csv"
-    log.write_text("code,offset_mv\n" + "".join(f"{number},{offset:.4f}\n" for number, offset in rows))
+    log.write_text("code,offset_mv,range\n" + "".join(f"{number},{offset:.4f},1.8\n" for number, offset in rows))
 
     output = tmp_path / "result.txt"
     assert run(log, output).returncode == 0
@@ -87,6 +89,18 @@ def test_noisy_conversions(tmp_path, seed, code, step):
     assert abs(values["trimmed_mv"]) < 0.3
     assert values["untrimmed_mv"] == pytest.approx(untrimmed, abs=0.3)
     assert values["step_mv"] == pytest.approx(step, abs=0.02)
+
+
+# Read without its range, the 1.2 V log would give a code at the end of the sweep.
+def test_range12_log_would_pick_an_end_code():
+    columns = read_csv(CASES / "log_range_12.csv", production.LOG_COLUMNS)
+    assert set(columns["range"]) == {1.2}
+    conversions = {}
+    for code, offset in zip(columns["code"], columns["offset_mv"]):
+        conversions.setdefault(int(code), []).append(offset)
+    result = pick_code(conversions)
+    assert result.code == 31
+    assert result.trimmed_mv == pytest.approx(-300 + 2 / 3 * (-2.3 + 15.5 * 0.42 + 0.1), abs=1e-5)
 
 
 def test_count_option(tmp_path):
@@ -104,16 +118,24 @@ def test_count_option(tmp_path):
     ("no_such_log.csv", "is missing"),
     ("log_empty.csv", "is empty"),
     ("log_header_only.csv", "0 rows"),
-    ("log_header_swapped.csv", "header is offset_mv,code"),
+    ("log_header_swapped.csv", "header is offset_mv,code,range"),
     ("log_missing_code.csv", "no conversions at code 7"),
     ("log_few.csv", "code 9 has 15 conversions"),
     ("log_garbled.csv", "line 14: '0.3l' is not a number"),
-    ("log_columns.csv", "line 14: 3 columns, 2 expected"),
+    ("log_columns.csv", "line 14: 4 columns, 3 expected"),
     ("log_code_32.csv", "code 32 is not"),
     ("log_code_minus_1.csv", "code -1 is not"),
     ("log_code_3p5.csv", "code 3.5 is not"),
     ("log_nan.csv", "line 14: nan is not finite"),
     ("log_inf.csv", "line 14: inf is not finite"),
+    ("log_range_12.csv", "was taken in the 1.2 V range"),
+    ("log_range_mixed.csv", "conversion 1 at 1.8 V and conversion 129 at 1.2 V"),
+    ("log_range_mixed_first.csv", "conversion 1 at 1.2 V and conversion 2 at 1.8 V"),
+    ("log_range_missing.csv", "header is code,offset_mv, not code,offset_mv,range"),
+    ("log_range_other.csv", "conversion 13: range 1.5 is not 1.8 or 1.2"),
+    ("log_range_blank.csv", "line 14: '' is not a number"),
+    ("log_range_garbled.csv", "line 14: '1.8V' is not a number"),
+    ("log_range_short.csv", "line 14: 2 columns, 3 expected"),
 ])
 def test_bad_log_keeps_old_result(tmp_path, name, words):
     output = tmp_path / "result.txt"
@@ -128,7 +150,7 @@ def test_bad_log_keeps_old_result(tmp_path, name, words):
     assert sorted(tmp_path.iterdir()) == [output]
 
 
-@pytest.mark.parametrize("name", ["log_missing_code.csv", "log_nan.csv"])
+@pytest.mark.parametrize("name", ["log_missing_code.csv", "log_nan.csv", "log_range_12.csv"])
 def test_bad_log_writes_nothing(tmp_path, name):
     output = tmp_path / "result.txt"
     assert run(CASES / name, output, "--count", "1").returncode == 1

@@ -11,19 +11,39 @@ from pathlib import Path
 from measure.table import read_csv
 from trim.procedure import CODES, TESTER_AVERAGE, TrimError, pick_code
 
-LOG_COLUMNS = ("code", "offset_mv")
+LOG_COLUMNS = ("code", "offset_mv", "range")
+TRIM_RANGE = 1.8
+OTHER_RANGE = 1.2
+RANGES = (TRIM_RANGE, OTHER_RANGE)
 
 
 # ------------------------------------------------------------------ log
 
 def read_log(path):
-    """Held offsets in mV of each code, in the order of the log."""
+    """Held offsets in mV of each code, in the order of the log.
+
+    Every conversion must be taken in the 1.8 V range, because in the 1.2 V
+    range VOUT is two thirds of the input and every code reads about 300 mV
+    low at 0.9 V.
+    """
     columns = read_csv(path, LOG_COLUMNS)
     conversions = {}
-    for row, (code, offset) in enumerate(zip(columns["code"], columns["offset_mv"]), start=1):
+    ranges = []
+    for row, (code, offset, output_range) in enumerate(
+            zip(columns["code"], columns["offset_mv"], columns["range"]), start=1):
+        if output_range not in RANGES:
+            raise TrimError(f"{path} conversion {row}: range {output_range:g} is not 1.8 or 1.2")
+        ranges.append(output_range)
         if not code.is_integer() or not 0 <= code < CODES:
             raise TrimError(f"{path} conversion {row}: code {code:g} is not one of 0..{CODES - 1}")
         conversions.setdefault(int(code), []).append(float(offset))
+
+    if OTHER_RANGE in ranges and TRIM_RANGE in ranges:
+        other = OTHER_RANGE if ranges[0] == TRIM_RANGE else TRIM_RANGE
+        raise TrimError(f"{path} mixes the 1.8 V and 1.2 V ranges, conversion 1 at {ranges[0]:g} V "
+                        f"and conversion {ranges.index(other) + 1} at {other:g} V")
+    if OTHER_RANGE in ranges:
+        raise TrimError(f"{path} was taken in the 1.2 V range, and the trim is taken in the 1.8 V range")
     return conversions
 
 
@@ -66,7 +86,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m trim.production",
         description="Pick the trim code from a tester's log of held offsets.")
-    parser.add_argument("log", help="CSV log, header code,offset_mv, one line a conversion")
+    parser.add_argument("log", help="CSV log, header code,offset_mv,range, one line a conversion")
     parser.add_argument("output", help="result file, key = value lines")
     parser.add_argument("--count", type=int, default=TESTER_AVERAGE,
                         help=f"conversions averaged at each code (default {TESTER_AVERAGE})")

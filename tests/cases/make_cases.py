@@ -7,7 +7,7 @@
 Every file there except the deliberately garbled ones is written by this
 script; run it from the project root after changing a case. It also writes
 the repeated and falling time-point variants of one trim conversion record,
-and the tester logs tests/cases/trim/log_*.csv.
+and the tester logs tests/cases/trim/log_*.csv, header code,offset_mv,range.
 """
 
 from pathlib import Path
@@ -244,17 +244,24 @@ def sweep(untrimmed, step, carry=0.0, carry_code=24):
     return [untrimmed + step * (code - 15.5) + carry * (code >= carry_code) for code in range(CODES)]
 
 
-def log_lines(means, count):
+LOG_HEADER = "code,offset_mv,range"
+
+
+def log_lines(means, count, output_range="1.8"):
     """Conversions that alternate 0.5 mV either side of each mean, codes in order."""
-    return [(code, mean + SPREAD[k % 2]) for code, mean in enumerate(means) for k in range(count)]
+    return [(code, mean + SPREAD[k % 2], output_range) for code, mean in enumerate(means) for k in range(count)]
 
 
-def write_log(path, rows, header="code,offset_mv"):
-    path.write_text("\n".join([header] + [f"{code},{offset:.6f}" for code, offset in rows]) + "\n")
+def log_text(rows):
+    return [f"{code},{offset:.6f},{output_range}" for code, offset, output_range in rows]
+
+
+def write_log(path, rows, header=LOG_HEADER):
+    path.write_text("\n".join([header] + log_text(rows)) + "\n")
 
 
 def replace_line(rows, index, text):
-    lines = [f"{code},{offset:.6f}" for code, offset in rows]
+    lines = log_text(rows)
     lines[index] = text
     return lines
 
@@ -278,22 +285,39 @@ def trim_log_cases():
     single = log_lines(sweep(2.3, 0.42), 1)
     (trim / "log_empty.csv").write_text("")
     write_log(trim / "log_header_only.csv", [])
-    write_log(trim / "log_header_swapped.csv", single, header="offset_mv,code")
+    write_log(trim / "log_header_swapped.csv", single, header="offset_mv,code,range")
     write_log(trim / "log_missing_code.csv", single[:7] + single[8:])
     few = log_lines(sweep(2.3, 0.42), 16)
     write_log(trim / "log_few.csv", few[:9 * 16] + few[9 * 16 + 1:])
     faults = {
-        "garbled": "12,0.3l",
-        "columns": "12,0.31,0.29",
-        "code_32": "32,0.31",
-        "code_minus_1": "-1,0.31",
-        "code_3p5": "3.5,0.31",
-        "nan": "12,nan",
-        "inf": "12,inf",
+        "garbled": "12,0.3l,1.8",
+        "columns": "12,0.31,0.29,1.8",
+        "code_32": "32,0.31,1.8",
+        "code_minus_1": "-1,0.31,1.8",
+        "code_3p5": "3.5,0.31,1.8",
+        "nan": "12,nan,1.8",
+        "inf": "12,inf,1.8",
+        "range_other": "12,0.31,1.5",
+        "range_blank": "12,0.31,",
+        "range_garbled": "12,0.31,1.8V",
+        "range_short": "12,0.31",
     }
     for name, text in faults.items():
         lines = replace_line(single, 12, text)
-        (trim / f"log_{name}.csv").write_text("\n".join(["code,offset_mv"] + lines) + "\n")
+        (trim / f"log_{name}.csv").write_text("\n".join([LOG_HEADER] + lines) + "\n")
+
+    # The 1.2 V range reads two thirds of 0.9 V plus two thirds of the
+    # 1.8 V range's offset, so every code is about 300 mV low and the
+    # smallest offset is at code 31.
+    narrow = [(code, 1e3 * (2 / 3 * (0.9 + 1e-3 * offset) - 0.9), "1.2")
+              for code, offset, _ in log_lines(sweep(-2.3, 0.42, 0.1), 16)]
+    write_log(trim / "log_range_12.csv", narrow)
+
+    # ranges mixed, either way round, and a log without the range column
+    write_log(trim / "log_range_mixed.csv", negative[:8 * 16] + narrow[8 * 16:])
+    write_log(trim / "log_range_mixed_first.csv", narrow[:1] + negative[1:])
+    (trim / "log_range_missing.csv").write_text(
+        "\n".join(["code,offset_mv"] + [f"{code},{offset:.6f}" for code, offset, _ in negative]) + "\n")
 
 
 if __name__ == "__main__":

@@ -18,12 +18,14 @@ It averages the first N conversions at each code (16 by default), picks the code
 
 ### 2.1 Log
 
-The log is a comma-separated file with the header line `code,offset_mv` and one line a conversion below it. The code is a whole number from 0 to 31 and the held offset is in mV. Codes may appear in any order, and the conversions of one code are taken in the order of the file. Blank lines and spaces around a field are ignored. An example is given below.
+The log is a comma-separated file with the header line `code,offset_mv,range` and one line a conversion below it. The code is a whole number from 0 to 31, the held offset is in mV, and the range is the full scale of the converter that RANGE selected for the conversion, 1.8 (RANGE low) or 1.2 (RANGE high). Codes may appear in any order, and the conversions of one code are taken in the order of the file. Blank lines and spaces around a field are ignored. An example is given below.
 
-    code,offset_mv
-    0,-8.310
-    0,-9.310
-    1,-7.890
+    code,offset_mv,range
+    0,-8.310,1.8
+    0,-9.310,1.8
+    1,-7.890,1.8
+
+The trim is taken in the 1.8 V range, so every line must read 1.8. In the 1.2 V range VOUT is two thirds of the held input, every code reads about 300 mV low at 0.9 V, and the smallest offset would fall on an end code. The code chosen in the 1.8 V range serves both ranges.
 
 ### 2.2 Result
 
@@ -48,12 +50,15 @@ The command exits with status 1 and one line on standard error, and writes nothi
 | Case | Example |
 |---|---|
 | missing, unreadable or empty log | |
-| header other than `code,offset_mv` | `offset_mv,code` |
+| header other than `code,offset_mv,range` | `offset_mv,code,range`, `code,offset_mv` |
 | header without a conversion | |
-| line with other than two fields | `12,0.31,0.29` |
-| field that is not a number | `12,0.3l` |
-| offset that is not finite | `12,nan`, `12,inf` |
+| line with other than three fields | `12,0.31,0.29,1.8`, `12,0.31` |
+| field that is not a number | `12,0.3l,1.8`, `12,0.31,` |
+| offset that is not finite | `12,nan,1.8`, `12,inf,1.8` |
 | code outside 0 to 31 or not whole | `32`, `-1`, `3.5` |
+| range other than 1.8 or 1.2 | `12,0.31,1.5` |
+| every conversion in the 1.2 V range | |
+| conversions in both ranges | |
 | code with no conversion, or with fewer than N | |
 | count below 1 | `--count 0` |
 | held offset that does not move with the code | |
