@@ -34,7 +34,7 @@ module pippin_sh #(
   real slew_fall_v_per_ns[RANGES];
   real offset_v[RANGES];              // untrimmed, at the table's middle level
   real trim_step_v[RANGES];           // mean step, (2 code - 31) half steps
-  real noise_buffer_v[RANGES];        // rms at VOUT
+  real noise_buffer_v[RANGES];        // rms at VOUT, estimated from .noise
   real noise_divider_v[RANGES];       // rms, kT/C of the load behind the divider
   real noise_output_v[RANGES];
 
