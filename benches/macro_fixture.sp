@@ -1,30 +1,10 @@
 *------------------------------------------------------------------------------
-* macro_fixture.sp  supplies, clock, source resistor and load of the macro
+* macro_fixture.sp  macro with the 2 pF load on VOUT
 *------------------------------------------------------------------------------
-* Included by the function, settle and current benches, which each drive SRC.
+* Included by the function, settle, current and acquisition benches, which
+* each drive SRC and set range_v.
 
-*---------------------------------------------------------------- supplies
-VDD  VDD 0 {vdd}
-VREF REF 0 1.8
-IREF REF IBIAS 1u
+.include benches/macro_core.sp
 
-*---------------------------------------------------------------- clock, 3 us track in 10 us
-* The driving inverter has its own supply, so VDD carries the macro alone.
-VCKS VCK 0 {vdd}
-VCK  CKIN 0 PULSE(0 {vdd} 3u 1n 1n 7u 10u)
-XCK  CKIN 0 0 VCK VCK CLK sky130_fd_sc_hd__inv_1
-
-*---------------------------------------------------------------- macro, code 16
-* The including deck sets range_v, 0 for the 1.8 V range or {vdd} for 1.2 V.
-VRNG RANGE 0 {range_v}
-VT4 TRIM4 0 {vdd}
-VT3 TRIM3 0 0
-VT2 TRIM2 0 0
-VT1 TRIM1 0 0
-VT0 TRIM0 0 0
-RSRC SRC VIN 10k
-XDUT VDD 0 VIN VOUT CLK IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE pippin_sh
+*---------------------------------------------------------------- load
 XCL  VOUT 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
-
-.include spice/pippin_buf.spice
-.include spice/pippin_sh.spice
