@@ -1,20 +1,31 @@
 # ------------------------------------------------------------------------------
 # measure/held.py  held-sample figures of the whole-macro benches
 # ------------------------------------------------------------------------------
-"""Held samples of the function, settle and startup benches.
+"""Held samples of the whole-macro benches.
 
 Each bench writes held.txt in $SIGNOFF_DIR with wrdata (one time scale, named
-columns time, clk, vsrc, vout and, for the startup bench, vdd). Hold starts
-where CLK falls through half of its top level, and a sample is VOUT 3 us
-later. The input of a sample is the source voltage just before the edge,
-since the source is still during that period. The function bench also
-gives the spread of the held error (largest minus smallest) over its samples.
-A time point that ngspice wrote twice is read once.
+columns time, clk, vsrc, vout and the bench's own: vdd for startup, vdac for
+kick, range and the three outputs for range_change). Hold starts where CLK
+falls through half of its top level, and a sample is VOUT 3 us later. The
+input of a sample is the source voltage just before the edge, since the
+source is still during that period. The function bench also gives the spread
+of the held error (largest minus smallest) over its samples. A time point
+that ngspice wrote twice is read once.
 
-    python3 -m measure.held function|settle|startup
+In the 1.2 V range (range12_function) the held error is taken against two
+thirds of the input, the gain comes from the lowest and highest level, and
+the spread is that of the held samples about the line through those two.
+The kick benches judge each sample against its own final value, with the
+DAC joined from above or below it. The range_change bench judges the first
+sample after each change of RANGE against the macro held steady in the new
+range.
 
-prints the bench's figures in mV. A missing, short or garbled file, or a
-sample that falls outside the record, exits non-zero without a figure.
+    python3 -m measure.held function|settle|startup|range12_function|kick|range_change
+
+prints the bench's figures in mV, and the gain error in %. A missing, short
+or garbled file, a sample that falls outside the record, a staircase that
+does not span the range, or a kick or change missing in either direction
+exits non-zero without a figure.
 """
 
 import os
@@ -31,6 +42,14 @@ FINAL_MARGIN = 50e-9
 INPUT_LEAD = 10e-9
 STARTUP_HOLD = 3
 SUPPLY_SETTLED = 0.99
+
+# 1.2 V range
+RANGE_GAIN = 2.0 / 3.0
+LOW_LEVEL = 0.15
+TOP_MARGIN = 0.15
+TOP_LIMIT = 1.65
+LEVEL_TOLERANCE = 0.01
+KICK_SWING = 0.5
 
 
 # ------------------------------------------------------------------------------
@@ -129,10 +148,121 @@ def startup_figures(record):
     return {"startup_err_mv": abs(sample - source) * 1e3}
 
 
+def range12_top(record):
+    """Top of the 1.2 V range's input, from the clock's level.
+
+    The median of the clock's top half stands for VDD, because the clock
+    overshoots at its edges.
+    """
+    clk = record["clk"]
+    supply = float(np.median(clk[clk > 0.5 * np.max(clk)]))
+    return min(supply - TOP_MARGIN, TOP_LIMIT)
+
+
+def range12_function_figures(record):
+    """Held samples against two thirds of the input, after the first period."""
+    edges = falling_edges(record["time"], record["clk"])
+    samples = held_samples(record, edges)[1:]
+    if len(samples) < 2:
+        raise MeasureError(f"{len(samples)} held samples after the first period, 2 expected")
+    inputs = np.array([source for source, _, _ in samples])
+    held = np.array([sample for _, sample, _ in samples])
+
+    low, high = int(np.argmin(inputs)), int(np.argmax(inputs))
+    top = range12_top(record)
+    if abs(inputs[low] - LOW_LEVEL) > LEVEL_TOLERANCE or abs(inputs[high] - top) > LEVEL_TOLERANCE:
+        raise MeasureError(f"the staircase spans {inputs[low]:.4g} V to {inputs[high]:.4g} V, "
+                           f"not {LOW_LEVEL:.4g} V to {top:.4g} V")
+
+    errors = held - RANGE_GAIN * inputs
+    worst = float(errors[np.argmax(np.abs(errors))])
+    gain = (held[high] - held[low]) / (inputs[high] - inputs[low])
+    gain_error = gain / RANGE_GAIN - 1
+    about_line = held - (held[low] + gain * (inputs - inputs[low]))
+    return {
+        "function_err_mv": abs(worst) * 1e3,
+        "function_signed_mv": worst * 1e3,
+        "gain_err_pct": abs(gain_error) * 100,
+        "gain_signed_pct": gain_error * 100,
+        "function_spread_mv": float(np.max(about_line) - np.min(about_line)) * 1e3,
+    }
+
+
+def kick_figures(record):
+    """Samples against their own final value, with the DAC joined at the edge.
+
+    A hold is kicked up when the DAC sat above the sample's final value just
+    before the edge, and down when it sat below. Each direction must occur,
+    with the DAC at least KICK_SWING away, after the first period.
+    """
+    time = record["time"]
+    edges = falling_edges(time, record["clk"])[1:]
+    kicks = {"up": [], "down": []}
+    for edge, (_, sample, final) in zip(edges, held_samples(record, edges)):
+        dac = value_at(time, record["vdac"], edge - INPUT_LEAD)
+        if abs(dac - final) < KICK_SWING:
+            raise MeasureError(f"the DAC sits {abs(dac - final):.3g} V from the sample at "
+                               f"{edge:.4g} s, at least {KICK_SWING} V expected")
+        kicks["up" if dac > final else "down"].append(abs(sample - final))
+    for direction, values in kicks.items():
+        if not values:
+            raise MeasureError(f"no hold is kicked {direction}")
+    worst = {direction: max(values) for direction, values in kicks.items()}
+    return {
+        "kick_mv": max(worst.values()) * 1e3,
+        "kick_up_mv": worst["up"] * 1e3,
+        "kick_down_mv": worst["down"] * 1e3,
+    }
+
+
+def range_change_figures(record):
+    """First sample after each change of RANGE against its steady twin.
+
+    A rise of RANGE is judged against vout_high, the macro held in the
+    1.2 V range, and a fall against vout_low. Each change must fall in a
+    hold, so that it comes before the next sample's track, and each
+    direction must occur.
+    """
+    time, clk, level = record["time"], record["clk"], record["range"]
+    threshold = 0.5 * np.max(level)
+    if threshold <= 0:
+        raise MeasureError("RANGE never rises")
+    above = level > threshold
+    changes = np.nonzero(above[:-1] != above[1:])[0]
+    edges = falling_edges(time, clk)
+
+    errors = {"up": [], "down": []}
+    for index in changes:
+        instant = time[index + 1]
+        if clk[index + 1] > 0.5 * np.max(clk):
+            raise MeasureError(f"RANGE changes at {instant:.4g} s, during track")
+        later = edges[edges > instant]
+        if later.size == 0:
+            raise MeasureError(f"no hold after the change at {instant:.4g} s")
+        rising = bool(above[index + 1])
+        twin = record["vout_high" if rising else "vout_low"]
+        changed = value_at(time, record["vout_change"], later[0] + SAMPLE_DELAY)
+        steady = value_at(time, twin, later[0] + SAMPLE_DELAY)
+        errors["up" if rising else "down"].append(abs(changed - steady))
+    for direction, values in errors.items():
+        if not values:
+            raise MeasureError(f"RANGE never changes {direction}")
+    worst = {direction: max(values) for direction, values in errors.items()}
+    return {
+        "range_change_mv": max(worst.values()) * 1e3,
+        "range_change_up_mv": worst["up"] * 1e3,
+        "range_change_down_mv": worst["down"] * 1e3,
+    }
+
+
 BENCHES = {
     "function": (("time", "clk", "vsrc", "vout"), function_figures),
     "settle": (("time", "clk", "vsrc", "vout"), settle_figures),
     "startup": (("time", "clk", "vsrc", "vout", "vdd"), startup_figures),
+    "range12_function": (("time", "clk", "vsrc", "vout"), range12_function_figures),
+    "kick": (("time", "clk", "vsrc", "vout", "vdac"), kick_figures),
+    "range_change": (("time", "clk", "vsrc", "range", "vout_change", "vout_high", "vout_low"),
+                     range_change_figures),
 }
 
 

@@ -5,9 +5,10 @@
 """Types out the records in tests/cases/held, acquisition and loop.
 
 Every file there except the deliberately garbled ones is written by this
-script; run it from the project root after changing a case. It also writes
-the repeated and falling time-point variants of one trim conversion record,
-and the tester logs tests/cases/trim/log_*.csv.
+script; run it from the project root after changing a case. The held records
+include those of the 1.2 V range, kick and range change benches. It also
+writes the repeated and falling time-point variants of one trim conversion
+record, and the tester logs tests/cases/trim/log_*.csv.
 """
 
 from pathlib import Path
@@ -20,9 +21,9 @@ FALL = 3e-6
 VDD = 1.8
 
 
-def clock(time):
+def clock(time, vdd=VDD):
     phase = np.mod(time, PERIOD)
-    return np.where(phase < FALL, VDD, 0.0)
+    return np.where(phase < FALL, vdd, 0.0)
 
 
 def write(path, columns):
@@ -84,6 +85,109 @@ def held_cases():
     _, vsrc, vout = held_record([0.9] * 4, errors, 40e-6)
     write(folder / "startup_third.txt",
           {"time": time, "clk": clock(time), "vsrc": vsrc, "vout": vout, "vdd": vdd})
+
+
+# ------------------------------------------------------------------------------
+# 1.2 V range, kick and range change records
+# ------------------------------------------------------------------------------
+
+def staircase(top, low=0.15):
+    """Warm-up and first period at the low level, then five equal rises to top."""
+    return [low] + [low + k * (top - low) / 5 for k in range(6)]
+
+
+def range12_record(levels, errors, gain=2 / 3, vdd=VDD):
+    """Output at gain times the source in track, plus the period's error in hold."""
+    stop = len(levels) * PERIOD
+    time = grid(stop)
+    period = np.minimum((time // PERIOD).astype(int), len(levels) - 1)
+    vsrc = np.array(levels)[period]
+    in_hold = np.mod(time, PERIOD) >= FALL
+    vout = gain * vsrc + np.where(in_hold, np.array(errors)[period], 0.0)
+    return {"time": time, "clk": clock(time, vdd), "vsrc": vsrc, "vout": vout}
+
+
+def range12_cases():
+    folder = HERE / "held"
+    levels = staircase(1.65)
+
+    # worst negative, then worst positive, with the first sample worse still;
+    # end errors 1 and -1 mV give -0.2 % and a spread of 7.1 mV about the
+    # line, -4 and 1 mV give +0.5 % and 6.5 mV
+    for name, errors in (("range12_negative", [9e-3, 1e-3, -2e-3, 3e-3, -4.5e-3, 2e-3, -1e-3]),
+                         ("range12_positive", [-9e-3, -4e-3, 2e-3, 4.5e-3, -1e-3, 0.5e-3, 1e-3])):
+        write(folder / f"{name}.txt", range12_record(levels, errors))
+
+    # plain gains of one third and one, against the two thirds expected
+    for name, gain in (("range12_third", 1 / 3), ("range12_unity", 1.0)):
+        write(folder / f"{name}.txt", range12_record(levels, [0.0] * len(levels), gain))
+
+    # the top follows VDD - 0.15 V at 1.62 V and stops at 1.65 V at 1.98 V;
+    # a staircase short of either top must fail
+    write(folder / "range12_low_supply.txt",
+          range12_record(staircase(1.47), [0, 0.5e-3, 0, 0, 0, 0, -0.5e-3], vdd=1.62))
+    write(folder / "range12_short_top.txt", range12_record(staircase(1.45), [0.0] * 7))
+    write(folder / "range12_past_top.txt", range12_record(staircase(1.83), [0.0] * 7, vdd=1.98))
+
+
+def kick_record(levels, precharge, tails):
+    """Held record with the DAC precharged in track and joined to VOUT in hold.
+
+    The output settles as in held_record, so a sample is the tail times
+    0.9875 off its own final value.
+    """
+    stop = len(levels) * PERIOD
+    time, vsrc, vout = held_record(levels, [0.0] * len(levels), stop, tails)
+    period = np.minimum((time // PERIOD).astype(int), len(levels) - 1)
+    in_hold = np.mod(time, PERIOD) >= FALL
+    vdac = np.where(in_hold, vout, np.array(precharge)[period])
+    return {"time": time, "clk": clock(time), "vsrc": vsrc, "vout": vout, "vdac": vdac}
+
+
+def kick_cases():
+    folder = HERE / "held"
+    levels = [0.15, 1.65, 0.15]
+    precharge = [1.65, 0.15, 1.65]
+
+    # warm-up 5 mV off; the kick down (DAC below) is worse, then the kick up
+    write(folder / "kick_down_worse.txt", kick_record(levels, precharge, [5e-3, -0.5e-3, 0.2e-3]))
+    write(folder / "kick_up_worse.txt", kick_record(levels, precharge, [5e-3, -0.2e-3, 0.5e-3]))
+
+    # never kicked down, and a DAC precharged to the held level
+    write(folder / "kick_one_way.txt", kick_record([0.15] * 3, [1.65] * 3, [0, 0.2e-3, 0.5e-3]))
+    write(folder / "kick_not_precharged.txt", kick_record(levels, levels, [0, -0.5e-3, 0.2e-3]))
+
+
+def change_record(errors, rise=19.85e-6, fall=39.85e-6, level=1.65):
+    """Range change record, five periods at one input level.
+
+    RANGE is high from rise to fall. The steady twins hold two thirds of the
+    level plus 0.3 mV and the level minus 0.2 mV. The changing macro follows
+    the twin of its range, off by the period's error in hold.
+    """
+    time = grid(5 * PERIOD)
+    period = np.minimum((time // PERIOD).astype(int), 4)
+    high = (time >= rise) & (time < fall)
+    in_hold = np.mod(time, PERIOD) >= FALL
+    vout_high = np.full(time.shape, 2 / 3 * level + 0.3e-3)
+    vout_low = np.full(time.shape, level - 0.2e-3)
+    vout_change = np.where(high, vout_high, vout_low) + np.where(in_hold, np.array(errors)[period], 0.0)
+    return {"time": time, "clk": clock(time), "vsrc": np.full(time.shape, level),
+            "range": np.where(high, VDD, 0.0), "vout_change": vout_change,
+            "vout_high": vout_high, "vout_low": vout_low}
+
+
+def change_cases():
+    folder = HERE / "held"
+
+    # first sample after the rise (period 2) and after the fall (period 4);
+    # the other periods are 3 mV off, so a wrong sample shows
+    write(folder / "change_up_worse.txt", change_record([3e-3, 3e-3, 0.5e-3, 3e-3, -0.2e-3]))
+    write(folder / "change_down_worse.txt", change_record([3e-3, 3e-3, -0.2e-3, 3e-3, 0.5e-3]))
+
+    # RANGE changing in track, and rising without falling again
+    write(folder / "change_in_track.txt", change_record([0.0] * 5, rise=20.5e-6))
+    write(folder / "change_one_way.txt", change_record([0.0] * 5, fall=60e-6))
 
 
 # ------------------------------------------------------------------------------
@@ -298,6 +402,9 @@ def trim_log_cases():
 
 if __name__ == "__main__":
     held_cases()
+    range12_cases()
+    kick_cases()
+    change_cases()
     acquisition_cases()
     loop_cases()
     headroom_cases()
