@@ -1,0 +1,32 @@
+Pippin-hold 1.2 V range kick bench
+*------------------------------------------------------------------------------
+* range12_kick.sp  1.2 V range, DAC joined at the falling edge from the far end
+*------------------------------------------------------------------------------
+
+* VOUT spans two thirds of the input range, which ends at VDD - 0.15 V or
+* 1.65 V, whichever is lower.
+.param lo     = 0.15
+.param hi     = {min(vdd - 0.15, 1.65)}
+.param dac_lo = {2 * lo / 3}
+.param dac_hi = {2 * hi / 3}
+
+* 1.2 V range
+.param range_v = {vdd}
+.include benches/kick_fixture.sp
+
+* held values move by about 0.5 mV at the default tolerance
+.options reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(clk) v(src) v(vout) v(dac)
+tran 10n 30u 0 50n
+let clk = v(clk)
+let vsrc = v(src)
+let vout = v(vout)
+let vdac = v(dac)
+wrdata held.txt clk vsrc vout vdac
+.endc
+.end
