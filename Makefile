@@ -55,7 +55,8 @@ signoff:
 
 # ---------------------------------------------------------------- outside CI
 crossings: layout
-	$(SIGNOFF) sim runs/crossings.toml gm loop settle droop function startup sampler_stress
+	$(SIGNOFF) sim runs/crossings.toml gm loop settle droop function startup sampler_stress \
+	  range12_function range12_settle kick range12_kick range_change
 
 # trimmed offset and trim steps under mismatch at the skewed corners
 trim-corners: trim-sf_cold trim-fs_hot
