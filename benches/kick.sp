@@ -1,7 +1,10 @@
 Pippin-hold kick bench
 *------------------------------------------------------------------------------
-* kick.sp  1.8 V range, DAC joined at the falling edge from the far end
+* kick.sp  1.8 V range, DAC kick at the falling edge
 *------------------------------------------------------------------------------
+
+* The switched 2 pF of the fixture stands for the converter's capacitive DAC,
+* joined at the start of hold still charged from its previous conversion.
 
 .param lo     = 0.15
 .param hi     = {vdd - 0.15}

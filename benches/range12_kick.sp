@@ -1,7 +1,10 @@
 Pippin-hold 1.2 V range kick bench
 *------------------------------------------------------------------------------
-* range12_kick.sp  1.2 V range, DAC joined at the falling edge from the far end
+* range12_kick.sp  1.2 V range, DAC kick at the falling edge
 *------------------------------------------------------------------------------
+
+* The switched 2 pF of the fixture stands for the converter's capacitive DAC,
+* joined at the start of hold still charged from its previous conversion.
 
 * VOUT spans two thirds of the input range, which ends at VDD - 0.15 V or
 * 1.65 V, whichever is lower.

@@ -1,6 +1,6 @@
 Pippin-hold range change bench
 *------------------------------------------------------------------------------
-* range_change.sp  first held sample after RANGE changes, against steady ranges
+* range_change.sp  first held sample after RANGE changes
 *------------------------------------------------------------------------------
 
 * Three macros share the source and clock. RANGE of the first rises 10 ns

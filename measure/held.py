@@ -14,7 +14,7 @@ that ngspice wrote twice is read once.
 
 In the 1.2 V range (range12_function) the held error is taken against two
 thirds of the input, the gain comes from the lowest and highest level, and
-the spread is that of the held samples about the line through those two.
+the spread is that of the held errors about the line through those two.
 The kick benches judge each sample against its own final value, with the
 DAC joined from above or below it. The range_change bench judges the first
 sample after each change of RANGE against the macro held steady in the new
@@ -49,6 +49,8 @@ LOW_LEVEL = 0.15
 TOP_MARGIN = 0.15
 TOP_LIMIT = 1.65
 LEVEL_TOLERANCE = 0.01
+
+# kick, least distance of the DAC from the held value
 KICK_SWING = 0.5
 
 
