@@ -16,8 +16,8 @@ VPRE PRE 0 PWL(0 {dac_hi} 10u {dac_hi} 10.001u {dac_lo} 20u {dac_lo} 20.001u {da
 RPRE PRE PREIN 10k
 
 *---------------------------------------------------------------- switch drive
-* TRK is high in track and HLD in hold, both from the bench clock, so the
-* DAC is joined one gate delay after the macro's own clock falls.
+* TRK is high in track and HLD in hold, both from the bench clock. TRK falls
+* with the macro's own clock and HLD rises one gate delay later.
 XKT CKIN 0 0 VCK VCK TRK sky130_fd_sc_hd__inv_1
 XKH TRK  0 0 VCK VCK HLD sky130_fd_sc_hd__inv_1
 
