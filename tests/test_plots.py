@@ -142,3 +142,39 @@ def test_missing_record_fails(tmp_path, capsys):
     assert plots.main([str(tmp_path / "pippin"), str(tmp_path / "img"), "--only", "trim_sweep"]) == 1
     assert str(spec / "trim" / "tt" / "trim.log") in capsys.readouterr().err
     assert not (tmp_path / "img" / "trim_sweep.png").exists()
+
+
+# ------------------------------------------------------------------ range error
+
+def write_ramp(path, gain, error_mv):
+    """A ramp whose transistors hold gain * vin plus error_mv, the model 0.1 mV above."""
+    vin = np.linspace(0.15, 1.65, 50)
+    held = gain * vin + error_mv * 1e-3
+    lines = ["sample vin_v transistor_v model_v"]
+    lines += [f"{index + 1} {a:.9f} {b:.9f} {b + 1e-4:.9f}" for index, (a, b) in enumerate(zip(vin, held))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def range_run(tmp_path, corners):
+    spec = tmp_path / "pippin" / "spec"
+    spec.mkdir(parents=True)
+    values = (CASES / "values_worst_last.csv").read_text()
+    (spec / "values.csv").write_text(values + "model_match,tt,0.066,mV,configured\n")
+    for corner in corners:
+        folder = spec / "model_match" / corner
+        folder.mkdir(parents=True)
+        write_ramp(folder / "match.txt", 1.0, 0.5)
+        write_ramp(folder / "range12_match.txt", 2.0 / 3.0, -0.3)
+    (tmp_path / "img").mkdir()
+    return [str(tmp_path / "pippin"), str(tmp_path / "img"), "--only", "range_error"]
+
+
+def test_range_error_plot_drawn(tmp_path):
+    assert plots.main(range_run(tmp_path, plots.MATCH_CORNERS)) == 0
+    assert (tmp_path / "img" / "range_error.png").stat().st_size > 0
+
+
+def test_range_error_plot_fails_without_hot_ramp(tmp_path, capsys):
+    assert plots.main(range_run(tmp_path, ["tt"])) == 1
+    assert "fs_hot" in capsys.readouterr().err
+    assert not (tmp_path / "img" / "range_error.png").exists()

@@ -23,7 +23,7 @@ if str(ROOT) not in sys.path:
 from measure.gm import read_sweep
 from measure.held import read_record
 from measure.loop import HEADROOM_FILE, margin, read_headroom, read_loop
-from measure.table import MeasureError
+from measure.table import MeasureError, read_table
 from trim.bench import TRIM_TEMP, TRIM_VDD, TRIM_VIN
 from trim.procedure import CODES, TrimError, pick_code
 
@@ -43,6 +43,14 @@ MARGIN_ROW    = "phase_margin"
 SETTLE_ROW    = "settling"
 TRIM_ROW      = "trim_step"
 SNDR_ROW      = "sndr"
+MATCH_ROW     = "model_match"
+
+# The model_match bench runs at tt and at fs_hot, where the held error is
+# largest, and writes one ramp a range.
+MATCH_CORNERS = ("tt", "fs_hot")
+MATCH_RANGES  = (("match.txt", 1.0, "1.8 V range, VOUT - VIN"),
+                 ("range12_match.txt", 2.0 / 3.0, "1.2 V range, VOUT - 2/3 VIN"))
+MATCH_COLUMNS = ("sample", "vin_v", "transistor_v", "model_v")
 
 # The margin redrawn from the loop records must match the printed figure,
 # which has four digits.
@@ -383,12 +391,33 @@ def plot_spectrum(run, values, path):
     save(figure, path)
 
 
+def plot_range_error(run, values, path):
+    source = values.source(MATCH_ROW, TYPICAL)
+    figure, axes = new_figure(rows=2)
+    for one, (name, gain, title) in zip(axes, MATCH_RANGES):
+        for colour, corner in zip(("C0", "C3"), MATCH_CORNERS):
+            ramp = read_table(bench_folder(run, "model_match", corner) / name, MATCH_COLUMNS)
+            vin = ramp["vin_v"]
+            one.plot(vin, (ramp["transistor_v"] - gain * vin) * 1e3, color=colour, marker="o",
+                     markersize=2.5, linewidth=1, label=f"{corner}, transistors")
+            one.plot(vin, (ramp["model_v"] - gain * vin) * 1e3, color=colour, linestyle=":",
+                     linewidth=1, label=f"{corner}, model")
+        one.axhline(0, color="black", linewidth=0.6)
+        one.set_ylabel("Held error (mV)")
+        one.set_title(title, fontsize=9)
+        one.legend(loc="best", ncol=2, fontsize=7)
+    axes[-1].set_xlabel("Input (V)")
+    figure.suptitle(f"Held error against the input, 50-sample ramp, {source}", fontsize=10)
+    save(figure, path)
+
+
 PLOTS = {
     "gm_vs_cm":       plot_gm,
     "loop_gain":      plot_loop,
     "settle_step":    plot_settle,
     "trim_sweep":     plot_trim,
     "model_spectrum": plot_spectrum,
+    "range_error":    plot_range_error,
 }
 
 
