@@ -274,6 +274,22 @@ SCALARS = ("track_tau_ns", "aperture_ns", "settle_tau_ns", "slew_rise_v_per_us",
 TABLES = (("table", "level"), ("range12_table", "range12_level"))
 
 
+def flat_tables(parameters):
+    """A copy of the parameters whose tables carry no bend.
+
+    Each level keeps its droop, takes the pedestal of the table's middle level
+    and no nonlinearity, so the model applies only the gain, the offset and
+    that pedestal. The model_match bench compares such a model with the full
+    one to show that the table carries the transistors' held-error bend.
+    """
+    flat = dict(parameters)
+    for table, _ in TABLES:
+        rows = parameters[table]
+        middle = rows[len(rows) // 2][1]
+        flat[table] = [(level, middle, 0.0, droop) for level, _, _, droop in rows]
+    return flat
+
+
 def parameter_text(parameters):
     """Text of the model's parameter file: one scalar a line, then each range's table."""
     lines = []

@@ -23,6 +23,8 @@ from trim.measure import printed_value
 from trim.procedure import code_bits
 
 MODEL_FILES = ("model/pippin_sh.sv", "model/pippin_sh_tb.sv")
+PARAMETER_FILE = "params.txt"
+FLAT_PARAMETER_FILE = "params_flat.txt"
 SIMULATION_LIMIT_S = 600
 
 # ------------------------------------------------------------------ test signals
@@ -323,18 +325,19 @@ def build_model(folder, parameters):
     missing = [str(path) for path in sources if not path.is_file()]
     if missing:
         raise BenchError(f"model source missing: {', '.join(missing)}")
-    (folder / "params.txt").write_text(blocks.parameter_text(parameters))
+    (folder / PARAMETER_FILE).write_text(blocks.parameter_text(parameters))
     image = folder / "pippin_sh.vvp"
     image.unlink(missing_ok=True)
     _call(folder, ["iverilog", "-g2012", "-o", str(image), *map(str, sources)])
     return image
 
 
-def run_model(folder, image, vdd, stimulus, samples, range12, extra):
+def run_model(folder, image, vdd, stimulus, samples, range12, extra, parameter_file=None):
     """Run the model's testbench in one range, and return its held samples."""
-    output = folder / f"model_{stimulus}{'12' if range12 else ''}.txt"
+    parameter_file = parameter_file or PARAMETER_FILE
+    output = folder / f"model_{stimulus}{'12' if range12 else ''}_{Path(parameter_file).stem}.txt"
     output.unlink(missing_ok=True)
-    _call(folder, ["vvp", "-n", str(image), f"+pippin_params={folder / 'params.txt'}",
+    _call(folder, ["vvp", "-n", str(image), f"+pippin_params={folder / parameter_file}",
                    f"+stimulus={stimulus}", f"+vdd={vdd}", f"+samples={samples}", f"+out={output}",
                    f"+range={'1.2' if range12 else '1.8'}", *extra])
     return read_samples(output, samples)
@@ -415,12 +418,14 @@ def match_bench(paths, vdd, temp):
         ramps = {range12: transistor_ramp(session, paths, vdd, temp, range12) for range12 in (False, True)}
 
     image = build_model(folder, parameters)
+    (folder / FLAT_PARAMETER_FILE).write_text(blocks.parameter_text(blocks.flat_tables(parameters)))
     figures = {}
     for range12, prefix in ((False, ""), (True, "range12_")):
         vin, held = ramps[range12]
         top = round(blocks.range_top(vdd, range12), 6)
-        table = run_model(folder, image, vdd, "ramp", RAMP_SAMPLES, range12,
-                          [f"+start_v={RAMP_MARGIN}", f"+stop_v={top}"])
+        ramp = [f"+start_v={RAMP_MARGIN}", f"+stop_v={top}"]
+        table = run_model(folder, image, vdd, "ramp", RAMP_SAMPLES, range12, ramp)
+        flat = run_model(folder, image, vdd, "ramp", RAMP_SAMPLES, range12, ramp, FLAT_PARAMETER_FILE)
         if np.max(np.abs(table["vin_v"] - vin)) > 1e-3:
             raise BenchError(f"the model's ramp and the transistors' ramp differ by more than 1 mV "
                              f"in the {range_name(range12)} range")
@@ -430,8 +435,13 @@ def match_bench(paths, vdd, temp):
                   for index, (a, b, c) in enumerate(zip(vin, held, table["held_v"]))]
         (folder / f"{prefix}match.txt").write_text("\n".join(lines) + "\n")
         ideal = blocks.RANGE12_GAIN if range12 else 1.0
+        error = rms_difference(table["held_v"], held)
+        if not error > 0:
+            raise BenchError(f"the model matches the transistors exactly in the {range_name(range12)} range")
         figures.update({
-            f"{prefix}model_err_mv_rms": rms_difference(table["held_v"], held) * 1e3,
+            f"{prefix}model_err_mv_rms": error * 1e3,
+            f"{prefix}model_flat_err_mv_rms": rms_difference(flat["held_v"], held) * 1e3,
+            f"{prefix}model_table_ratio": rms_difference(flat["held_v"], held) / error,
             f"{prefix}model_err_mv_max": float(np.max(np.abs(table["held_v"] - held)) * 1e3),
             f"{prefix}held_err_mv_max":  float(np.max(np.abs(held - ideal * vin)) * 1e3),
         })

@@ -306,3 +306,16 @@ def test_sampler_without_hold_capacitor_fails(tmp_path):
     netlist.write_text(".subckt pippin_sampler VDD VSS CLK VIN HOLD\nR1 HOLD VSS 1k\n.ends\n")
     with pytest.raises(BenchError, match="no capacitor"):
         hold_capacitors(netlist)
+
+
+# Levels 0.15, 0.9 and 1.65 V with pedestals -1, 2 and 5 mV: the middle one
+# is taken at every level, in each range, and the droop is kept.
+def test_flat_tables_keep_only_the_middle_pedestal():
+    table = [(0.15, -1.0, -0.4, 0.01), (0.9, 2.0, 0.0, 0.02), (1.65, 5.0, 0.7, 0.03)]
+    table12 = [(0.15, 4.0, 0.3, 0.04), (0.9, 1.0, 0.0, 0.05), (1.65, -2.0, -0.6, 0.06)]
+    parameters = {"table": table, "range12_table": table12, "offset_mv": 0.2}
+    flat = blocks.flat_tables(parameters)
+    assert flat["table"] == [(0.15, 2.0, 0.0, 0.01), (0.9, 2.0, 0.0, 0.02), (1.65, 2.0, 0.0, 0.03)]
+    assert flat["range12_table"] == [(0.15, 1.0, 0.0, 0.04), (0.9, 1.0, 0.0, 0.05), (1.65, 1.0, 0.0, 0.06)]
+    assert flat["offset_mv"] == 0.2
+    assert parameters["table"] is table and table[0] == (0.15, -1.0, -0.4, 0.01)
