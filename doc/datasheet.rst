@@ -27,19 +27,25 @@ buffer's output noise. Miller capacitors of 1 pF with series poly resistors
 compensate the loop. A 5-bit steered current DAC in the summing stage trims
 the offset, and one mirror from a 1 uA reference biases the macro.
 
+The buffer's loop closes on the output stage's own node. The RANGE pin picks
+what VOUT gets from that node. For a 1.8 V converter a transmission gate
+joins it to VOUT, and for a 1.2 V converter a divider of three equal poly
+resistors sets VOUT to two thirds of the held input (section 9).
+
 The blocks are shown below.
 
 .. code-block:: text
 
     CLK ──► clock buffer ──► bootstrap ──┐ gate
     VIN ──────────────────────────► [nfet_01v8] ──┬── HOLD ──► IN+ ─┐
-                                                C_hold             │  input stage      summing stage     class-AB out
-                                                (MIM)              ├► N pair ─┐    ┌► folded cascode ► push-pull ──┬──► VOUT
-                                                  │                │  Zener  ─┼────┤  class-AB control  + Miller   │    (2 pF)
+                                                C_hold             │  input stage      summing stage     class-AB out         range
+                                                (MIM)              ├► N pair ─┐    ┌► folded cascode ► push-pull ──┬─ BUF ─► gate or ──► VOUT
+                                                  │                │  Zener  ─┼────┤  class-AB control  + Miller   │        2/3 divider  (2 pF)
                                                  VSS      ┌ IN− ───┘  P pair ─┘    └► trim DAC                      │
                                                           └─────────────────────────────────────────────────────────┘
     IBIAS (1 uA) ──► bias mirror ──► tails, cascodes, class-AB bias, trim unit current (filtered lines)
     TRIM[4:0] ──► trim DAC steering
+    RANGE ──► pippin_range: low joins BUF to VOUT, high sets VOUT to 2/3 of BUF
 
 2. Pins
 =======
@@ -70,6 +76,11 @@ The macro's pins are listed below.
    * - TRIM4 to TRIM0
      - digital in
      - offset-trim code, offset binary, static
+   * - RANGE
+     - digital in
+     - output range, low for a 1.8 V converter (VOUT is the held input),
+       high for a 1.2 V converter (VOUT is two thirds of it), static while
+       converting (section 9)
 
 3. Timing
 =========

@@ -295,3 +295,104 @@ with its figure from those runs.
        in the upper half of the range.
      - [[fault]] with fails = spec:sndr. The sndr bench gives 8.1 dB at tt
        with the fault.
+
+6. Review of the 1.2 V range
+============================
+
+The plan of the 1.2 V range and of drawing the rest of the buffer was read
+with the specification, the whole plan and the as-built netlists. The cases
+below were worked by hand, and no circuit was run for them. The plan was
+fixed as given under each fix. The figures in the last column come from the
+sign-off run named in the datasheet, section 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R14
+     - ss_cold with a 1 MOhm divider: the Thevenin resistance at VOUT and
+       2.28 pF give 0.555 us, and a full-scale DAC kick joined at the
+       falling edge leaves 3.9 mV after 3 us against 0.67 mV.
+     - serious
+     - Divider total at most 0.75 MOhm (three 200 kOhm units, 0.6 MOhm),
+       units at W 0.69, a kick row in each range, RANGE changed only
+       before a track.
+     - Rows range12_kick, kick and range_change at every corner.
+       @R14@
+   * - R15
+     - A compensating nfet in the upper leg sits above VOUT with at most
+       0.64 V of gate drive at 1.62 V, ss_cold, and the gain falls 3.8 %
+       at the top of the range.
+     - minor
+     - No device in the upper leg. The bottom switch is nfet_01v8 at
+       W/L 16.
+     - Rows range12_gain and range12_spread at every corner. @R15@
+   * - R16
+     - The 1.2 V held error at tt is about two thirds of 0.46 mV, so a model
+       with only gain and offset passes 0.67 mV.
+     - minor
+     - range12_model_match_hot runs the comparison at fs_hot.
+     - Row range12_model_match_hot. @R16@
+   * - R17
+     - A tester log taken with RANGE high reads about -300 mV at every
+       code, the smallest offset picks an end code, and most dies then
+       miss 1.5 mV in the 1.8 V range.
+     - minor
+     - The log records the range of each conversion, and the trim command
+       rejects a log in the 1.2 V range or one that mixes ranges.
+     - Unit tests of the trim command with logs in each range, mixed,
+       without the range column and with an unknown range.
+
+7. Review after the model landed
+================================
+
+The netlists, the layout script, the model, the benches, the sign-off
+figures and the plots were read again, and CI was run on a fresh clone.
+Each case below is a failing case with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - N1
+     - offset_trimmed at sf_cold outside CI: one of 20 seeds at 1.82 mV,
+       and one of a second 20 at 1.71 mV. The P pair's share of gm at
+       0.9 V, 1.62 V, -20 C is 0.15 to 0.21 there.
+     - serious
+     - @N1@
+     - ``make trim-sf_cold``. @N1COVER@
+   * - N2
+     - The summing stage's sinks sat 0.02 V above saturation at sf_cold,
+       and no bench printed their headroom.
+     - serious
+     - The NMOS cascode's gate diode stands on a copy of the sinks' source
+       resistor, so the folding nodes follow the sinks' source across
+       corners.
+     - Row sink_headroom at every corner, both ends of the range, codes 0
+       and 31. @N2@
+   * - N3
+     - The model drew its buffer noise from .noise at VDD/2 alone, while at
+       either end of the range one pair carries the whole tail (294.0 uV
+       at 0.15 V against 255.1 uV at VDD/2, ss_cold).
+     - minor
+     - .noise at 0.15 V, VDD/2 and the top of each range, the model draws
+       from the largest.
+     - sndr bench at every corner, the figures in the datasheet,
+       section 6.3.
+   * - N4
+     - Two falling-edge finders, two copies of the figure printing tail,
+       and configurations written into build/ by make.
+     - minor
+     - One edge finder with a threshold argument, one printing tail, and
+       runs/offset_split.toml and runs/noise.toml.
+     - Unit tests of the held-sample, acquisition and trim measurements.

@@ -322,3 +322,59 @@ The operating point does not set the bootstrap charge, so the first hold of
 every transient is off, by 96 mV at tt in the acquisition bench. The
 function, settle, trim, acquisition and model benches judge no hold of
 their first period, and the acquisition bench holds two warm-up periods.
+
+6.4 Buffer noise read at mid-supply alone
+-----------------------------------------
+
+The model took the buffer's integrated output noise at VDD/2 only. Near
+either end of the range one input pair carries the whole tail, and the noise
+there can be higher: at ss_cold the .noise estimate was 294.0 uV RMS at
+0.15 V against 255.1 uV at VDD/2. The model benches now take .noise at
+0.15 V, VDD/2 and the top of each range, and the model draws from the
+largest.
+
+6.5 Block circuits without the range leaf
+-----------------------------------------
+
+The model bench's loop and noise circuits drove the 2 pF load from the
+output stage directly, while the macro has it behind the transmission gate
+of pippin_range. The buffer's noise estimate read 325.9 uV RMS at tt without
+the gate and 306.5 uV with it. The loop, noise and model circuits now put
+the load behind pippin_range, as in the macro.
+
+6.6 Model match blind to a missing table
+----------------------------------------
+
+The rows model_match_hot and range12_model_match_hot were meant to show the
+model's static table, where the held error is largest. After the buffer
+repairs the largest held error at fs_hot is only 1.42 mV in the 1.8 V range
+and 0.93 mV in the 1.2 V range, and a model with its table flattened (the
+middle level's pedestal at every level, no nonlinearity) still matched the
+transistors at 0.20 and 0.11 mV RMS, well inside 1 mV and 0.67 mV. The
+model_match bench now also runs that flattened model and prints the ratio of
+its RMS error to the full model's, and the rows model_table_hot and
+range12_model_table_hot hold it to at least 1.5 at fs_hot (3.06 and 1.98
+in ``signoff sim signoff/pippin.toml model_match --corner fs_hot``).
+
+7. Range select
+===============
+
+7.1 Slow DAC join switch in the kick bench
+------------------------------------------
+
+The kick bench first joined its 2 pF DAC to VOUT through a transmission
+gate of nfet_01v8 W 2 and pfet_01v8 W 4 at L 0.15. Near 1 V at 1.62 V and
+-20 C both devices were nearly off, the switch added a slow tail of its own,
+and range12_kick read 1.05 mV at ss_cold and 0.81 mV at sf_cold. The bench's
+switch is now nfet_01v8_lvt W 4 L 0.15 with pfet_01v8_lvt W 8 L 0.35, under
+2 kOhm across the range at ss and sf, 1.62 V and -20 C, and the row reads
+0.09 and 0.10 mV there.
+
+7.2 Figures taken for a missing unit prefix
+-------------------------------------------
+
+signoff judges a figure far below its limit as one printed without its
+unit's prefix. The function bench's function_err_mv of 0.295 mV at ss_cold
+against 10 mV was reported as not measured, so function_typical and
+function_corners could not be judged there. The bench now lists its figures
+in as_printed, as the settle, droop and range benches do.
