@@ -7,22 +7,31 @@ Pippin-hold loop bench
 * The loop closes at the output stage's own node BUF, and the load sits on
 * VOUT behind pippin_range, in each range in turn.
 * The operating point at each level also gives the source-drain and
-* saturation voltages of the top mirror and PMOS cascode on the GP side.
+* saturation voltages of the top mirror and PMOS cascode on the GP side, and
+* with the code at 0 and 31 those of one NMOS sink unit on each folding node,
+* because the trim DAC's current lands on PDP and PDN.
 
 *---------------------------------------------------------------- supplies
 VDD  VDD 0 {vdd}
 VREF REF 0 1.8
 IREF REF IBIAS 1u
 
-*---------------------------------------------------------------- buffer leaves, code 16
+*---------------------------------------------------------------- buffer leaves
 XBIAS VDD 0 IBIAS INP_P INP_N SUM_N CAS_P CAS_N AB_P AB_N TRIM_N pippin_bias
 XINP  VDD 0 VIN INN PDP PDN NDP NDN INP_P INP_N pippin_inp
 XSUM  VDD 0 PDP PDN NDP NDN GP GN SUM_N CAS_P CAS_N AB_P AB_N pippin_sum
-XTRIM VDD 0 VDD 0 0 0 0 PDP PDN TRIM_N pippin_trim
+XTRIM VDD 0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PDP PDN TRIM_N pippin_trim
 XOUT  VDD 0 GP GN BUF pippin_out
 XRNG  VDD 0 BUF VOUT RANGE pippin_range
 XCL   VOUT 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 VRNG  RANGE 0 0
+
+*---------------------------------------------------------------- trim code 16
+VT4 TRIM4 0 {vdd}
+VT3 TRIM3 0 0
+VT2 TRIM2 0 0
+VT1 TRIM1 0 0
+VT0 TRIM0 0 0
 
 *---------------------------------------------------------------- loop break
 LBRK BUF INN 1e9
@@ -41,15 +50,35 @@ VIN VIN 0 0.9
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-echo vcm top_vsd top_vdsat cas_vsd cas_vdsat > headroom.txt
+echo vcm top_vsd top_vdsat cas_vsd cas_vdsat
++ pdn_vds_c0 pdn_vdsat_c0 pdp_vds_c0 pdp_vdsat_c0
++ pdn_vds_c31 pdn_vdsat_c31 pdp_vds_c31 pdp_vdsat_c31 > headroom.txt
 let point = 0
 foreach level 0.15 $&vmid $&vtop
   alter VIN dc = $level
+
+  * sinks at codes 0 and 31
+  alter VT4 dc = 0
+  op
+  set code0 = "$&@m.xsum.xmn1a.msky130_fd_pr__nfet_01v8[vds] $&@m.xsum.xmn1a.msky130_fd_pr__nfet_01v8[vdsat] $&@m.xsum.xmn2a.msky130_fd_pr__nfet_01v8[vds] $&@m.xsum.xmn2a.msky130_fd_pr__nfet_01v8[vdsat]"
+  alter VT4 dc = $&vhigh
+  alter VT3 dc = $&vhigh
+  alter VT2 dc = $&vhigh
+  alter VT1 dc = $&vhigh
+  alter VT0 dc = $&vhigh
+  op
+  set code31 = "$&@m.xsum.xmn1a.msky130_fd_pr__nfet_01v8[vds] $&@m.xsum.xmn1a.msky130_fd_pr__nfet_01v8[vdsat] $&@m.xsum.xmn2a.msky130_fd_pr__nfet_01v8[vds] $&@m.xsum.xmn2a.msky130_fd_pr__nfet_01v8[vdsat]"
+  alter VT3 dc = 0
+  alter VT2 dc = 0
+  alter VT1 dc = 0
+  alter VT0 dc = 0
+
+  * stack and loop at code 16
   op
   echo $level $&@m.xsum.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]
 + $&@m.xsum.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + $&@m.xsum.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vds]
-+ $&@m.xsum.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat] >> headroom.txt
++ $&@m.xsum.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat] $code0 $code31 >> headroom.txt
   ac dec 40 10 100meg
   let t = -v(buf) / v(inn)
   let t_re = real(t)

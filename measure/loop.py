@@ -14,16 +14,21 @@ It also writes headroom.txt, one row for each common-mode point (columns vcm,
 top_vsd, top_vdsat, cas_vsd, cas_vdsat), from the operating point of the top
 mirror and the PMOS cascode on the output side of the summing stage. The row
 with the highest common mode, VDD - 0.15 V, is the one printed, because the
-stack from VDD to GP is shortest there.
+stack from VDD to GP is shortest there. The same rows hold the drain-source
+and saturation voltages of one NMOS sink unit on each folding node with the
+trim code at 0 and at 31 (pdn_vds_c0, pdn_vdsat_c0, pdp_vds_c0, pdp_vdsat_c0
+and the same with _c31). The sinks' smallest margin over every row, node and
+code is printed with its voltages, common mode and code.
 
     python3 -m measure.loop
 
 prints pm_deg (the lowest margin), ugf_mhz (the lowest unity-gain frequency),
 gain_db (the lowest gain at the first frequency), the same with the prefix
-range12_ for the 1.2 V range, and the source-drain and
-saturation voltages of both devices with their margins in volts. A missing or
-garbled file, a gain that never crosses unity, a loop that is positive at low
-frequency or a voltage that is not positive exits non-zero without a figure.
+range12_ for the 1.2 V range, the source-drain and saturation voltages of
+both devices with their margins in volts, and the sinks' worst margin as
+sink_margin_v. A missing or garbled file, a gain that never crosses unity, a
+loop that is positive at low frequency or a voltage that is not positive
+exits non-zero without a figure.
 """
 
 import glob
@@ -65,7 +70,11 @@ def margin(frequency, gain):
 
 
 HEADROOM_FILE = "headroom.txt"
-HEADROOM_COLUMNS = ("vcm", "top_vsd", "top_vdsat", "cas_vsd", "cas_vdsat")
+SINK_NODES = ("pdn", "pdp")
+SINK_CODES = (0, 31)
+SINK_COLUMNS = tuple(f"{node}_{value}_c{code}" for code in SINK_CODES for node in SINK_NODES
+                     for value in ("vds", "vdsat"))
+HEADROOM_COLUMNS = ("vcm", "top_vsd", "top_vdsat", "cas_vsd", "cas_vdsat") + SINK_COLUMNS
 
 
 def read_headroom(path):
@@ -87,6 +96,26 @@ def headroom(table):
         figures[f"{device}_vdsat_v"] = vdsat
         figures[f"{device}_margin_v"] = vsd - vdsat
     return figures
+
+
+def sink_headroom(table):
+    """Smallest drain-source minus saturation voltage of the sinks, in V."""
+    worst = None
+    for code in SINK_CODES:
+        for node in SINK_NODES:
+            vds = table[f"{node}_vds_c{code}"]
+            vdsat = table[f"{node}_vdsat_c{code}"]
+            row = int(np.argmin(vds - vdsat))
+            if worst is None or vds[row] - vdsat[row] < worst[0]:
+                worst = (vds[row] - vdsat[row], vds[row], vdsat[row], table["vcm"][row], code)
+    margin, vds, vdsat, vcm, code = worst
+    return {
+        "sink_margin_v": float(margin),
+        "sink_vds_v":    float(vds),
+        "sink_vdsat_v":  float(vdsat),
+        "sink_vcm_v":    float(vcm),
+        "sink_code":     code,
+    }
 
 
 # file prefix and figure prefix of each range
@@ -113,7 +142,9 @@ def main():
         figures = {}
         for stem, prefix in RANGES:
             figures.update(range_figures(folder, stem, prefix))
-        figures.update(headroom(read_headroom(os.path.join(folder, HEADROOM_FILE))))
+        table = read_headroom(os.path.join(folder, HEADROOM_FILE))
+        figures.update(headroom(table))
+        figures.update(sink_headroom(table))
     except MeasureError as error:
         print(f"measure.loop: {error}", file=sys.stderr)
         return 1

@@ -19,8 +19,21 @@ XRBD6 SD5 SD6 VSS sky130_fd_pr__res_high_po W=1 L=175
 XRBD7 SD6 SD7 VSS sky130_fd_pr__res_high_po W=1 L=175
 XRBD8 SD7 VSS VSS sky130_fd_pr__res_high_po W=1 L=175
 
-* NMOS cascode gate, starved diode sets PDP, PDN near 0.3 V
-XMNCD CAS_N CAS_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* NMOS cascode gate. The starved diode is of the cascode's own type, and its
+* source sits on eight sink resistors in series, which at an eighth of the
+* sink current copy SN1. PDP and PDN then follow the sinks' source across
+* corners, keeping the sinks saturated without starving the P pair at 0.15 V.
+* At W 0.42 the narrow-width shift lifted PDP at fs_hot, where the P pair has
+* the least room.
+XMNCD CAS_N CAS_N CD0 VSS sky130_fd_pr__nfet_01v8_lvt W=0.8 L=18.5 ad=0.23 as=0.23 pd=2.18 ps=2.18
+XRCD1 CD0 CD1 VSS sky130_fd_pr__res_high_po W=1 L=175
+XRCD2 CD1 CD2 VSS sky130_fd_pr__res_high_po W=1 L=175
+XRCD3 CD2 CD3 VSS sky130_fd_pr__res_high_po W=1 L=175
+XRCD4 CD3 CD4 VSS sky130_fd_pr__res_high_po W=1 L=175
+XRCD5 CD4 CD5 VSS sky130_fd_pr__res_high_po W=1 L=175
+XRCD6 CD5 CD6 VSS sky130_fd_pr__res_high_po W=1 L=175
+XRCD7 CD6 CD7 VSS sky130_fd_pr__res_high_po W=1 L=175
+XRCD8 CD7 VSS VSS sky130_fd_pr__res_high_po W=1 L=175
 
 * PMOS cascode gate. The starved diode sets NDP, NDN so that the top mirror
 * sits about 0.1 V above its Vdsat at VDD-0.15 V, 85 C, and the cascode
@@ -51,9 +64,8 @@ XMNC1 Y   CAS_N PDN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=1
 * inversion, where gm is set by the current, so only area lowers their
 * offset share. L 20 at W/L 1/4 gave 0.7 mV.
 * The source resistor, about 59 kOhm (gm R near 2), cuts the sinks' output
-* noise, which was the largest share of the buffer's. Its 0.12 V drop leaves
-* the sinks only 0.02 V above saturation at sf_cold, because PDP stays where
-* the P pair needs it at fs_hot. A longer resistor would need a higher PDP.
+* noise, which was the largest share of the buffer's. Its 0.12 V drop is
+* what the cascode bias replicates.
 XMN1a PDN SUM_N SN1 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMN1b PDN SUM_N SN1 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMN1c PDN SUM_N SN1 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58

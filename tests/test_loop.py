@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# tests/test_loop.py  stack headroom figures of the loop bench
+# tests/test_loop.py  stack and sink headroom figures of the loop bench
 # ------------------------------------------------------------------------------
 
 import os
@@ -41,21 +41,49 @@ def test_headroom_at_highest_common_mode(name):
     assert figures["cas_margin_v"] == pytest.approx(0.15)
 
 
+# name, then margin, vds, vdsat, common mode and code of the worst sink
+WORST_SINKS = [
+    ("headroom_rising",   0.05, 0.16, 0.11, 1.65, 31),
+    ("headroom_falling",  0.05, 0.16, 0.11, 1.65, 31),
+    ("headroom_swapped",  0.05, 0.16, 0.11, 1.65, 0),
+    ("headroom_low_end",  0.04, 0.14, 0.10, 0.15, 0),
+    ("headroom_below",   -0.03, 0.08, 0.11, 1.65, 31),
+]
+
+
+@pytest.mark.parametrize("name, margin, vds, vdsat, vcm, code", WORST_SINKS)
+def test_worst_sink(name, margin, vds, vdsat, vcm, code):
+    figures = loop.sink_headroom(loop.read_headroom(CASES / f"{name}.txt"))
+    assert figures["sink_margin_v"] == pytest.approx(margin)
+    assert figures["sink_vds_v"] == pytest.approx(vds)
+    assert figures["sink_vdsat_v"] == pytest.approx(vdsat)
+    assert figures["sink_vcm_v"] == pytest.approx(vcm)
+    assert figures["sink_code"] == code
+
+
 def test_command_prints_headroom(tmp_path):
     code, figures = run(tmp_path, "headroom_falling")
     assert code == 0
     assert figures["top_margin_v"] == pytest.approx(0.08, abs=1e-4)
     assert figures["cas_margin_v"] == pytest.approx(0.15, abs=1e-4)
+    assert figures["sink_margin_v"] == pytest.approx(0.05, abs=1e-4)
+    assert figures["sink_vds_v"] == pytest.approx(0.16, abs=1e-4)
+    assert figures["sink_vdsat_v"] == pytest.approx(0.11, abs=1e-4)
+    assert figures["sink_code"] == 31
     assert "pm_deg" in figures
 
 
-@pytest.mark.parametrize("name", ["headroom_garbled", "headroom_negative", "absent"])
+BAD_HEADROOM = ["headroom_garbled", "headroom_garbled_token", "headroom_negative",
+                "headroom_negative_sink", "headroom_no_code31", "absent"]
+
+
+@pytest.mark.parametrize("name", BAD_HEADROOM)
 def test_bad_headroom_fails(name):
     with pytest.raises(loop.MeasureError):
         loop.read_headroom(CASES / f"{name}.txt")
 
 
-@pytest.mark.parametrize("name", [None, "headroom_garbled", "headroom_negative"])
+@pytest.mark.parametrize("name", [None] + BAD_HEADROOM[:-1])
 def test_command_fails_without_figure(tmp_path, name):
     code, figures = run(tmp_path, name)
     assert code != 0

@@ -191,22 +191,40 @@ def loop_cases():
 def headroom_cases():
     """Operating-point rows of the loop bench, rising and falling in common mode.
 
-    Only the row at 1.65 V is read: top mirror 0.30 V against 0.22 V, cascode
-    0.25 V against 0.10 V. The other rows are worse, so a pick of the wrong
-    row shows. A negative source-drain voltage, as a PMOS sign convention
-    would give, must fail.
+    Only the row at 1.65 V is read for the stack: top mirror 0.30 V against
+    0.22 V, cascode 0.25 V against 0.10 V. The other rows are worse, so a
+    pick of the wrong row shows. The worst sink is the PDP unit at 1.65 V and
+    code 31, 0.16 V against 0.11 V, and no other sink has that margin or
+    those voltages. headroom_swapped exchanges the nodes and the codes, so
+    the PDN unit at code 0 is worst, and headroom_low_end puts the worst sink
+    at 0.15 V. A negative voltage, as a PMOS sign convention would give, must
+    fail, and so must a table without the code 31 columns.
     """
     folder = HERE / "loop"
-    rows = [(0.15, 0.40, 0.20, 0.05, 0.10),
-            (0.90, 0.20, 0.30, 0.45, 0.08),
-            (1.65, 0.30, 0.22, 0.25, 0.10)]
-    names = ("vcm", "top_vsd", "top_vdsat", "cas_vsd", "cas_vdsat")
-    negative = [(vcm, -top_vsd, top_vdsat, cas_vsd, cas_vdsat)
-                for vcm, top_vsd, top_vdsat, cas_vsd, cas_vdsat in rows]
-    for name, order in (("headroom_rising", rows), ("headroom_falling", rows[::-1]),
-                        ("headroom_negative", negative)):
+    names = ("vcm", "top_vsd", "top_vdsat", "cas_vsd", "cas_vdsat",
+             "pdn_vds_c0", "pdn_vdsat_c0", "pdp_vds_c0", "pdp_vdsat_c0",
+             "pdn_vds_c31", "pdn_vdsat_c31", "pdp_vds_c31", "pdp_vdsat_c31")
+    rows = [(0.15, 0.40, 0.20, 0.05, 0.10, 0.20, 0.10, 0.19, 0.10, 0.21, 0.10, 0.195, 0.10),
+            (0.90, 0.20, 0.30, 0.45, 0.08, 0.19, 0.10, 0.185, 0.10, 0.19, 0.10, 0.187, 0.10),
+            (1.65, 0.30, 0.22, 0.25, 0.10, 0.17, 0.10, 0.18, 0.10, 0.18, 0.10, 0.16, 0.11)]
+    swapped = [row[:5] + row[11:13] + row[9:11] + row[7:9] + row[5:7] for row in rows]
+    low_end = [rows[0][:5] + (0.14,) + rows[0][6:]] + rows[1:]
+    below = rows[:2] + [rows[2][:11] + (0.08, 0.11)]
+    negative = [row[:1] + (-row[1],) + row[2:] for row in rows]
+    negative_sink = rows[:1] + [rows[1][:9] + (-rows[1][9],) + rows[1][10:]] + rows[2:]
+    cases = {
+        "headroom_rising": (names, rows),
+        "headroom_falling": (names, rows[::-1]),
+        "headroom_swapped": (names, swapped),
+        "headroom_low_end": (names, low_end),
+        "headroom_below": (names, below),
+        "headroom_negative": (names, negative),
+        "headroom_negative_sink": (names, negative_sink),
+        "headroom_no_code31": (names[:9], [row[:9] for row in rows]),
+    }
+    for name, (columns, order) in cases.items():
         table = np.array(order)
-        write(folder / f"{name}.txt", {column: table[:, k] for k, column in enumerate(names)})
+        write(folder / f"{name}.txt", {column: table[:, k] for k, column in enumerate(columns)})
 
 
 def repeat_row(source, target, at, swap=False):
