@@ -46,11 +46,11 @@ proc probe {layer x0 y0 x1 y1} {
 # bottom free for the source and drain wires.
 
 set kinds {
-    pair_p  pfet_01v8_lvt  {w 5 l 10}
+    pair_p  pfet_01v8_lvt  {w 8.5 l 17}
     shunt_p pfet_01v8_lvt  {w 4 l 1}
     tail_p  pfet_01v8_lvt  {w 8 l 2}
-    pair_n  nfet_01v8_lvt  {w 1 l 12.5}
-    sense_n nfet_01v8_lvt  {w 1 l 15}
+    pair_n  nfet_01v8_lvt  {w 1.6 l 20}
+    sense_n nfet_01v8_lvt  {w 1.335 l 20}
     tail_n  nfet_01v8      {w 4 l 2}
 }
 

@@ -9,23 +9,28 @@
 *------------------------------------------------------------------------------
 * input pairs
 *------------------------------------------------------------------------------
-* P pair, 200 um2 for offset, W/L for 0.08 V overdrive at sf_cold
-XMP1 PDP INP SP  SP  sky130_fd_pr__pfet_01v8_lvt W=10 L=10   ad=2.9  as=2.9  pd=20.58 ps=20.58
-XMP2 PDN INN SP  SP  sky130_fd_pr__pfet_01v8_lvt W=10 L=10   ad=2.9  as=2.9  pd=20.58 ps=20.58
-* N pair, 50 um2 for offset, overdrive near that of the P pair
-XMN1 NDP INP SN  VSS sky130_fd_pr__nfet_01v8_lvt W=2  L=12.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMN2 NDN INN SN  VSS sky130_fd_pr__nfet_01v8_lvt W=2  L=12.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+* P pair, 289 um2 a device, W/L for 0.08 V overdrive at sf_cold. The area
+* holds the weighting shift at 0.9 V, 1.62 V and -20 C, where the P pair
+* nears its edge. At 400 um2 the gate charge left 1.8 mV of settle history
+* at fs_hot.
+XMP1 PDP INP SP  SP  sky130_fd_pr__pfet_01v8_lvt W=17 L=17   ad=4.93 as=4.93 pd=34.58 ps=34.58
+XMP2 PDN INN SP  SP  sky130_fd_pr__pfet_01v8_lvt W=17 L=17   ad=4.93 as=4.93 pd=34.58 ps=34.58
+* N pair, 64 um2 a device, overdrive near that of the P pair, L at the
+* model's 20 um limit
+XMN1 NDP INP SN  VSS sky130_fd_pr__nfet_01v8_lvt W=3.2 L=20 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMN2 NDN INN SN  VSS sky130_fd_pr__nfet_01v8_lvt W=3.2 L=20 ad=0.93 as=0.93 pd=6.98 ps=6.98
 
 *------------------------------------------------------------------------------
 * electronic Zener
 *------------------------------------------------------------------------------
 * diode pair, copies of one device of each input pair
-XMZP ZM  ZM  SP  SP  sky130_fd_pr__pfet_01v8_lvt W=10 L=10   ad=2.9  as=2.9  pd=20.58 ps=20.58
-XMZN ZM  ZM  SN  VSS sky130_fd_pr__nfet_01v8_lvt W=2  L=12.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
-* Sense at 1/1.2 of the diode NMOS, so the diodes run at 1.2 times IREF and
-* each pair carries a third of I_T in the plateau, not a quarter. In moderate
-* inversion a quarter leaves the plateau gm near 18 % below the rails.
-XMSN ZG  ZM  SN  VSS sky130_fd_pr__nfet_01v8_lvt W=2  L=15   ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMZP ZM  ZM  SP  SP  sky130_fd_pr__pfet_01v8_lvt W=17 L=17   ad=4.93 as=4.93 pd=34.58 ps=34.58
+XMZN ZM  ZM  SN  VSS sky130_fd_pr__nfet_01v8_lvt W=3.2 L=20 ad=0.93 as=0.93 pd=6.98 ps=6.98
+* Sense at 1/1.2 of the diode NMOS in width, with L at its limit, so the
+* diodes run at 1.2 times IREF and each pair carries a third of I_T in the
+* plateau, not a quarter. In moderate inversion a quarter leaves the plateau
+* gm near 18 % below the rails.
+XMSN ZG  ZM  SN  VSS sky130_fd_pr__nfet_01v8_lvt W=2.67 L=20 ad=0.77 as=0.77 pd=5.92 ps=5.92
 * shunt, takes about 1 uA in the plateau with its gate above SN
 XMSH SN  ZG  SP  SP  sky130_fd_pr__pfet_01v8_lvt W=4  L=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
 * The regulation loop oscillates without this capacitor. 0.1 pF from ZG to
