@@ -170,13 +170,16 @@ def staircase(record, vdd, range12=False):
             raise MeasureError(f"the 1.2 V range has a gain of {gain:.4f}, not near {RANGE12_GAIN:.4f}")
     buffer = rows[:, 3] - gain * rows[:, 2]
 
-    # trim step from codes 0 and 31 at the middle level
+    # Trim step from codes 0 and 31 at the middle level, taken on the
+    # buffer's own error so that a fault of the sampler cannot reverse it.
     outputs = {}
     for period in (LOW_CODE_PERIOD, HIGH_CODE_PERIOD):
         vin = value_at(time, record["vsrc"], edges[period] - INPUT_LEAD_S)
         if abs(vin - centre) > LEVEL_SLACK_V:
             raise MeasureError(f"sample {period} is at {vin:.4f} V, not {centre:.4f} V")
-        outputs[period] = value_at(time, record["vout"], edges[period] + SAMPLE_DELAY_S)
+        instant = edges[period] + SAMPLE_DELAY_S
+        outputs[period] = (value_at(time, record["vout"], instant)
+                           - gain * value_at(time, record["vhold"], instant))
     trim_step = (outputs[HIGH_CODE_PERIOD] - outputs[LOW_CODE_PERIOD]) / (HIGH_CODE - LOW_CODE)
     if trim_step <= 0:
         raise MeasureError(f"the held error falls with the trim code ({trim_step * 1e3:+.4f} mV a step)")

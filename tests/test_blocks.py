@@ -252,6 +252,20 @@ def test_parameter_text_rejects_non_finite_or_missing(parameters):
         blocks.parameter_text(missing)
 
 
+# The hold node of the code-31 period sits 20 mV under that of the code-0
+# period, as with a switch that no longer tracks, and VOUT follows it. The
+# step is still the buffer's own, 0.45 mV, not the -0.2 mV that VOUT alone
+# would give.
+def test_trim_step_taken_on_the_buffer_error():
+    columns = record()
+    edges = blocks.falling_edges(columns["time"], columns["clk"])
+    late = edges[blocks.HIGH_CODE_PERIOD] - 3e-6
+    shifted = (columns["time"] >= late) & (columns["time"] < late + 10e-6)
+    columns["vhold"] = np.where(shifted, columns["vhold"] - 20e-3, columns["vhold"])
+    columns["vout"] = np.where(shifted, columns["vout"] - 20e-3, columns["vout"])
+    assert blocks.staircase(columns, VDD)["trim_step_mv"] == pytest.approx(TRIM_STEP * 1e3, abs=1e-5)
+
+
 # ------------------------------------------------------------------ bad records
 
 def test_swapped_trim_codes_fail():
