@@ -99,6 +99,22 @@ The SNDR is now 61.07 dB at worst (fs_hot), at the cost of a lower
 unity-gain frequency (0.31 MHz at fs_hot) and an acquisition time of up to
 2.0 us.
 
+1.9 Sinks 0.02 V above saturation at sf_cold
+--------------------------------------------
+
+The folding nodes PDP and PDN were set by a starved nfet_01v8 diode to VSS,
+which did not follow the sinks' source resistors across corners. The loop
+bench now prints each side's sink against its saturation voltage at 0.15 V
+and VDD - 0.15 V with the trim code at 0 and 31, and it read 0.023 V at
+sf_cold and 0.045 V at tt. A longer diode (L 16) raised sf_cold to 0.070 V
+but left the P pair only 0.010 V at 0.15 V, fs_hot. The NMOS cascode's gate
+diode is now an nfet_01v8_lvt W 0.8 L 18.5 standing on eight copies of the
+sinks' source resistor in series, so the folding nodes follow the sinks'
+source. At W 0.42 its narrow-width shift lifted PDP at fs_hot and added
+0.145 mV of held error at 0.15 V there. The sink margin is now 0.063 V at
+sf_cold and at least 0.063 V at every corner (loop bench, ``signoff sim``
+at each corner).
+
 2. Input stage
 ==============
 
@@ -134,7 +150,7 @@ from 7.85 % to 8.77 % at tt and from 7.83 % to 10.25 % at ss_cold, because
 the narrow-width threshold shift lowers the gm of the W 1 fingers. The
 schematic with only that split gives the same figures, so wiring is not the
 cause. The binding 15 % row holds, and the 8 % stretch goal is listed as
-missed.
+missed. The N pair is now W 3.2, drawn as two W 1.6 fingers (section 4.8).
 
 2.5 Metal 3 minimum area
 ------------------------
@@ -267,6 +283,57 @@ Mismatch draws are handed out in device order, so a change in the device
 count of one block gives every later block new draws. Seed 3 moved from
 -4.65 mV to -0.19 mV untrimmed when only the trim DAC changed. Figures over
 the 20 seeds are compared as spreads, never seed by seed.
+
+4.8 Trimmed offset of 2.30 mV at sf_cold
+----------------------------------------
+
+After the sink repair of section 1.9, the trim bench with 20 seeds at
+sf_cold (``make trim-sf_cold``) gave a worst trimmed offset of 2.30 mV, two
+seeds above 1.5 mV. Every large error was at 0.9 V, 1.62 V and -20 C, where the P pair
+carries only 0.155 to 0.208 of the gm, so the trimmed offset moves by the
+drop of that share times the difference of the pairs' own offsets. The
+attempts are given below, each from the same 20-seed run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst seed
+     - Seeds above 1.5 mV
+     - P share of gm
+     - Result
+   * - P-pair well forward biased by an nfet_01v8 sink from the tail line,
+       0.31 to 0.64 V of bias, 3.3 to 8.2 nA of well current (5.0 nA at
+       ff_hot, 85 C)
+     - 2.65 mV
+     - 3
+     - 0.34 to 0.48
+     - rejected, the untrimmed offsets moved by about 2.5 mV, 14 of 20
+       code sweeps lost monotonicity (smallest step -3.14) and the P pair
+       left saturation at 0.15 V, fs_hot
+   * - Pairs at twice the area (P W 14 L 14, N W 2.6 L 16.25)
+     - 1.67 mV
+     - 1
+     - 0.16 to 0.18
+     - not kept, still misses
+   * - Pairs at four times the area (P W 20 L 20, N W 3.2 L 20)
+     - 0.99 mV
+     - 0
+     - 0.16 to 0.18
+     - rejected, the gate charge on the hold node left 1.78 mV of settle
+       history at fs_hot against 1 mV
+   * - P pair W 17 L 17 (289 um2), N pair W 3.2 L 20 (64 um2)
+     - 1.31 mV
+     - 0
+     - 0.15 to 0.18
+     - kept, 1.39 mV worst on a second set of 20 seeds and 0.63 mV at
+       fs_hot
+
+The kept sizes cost phase margin (62.9 deg at ff_hot, from 72 deg), SNDR
+(59.2 dB at ff_hot, from 61.1 dB, with the second harmonic up from -72 to
+-66 dBc), acquisition time (2.5 us at fs_hot, from 1.75 us) and model match
+(0.16 mV RMS at tt, from 0.066 mV), and grow the input stage's layout from
+10,129 to 15,463 um2. Every specification row still holds.
 
 5. Trim DAC
 ===========
