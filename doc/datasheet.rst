@@ -106,7 +106,7 @@ bench and the model use it.
    * - Load
      - 2 pF on VOUT (cap_mim_m3_1)
    * - Aperture delay, falling CLK edge to the switch opening
-     - 38 to 49 ns (model parameter, sndr bench)
+     - 52 to 106 ns (model parameter, sndr bench)
 
 The acquisition time is the shortest lead of a full-scale input step
 (0.15 V to VDD - 0.15 V or back) before the falling CLK edge for which the
@@ -129,28 +129,29 @@ holds them to the 3 us track.
      - 2.00
      - 1.50
    * - ss_cold
-     - 2.00
-     - 2.00
-     - 2.00
+     - 2.25
+     - 2.25
+     - 2.25
    * - sf_cold
      - 2.00
      - 2.00
      - 1.75
    * - ff_hot
-     - 1.75
-     - 1.75
-     - 1.25
+     - 2.25
+     - 2.00
+     - 2.25
    * - fs_hot
-     - 1.75
-     - 1.75
-     - 1.50
+     - 2.50
+     - 2.00
+     - 2.50
 
 4. Operation
 ============
 
 While CLK is high the switch is on and HOLD follows VIN through the source's
-10 kOhm with a time constant of 40 to 68 ns. The switch opens about 45 ns
-after CLK falls, and VOUT is settled to its final value 3 us later. The
+10 kOhm with a time constant of 46 to 73 ns. The switch opens 52 to 106 ns
+after CLK falls, as the model's block runs measure it at VDD/2, and VOUT is
+settled to its final value 3 us later. The
 bootstrap drives the switch gate to about VIN + 0.8 VDD during track, so its
 on-resistance stays between 1.1 and 2.9 kOhm over the range. Every device of
 the bootstrap that sees the boosted node is a g5v0d10v5 thick-oxide device.
@@ -160,35 +161,37 @@ gate-drain and drain-source voltages under 1.98 V.
 The trim code is set once in production at 1.8 V and 27 C. Code n corrects
 by (2n - 31) half steps, so no code gives zero and codes 15 and 16 give half
 a step either way. The tester sweeps the 32 codes with VIN at 0.9 V, logs
-the held offset of 16 conversions at each code, and runs
-``python3 -m trim.production LOG OUTPUT``. The command averages each code,
-picks the code with the smallest mean offset (the lower code on a tie) and
-writes the code with its figures, or rejects a missing, short, garbled or
-non-finite log with a one-line error and writes nothing. The log and result
+the held offset of 16 conversions at each code in the 1.8 V range (RANGE
+low), and runs ``python3 -m trim.production LOG OUTPUT``. The command
+averages each code, picks the code with the smallest mean offset (the lower
+code on a tie) and writes the code with its figures. It rejects a missing,
+short, garbled or non-finite log, and a log taken in the 1.2 V range or in
+both ranges, with a one-line error and writes nothing. The log and result
 formats are given in Pippin-hold offset trim, section 2.
 
 The first hold after power-up is not valid. The operating point of a
 simulation leaves the bootstrap capacitor uncharged, and the first hold of
 the acquisition bench is off by 96 mV at tt. The third hold after a 10 us
-supply ramp is within 0.67 mV of its input at every corner (startup row).
+supply ramp is within 0.66 mV of its input at every corner (startup row).
 
 5. Characteristics
 ==================
 
 Every figure in this section comes from ``signoff run signoff/pippin.toml``
-as CI runs it, at the worst of the corners tt (1.8 V, 27 C), ss_cold and
-sf_cold (1.62 V, -20 C, passives high), ff_hot and fs_hot (1.98 V, 85 C,
-passives low). The transistor benches simulate the input stage extracted
-from its layout (capacitance only) and every other block from its
-schematic. Mismatch rows use 20 fixed seeds at tt. SNDR is judged on the
-model, whose parameters come from block simulations on the same netlists at
-the same corner.
+on the committed netlists, at the worst of the corners tt (1.8 V, 27 C),
+ss_cold and sf_cold (1.62 V, -20 C, passives high), ff_hot and fs_hot
+(1.98 V, 85 C, passives low), with RANGE low. The transistor benches
+simulate the input stage extracted from its layout (capacitance only) and
+every other block from its schematic. Mismatch rows use 20 fixed seeds at
+tt. SNDR is judged on the model, whose parameters come from block
+simulations on the same netlists at the same corner. The rows of the 1.2 V
+range are given in section 9.
 
 5.1 Specification rows
 ----------------------
 
 The specification's binding rows are given below with the bench that
-measures each. Every row is met, and the run ends in SIGNOFF PASS.
+measures each. Every row is met.
 
 .. list-table::
    :header-rows: 1
@@ -201,67 +204,67 @@ measures each. Every row is met, and the run ends in SIGNOFF PASS.
      - Source
    * - gm deviation from its mean, 0.15 V to VDD - 0.15 V
      - 15 % max
-     - 10.25 %
+     - 9.20 %
      - ss_cold
      - gm
      - extracted stage
    * - Settling, 3 us into hold against the final value
      - 1 mV max
-     - 0.114 mV
-     - ff_hot
+     - 0.118 mV
+     - sf_cold
      - settle
      - extracted stage
    * - Phase margin, unity gain, 2 pF
      - 55 deg min
-     - 71.8 deg
-     - ff_hot
+     - 62.7 deg
+     - fs_hot
      - loop
      - extracted stage
    * - Offset at 0.9 V after trim, 1.62 to 1.98 V, -20 to 85 C
      - 1.5 mV max
-     - 0.83 mV
+     - 0.78 mV
      - tt, 20 seeds
      - trim
      - extracted stage
    * - Hold droop in 5 us
      - 0.5 mV max
-     - 0.020 mV
+     - 0.050 mV
      - ff_hot
      - droop
      - extracted stage
    * - Supply current, bias included, reference excluded
      - 20 uA max
-     - 11.72 uA
+     - 11.77 uA
      - tt
      - current
      - extracted stage
    * - SNDR, 1.1 kHz 1.2 Vpp sine at 100 kS/s
      - 58 dB min
-     - 61.07 dB
-     - fs_hot
+     - 59.28 dB
+     - ff_hot
      - sndr
      - model
    * - Model against transistors, 50-sample ramp, RMS
      - 1 mV max
-     - 0.066 mV
+     - 0.159 mV
      - tt
      - model_match
      - model and extracted stage
    * - Held sample against input, six levels, typical
      - 10 mV max
-     - 0.53 mV
+     - 0.47 mV
      - tt
      - function
      - extracted stage
    * - Held sample against input, six levels
      - 10 mV max
-     - 1.42 mV
+     - 1.55 mV
      - fs_hot
      - function
      - extracted stage
    * - Held sample against input, third hold after a 10 us supply ramp
      - 10 mV max
-     - 0.67 mV
+     - 0.66 mV
      - fs_hot
      - startup
      - extracted stage
@@ -282,28 +285,28 @@ run. They gate nothing.
    :header-rows: 1
 
    * - Row
-     - Goal
+     - Limit
      - Worst
      - Corner
      - Bench
    * - gm deviation
      - 8 % max
-     - 10.25 %, missed
+     - 9.20 %, missed
      - ss_cold
      - gm
    * - Supply current
      - 12 uA max
-     - 11.72 uA, met
+     - 11.77 uA, met
      - tt
      - current
    * - Untrimmed offset at 0.9 V, sigma
      - reported
-     - 1.91 mV
+     - 1.49 mV
      - tt, 20 seeds
      - trim
    * - Change of the trimmed offset from 0.15 V to VDD - 0.15 V
      - reported
-     - 0.09 to 7.09 mV
+     - 0.11 to 4.24 mV
      - tt, 20 seeds
      - trim
 
@@ -312,7 +315,9 @@ run. They gate nothing.
 
 The project adds the rows below to hold hazards that the specification's
 rows leave open. Their limits follow from the timing, the 10-bit LSB and the
-device ratings.
+device ratings. Every row but the model's table row is met, and that row
+stands in signoff/pending with its figure (section 6.4), so the run ends in
+SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -324,22 +329,27 @@ device ratings.
      - Bench
    * - Stepped sample against the same level held without a step
      - 1 mV max
-     - 0.24 mV
-     - fs_hot
+     - 0.235 mV
+     - ss_cold
      - settle
    * - Acquisition time, full-scale step
      - 3 us max
-     - 2.00 us
-     - tt, ss_cold, sf_cold
+     - 2.50 us
+     - fs_hot
      - acquisition
    * - Model against transistors at the largest held error, RMS
      - 1 mV max
-     - 0.067 mV
+     - 0.176 mV
+     - fs_hot
+     - model_match
+   * - Model error with its table flattened over that of the full model
+     - 1.5 min
+     - 1.35, missed
      - fs_hot
      - model_match
    * - Held error, largest minus smallest over the six levels
      - 1.76 mV max
-     - 0.76 mV
+     - 0.99 mV
      - fs_hot
      - function
    * - Top mirror, source-drain above saturation voltage at VDD - 0.15 V
@@ -349,37 +359,42 @@ device ratings.
      - loop
    * - PMOS cascode, source-drain above saturation voltage at VDD - 0.15 V
      - 0.05 V min
-     - 0.139 V
+     - 0.138 V
      - ff_hot
+     - loop
+   * - Summing-stage sinks, drain-source above saturation voltage, both range ends, codes 0 and 31
+     - 0.05 V min
+     - 0.063 V
+     - sf_cold
      - loop
    * - gm deviation under mismatch
      - 15 % max
-     - 12.41 %
+     - 12.60 %
      - tt, 20 seeds
      - gm
    * - Trim range, 15.5 mean steps, nominal devices
      - 6.4 mV min
-     - 7.21 mV
+     - 6.99 mV
      - tt
      - trim
    * - Mean trim step, nominal devices
      - 0.5 mV max
-     - 0.473 mV
-     - fs_hot
+     - 0.456 mV
+     - ff_hot
      - trim
    * - Largest trim step, in mean steps
      - 1.75 max
-     - 1.32
+     - 1.26
      - tt, 20 seeds
      - trim
    * - Smallest trim step, in mean steps
      - 0 min
-     - 0.74
+     - 0.78
      - tt, 20 seeds
      - trim
    * - Largest terminal voltage of a 1.8 V sampler device
      - 1.98 V max
-     - 1.86 V
+     - 1.865 V
      - ff_hot
      - sampler_stress
    * - Largest terminal voltage of a 5 V sampler device
@@ -387,11 +402,16 @@ device ratings.
      - 3.63 V
      - ff_hot
      - sampler_stress
+   * - Held output 3 us after a 2 pF DAC from the far end of the range is joined
+     - 1 mV max
+     - 0.125 mV
+     - ff_hot
+     - kick
 
 The trim figures are taken at 1.8 V and 27 C with the corner's process,
 where the production trim runs. At 85 C and 1.98 V the model's block runs
-measure a larger step (0.506 mV at ff_hot, 0.515 mV at fs_hot), because gm
-falls with temperature at a fixed tail current.
+measure a larger step (0.498 mV at ff_hot and fs_hot), because gm falls
+with temperature at a fixed tail current.
 
 6. Model
 ========
@@ -400,31 +420,39 @@ falls with temperature at a fixed tail current.
 -------------
 
 The model, model/pippin_sh.sv, is one SystemVerilog module with real-valued
-VIN and VOUT, CLK and TRIM[4:0]. It runs in Icarus Verilog with a 10 ns
-step. While the switch is on, the hold node follows VIN with the track time
-constant. The switch opens one aperture delay after CLK falls, and the hold
-node then takes the pedestal of its level from a table against the input,
-plus a kT/C noise draw, and droops at the table's rate. VOUT moves toward
-the hold node plus the buffer error, which is the untrimmed offset, the trim
-correction (TRIM - 15.5) times the mean step, the nonlinearity from the table
-and, in hold, a draw of the buffer's output noise. It slews at the measured
-rate, up or down, and settles with the time constant 1/(2 pi f_u) of the
-loop's unity-gain frequency. Both draws come from a fixed seed.
+VIN and VOUT, CLK, TRIM[4:0] and RANGE. It runs in Icarus Verilog with a
+10 ns step. While the switch is on, the hold node follows VIN with the track
+time constant. The switch opens one aperture delay after CLK falls, and the
+hold node then takes the pedestal of its level from a table against the
+input, plus a kT/C noise draw, and droops at the table's rate. VOUT moves
+toward the range's gain (1, or the measured value near 2/3) times the hold
+node plus the range's buffer error, which is the untrimmed offset, the trim
+correction (TRIM - 15.5) times the mean step, the nonlinearity from the
+range's own table and, in hold, a draw of the output noise. It slews at the
+range's measured rate, up or down, and settles with the time constant
+1/(2 pi f_u) of the loop's unity-gain frequency in the 1.8 V range, or with
+the measured tail of the step in the 1.2 V range, where VOUT recovers
+through the divider. The draws come from a fixed seed.
 
 The sndr and model_match command benches make the parameters at the bench's
 own corner in one ngspice session. A staircase transient of the whole macro
-holds 13 evenly spaced levels from 0.15 V to VDD - 0.15 V (pedestal, droop
-and nonlinearity at each), steps full scale down and up at track start
-(slew rates, track time constant), holds VDD/2 at codes 0 and 31 (trim step)
-and ramps through its last edge (aperture delay). An ac run of the buffer
-with its loop broken gives the unity-gain frequency at VDD/2, .noise of the
-buffer in unity gain gives its integrated output noise from 100 Hz to
-100 MHz, and the hold capacitance is read from the sampler's capacitors at
-the corner. No parameter is typed in or kept from an earlier run.
+in each range holds 13 evenly spaced levels from 0.15 V to the top of the
+range (pedestal, droop and nonlinearity at each), steps full scale down and
+up at track start (slew rates, settling, track time constant), holds the
+middle level at codes 0 and 31 (trim step, taken on VOUT less the hold node)
+and ramps through its last edge (aperture delay). The 1.2 V range's gain
+comes from the end levels of its staircase. An ac run of the buffer with its
+loop broken gives the unity-gain frequency at VDD/2, .noise of the buffer in
+unity gain gives its integrated output noise from 100 Hz to 100 MHz at
+0.15 V, VDD/2 and the top of each range, and the hold and load capacitances
+are read from the netlist at the corner. No parameter is typed in or kept
+from an earlier run.
 
 The noise is an estimate from .noise, because ngspice has no periodic noise
-analysis and its devices are silent in a transient. The buffer's noise is
-taken at VDD/2 and applied at every level.
+analysis and its devices are silent in a transient. The model draws the
+largest of the three levels' noise at every level. The divider's resistors
+are noiseless in ngspice, so in the 1.2 V range the model adds their noise
+as kT/C of the load.
 
 6.2 Parameters
 --------------
@@ -442,144 +470,194 @@ run, are given below.
      - ff_hot
      - fs_hot
    * - Track time constant (ns)
-     - 48.6
-     - 67.9
-     - 61.2
-     - 39.8
-     - 44.4
-   * - Aperture delay (ns)
-     - 42.0
-     - 47.7
-     - 37.6
-     - 44.3
-     - 49.1
+     - 54.8
+     - 73.5
+     - 66.3
+     - 46.5
+     - 51.7
+   * - Aperture delay at VDD/2 (ns)
+     - 85.5
+     - 71.4
+     - 51.8
+     - 98.9
+     - 105.7
    * - Unity-gain frequency at VDD/2 (MHz)
-     - 0.693
-     - 0.770
-     - 0.685
-     - 0.652
-     - 0.616
-   * - Slew rate up / down (V/us)
-     - 1.01 / 1.62
-     - 0.89 / 1.19
-     - 0.88 / 1.17
-     - 1.17 / 1.94
-     - 1.17 / 1.93
-   * - Untrimmed offset at VDD/2 (mV)
-     - -0.034
-     - -0.016
-     - 0.023
-     - -0.068
-     - -0.334
-   * - Mean trim step at the corner's supply and temperature (mV)
-     - 0.466
-     - 0.425
-     - 0.419
-     - 0.506
-     - 0.515
+     - 0.729
+     - 0.811
+     - 0.697
+     - 0.673
+     - 0.643
+   * - Slew rate up / down, 1.8 V range (V/us)
+     - 1.04 / 1.67
+     - 0.91 / 1.06
+     - 0.90 / 1.03
+     - 1.22 / 2.01
+     - 1.20 / 1.99
+   * - Slew rate up / down, 1.2 V range (V/us)
+     - 0.63 / 0.86
+     - 0.53 / 0.58
+     - 0.53 / 0.57
+     - 0.75 / 1.10
+     - 0.75 / 1.08
+   * - Settling time constant, 1.2 V range (ns)
+     - 301
+     - 350
+     - 338
+     - 217
+     - 209
+   * - Gain, 1.2 V range
+     - 0.66680
+     - 0.66678
+     - 0.66677
+     - 0.66695
+     - 0.66709
+   * - Untrimmed offset at VDD/2, 1.8 V / 1.2 V range (mV)
+     - -0.029 / -0.006
+     - -0.016 / 0.003
+     - 0.020 / 0.014
+     - -0.063 / -0.157
+     - -0.320 / -0.422
+   * - Mean trim step at the corner's supply and temperature, 1.8 V range (mV)
+     - 0.451
+     - 0.404
+     - 0.408
+     - 0.498
+     - 0.498
    * - Hold capacitance (pF)
      - 2.30
      - 2.60
      - 2.60
      - 2.03
      - 2.03
-   * - kT/C noise (uV RMS)
+   * - kT/C noise of the hold capacitor (uV RMS)
      - 42
      - 37
      - 37
      - 49
      - 49
-   * - Buffer output noise, .noise estimate (uV RMS)
-     - 326
-     - 305
-     - 216
-     - 349
-     - 386
+   * - kT/C noise of the load behind the divider, 1.2 V range (uV RMS)
+     - 46
+     - 39
+     - 39
+     - 53
+     - 53
 
-6.3 SNDR
---------
+6.3 SNDR and noise
+------------------
 
 The sndr bench runs the model with a 1.1 kHz, 1.2 Vpp sine centred at VDD/2
-for 1000 samples at 100 kS/s, exactly 11 cycles, and takes the FFT without a
-window. Signal is the bin at 11 cycles, and every other bin but DC is noise
-and distortion. The figures at each corner are given below. Each corner's
-bench, block simulations and model run included, took 23 to 28 s on one
-core in the sign-off run.
+for 1000 samples at 100 kS/s, exactly 11 cycles, in each range, and takes the
+FFT without a window. Signal is the bin at 11 cycles, and every other bin but
+DC is noise and distortion. The buffer's integrated output noise at VOUT is
+given at 0.15 V, VDD/2 and the top of the range, as estimated by .noise. The
+figures at each corner are given below. Each corner's bench took 35 to 38 s
+in the sign-off run.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - SNDR (dB)
-     - Noise estimate (uV RMS)
-     - Largest spur (dBc)
-     - Spur frequency (kHz)
+     - Noise, 1.8 V range, low / mid / top (uV RMS)
+     - Noise, 1.2 V range, low / mid / top (uV RMS)
+     - SNDR, 1.8 V range (dB)
+     - Largest spur, 1.8 V range (dBc at kHz)
+     - SNDR, 1.2 V range (dB)
    * - tt
-     - 62.58
-     - 329
-     - -82.9
-     - 47.1
+     - 309 / 317 / 213
+     - 96 / 104 / 81
+     - 62.61
+     - -80.9 at 4.4
+     - 67.20
    * - ss_cold
-     - 63.17
-     - 307
-     - -83.4
-     - 47.1
+     - 311 / 267 / 230
+     - 72 / 78 / 71
+     - 62.98
+     - -83.3 at 47.1
+     - 70.05
    * - sf_cold
-     - 66.05
-     - 219
-     - -86.5
-     - 47.1
+     - 223 / 203 / 187
+     - 70 / 75 / 69
+     - 65.79
+     - -86.2 at 47.1
+     - 70.26
    * - ff_hot
-     - 61.10
-     - 353
-     - -71.4
-     - 2.2
+     - 328 / 358 / 231
+     - 132 / 141 / 122
+     - 59.28
+     - -65.9 at 2.2
+     - 65.45
    * - fs_hot
-     - 61.07
-     - 389
-     - -80.6
-     - 2.2
+     - 353 / 384 / 220
+     - 140 / 149 / 123
+     - 61.13
+     - -81.4 at 47.1
+     - 65.08
 
-The noise sets the SNDR. The second harmonic at ff_hot (-71.4 dBc) follows
-the bend of the held error over the range at 85 C (0.54 mV of spread at
-ff_hot in the function bench). The
-planted fault bootstrap_bottom_to_vss, which ties the bootstrap's bottom
-plate to VSS during track, gives 8.1 dB at tt and fails the row.
+The noise sets the SNDR at every corner but ff_hot. There the second
+harmonic (-65.9 dBc) follows the bend of the held error over the range at
+85 C with the larger input pairs (0.52 mV of spread at ff_hot in the function
+bench) and takes 1.8 dB from the noise-limited figure. In the 1.2 V range
+the divider's time constant filters the buffer's noise, so its SNDR is 4 to
+7 dB higher. The planted fault bootstrap_bottom_to_vss, which ties the
+bootstrap's bottom plate to VSS during track, gives 9.9 dB at ff_hot in both
+ranges (``signoff sim signoff/pippin.toml sndr --corner ff_hot`` on a patched
+copy) and fails the row.
 
 6.4 Agreement with the transistors
 ----------------------------------
 
-The model_match bench runs a ramp from 0.15 V to VDD - 0.15 V over 50
-samples on the transistors and on the model, with the model's noise draws
-off because the transient has none, and compares the held samples. The
-project repeats it at fs_hot, where the held error is largest. The figures
-are given below.
+The model_match bench runs a ramp from 0.15 V to the top of each range over
+50 samples on the transistors and on the model, with the model's noise
+draws off because the transient has none, and compares the held samples.
+It runs the model a second time with its tables flattened (the middle
+level's pedestal at every level and no nonlinearity) to show how much of the
+held error's bend the tables carry. The project repeats the bench at
+fs_hot, where the held error is largest. The figures are given below, in mV.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - RMS difference (mV)
-     - Largest difference (mV)
-     - Largest held error on the transistors (mV)
+     - RMS difference, 1.8 V range
+     - Largest difference
+     - Largest held error
+     - RMS difference, tables flattened
+     - RMS difference, 1.2 V range
+     - Largest difference
+     - Largest held error
+     - RMS difference, tables flattened
    * - tt
-     - 0.066
-     - 0.38
-     - 0.85
+     - 0.159
+     - 0.77
+     - 1.25
+     - 0.186
+     - 0.096
+     - 0.41
+     - 0.65
+     - 0.117
    * - fs_hot
-     - 0.067
-     - 0.26
-     - 1.43
+     - 0.176
+     - 0.73
+     - 1.31
+     - 0.236
+     - 0.138
+     - 0.80
+     - 1.06
+     - 0.147
 
 The largest differences fall near 0.49 V, where the pairs cross over and
-the held error bends within one 0.125 V step of the table. The bench took
-46 s at tt and 39 s at fs_hot.
+the held error bends within one 0.125 V step of the table. Since the input
+pairs grew for the trimmed offset at sf_cold (section 8), the bend is
+sharper there, and the flattened tables match nearly as well as the full
+ones: the ratio is 1.35 in the 1.8 V range and 1.06 in the 1.2 V range at
+fs_hot against the project's 1.5. Those rows stand in signoff/pending. The
+bench took 50 and 54 s at the two corners in the sign-off run.
 
 7. Input stage and loop
 =======================
 
 The input stage and the loop are described further by the figures below,
-from the gm and loop benches of the sign-off run.
+from the gm and loop benches of the sign-off run, in the 1.8 V range.
 
 .. list-table::
    :header-rows: 1
@@ -590,43 +668,53 @@ from the gm and loop benches of the sign-off run.
      - N edge (V)
      - Lowest unity-gain frequency (MHz)
      - Lowest DC loop gain (dB)
+     - Sink margin (V)
    * - tt
-     - 8.59
-     - 1.26
-     - 0.52
-     - 0.50
-     - 65.6
-   * - ss_cold
-     - 9.39
-     - 0.93
-     - 0.56
-     - 0.64
-     - 72.5
-   * - sf_cold
-     - 9.68
-     - 0.87
+     - 8.87
+     - 1.25
      - 0.51
-     - 0.68
-     - 76.4
-   * - ff_hot
-     - 7.83
-     - 1.61
-     - 0.47
-     - 0.46
-     - 57.5
-   * - fs_hot
-     - 7.60
-     - 1.67
      - 0.52
-     - 0.31
-     - 56.7
+     - 66.0
+     - 0.068
+   * - ss_cold
+     - 9.80
+     - 0.92
+     - 0.56
+     - 0.68
+     - 73.3
+     - 0.069
+   * - sf_cold
+     - 9.99
+     - 0.86
+     - 0.51
+     - 0.70
+     - 76.9
+     - 0.063
+   * - ff_hot
+     - 7.99
+     - 1.60
+     - 0.47
+     - 0.47
+     - 57.7
+     - 0.065
+   * - fs_hot
+     - 7.85
+     - 1.66
+     - 0.52
+     - 0.32
+     - 56.8
+     - 0.073
 
 The P edge is the common-mode voltage above the crossover of the pairs at
 which the P pair's gm has fallen to half of its value there, and the N edge
 is the same below it for the N pair. The loop's unity-gain frequency is
-lowest at VDD - 0.15 V at fs_hot, 0.31 MHz, below the 0.7 MHz that the
-settling budget assumed. The settle bench still settles to 0.099 mV
-there.
+lowest at VDD - 0.15 V at fs_hot, 0.32 MHz, below the 0.7 MHz that the
+settling budget assumed. The settle bench still settles to 0.112 mV there.
+The sink margin is the smallest drain-source voltage above saturation of
+the summing stage's NMOS sinks, on both sides, at 0.15 V and VDD - 0.15 V,
+with the trim code at 0 and at 31. The NMOS cascode's gate diode stands on
+a copy of the sinks' source resistors, so the folding nodes follow the
+sinks' source across corners.
 
 8. Trim
 =======
@@ -645,51 +733,52 @@ sets the process. The unit current is the drain current of one DAC unit.
      - Largest DNL (step)
      - P share of gm at 0.9 V, 1.62 V, -20 C
    * - tt
-     - 0.465
-     - 7.21
-     - 1.95
-     - 0.034
-     - 0.43
-   * - ss_cold
-     - 0.470
-     - 7.28
+     - 0.451
+     - 6.99
      - 1.96
-     - 0.001
-     - 0.31
+     - 0.012
+     - 0.41
+   * - ss_cold
+     - 0.451
+     - 6.99
+     - 1.96
+     - 0.092
+     - 0.29
    * - sf_cold
-     - 0.467
-     - 7.23
-     - 1.97
-     - 0.223
-     - 0.19
+     - 0.454
+     - 7.04
+     - 1.99
+     - 0.002
+     - 0.17
    * - ff_hot
-     - 0.466
-     - 7.23
+     - 0.456
+     - 7.06
      - 1.94
-     - 0.206
-     - 0.46
+     - 0.136
+     - 0.45
    * - fs_hot
-     - 0.473
-     - 7.34
+     - 0.455
+     - 7.05
      - 1.93
-     - 0.001
+     - 0.017
      - 0.48
 
-The untrimmed offset sigma splits between the input pairs (1.09 mV), the
-summing stage's sinks (0.23 mV) and the top mirror (1.89 mV), from ``make
+The untrimmed offset sigma splits between the input pairs (0.66 mV), the
+summing stage's sinks (0.22 mV) and the top mirror (1.85 mV), from ``make
 offset-split`` at tt on the schematic. That deck takes each device's gm from
 the operating point, its threshold sigma from the kit's matching constants
 and the sinks' source degeneration (a factor of 3.0) from the operating
 point, and leaves out the resistors' own mismatch. Its root sum of squares,
-2.19 mV, lies above the 1.91 mV of the 20 seeds, because the top mirror's
-share reads high by about a fifth.
+1.97 mV, lies above the 1.49 mV of the 20 seeds, because the top mirror's
+share reads high.
 
-The trim bench was also run with 20 seeds at sf_cold and fs_hot by ``make
-trim-corners``, outside CI, on the same netlists. At sf_cold the P pair
-carries only 15 to 21 % of the gm at 0.9 V, 1.62 V and -20 C, so the offset
-at the check point moves toward the N pair's own offset, and one of the 20
-seeds misses 1.5 mV. The item stands in signoff/pending. The figures are
-given below.
+At sf_cold the P pair carries only 15 to 18 % of the gm at 0.9 V, 1.62 V and
+-20 C, so the offset at the check point moves toward the N pair's own
+offset by the drop of that share times the difference of the pairs'
+offsets. The input pairs are therefore drawn at 289 um2 (P) and 64 um2 (N)
+a device, which holds that difference. The trim bench was run with 20 seeds
+at sf_cold and fs_hot outside CI, as ``make trim-sf_cold`` and ``make
+trim-fs_hot`` run it, on the same netlists, with the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -698,26 +787,202 @@ given below.
      - sf_cold
      - fs_hot
    * - Offset after trim, worst of 20 seeds
-     - 1.82 mV, 1 above 1.5 mV
-     - 0.86 mV
-   * - Untrimmed offset sigma
-     - 2.03 mV
-     - 1.82 mV
-   * - Trim range, lowest seed
-     - 6.59 mV
-     - 6.84 mV
-   * - Largest step, in mean steps
-     - 1.33
-     - 1.32
-   * - Smallest step, in mean steps
-     - 0.70
-     - 0.74
+     - 1.31 mV, none above 1.5 mV
+     - 0.63 mV
+   * - Offset after trim, worst of a second set of 20 seeds (seed 2)
+     - 1.39 mV, none above 1.5 mV
+     - not run
    * - P share of gm at 0.9 V, 1.62 V, -20 C
-     - 0.15 to 0.21
-     - 0.34 to 0.55
+     - 0.15 to 0.18
+     - not recorded
 
-9. Crossings of the corner ranges
-=================================
+9. 1.2 V range
+==============
+
+9.1 Design
+----------
+
+With RANGE high the macro feeds a converter whose full scale is 1.2 V.
+VOUT is then two thirds of the held input, so the input range of 0.15 V to
+1.65 V lands at 0.1 V to 1.1 V. Below VDD = 1.8 V the input range still ends
+at VDD - 0.15 V, and above 1.8 V it ends at 1.65 V.
+
+The attenuation follows the buffer, whose loop keeps the hold node where it
+was sampled and closes on the output stage's own node BUF in both ranges.
+The leaf pippin_range holds the parts below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Job
+   * - Transmission gate
+     - nfet_01v8_lvt W 1.75 L 0.5, pfet_01v8_lvt W 3.5 L 0.5
+     - joins BUF to VOUT while RANGE is low
+   * - Divider
+     - three res_high_po W 0.69 L 424, about 200 kOhm each
+     - one unit from BUF to VOUT, two from VOUT to the switch
+   * - Bottom switch
+     - nfet_01v8 W 4 L 0.25
+     - closes the lower leg to VSS while RANGE is high
+   * - RANGE inverter
+     - nfet_01v8 W 0.42, pfet_01v8 W 0.84, L 0.15
+     - drives the gate's NMOS
+
+Equal units set the ratio by matching alone, and the switch at the bottom
+of the lower leg has its full gate drive, so its on-resistance adds about
+0.03 % to the gain. The Thevenin resistance at VOUT is 2/9 of the 0.60 MOhm
+total. A converter's DAC joined at the falling edge recovers through it
+alone, with a time constant of 0.27 us at tt and 2 pF. The divider draws
+the voltage of BUF over its total, 1.5 uA at 0.9 V in and 2.75 uA at the top
+of the range at tt.
+
+The trim code chosen in the 1.8 V range serves both ranges, because the
+correction is scaled with the signal. The production trim runs with RANGE
+low, and the trim command rejects a tester's log taken in the 1.2 V range
+(Pippin-hold offset trim, section 2.3).
+
+9.2 Range change
+----------------
+
+RANGE is static while converting and may change between conversions. A
+change takes effect for the next sample when it comes before that sample's
+track starts. The gate and the switch settle in nanoseconds, and VOUT then
+moves with the divider's time constant during the 3 us of track. The
+range_change bench changes RANGE 10 ns before a track starts, in each
+direction, with the input at the top of the 1.2 V range, and compares the
+first held sample with that of a twin macro held in the new range.
+
+9.3 Characteristics
+-------------------
+
+The rows of the range are given below, from ``signoff run
+signoff/pippin.toml`` (schematic with the extracted input stage, and the
+model with parameters from block simulations on the same netlists, for SNDR
+and the match). The kick rows join a 2 pF DAC, precharged to the far end of
+the range, to VOUT through a kit transmission gate at the falling edge, and
+the 1.8 V range has its own kick row. None of these rows is locked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Bench
+     - Source
+   * - Held sample against 2/3 of the input, staircase, typical
+     - 6.7 mV max
+     - 0.29 mV
+     - tt
+     - range12_function
+     - extracted stage
+   * - Held sample against 2/3 of the input, staircase
+     - 6.7 mV max
+     - 0.69 mV
+     - fs_hot
+     - range12_function
+     - extracted stage
+   * - Gain against 2/3, from the end levels
+     - 0.5 % max
+     - 0.065 %
+     - fs_hot
+     - range12_function
+     - extracted stage
+   * - Held-error spread about the gain line
+     - 1.17 mV max
+     - 0.23 mV
+     - ff_hot
+     - range12_function
+     - extracted stage
+   * - Settling, 3 us into hold, 0.15 V to 1.45 V steps
+     - 0.67 mV max
+     - 0.086 mV
+     - ss_cold
+     - range12_settle
+     - extracted stage
+   * - Held output 3 us after a 2 pF DAC from the far end of the range is joined
+     - 0.67 mV max
+     - 0.276 mV
+     - tt
+     - range12_kick
+     - extracted stage
+   * - Phase margin with the divider and 2 pF, both ends of the range
+     - 55 deg min
+     - 69.6 deg
+     - ff_hot
+     - loop
+     - extracted stage
+   * - First held sample after RANGE changes, against the new range held steady
+     - 0.67 mV max
+     - 0.005 mV
+     - tt
+     - range_change
+     - extracted stage
+   * - Supply current, VIN 0.9 V
+     - 20 uA max
+     - 12.89 uA
+     - tt
+     - range12_current
+     - extracted stage
+   * - Supply current, stretch goal
+     - 14 uA max
+     - 12.89 uA, met
+     - tt
+     - range12_current
+     - extracted stage
+   * - SNDR, 1.1 kHz 1.2 Vpp sine
+     - 58 dB min
+     - 65.08 dB
+     - fs_hot
+     - sndr
+     - model
+   * - Model against transistors, 50-sample ramp, RMS
+     - 0.67 mV max
+     - 0.096 mV
+     - tt
+     - model_match
+     - model and extracted stage
+   * - The same where the held error is largest
+     - 0.67 mV max
+     - 0.138 mV
+     - fs_hot
+     - model_match
+     - model and extracted stage
+   * - Model error with its table flattened over that of the full model
+     - 1.5 min
+     - 1.06, missed
+     - fs_hot
+     - model_match
+     - model and extracted stage
+
+The held error in the 1.2 V range is VOUT minus two thirds of the input.
+The gain is taken from the staircase's end levels, and the spread is the
+largest minus the smallest held error about the line through them. The
+supply current at 0.9 V in is 1.12 uA above that of the 1.8 V range, while
+the divider alone carries about 1.5 uA there. The buffer's noise at VOUT in
+this range, and the divider's kT/C share, are given with the SNDR in section
+6.3. The worst kick is at tt. In the first runs of the kick bench, on the
+netlists before the input pairs grew, BUF overshot by about 8 mV at tt after
+the DAC was joined and decayed with about 0.56 us, slower than the divider's
+own 0.27 us.
+
+9.4 Held error against the input
+--------------------------------
+
+The plot below shows the held error of the model_match ramps in both
+ranges, at tt and at fs_hot, where the held error is largest, on the
+transistors and on the model.
+
+.. figure:: img/range_error.png
+
+   Held error against the input in the 1.8 V and the 1.2 V range at tt and
+   fs_hot (model_match bench).
+
+10. Crossings of the corner ranges
+==================================
 
 The shortest benches were also run once outside CI, by ``make crossings``,
 with the extracted input stage at five corners that cross the ranges in ways
@@ -725,7 +990,8 @@ the signed-off corners do not: ff and fs at 1.62 V and 85 C with passives
 low, ss at 1.98 V and -20 C with passives high, ss at 1.62 V and -20 C with
 passives low, and ff at 1.98 V and 85 C with passives high. Every row held.
 The worst figures are given below. The trim, acquisition and model benches
-were not run at these corners.
+were not run at these corners. The 1.2 V range's spread comes closest to its
+limit, 1.03 mV against 1.17 mV, at 85 C with passives high.
 
 .. list-table::
    :header-rows: 1
@@ -734,50 +1000,74 @@ were not run at these corners.
      - Worst
      - Corner
    * - gm deviation
-     - 12.33 %
+     - 11.00 %
      - ss, 1.98 V, -20 C
    * - Settling
-     - 0.141 mV
-     - ff, 1.98 V, 85 C, passives high
+     - 0.145 mV
+     - fs, 1.62 V, 85 C
    * - Stepped against repeated sample
-     - 0.39 mV
+     - 0.47 mV
      - ff, 1.98 V, 85 C, passives high
    * - Phase margin
-     - 71.2 deg
-     - ff, 1.62 V, 85 C
+     - 62.1 deg
+     - fs, 1.62 V, 85 C
    * - Droop
-     - 0.019 mV
-     - ff, 1.98 V, 85 C, passives high
+     - 0.069 mV
+     - ss, 1.62 V, -20 C, passives low
    * - Held sample against input
-     - 0.99 mV
-     - ff, 1.98 V, 85 C, passives high
+     - 0.84 mV
+     - ff, 1.62 V, 85 C
    * - Held-error spread
-     - 0.64 mV
-     - ff, 1.98 V, 85 C, passives high
+     - 0.70 mV
+     - ff, 1.62 V, 85 C
    * - Third hold after the supply ramp
-     - 0.47 mV
+     - 0.46 mV
      - ss, 1.98 V, -20 C
    * - Largest 1.8 V sampler terminal voltage
-     - 1.86 V
+     - 1.865 V
+     - ff, 1.98 V, 85 C, passives high
+   * - Kick, 1.8 V range
+     - 0.144 mV
+     - ss, 1.62 V, -20 C, passives low
+   * - 1.2 V range, held sample against 2/3 of the input
+     - 1.29 mV
+     - ff, 1.98 V, 85 C, passives high
+   * - 1.2 V range, gain error
+     - 0.100 %
+     - fs, 1.62 V, 85 C
+   * - 1.2 V range, held-error spread about the gain line
+     - 1.03 mV
+     - ff, 1.98 V, 85 C, passives high
+   * - 1.2 V range, settling
+     - 0.101 mV
+     - ss, 1.62 V, -20 C, passives low
+   * - 1.2 V range, kick
+     - 0.230 mV
+     - ff, 1.62 V, 85 C
+   * - 1.2 V range, phase margin
+     - 69.0 deg
+     - ff, 1.62 V, 85 C
+   * - First sample after a range change
+     - 0.005 mV
      - ff, 1.98 V, 85 C, passives high
 
-10. Layout
+11. Layout
 ==========
 
 The input stage with its Zener is drawn by layout/pippin_inp.tcl from the
-kit's Magic device generators, in 10,129 um2. Its pairs are split into
+kit's Magic device generators, in 15,463 um2. Its pairs are split into
 fingers and placed common-centroid with dummies, and each Zener diode sits
 beside the pair device that it copies. DRC in Magic and in the kit's
 KLayout deck, netgen LVS and the capacitance extraction pass in ``signoff
 run signoff/pippin_inp.toml``. The extracted stage's gm deviation is at most
-10.25 % (ss_cold) in that run, with the bias mirror simulated from its
+9.20 % (ss_cold) in that run, with the bias mirror simulated from its
 schematic. The other blocks are not drawn.
 
-11. Plots
+12. Plots
 =========
 
 The plots below are drawn by ``make plots`` from the sign-off run that the
-tables of sections 5 to 8 come from. The input stage is rendered from the
+tables of sections 5 to 9 come from. The input stage is rendered from the
 built GDS.
 
 .. figure:: img/gm_vs_cm.png
@@ -786,7 +1076,7 @@ built GDS.
 
 .. figure:: img/loop_gain.png
 
-   Loop gain and phase at ff_hot, the corner with the lowest phase margin
+   Loop gain and phase at fs_hot, the corner with the lowest phase margin
    (loop bench).
 
 .. figure:: img/settle_step.png
@@ -806,7 +1096,9 @@ built GDS.
 
    The drawn input stage.
 
-12. Open items
+The held error in both ranges is plotted in section 9.4.
+
+13. Open items
 ==============
 
 Every open item is listed in signoff/pending, which CI prints on every run.
@@ -814,10 +1106,11 @@ They are the following.
 
 - The gm row of the drawn stage's own configuration is judged with the bias
   mirror from its schematic, because pippin_bias is not drawn. The extracted
-  stage meets 15 % at every corner (worst 10.25 % at ss_cold).
-- The trimmed offset at sf_cold misses 1.5 mV on one of 20 seeds (1.82 mV,
-  ``make trim-sf_cold``, outside CI). A forward bias of the P pair's well and
-  a pumped P tail have not been tried.
-- The 8 % gm stretch goal is missed (10.25 % at ss_cold, 8.77 % at tt),
-  because the N pair's devices, drawn as two W 1 fingers, lose gm to the
-  narrow-width shift.
+  stage meets 15 % at every corner (worst 9.20 % at ss_cold).
+- The 8 % gm stretch goal is missed (9.20 % at ss_cold, 8.31 % at tt),
+  because the N pair's devices, drawn as two fingers of half their width,
+  lose gm to the narrow-width shift.
+- The model's table rows, model_table_hot and range12_model_table_hot, are
+  missed at fs_hot (1.35 and 1.06 against 1.5, section 6.4). The held error
+  bends near 0.49 V, within one step of the model's 13-level table, and a
+  finer table has not been tried.
