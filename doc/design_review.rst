@@ -303,7 +303,7 @@ The plan of the 1.2 V range and of drawing the rest of the buffer was read
 with the specification, the whole plan and the as-built netlists. The cases
 below were worked by hand, and no circuit was run for them. The plan was
 fixed as given under each fix. The figures in the last column come from the
-sign-off run named in the datasheet, section 9.
+sign-off run of the datasheet, sections 5 and 9.
 
 .. list-table::
    :header-rows: 1
@@ -323,7 +323,8 @@ sign-off run named in the datasheet, section 9.
        units at W 0.69, a kick row in each range, RANGE changed only
        before a track.
      - Rows range12_kick, kick and range_change at every corner.
-       @R14@
+       Worst 0.276 mV (range12_kick, tt), 0.125 mV (kick, ff_hot) and
+       0.005 mV (range_change, tt).
    * - R15
      - A compensating nfet in the upper leg sits above VOUT with at most
        0.64 V of gate drive at 1.62 V, ss_cold, and the gain falls 3.8 %
@@ -331,13 +332,17 @@ sign-off run named in the datasheet, section 9.
      - minor
      - No device in the upper leg. The bottom switch is nfet_01v8 at
        W/L 16.
-     - Rows range12_gain and range12_spread at every corner. @R15@
+     - Rows range12_gain and range12_spread at every corner. Gain error at most 0.065 % and spread at most 0.23 mV.
    * - R16
      - The 1.2 V held error at tt is about two thirds of 0.46 mV, so a model
        with only gain and offset passes 0.67 mV.
      - minor
      - range12_model_match_hot runs the comparison at fs_hot.
-     - Row range12_model_match_hot. @R16@
+     - Row range12_model_match_hot. 0.138 mV. The
+       premise no longer holds, because the held error at fs_hot is only
+       1.06 mV in this range: a model with its tables flattened scores
+       0.147 mV. The project row range12_model_table_hot, the ratio of the
+       two, misses 1.5 (1.06) and stands in signoff/pending.
    * - R17
      - A tester log taken with RANGE high reads about -300 mV at every
        code, the smallest offset picks an end code, and most dies then
@@ -369,8 +374,12 @@ Each case below is a failing case with its figure.
        and one of a second 20 at 1.71 mV. The P pair's share of gm at
        0.9 V, 1.62 V, -20 C is 0.15 to 0.21 there.
      - serious
-     - @N1@
-     - ``make trim-sf_cold``. @N1COVER@
+     - Three attempts, each with 20 seeds (failure log, section 4.8): a
+       forward-biased P-pair well (rejected), twice the pair area (1.67
+       mV), four times (settle history 1.78 mV at fs_hot). The kept pairs
+       are 289 um2 (P) and 64 um2 (N) a device.
+     - ``make trim-sf_cold``: 1.31 mV worst of 20 seeds and 1.39 mV on a
+       second set, fs_hot 0.63 mV, all outside CI.
    * - N2
      - The summing stage's sinks sat 0.02 V above saturation at sf_cold,
        and no bench printed their headroom.
@@ -379,7 +388,7 @@ Each case below is a failing case with its figure.
        resistor, so the folding nodes follow the sinks' source across
        corners.
      - Row sink_headroom at every corner, both ends of the range, codes 0
-       and 31. @N2@
+       and 31. Worst 0.063 V at sf_cold.
    * - N3
      - The model drew its buffer noise from .noise at VDD/2 alone, while at
        either end of the range one pair carries the whole tail (294.0 uV

@@ -13,9 +13,9 @@ The rows are listed below from the bottom up, with their devices from left to ri
 | Row | Well and ring | Devices | Finger |
 |---|---|---|---|
 | N tail | substrate, ring at VSS | D, XMTN1 to XMTN5, XMBN, XMTN6 to XMTN9, D | nfet_01v8 W 4 L 2 |
-| N pair, lower | substrate, ring at VSS | D, XMSN, XMZN, XMN1, XMN2, D | nfet_01v8_lvt W 1 L 12.5 (XMSN L 15) |
+| N pair, lower | substrate, ring at VSS | D, XMSN, XMZN, XMN1, XMN2, D | nfet_01v8_lvt W 1.6 L 20 (XMSN W 1.335) |
 | N pair, upper | substrate, ring at VSS | D, XMN2, XMN1, XMZN, XMSN, D | as the lower row |
-| P pair | n-well at SP, ring at SP | D, XMZP, XMP1, XMP2, XMP2, XMP1, XMZP, D, XMSH | pfet_01v8_lvt W 5 L 10 (XMSH W 4 L 1) |
+| P pair | n-well at SP, ring at SP | D, XMZP, XMP1, XMP2, XMP2, XMP1, XMZP, D, XMSH | pfet_01v8_lvt W 8.5 L 17 (XMSH W 4 L 1) |
 | P tail | n-well at VDD, ring at VDD | D, XMTP1 to XMTP4, XMBP, XMRP, XMTP5 to XMTP8, D, XMCL | pfet_01v8_lvt W 8 L 2 |
 
 Each input device is split into two fingers of half its width at the same L, and LVS merges them back. The P fingers are placed ABBA with the fingers of the diode PMOS XMZP outside them. The N fingers are narrow, so they are crossed over two rows instead of one long row. The pair devices, the diode NMOS XMZN and the sense device XMSN then each have their centroid at the middle of the two rows. Each Zener diode sits beside the pair device that it copies. The P pair, XMZP and the shunt XMSH share one n-well tied to SP, as in the schematic, and the P tail units sit in their own n-well at VDD. The Zener gate clamp XMCL is a tail-sized device at the end of the tail row, outside its dummy.
@@ -56,20 +56,17 @@ The figures below come from `signoff run signoff/pippin_inp.toml` on the extract
 
 | Figure | Value |
 |---|---|
-| Cell area (bounding box) | 10,129 um² |
-| Extracted wiring capacitance | 696 fF |
-| Wiring capacitance of SP, ZM, SN, ZG | 303, 102, 64, 55 fF |
-
-Most of the capacitance on SP is the n-well of the P pair, which is tied to SP.
+| Cell area (bounding box) | 15,463 um² |
+| Extracted wiring capacitance | 985 fF |
 
 The gm of the extracted stage is given below at each corner. The bias mirror in the gm bench (pippin_bias) is simulated from its schematic, because it has no layout yet. signoff therefore marks the row as met on the schematic and fails it. The row stands in signoff/pending until the bias mirror is drawn, so the run ends in SIGNOFF OPEN.
 
 | Corner | gm deviation (%) | Mean gm (uS) | P edge (V) | N edge (V) |
 |---|---|---|---|---|
-| tt | 8.77 | 8.59 | 1.261 | 0.517 |
-| ss_cold | 10.25 | 9.39 | 0.927 | 0.562 |
-| sf_cold | 9.95 | 9.68 | 0.872 | 0.509 |
-| ff_hot | 6.97 | 7.83 | 1.611 | 0.470 |
-| fs_hot | 6.67 | 7.60 | 1.671 | 0.524 |
+| tt | 8.31 | 8.87 | 1.250 | 0.511 |
+| ss_cold | 9.20 | 9.80 | 0.916 | 0.556 |
+| sf_cold | 9.05 | 9.99 | 0.862 | 0.506 |
+| ff_hot | 7.28 | 7.99 | 1.601 | 0.465 |
+| fs_hot | 6.39 | 7.85 | 1.659 | 0.515 |
 
-The gm bench is a DC sweep, so wiring capacitance does not enter these figures. The deviation is higher than on the schematic (7.85 % at tt, 7.83 % at ss_cold) because of the W 1 fingers of the N pair, whose narrow-width threshold shift lowers their gm. The same schematic with only its devices split into the drawn fingers gives the same figures, and splitting the P pair alone leaves the deviation at 6.7 % at tt.
+The gm bench is a DC sweep, so wiring capacitance does not enter these figures. The N-pair devices are drawn as two fingers of half their width, whose narrow-width threshold shift lowers their gm, so the deviation is higher than an unsplit schematic gives.
