@@ -645,8 +645,11 @@ fs_hot, where the held error is largest. The figures are given below, in mV.
      - 1.06
      - 0.147
 
-The largest differences fall near 0.49 V, where the pairs cross over and
-the held error bends within one 0.125 V step of the table. Since the input
+The largest differences fall near 0.49 V, where the pairs cross over. The
+held value on the ramp dips there within one sample (-1.25 mV at 0.487 V at
+tt, against -0.32 and -0.51 mV either side), and the staircase's pedestal at
+0.525 V sits 0.37 mV below its neighbours, a feature narrower than the
+table's 0.125 V step. Since the input
 pairs grew for the trimmed offset at sf_cold (section 8), the bend is
 sharper there, and the flattened tables match nearly as well as the full
 ones: the ratio is 1.35 in the 1.8 V range and 1.06 in the 1.2 V range at

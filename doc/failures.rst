@@ -421,7 +421,13 @@ transistors at 0.20 and 0.11 mV RMS, well inside 1 mV and 0.67 mV. The
 model_match bench now also runs that flattened model and prints the ratio of
 its RMS error to the full model's, and the rows model_table_hot and
 range12_model_table_hot hold it to at least 1.5 at fs_hot (3.06 and 1.98
-in ``signoff sim signoff/pippin.toml model_match --corner fs_hot``).
+in ``signoff sim signoff/pippin.toml model_match --corner fs_hot``). After
+the input pairs grew (section 4.8) the ratio fell to 1.35 and 1.06 in the
+sign-off run. The held value on the ramp now dips near 0.49 V, where the
+pairs cross over (-1.25 mV at 0.487 V at tt against -0.32 and -0.51 mV one
+sample either side), and the staircase's pedestal at 0.525 V sits 0.37 mV
+below its neighbours, narrower than the table's 0.125 V step. Both rows
+stand in signoff/pending.
 
 7. Range select
 ===============
