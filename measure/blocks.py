@@ -39,13 +39,13 @@ import math
 
 import numpy as np
 
-from measure.held import INPUT_LEAD, SAMPLE_DELAY, falling_edges, read_record, value_at
+from measure.held import (INPUT_LEAD, RANGE_GAIN, SAMPLE_DELAY, falling_edges, range12_input_top,
+                          read_record, value_at)
 from measure.table import MeasureError
 
 RECORD_COLUMNS = ("time", "clk", "vsrc", "vhold", "vout")
 LEVELS = 13
 LEVEL_MARGIN_V = 0.15
-RANGE12_TOP_V = 1.65
 WARM_UP = 1
 FALL_PERIOD = WARM_UP + LEVELS
 RISE_PERIOD = FALL_PERIOD + 1
@@ -69,7 +69,7 @@ INPUT_LEAD_S = INPUT_LEAD
 LEVEL_SLACK_V = 1e-3
 TAIL_START = 0.1             # of the step left, settling tail
 TAIL_END = 0.01
-RANGE12_GAIN = 2 / 3
+RANGE12_GAIN = RANGE_GAIN
 RANGE12_GAIN_SLACK = 0.05
 
 BOLTZMANN = 1.380649e-23
@@ -78,8 +78,7 @@ KELVIN = 273.15
 
 def range_top(vdd, range12=False):
     """Top of the input range in volts."""
-    top = vdd - LEVEL_MARGIN_V
-    return min(top, RANGE12_TOP_V) if range12 else top
+    return range12_input_top(vdd) if range12 else vdd - LEVEL_MARGIN_V
 
 
 def levels(vdd, range12=False):

@@ -159,7 +159,12 @@ def range12_top(record):
     """
     clk = record["clk"]
     supply = float(np.median(clk[clk > 0.5 * np.max(clk)]))
-    return min(supply - TOP_MARGIN, TOP_LIMIT)
+    return range12_input_top(supply)
+
+
+def range12_input_top(vdd):
+    """Top of the 1.2 V range's input at supply vdd, in volts."""
+    return min(vdd - TOP_MARGIN, TOP_LIMIT)
 
 
 def range12_function_figures(record):
@@ -207,15 +212,7 @@ def kick_figures(record):
             raise MeasureError(f"the DAC sits {abs(dac - final):.3g} V from the sample at "
                                f"{edge:.4g} s, at least {KICK_SWING} V expected")
         kicks["up" if dac > final else "down"].append(abs(sample - final))
-    for direction, values in kicks.items():
-        if not values:
-            raise MeasureError(f"no hold is kicked {direction}")
-    worst = {direction: max(values) for direction, values in kicks.items()}
-    return {
-        "kick_mv": max(worst.values()) * 1e3,
-        "kick_up_mv": worst["up"] * 1e3,
-        "kick_down_mv": worst["down"] * 1e3,
-    }
+    return worst_each_way(kicks, "kick", "no hold is kicked {direction}")
 
 
 def range_change_figures(record):
@@ -247,14 +244,23 @@ def range_change_figures(record):
         changed = value_at(time, record["vout_change"], later[0] + SAMPLE_DELAY)
         steady = value_at(time, twin, later[0] + SAMPLE_DELAY)
         errors["up" if rising else "down"].append(abs(changed - steady))
+    return worst_each_way(errors, "range_change", "RANGE never changes {direction}")
+
+
+def worst_each_way(errors, name, missing):
+    """Worst error in mV of each direction, up and down, and of both.
+
+    errors maps each direction to its error magnitudes in volts. A direction
+    without one fails with the message missing.
+    """
     for direction, values in errors.items():
         if not values:
-            raise MeasureError(f"RANGE never changes {direction}")
+            raise MeasureError(missing.format(direction=direction))
     worst = {direction: max(values) for direction, values in errors.items()}
     return {
-        "range_change_mv": max(worst.values()) * 1e3,
-        "range_change_up_mv": worst["up"] * 1e3,
-        "range_change_down_mv": worst["down"] * 1e3,
+        f"{name}_mv": max(worst.values()) * 1e3,
+        f"{name}_up_mv": worst["up"] * 1e3,
+        f"{name}_down_mv": worst["down"] * 1e3,
     }
 
 
