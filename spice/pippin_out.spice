@@ -20,9 +20,7 @@ XCCN CN VOUT sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 * Zero resistors, about 190 kOhm, which puts the left-half-plane zero near
 * 0.9 MHz, under the output pole. 30 kOhm left 45 deg at sf_cold once the
 * top mirror went to W/L 2.
-XRCP GP CP VSS sky130_fd_pr__res_high_po W=0.35 L=190
-XRCN GN CN VSS sky130_fd_pr__res_high_po W=0.35 L=190
-
-Ccw_out VOUT VSS 10f
+XRCP GP CP VSS sky130_fd_pr__res_high_po_0p35 L=190
+XRCN GN CN VSS sky130_fd_pr__res_high_po_0p35 L=190
 
 .ends pippin_out

@@ -21,15 +21,13 @@ XMTP BUF RANGE  VOUT VDD sky130_fd_pr__pfet_01v8_lvt W=3.5  L=0.5 ad=1.02 as=1.0
 * Three equal units near 200 kOhm, 0.6 MOhm in all. The total holds the
 * Thevenin time constant at VOUT under 0.42 us with 2 pF at res and cap
 * high, -20 C. W 0.69 halves the body mismatch of the ratio against W 0.35.
-XRD1 BUF  VOUT VSS sky130_fd_pr__res_high_po W=0.69 L=424
-XRD2 VOUT DMID VSS sky130_fd_pr__res_high_po W=0.69 L=424
-XRD3 DMID DBOT VSS sky130_fd_pr__res_high_po W=0.69 L=424
+XRD1 BUF  VOUT VSS sky130_fd_pr__res_high_po_0p69 L=424
+XRD2 VOUT DMID VSS sky130_fd_pr__res_high_po_0p69 L=424
+XRD3 DMID DBOT VSS sky130_fd_pr__res_high_po_0p69 L=424
 
 * Bottom switch at full gate drive, W/L 16, near 0.1 % of the lower leg.
 * Nothing goes in the upper leg, where a device above VOUT would lack gate
 * drive at 1.62 V and bend the gain at the top of the range.
 XMSW DBOT RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-Ccw_vout VOUT VSS 5f
 
 .ends pippin_range
