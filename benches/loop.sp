@@ -10,6 +10,10 @@ Pippin-hold loop bench
 * saturation voltages of the top mirror and PMOS cascode on the GP side, and
 * with the code at 0 and 31 those of one NMOS sink unit on each folding node,
 * because the trim DAC's current lands on PDP and PDN.
+* The drawn summing stage is extracted with its devices renumbered, so each
+* of those devices has a replica in the bench, of its own size, whose
+* terminals are set to the voltages that the operating point gives the
+* drawn device. A second operating point then reads the replica.
 
 *---------------------------------------------------------------- supplies
 VDD  VDD 0 {vdd}
@@ -41,6 +45,22 @@ VAC  ACIN 0 dc 0 ac 1
 *---------------------------------------------------------------- input common mode
 VIN VIN 0 0.9
 
+*---------------------------------------------------------------- stack replicas
+VRKG RKG 0 0
+VRK1D RK1D 0 0
+VRK1S RK1S 0 0
+VRK2D RK2D 0 0
+VRK2S RK2S 0 0
+XRK1 RK1D RKG RK1S 0 sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRK2 RK2D RKG RK2S 0 sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+VRTG RTG 0 0
+VRTD RTD 0 0
+XRTOP RTD RTG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+VRCG RCG 0 0
+VRCD RCD 0 0
+VRCS RCS 0 0
+XRCAS RCD RCG RCS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
 .csparam vmid = {vdd / 2}
 .csparam vtop = {vdd - 0.15}
 .csparam vtop12 = {min(vdd - 0.15, 1.65)}
@@ -60,14 +80,36 @@ foreach level 0.15 $&vmid $&vtop
   * sinks at codes 0 and 31
   alter VT4 dc = 0
   op
-  set code0 = "$&@m.xsum.xmn1a.msky130_fd_pr__nfet_01v8[vds] $&@m.xsum.xmn1a.msky130_fd_pr__nfet_01v8[vdsat] $&@m.xsum.xmn2a.msky130_fd_pr__nfet_01v8[vds] $&@m.xsum.xmn2a.msky130_fd_pr__nfet_01v8[vdsat]"
+  let rk_g = v(sum_n)
+  let rk1_d = v(pdn)
+  let rk1_s = v(xsum.sn1)
+  let rk2_d = v(pdp)
+  let rk2_s = v(xsum.sn2)
+  alter VRKG dc = $&rk_g
+  alter VRK1D dc = $&rk1_d
+  alter VRK1S dc = $&rk1_s
+  alter VRK2D dc = $&rk2_d
+  alter VRK2S dc = $&rk2_s
+  op
+  set code0 = "$&@m.xrk1.msky130_fd_pr__nfet_01v8[vds] $&@m.xrk1.msky130_fd_pr__nfet_01v8[vdsat] $&@m.xrk2.msky130_fd_pr__nfet_01v8[vds] $&@m.xrk2.msky130_fd_pr__nfet_01v8[vdsat]"
   alter VT4 dc = $&vhigh
   alter VT3 dc = $&vhigh
   alter VT2 dc = $&vhigh
   alter VT1 dc = $&vhigh
   alter VT0 dc = $&vhigh
   op
-  set code31 = "$&@m.xsum.xmn1a.msky130_fd_pr__nfet_01v8[vds] $&@m.xsum.xmn1a.msky130_fd_pr__nfet_01v8[vdsat] $&@m.xsum.xmn2a.msky130_fd_pr__nfet_01v8[vds] $&@m.xsum.xmn2a.msky130_fd_pr__nfet_01v8[vdsat]"
+  let rk_g = v(sum_n)
+  let rk1_d = v(pdn)
+  let rk1_s = v(xsum.sn1)
+  let rk2_d = v(pdp)
+  let rk2_s = v(xsum.sn2)
+  alter VRKG dc = $&rk_g
+  alter VRK1D dc = $&rk1_d
+  alter VRK1S dc = $&rk1_s
+  alter VRK2D dc = $&rk2_d
+  alter VRK2S dc = $&rk2_s
+  op
+  set code31 = "$&@m.xrk1.msky130_fd_pr__nfet_01v8[vds] $&@m.xrk1.msky130_fd_pr__nfet_01v8[vdsat] $&@m.xrk2.msky130_fd_pr__nfet_01v8[vds] $&@m.xrk2.msky130_fd_pr__nfet_01v8[vdsat]"
   alter VT3 dc = 0
   alter VT2 dc = 0
   alter VT1 dc = 0
@@ -75,10 +117,20 @@ foreach level 0.15 $&vmid $&vtop
 
   * stack and loop at code 16
   op
-  echo $level $&@m.xsum.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]
-+ $&@m.xsum.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ $&@m.xsum.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vds]
-+ $&@m.xsum.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat] $code0 $code31 >> headroom.txt
+  let rt_g = v(xsum.x)
+  let rt_d = v(ndp)
+  let rc_g = v(cas_p)
+  let rc_d = v(gp)
+  alter VRTG dc = $&rt_g
+  alter VRTD dc = $&rt_d
+  alter VRCG dc = $&rc_g
+  alter VRCD dc = $&rc_d
+  alter VRCS dc = $&rt_d
+  op
+  echo $level $&@m.xrtop.msky130_fd_pr__pfet_01v8_lvt[vds]
++ $&@m.xrtop.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ $&@m.xrcas.msky130_fd_pr__pfet_01v8_lvt[vds]
++ $&@m.xrcas.msky130_fd_pr__pfet_01v8_lvt[vdsat] $code0 $code31 >> headroom.txt
   ac dec 40 10 100meg
   let t = -v(buf) / v(inn)
   let t_re = real(t)
