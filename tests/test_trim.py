@@ -8,9 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from trim.bench import UNIT_DEVICE
 from trim.measure import (MeasureError, file_offset_mv, held_offset_mv, printed_value,
-                          unit_current_na, waveform_offset_mv)
+                          waveform_offset_mv)
 from trim.procedure import CODES, TrimError, code_bits, pick_code, span_mv, worst_mv
 
 CASES = Path(__file__).parent / "cases" / "trim"
@@ -95,11 +94,7 @@ def test_bad_waveforms():
         waveform_offset_mv(time[::-1], clk, vout, vout)
 
 
-# ------------------------------------------------------------------ unit current
-
-def test_unit_current():
-    assert unit_current_na(read_reply("unit_op.txt"), UNIT_DEVICE) == pytest.approx(1.926661, abs=1e-6)
-
+# ------------------------------------------------------------------ printed values
 
 def test_printed_value_ignores_case_and_echo():
     reply = ["ngspice 12 -> print @M.X1.M1[ID]", "@m.x1.m1[id] = -2.5e-09"]
@@ -107,18 +102,16 @@ def test_printed_value_ignores_case_and_echo():
 
 
 @pytest.mark.parametrize("reply", [
-    read_reply("unit_op_missing.txt"),
-    read_reply("unit_op_garbled.txt"),
-    ["@%s[id] = 1.9e-09" % UNIT_DEVICE, "@%s[id] = 2.1e-09" % UNIT_DEVICE],
-    ["@%s[id] = -1.9e-09" % UNIT_DEVICE],
-    ["@%s[id] = 0" % UNIT_DEVICE],
-    ["@%s[id] = nan" % UNIT_DEVICE],
-    ["@%s[id] =" % UNIT_DEVICE],
+    ["@m.x1.m1[id] = 1.9e-09", "@m.x1.m1[id] = 2.1e-09"],
+    ["@m.x1.m1[id] = nan"],
+    ["@m.x1.m1[id] = 1.9e-09x"],
+    ["@m.x1.m1[id] ="],
+    ["@m.x2.m1[id] = 1.9e-09"],
     [],
 ])
-def test_unit_current_rejects(reply):
+def test_printed_value_rejects(reply):
     with pytest.raises(MeasureError):
-        unit_current_na(reply, UNIT_DEVICE)
+        printed_value(reply, "@m.x1.m1[id]")
 
 
 # ------------------------------------------------------------------ procedure

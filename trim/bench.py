@@ -11,10 +11,8 @@ from measure.table import read_table
 from sim.fixture import PERIOD, TRACK, BenchError, defines, environment, macro_deck
 from sim.session import (FAILURE, Session, SimulationError, analysis_temperatures,
                          confirm_temperature)
-from trim.measure import file_offset_mv, unit_current_na
+from trim.measure import file_offset_mv
 from trim.procedure import CODES, code_bits, pick_code, span_mv, worst_mv
-
-UNIT_DEVICE = "m.xdut.xbuf.xtrim.xmu4_0.msky130_fd_pr__nfet_01v8"
 
 # ------------------------------------------------------------------ conditions
 TRIM_VDD    = 1.8
@@ -96,23 +94,6 @@ echo "share_gmn = $&gmn"
 
 # ------------------------------------------------------------------ runs
 
-def unit_current(session):
-    """Current in nA of one MSB unit sink at the trim conditions."""
-    reply = session.run([
-        f"alterparam vdd={TRIM_VDD}",
-        f"alterparam vin_dc={TRIM_VIN}",
-        "reset",
-        f"option temp={TRIM_TEMP}",
-        "op",
-        f"print @{UNIT_DEVICE}[id]",
-        "destroy all",
-    ])
-    confirm_temperature(reply, TRIM_TEMP, "unit current")
-    current = unit_current_na(reply, UNIT_DEVICE)
-    session.log.write(f"## unit current {current:.4f} nA\n")
-    return current
-
-
 def convert(session, folder, code, vdd=TRIM_VDD, temp=TRIM_TEMP, vin=TRIM_VIN):
     """Held offset in mV of one conversion."""
     start = time.monotonic()
@@ -147,7 +128,6 @@ def trim_sample(paths):
     deck.write_text(conversion_deck(paths))
 
     with open(folder / "trim.log", "w") as log, Session(deck, folder, log) as session:
-        unit_na = unit_current(session)
         sweep = {code: [convert(session, folder, code)] for code in range(CODES)}
         result = pick_code(sweep, count=1)
 
@@ -155,7 +135,7 @@ def trim_sample(paths):
                   for vdd in CHECK_VDDS for temp in CHECK_TEMPS]
         edges = [convert(session, folder, result.code, vin=vin)
                  for vin in (EDGE_MARGIN, round(TRIM_VDD - EDGE_MARGIN, 6))]
-    return result, checks, [edges[0], result.trimmed_mv, edges[1]], unit_na
+    return result, checks, [edges[0], result.trimmed_mv, edges[1]]
 
 
 def p_share(paths):
@@ -184,7 +164,7 @@ def main():
     start = time.monotonic()
     try:
         paths = environment()
-        result, checks, edges, unit_na = trim_sample(paths)
+        result, checks, edges = trim_sample(paths)
         share = p_share(paths)
     except (BenchError, SimulationError, ValueError, OSError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
@@ -201,7 +181,6 @@ def main():
         "trim_range_mv":       result.range_mv,
         "trim_max_step":       result.largest_step,
         "trim_min_step":       result.smallest_step,
-        "trim_unit_na":        unit_na,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

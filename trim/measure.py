@@ -44,14 +44,6 @@ def printed_value(reply, name):
     return _finite(values[0], name)
 
 
-def unit_current_na(reply, device):
-    """Drain current in nA of one unit sink, from `print @device[id]` after an op."""
-    current = printed_value(reply, f"@{device}[id]")
-    if current <= 0:
-        raise MeasureError(f"{device} carries {current:.4g} A, not a sink current")
-    return 1e9 * current
-
-
 # ------------------------------------------------------------------ waveforms
 
 def _trace(values, name):

@@ -106,7 +106,7 @@ The range covers three sigma of the untrimmed offset (2.1 mV). Each unit is one 
 
 ## 5. Simulation bench
 
-The sign-off command bench `python3 -m trim.bench` runs the procedure on the transistor netlist, once for each corner and mismatch sample, in one ngspice session. It first takes the unit current from an operating point, then sweeps the 32 codes at 0.9 V, 1.8 V and 27 C with one conversion a code, picks the code, and then holds the offset with that code at each combination of 1.62 V and 1.98 V with -20 C and 85 C, and at VIN 0.15 V and VDD - 0.15 V at 1.8 V and 27 C. These conditions are fixed, and the corner sets only the process and the mismatch sample. A second, short session gives the P pair's share of the input-stage gm. Each conversion is preceded by one full clock period from the operating point, because the first hold after the operating point differs from the settled one by about 3 mV.
+The sign-off command bench `python3 -m trim.bench` runs the procedure on the transistor netlist, once for each corner and mismatch sample, in one ngspice session. It sweeps the 32 codes at 0.9 V, 1.8 V and 27 C with one conversion a code, picks the code, and then holds the offset with that code at each combination of 1.62 V and 1.98 V with -20 C and 85 C, and at VIN 0.15 V and VDD - 0.15 V at 1.8 V and 27 C. These conditions are fixed, and the corner sets only the process and the mismatch sample. A second, short session gives the P pair's share of the input-stage gm. Each conversion is preceded by one full clock period from the operating point, because the first hold after the operating point differs from the settled one by about 3 mV.
 
 The bench prints the figures below.
 
@@ -122,8 +122,7 @@ The bench prints the figures below.
 | trim_range_mv | mV | 15.5 times the magnitude of the mean step |
 | trim_max_step | | largest step of the sweep, in mean steps |
 | trim_min_step | | smallest step of the sweep, in mean steps (negative when the sweep is not monotonic) |
-| trim_unit_na | nA | drain current of one MSB unit device, from an operating point at 1.8 V and 27 C |
 
-The unit current is read by `trim.measure.unit_current_na(reply, device)` from the printed `@device[id]` of the kit transistor inside the unit, and an absent, repeated, garbled or non-positive value is an error.
+The unit current is not printed here, because the drawn trim DAC is extracted with its devices renumbered. The trim DAC's own configuration, signoff/pippin_trim.toml, prints its step at every corner.
 
 The configuration must list every leaf of the macro in the bench's cell key, because only those reach the bench's netlist. The levels pippin_buf and pippin_sh are read from spice/. The deck's fixture (supplies, clock, source resistor and load) is shared with the model benches. The bench runs ngspice with reltol 1e-4, because the default of 1e-3 moves the held value by about 0.5 mV. The transient's largest step is 50 ns, which halves the run time against the 10 ns that ngspice takes from the print step and moves a held value by at most 14 uV. With the extracted input stage a sample takes about 50 s on an idle core at tt.
