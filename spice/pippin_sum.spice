@@ -7,17 +7,31 @@
 .subckt pippin_sum VDD VSS PDP PDN NDP NDN GP GN SUM_N CAS_P CAS_N AB_P AB_N
 
 *---------------------------------------------------------------- bias
+* Every resistor is 57.1 kOhm of res_high_po_1p41, written as two equal
+* segments of L 123.07 in series so that the layout can fold it. Each
+* segment carries its own end resistance, so the pair is shorter than the
+* single unit of L 247.25 that it replaces. The chains copy the sink
+* resistor, so they use the same segments.
+
 * bottom sink gate, 8:1 from SUM_N, same size as the sink units, its source
 * resistor eight of the sink's in series
 XMNBD SUM_N SUM_N SD0 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRBD1 SD0 SD1 VSS sky130_fd_pr__res_high_po W=1 L=175
-XRBD2 SD1 SD2 VSS sky130_fd_pr__res_high_po W=1 L=175
-XRBD3 SD2 SD3 VSS sky130_fd_pr__res_high_po W=1 L=175
-XRBD4 SD3 SD4 VSS sky130_fd_pr__res_high_po W=1 L=175
-XRBD5 SD4 SD5 VSS sky130_fd_pr__res_high_po W=1 L=175
-XRBD6 SD5 SD6 VSS sky130_fd_pr__res_high_po W=1 L=175
-XRBD7 SD6 SD7 VSS sky130_fd_pr__res_high_po W=1 L=175
-XRBD8 SD7 VSS VSS sky130_fd_pr__res_high_po W=1 L=175
+XRBD1a SD0 RBD1M VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRBD1b RBD1M SD1 VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRBD2a SD1 RBD2M VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRBD2b RBD2M SD2 VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRBD3a SD2 RBD3M VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRBD3b RBD3M SD3 VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRBD4a SD3 RBD4M VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRBD4b RBD4M SD4 VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRBD5a SD4 RBD5M VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRBD5b RBD5M SD5 VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRBD6a SD5 RBD6M VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRBD6b RBD6M SD6 VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRBD7a SD6 RBD7M VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRBD7b RBD7M SD7 VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRBD8a SD7 RBD8M VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRBD8b RBD8M VSS VSS sky130_fd_pr__res_high_po_1p41 L=123.07
 
 * NMOS cascode gate. The starved diode is of the cascode's own type, and its
 * source sits on eight sink resistors in series, which at an eighth of the
@@ -26,14 +40,22 @@ XRBD8 SD7 VSS VSS sky130_fd_pr__res_high_po W=1 L=175
 * At W 0.42 the narrow-width shift lifted PDP at fs_hot, where the P pair has
 * the least room.
 XMNCD CAS_N CAS_N CD0 VSS sky130_fd_pr__nfet_01v8_lvt W=0.8 L=18.5 ad=0.23 as=0.23 pd=2.18 ps=2.18
-XRCD1 CD0 CD1 VSS sky130_fd_pr__res_high_po W=1 L=175
-XRCD2 CD1 CD2 VSS sky130_fd_pr__res_high_po W=1 L=175
-XRCD3 CD2 CD3 VSS sky130_fd_pr__res_high_po W=1 L=175
-XRCD4 CD3 CD4 VSS sky130_fd_pr__res_high_po W=1 L=175
-XRCD5 CD4 CD5 VSS sky130_fd_pr__res_high_po W=1 L=175
-XRCD6 CD5 CD6 VSS sky130_fd_pr__res_high_po W=1 L=175
-XRCD7 CD6 CD7 VSS sky130_fd_pr__res_high_po W=1 L=175
-XRCD8 CD7 VSS VSS sky130_fd_pr__res_high_po W=1 L=175
+XRCD1a CD0 RCD1M VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRCD1b RCD1M CD1 VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRCD2a CD1 RCD2M VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRCD2b RCD2M CD2 VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRCD3a CD2 RCD3M VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRCD3b RCD3M CD3 VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRCD4a CD3 RCD4M VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRCD4b RCD4M CD4 VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRCD5a CD4 RCD5M VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRCD5b RCD5M CD5 VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRCD6a CD5 RCD6M VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRCD6b RCD6M CD6 VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRCD7a CD6 RCD7M VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRCD7b RCD7M CD7 VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRCD8a CD7 RCD8M VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRCD8b RCD8M VSS VSS sky130_fd_pr__res_high_po_1p41 L=123.07
 
 * PMOS cascode gate. The starved diode sets NDP, NDN so that the top mirror
 * sits about 0.1 V above its Vdsat at VDD-0.15 V, 85 C, and the cascode
@@ -63,7 +85,7 @@ XMNC1 Y   CAS_N PDN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=1
 * through the narrow-width shift of the W 1 diode. The units run in weak
 * inversion, where gm is set by the current, so only area lowers their
 * offset share. L 20 at W/L 1/4 gave 0.7 mV.
-* The source resistor, about 59 kOhm (gm R near 2), cuts the sinks' output
+* The source resistor, about 57 kOhm (gm R near 2), cuts the sinks' output
 * noise, which was the largest share of the buffer's. Its 0.12 V drop is
 * what the cascode bias replicates.
 XMN1a PDN SUM_N SN1 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -74,7 +96,8 @@ XMN1e PDN SUM_N SN1 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.5
 XMN1f PDN SUM_N SN1 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMN1g PDN SUM_N SN1 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMN1h PDN SUM_N SN1 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRN1  SN1 VSS VSS sky130_fd_pr__res_high_po W=1 L=175
+XRN1a SN1 RN1M VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRN1b RN1M VSS VSS sky130_fd_pr__res_high_po_1p41 L=123.07
 
 *---------------------------------------------------------------- right branch
 XMP2  NDP X     VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -92,12 +115,7 @@ XMN2e PDP SUM_N SN2 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.5
 XMN2f PDP SUM_N SN2 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMN2g PDP SUM_N SN2 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMN2h PDP SUM_N SN2 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRN2  SN2 VSS VSS sky130_fd_pr__res_high_po W=1 L=175
-
-*---------------------------------------------------------------- wire loads
-Ccw_x  X   VSS 5f
-Ccw_y  Y   VSS 5f
-Ccw_gp GP  VSS 5f
-Ccw_gn GN  VSS 5f
+XRN2a SN2 RN2M VSS sky130_fd_pr__res_high_po_1p41 L=123.07
+XRN2b RN2M VSS VSS sky130_fd_pr__res_high_po_1p41 L=123.07
 
 .ends pippin_sum
