@@ -9,9 +9,12 @@
 .subckt pippin_trim VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRA TRB TRIM_N
 
 *---------------------------------------------------------------- reference diode
-* TRIM_N brings a quarter of a bias unit, so 34 copies of the unit device
-* set about 1.9 nA a unit. The step then follows the tail current and the
-* Zener-held gm, not the NMOS corner.
+* TRIM_N brings a quarter of a bias unit, so 32 copies of the unit device
+* set about 1.95 nA a unit. The step then follows the tail current and the
+* Zener-held gm, not the NMOS corner. The units sit at the folding nodes'
+* 0.29 V, below the diodes' gate voltage, and lose up to 2 % to their output
+* conductance, so 34 copies left the step under the 1.84 nA that the trim
+* range needs.
 XMD0 TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD1 TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD2 TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -44,8 +47,6 @@ XMD28 TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4
 XMD29 TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD30 TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD31 TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD32 TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD33 TRIM_N TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *---------------------------------------------------------------- bit 0
 * local inverter, minimum size, static
@@ -122,7 +123,5 @@ XMU4_12 D4 TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.5
 XMU4_13 D4 TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMU4_14 D4 TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMU4_15 D4 TRIM_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-Ccw_bias TRIM_N VSS 5f
 
 .ends pippin_trim

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 BITS = 5
-REFERENCE_DEVICES = 34
+REFERENCE_DEVICES = 32
 
 # One device for the reference diode and every unit, so that the ratio is a
 # count of devices and no width or length effect enters it.
@@ -42,8 +42,11 @@ def netlist():
         "*" + "-" * 64 + " reference diode",
         "* TRIM_N brings a quarter of a bias unit, so %d copies of the unit device"
         % REFERENCE_DEVICES,
-        "* set about 1.9 nA a unit. The step then follows the tail current and the",
-        "* Zener-held gm, not the NMOS corner.",
+        "* set about 1.95 nA a unit. The step then follows the tail current and the",
+        "* Zener-held gm, not the NMOS corner. The units sit at the folding nodes'",
+        "* 0.29 V, below the diodes' gate voltage, and lose up to 2 % to their output",
+        "* conductance, so 34 copies left the step under the 1.84 nA that the trim",
+        "* range needs.",
     ]
     for device in range(REFERENCE_DEVICES):
         lines.append(nfet("XMD%d" % device, "TRIM_N", "TRIM_N", UNIT_W, UNIT_L))
@@ -65,7 +68,7 @@ def netlist():
         ]
         for unit in range(2 ** bit):
             lines.append(nfet("XMU%d_%d" % (bit, unit), "D%d" % bit, "TRIM_N", UNIT_W, UNIT_L))
-    lines += ["", "Ccw_bias TRIM_N VSS 5f", "", ".ends pippin_trim"]
+    lines += ["", ".ends pippin_trim"]
     return "\n".join(lines) + "\n"
 
 
