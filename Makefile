@@ -22,17 +22,21 @@ build/gen/pippin_trim.spice: tools/trim_netlist.py
 # ---------------------------------------------------------------- layout
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS  := pippin_inp pippin_bias pippin_sum pippin_trim pippin_out pippin_range
 
-layout: build/gds/pippin_inp.gds
+layout: $(BLOCKS:%=build/gds/%.gds)
 
 # Magic exits 0 after a script error, so a missing GDS is the only sign of one.
-build/gds/pippin_inp.gds: layout/pippin_inp.tcl
+build/gds/%.gds: layout/%.tcl layout/pippin_draw.tcl
 	rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pippin_inp.tcl </dev/null
-	test -s $@
+	mkdir -p build/log
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/log/$*.magic.log 2>&1
+	test -s $@ || { tail -20 build/log/$*.magic.log; exit 1; }
 
-layout-png: build/gds/pippin_inp.gds tools/layout_png.py
-	$(PYTHON) tools/layout_png.py build/gds/pippin_inp.gds doc/img/pippin_inp.png
+layout-png: $(BLOCKS:%=doc/img/%.png)
+
+doc/img/%.png: build/gds/%.gds tools/layout_png.py
+	$(PYTHON) tools/layout_png.py $< $@
 
 # ---------------------------------------------------------------- datasheet plots
 PLOT_RUN ?= build/signoff/pippin

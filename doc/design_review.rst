@@ -162,8 +162,9 @@ below were worked by hand on the cases given. No limit was changed.
      - serious
      - Unit and reference built from devices of one width, as a fixed
        fraction of the input tail current.
-     - Trim bench at every corner prints trim_step_mv, trim_range_mv and
-       trim_unit_na. Project row trim_range.
+     - Trim bench at every corner prints trim_step_mv and trim_range_mv,
+       and the trim DAC's own configuration its step. Project row
+       trim_range.
    * - R12
      - A unit referred to res_high_po moves 1.29 to 1 between the resistor
        corners, which the 6.4 mV range and 0.5 mV step cannot both hold.
