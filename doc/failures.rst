@@ -451,3 +451,92 @@ unit's prefix. The function bench's function_err_mv of 0.295 mV at ss_cold
 against 10 mV was reported as not measured, so function_typical and
 function_corners could not be judged there. The bench now lists its figures
 in as_printed, as the settle, droop and range benches do.
+
+8. Drawn buffer
+===============
+
+8.1 Via landings of short devices
+---------------------------------
+
+The first range select failed Magic's met1.2 (8 marks) and KLayout's m1.2
+(2 marks) at its inverters, whose contacts lie 0.44 um apart at L 0.15. The
+wire of one contact passed the via landing of the other 0.08 um away. On
+devices whose contacts lie closer than 1 um, each via landing now steps
+0.25 um outward from its contact, and every block is DRC clean.
+
+8.2 Bias lines off their ratio
+------------------------------
+
+The bias mirror's block row held every line within 5 % of its design ratio,
+and the units of the schematic (nfet_01v8 W 2 L 8, pfet_01v8_lvt W 8 L 8)
+missed it at every corner, worst 7.28 %. They ran in weak inversion, where
+DIBL made each line follow its client's voltage (TRIM_N 7 % high, INP_N
+6.2 % high at fs_hot). The units are now nfet_01v8 W 2 L 20 and
+pfet_01v8_lvt W 4 L 10, and the worst line is 4.14 % off (fs_hot). The
+PMOS gate area is smaller than before, so the lines still settle to 1 %
+within about 4.2 us of the reference at ss_cold. TRIM_N fell 8.5 % at tt
+with the repair, and the trim DAC's reference was changed to match (8.3).
+
+8.3 Trim step under the range's need
+------------------------------------
+
+The trim DAC's block row holds its step between 1.837 nA (the 6.4 mV trim
+range at 8.9 uS) and 2.225 nA (the 0.5 mV step). With 34 reference diodes
+the step was 1.800 nA (ss_cold) to 1.835 nA (ff_hot), so the design value of
+1.838 nA sat on the edge, and the units at the folding nodes' 0.29 V lost
+1.1 % (tt) to 2.1 % (ss_cold) to output conductance against the diodes at
+0.395 V. The reference is now 32 diodes, and the step is 1.912 to
+1.949 nA.
+
+8.4 Folding-node headroom judged at the hot saturation voltage
+--------------------------------------------------------------
+
+The summing stage's block row first held the sinks' drain-source voltage
+above 4 kT/q at 85 C plus 0.05 V, 0.173 V, at every corner. It missed at
+ss_cold (0.165 V) and sf_cold (0.160 V), because the saturation voltage of
+85 C was applied at -20 C, where the sink's own is 0.082 V. The row now
+takes the saturation voltage from a replica of the sink unit at each corner
+and holds 0.05 V above it, which is the macro's sink_headroom row. Its worst
+is 0.078 V at sf_cold.
+
+8.5 Quiescent bench without the translinear loop
+------------------------------------------------
+
+The output stage's first bench biased GN from one device the size of the
+replica XMAN1 and held VOUT at mid-supply with a source. Its quiescent
+current was 1.24 uA at ss_cold and sf_cold against the 1.6 uA floor, while
+the output pair of the macro carries 3.16 uA at ss_cold (schematic, current
+bench). The single device followed the narrow-width shift of its W 0.42
+alone. The bench now builds the translinear loop of pippin_sum from kit
+devices of its replicas' and floating pair's sizes, with a servo on the
+branch in place of the buffer's loop, and reads 2.58 uA (sf_cold) to
+4.97 uA (fs_hot).
+
+8.6 Latch-up spacing in the summing stage
+-----------------------------------------
+
+With the bias replicas in the PMOS control row, that row's channels had 14
+tracks and its ring was 30 um tall, so the middle of its wide devices sat
+15.02 um from the n-tap (LU.3, three marks). The replicas moved into the
+mirror row.
+
+8.7 Probes of renumbered devices
+--------------------------------
+
+The loop bench read the saturation voltages of the top mirror, the PMOS
+cascode and one sink unit from @m...[vdsat] of named devices, and the trim
+bench the unit current of a named MSB unit. Extraction renumbers the devices
+of a drawn block, so both probes fail on the drawn buffer. The loop bench now
+sets replicas of those devices in the bench to the drawn devices' terminal
+voltages, and reads the same figures as before on the schematic (at ff_hot
+0.0945, 0.1382 and 0.0650 V). The macro's trim bench no longer prints the
+unit current, and the trim DAC's own configuration prints its step.
+
+8.8 Summing stage outline of 171,000 um2
+----------------------------------------
+
+The summing stage first had its 16 sink units and bias diode in one row
+412 um long, beside resistors of 247 um, so its outline was an L of
+171,000 um2, mostly empty. The sinks are now crossed over six rows and every
+resistor is drawn as two equal series segments, and the outline is
+56,295 um2.

@@ -17,7 +17,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", type=Path)
     parser.add_argument("png", type=Path)
-    parser.add_argument("--width", type=int, default=1200)
+    parser.add_argument("--width", type=int, default=1200, help="largest width in pixels")
+    parser.add_argument("--height", type=int, default=900, help="largest height in pixels")
     args = parser.parse_args(argv)
 
     # layer colours
@@ -33,11 +34,13 @@ def main(argv=None):
     view.max_hier()
     view.zoom_fit()
 
-    # height follows the aspect of the drawn cell
+    # the drawn cell's aspect, inside the largest width and height
     box = view.active_cellview().cell.dbbox()
-    height = max(1, round(args.width * box.height() / box.width()))
+    scale = min(args.width / box.width(), args.height / box.height())
+    width = max(1, round(box.width() * scale))
+    height = max(1, round(box.height() * scale))
     args.png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(args.png), args.width, height)
+    view.save_image(str(args.png), width, height)
     print(f"layout_png: {args.png} ({args.png.stat().st_size // 1024} kB)")
 
 

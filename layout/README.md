@@ -1,72 +1,72 @@
-# Pippin-hold input stage layout
+# Pippin-hold buffer layout
 
-The input stage of the hold buffer (pippin_inp) is drawn in Magic by one Tcl script, layout/pippin_inp.tcl, from the SKY130 device generators of the kit's Magic setup. Every transistor of the schematic is drawn in a cell that holds that one device, and the top cell places, wires and labels the copies. The drawn stage has the devices, sizes and nets of spice/pippin_inp.spice, and its estimated wire loads have been removed from that netlist.
+Every leaf of the hold buffer is drawn in Magic by one short Tcl script, layout/pippin_BLOCK.tcl, from the SKY130 device generators of the kit's Magic setup. The scripts share one file of drawing procedures, layout/pippin_draw.tcl. Each device of a schematic is drawn in a cell that holds that one device, and the block's top cell places, wires and labels the copies. A drawn block has the devices, sizes and nets of its netlist in spice/, and its estimated wire loads have been removed from that netlist. The sampler is not drawn.
 
 ![Drawn input stage](../doc/img/pippin_inp.png)
 
-## 1. Floorplan and matching
+## 1. Floorplan
 
-The stage is built as five rows of transistors, each in its own guard ring. The gate wires of a row run in a metal 2 channel above it and the source and drain wires in a channel below it. Every channel reaches a bus of metal 3 risers on the left, one riser for each net. The Zener capacitor XCZG (cap_mim_m3_1, W 7 L 7) sits left of the bus, with its top plate on ZG and its bottom plate on SN.
+A block is built as rows of transistors or resistors, each row in its own guard ring. A row of P devices sits in an n-well whose ring is tied to the row's rail, and any other row sits in a substrate ring at its rail. The gate wires of a row, and the upper terminals of its resistors, run in a metal 2 channel above it. The source and drain wires, and the lower terminals of its resistors, run in a channel below it. Every channel reaches a bus of metal 3 risers on the left, one riser for each net, so no general router is needed. MIM capacitors stand in a column left of the bus, with both plates strapped to their risers in metal 4. Every row ends in dummies whose terminals all sit on the rail of their well, and LVS drops them as shorted.
 
-The rows are listed below from the bottom up, with their devices from left to right. D marks a dummy.
+Transistors are drawn with one finger per cell, and a device of the schematic can be drawn as several parallel fingers, which LVS merges back. On devices whose contacts lie closer than 1 um apart, each via landing steps 0.25 um outward from its contact, so that it clears the other contact's wire.
 
-| Row | Well and ring | Devices | Finger |
-|---|---|---|---|
-| N tail | substrate, ring at VSS | D, XMTN1 to XMTN5, XMBN, XMTN6 to XMTN9, D | nfet_01v8 W 4 L 2 |
-| N pair, lower | substrate, ring at VSS | D, XMSN, XMZN, XMN1, XMN2, D | nfet_01v8_lvt W 1.6 L 20 (XMSN W 1.335) |
-| N pair, upper | substrate, ring at VSS | D, XMN2, XMN1, XMZN, XMSN, D | as the lower row |
-| P pair | n-well at SP, ring at SP | D, XMZP, XMP1, XMP2, XMP2, XMP1, XMZP, D, XMSH | pfet_01v8_lvt W 8.5 L 17 (XMSH W 4 L 1) |
-| P tail | n-well at VDD, ring at VDD | D, XMTP1 to XMTP4, XMBP, XMRP, XMTP5 to XMTP8, D, XMCL | pfet_01v8_lvt W 8 L 2 |
+The kit's generator draws res_high_po only at its fixed widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), and Magic extracts each width as its own model. The netlists therefore name the binned model (for example sky130_fd_pr__res_high_po_0p69) with its length only. The MIM generator draws at most 30 um a side, so a larger capacitor is written in its netlist as equal units of the same total area.
 
-Each input device is split into two fingers of half its width at the same L, and LVS merges them back. The P fingers are placed ABBA with the fingers of the diode PMOS XMZP outside them. The N fingers are narrow, so they are crossed over two rows instead of one long row. The pair devices, the diode NMOS XMZN and the sense device XMSN then each have their centroid at the middle of the two rows. Each Zener diode sits beside the pair device that it copies. The P pair, XMZP and the shunt XMSH share one n-well tied to SP, as in the schematic, and the P tail units sit in their own n-well at VDD. The Zener gate clamp XMCL is a tail-sized device at the end of the tail row, outside its dummy.
+## 2. Rows and matching
 
-Every dummy has its gate, source, drain and body on the rail of its well (VSS, SP or VDD), so LVS drops it as shorted.
+The rows of each block are listed below from the bottom up, with their matching. D marks a dummy.
 
-## 2. Ports
+| Block | Rows | Matching |
+|---|---|---|
+| pippin_inp | N tail; N pair lower and upper; P pair; P tail | input pairs split into halves, P halves ABBA with the Zener PMOS halves outside them, N halves crossed over two rows; each Zener diode beside the pair device that it copies |
+| pippin_bias | NMOS units; PMOS units; 14 filter MIM units in the column | four reference diodes in the middle of the NMOS row with two sinks either side; the PMOS diode in the middle of the PMOS row with the trim stack split two and two around it and the sources outside |
+| pippin_sum | resistor segments; six sink rows; NMOS control; PMOS control; top mirror | every resistor drawn as two equal res_high_po_1p41 segments, XRN1 and XRN2 side by side ABBA in the middle with the bias chains symmetric around them; the 16 sink units crossed over six rows of three, point-symmetric about the array's middle, so both sinks share one centroid; the top mirror as two W 12 fingers a device, ABBA; cascodes and class-AB devices in pairs |
+| pippin_trim | five array rows of 13; steering pairs; N inverters; P inverters | 32 reference diodes and 31 bit units in an array whose slots are taken in pairs mirrored through the centre, bit 4 nearest, then bits 3, 2 and 1, then the reference; bit 0 in the centre slot; the two corner slots left over hold dummies |
+| pippin_out | output NMOS; zero resistors; output PMOS; two Miller MIMs in the column | D, XRCP, XRCN, D side by side; the two Miller capacitors stacked alike |
+| pippin_range | divider units; NMOS switch, gate and inverter; PMOS gate and inverter | D, XRD1, XRD2, XRD3, D side by side |
 
-The ports are labelled as Magic ports on their metal 3 risers in the top cell, in the order of the subcircuit line. The inner nets SP, SN, ZM and ZG carry plain labels on their risers.
+The summing stage's sinks are crossed over six rows rather than interleaved in one. In one row of 16 units and the bias diode the row ran to 412 um, and the block's outline to 171,000 um². The crossed rows keep a common centroid for both sinks at a third of that area.
 
-| Port | Description |
-|---|---|
-| VDD, VSS | supply and ground, the P-tail well and the substrate rings |
-| INP, INN | gates of both input pairs |
-| PDP, PDN | P-pair drains, to the NMOS folding nodes of the summing stage |
-| NDP, NDN | N-pair drains, to the PMOS folding nodes of the summing stage |
-| INP_P | gate line of the P tail, from the bias mirror |
-| INP_N | gate line of the N tail, from the bias mirror |
+The trim DAC's reference is 32 diodes rather than 34. The units sit at the folding nodes' 0.29 V, below the diodes' gate voltage, and lost up to 2 % of their current to output conductance, which left the step under the 1.84 nA that the trim range needs (doc/failures.rst, section 8).
 
-## 3. Build and checks
+## 3. Ports
 
-The commands below build and check the stage. The GDS and every extraction stay under build/ and are never committed.
+The ports are labelled as Magic ports on their metal 3 risers in the top cell, in the order of the subcircuit line. Every inner net carries a plain label on its riser, so it keeps its name in the extracted netlist, and benches can probe it (for example v(xsum.sn1)). Devices are renumbered by the extraction, so no bench probes a device inside a drawn block. Where a bench needs a device's saturation voltage, it places a replica of that device in the bench, with its terminals set to the voltages that the operating point gives the drawn device.
+
+## 4. Build and checks
+
+The commands below build and check the blocks. The GDS and every extraction stay under build/ and are never committed.
 
 | Command | What it does |
 |---|---|
-| `make layout` | runs the script in Magic and writes build/gds/pippin_inp.gds (also part of `make build`) |
-| `make layout-png` | renders the GDS to doc/img/pippin_inp.png with tools/layout_png.py |
-| `signoff extract signoff/pippin_inp.toml pippin_inp` | LVS match and the extracted netlist, in seconds |
-| `signoff run signoff/pippin_inp.toml` | DRC, LVS, extraction and the gm row at five corners, with the planted fault |
+| `make layout` | runs each block's script in Magic and writes build/gds/BLOCK.gds (also part of `make build`) |
+| `make layout-png` | renders each GDS to doc/img/BLOCK.png with tools/layout_png.py |
+| `signoff extract signoff/BLOCK.toml BLOCK` | LVS match and the extracted netlist, in seconds |
+| `signoff run signoff/BLOCK.toml` | DRC, LVS, extraction and the block's own row at five corners |
 
-The configuration signoff/pippin_inp.toml is of kind analog and has its own corners (tt, ss_cold, sf_cold, ff_hot and fs_hot), the gm bench, and one row: the gm of the extracted stage must stay within 15 % of its mean from 0.15 V to VDD-0.15 V at every corner. DRC runs Magic's full rules and the kit's KLayout deck. LVS compares sizes within 1 % after merging parallel fingers and dropping the shorted dummies. Extraction is capacitance only.
+Each block has a configuration of kind analog, with its own corners (tt, ss_cold, ff_hot, sf_cold and fs_hot) and one row on a bench that holds that block alone, fed by bench sources. DRC runs Magic's full rules and the kit's KLayout deck. LVS compares sizes within 1 % after merging parallel fingers and series resistors and dropping the shorted dummies. Extraction is capacitance only. The input stage's configuration also carries the planted fault tests/faults/layout_pair_gate_swapped.patch, which moves the gate of one XMP1 finger to the INN track, and LVS must fail on it.
 
-The planted fault tests/faults/layout_pair_gate_swapped.patch moves the gate of one XMP1 finger to the INN track, and LVS must fail on it.
-
-## 4. Results
-
-The figures below come from `signoff run signoff/pippin_inp.toml` on the extracted layout. DRC (Magic and KLayout) reports no violation, LVS matches every device and port, and the planted fault is caught by LVS.
-
-| Figure | Value |
-|---|---|
-| Cell area (bounding box) | 15,463 um² |
-| Extracted wiring capacitance | 985 fF |
-
-The gm of the extracted stage is given below at each corner. The bias mirror in the gm bench (pippin_bias) is simulated from its schematic, because it has no layout yet. signoff therefore marks the row as met on the schematic and fails it. The row stands in signoff/pending until the bias mirror is drawn, so the run ends in SIGNOFF OPEN.
-
-| Corner | gm deviation (%) | Mean gm (uS) | P edge (V) | N edge (V) |
+| Block | Configuration | Block row | Limit | Bench |
 |---|---|---|---|---|
-| tt | 8.31 | 8.87 | 1.250 | 0.511 |
-| ss_cold | 9.20 | 9.80 | 0.916 | 0.556 |
-| sf_cold | 9.05 | 9.99 | 0.862 | 0.506 |
-| ff_hot | 7.28 | 7.99 | 1.601 | 0.465 |
-| fs_hot | 6.39 | 7.85 | 1.659 | 0.515 |
+| pippin_inp | signoff/pippin_inp.toml | gm deviation from its mean, 0.15 V to VDD-0.15 V (with the drawn bias mirror) | at most 15 % | benches/gm.sp |
+| pippin_bias | signoff/pippin_bias.toml | largest line current deviation from its design ratio, lines at their clients' voltages | at most 5 % | benches/bias_lines.sp |
+| pippin_sum | signoff/pippin_sum.toml | smaller sink drain-source voltage above saturation at the two folding nodes | at least 0.05 V | benches/sum_headroom.sp |
+| pippin_trim | signoff/pippin_trim.toml | mean DAC step, codes 0 to 31, from a 62.5 nA line | 1.837 to 2.225 nA | benches/trim_step.sp |
+| pippin_out | signoff/pippin_out.toml | quiescent current, gates from the class-AB translinear loop, VOUT at VDD/2 | 1.6 to 6.4 uA | benches/out_quiescent.sp |
+| pippin_range | signoff/pippin_range.toml | divider gain against 2/3, from the ends of the input range | within 0.1 % | benches/range_ratio.sp |
 
-The gm bench is a DC sweep, so wiring capacitance does not enter these figures. The N-pair devices are drawn as two fingers of half their width, whose narrow-width threshold shift lowers their gm, so the deviation is higher than an unsplit schematic gives.
+## 5. Results
+
+The figures below come from `signoff run` on each block's configuration, on the extracted layout. Every configuration ends in SIGNOFF PASS. The area is the bounding box of the top cell.
+
+| Block | Area (um²) | Wiring capacitance (fF) | Block row, worst | Corner |
+|---|---|---|---|---|
+| pippin_inp | 15,463 | 985 | 9.24 % | ss_cold |
+| pippin_bias | 87,521 | 1,228 | 4.14 % | fs_hot |
+| pippin_sum | 56,295 | 1,485 | 0.078 V | sf_cold |
+| pippin_trim | 19,962 | 743 | 1.912 nA | ss_cold |
+| pippin_out | 12,653 | 219 | 2.58 uA | sf_cold |
+| pippin_range | 9,640 | 179 | 0.051 % | fs_hot |
+| buffer and bias, sum of the blocks | 201,534 | | | |
+
+The bias mirror's area is mostly its column of 14 filter MIM units (about 336 um tall beside rows 220 um wide), and the summing stage's about a third its riser bus of 53 nets. The input stage's gm in its own configuration is simulated with the drawn bias mirror, and each block row's figures at every corner are in doc/datasheet.rst, section 11.
