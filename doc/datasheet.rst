@@ -106,15 +106,15 @@ bench and the model use it.
    * - Load
      - 2 pF on VOUT (cap_mim_m3_1)
    * - Aperture delay, falling CLK edge to the switch opening
-     - 52 to 106 ns (model parameter, sndr bench)
+     - 53 to 109 ns (model parameter, sndr bench)
 
 The acquisition time is the shortest lead of a full-scale input step
 (0.15 V to VDD - 0.15 V or back) before the falling CLK edge for which the
 held sample is within 1 mV of a sample of the same level taken without the
 step, at that lead and every longer one. The acquisition bench tries leads
 from 3 us down to 0.25 us in 0.25 us steps. Its figures, from the
-acquisition bench of ``signoff run signoff/pippin.toml`` (schematic with the
-extracted input stage), are given below. The project row acquisition_time
+acquisition bench of ``signoff run signoff/pippin.toml`` (drawn buffer, with
+the sampler on its schematic), are given below. The project row acquisition_time
 holds them to the 3 us track.
 
 .. list-table::
@@ -125,31 +125,31 @@ holds them to the 3 us track.
      - Rising step (us)
      - Falling step (us)
    * - tt
-     - 2.00
-     - 2.00
+     - 2.25
+     - 2.25
      - 1.50
    * - ss_cold
      - 2.25
      - 2.25
      - 2.25
    * - sf_cold
-     - 2.00
-     - 2.00
+     - 2.25
+     - 2.25
      - 1.75
    * - ff_hot
-     - 2.25
+     - 2.50
      - 2.00
-     - 2.25
+     - 2.50
    * - fs_hot
-     - 2.50
+     - 2.75
      - 2.00
-     - 2.50
+     - 2.75
 
 4. Operation
 ============
 
 While CLK is high the switch is on and HOLD follows VIN through the source's
-10 kOhm with a time constant of 46 to 73 ns. The switch opens 52 to 106 ns
+10 kOhm with a time constant of 46 to 73 ns. The switch opens 53 to 109 ns
 after CLK falls, as the model's block runs measure it at VDD/2, and VOUT is
 settled to its final value 3 us later. The
 bootstrap drives the switch gate to about VIN + 0.8 VDD during track, so its
@@ -172,7 +172,7 @@ formats are given in Pippin-hold offset trim, section 2.
 The first hold after power-up is not valid. The operating point of a
 simulation leaves the bootstrap capacitor uncharged, and the first hold of
 the acquisition bench is off by 96 mV at tt. The third hold after a 10 us
-supply ramp is within 0.66 mV of its input at every corner (startup row).
+supply ramp is within 0.64 mV of its input at every corner (startup row).
 
 5. Characteristics
 ==================
@@ -181,11 +181,14 @@ Every figure in this section comes from ``signoff run signoff/pippin.toml``
 on the committed netlists, at the worst of the corners tt (1.8 V, 27 C),
 ss_cold and sf_cold (1.62 V, -20 C, passives high), ff_hot and fs_hot
 (1.98 V, 85 C, passives low), with RANGE low. The transistor benches
-simulate the input stage extracted from its layout (capacitance only) and
-every other block from its schematic. Mismatch rows use 20 fixed seeds at
-tt. SNDR is judged on the model, whose parameters come from block
-simulations on the same netlists at the same corner. The rows of the 1.2 V
-range are given in section 9.
+simulate the drawn buffer: the input stage, bias mirror, summing stage, trim
+DAC, output stage and range select, each extracted from its layout
+(capacitance only). The sampler is not drawn and is simulated from its
+schematic, which signoff reports as met on the schematic. Mismatch rows use
+20 fixed seeds at tt. SNDR is judged on the model, whose parameters come
+from block simulations on the same netlists at the same corner. The rows of
+the 1.2 V range are given in section 9, and the figures that drawing the
+buffer moved are compared with the schematic in section 11.
 
 5.1 Specification rows
 ----------------------
@@ -204,73 +207,72 @@ measures each. Every row is met.
      - Source
    * - gm deviation from its mean, 0.15 V to VDD - 0.15 V
      - 15 % max
-     - 9.20 %
+     - 9.24 %
      - ss_cold
      - gm
-     - extracted stage
+     - drawn buffer
    * - Settling, 3 us into hold against the final value
      - 1 mV max
-     - 0.118 mV
+     - 0.121 mV
      - sf_cold
      - settle
-     - extracted stage
+     - drawn buffer
    * - Phase margin, unity gain, 2 pF
      - 55 deg min
-     - 62.7 deg
-     - fs_hot
+     - 60.9 deg
+     - ff_hot
      - loop
-     - extracted stage
+     - drawn buffer
    * - Offset at 0.9 V after trim, 1.62 to 1.98 V, -20 to 85 C
      - 1.5 mV max
-     - 0.78 mV
+     - 0.708 mV
      - tt, 20 seeds
      - trim
-     - extracted stage
+     - drawn buffer
    * - Hold droop in 5 us
      - 0.5 mV max
-     - 0.050 mV
+     - 0.055 mV
      - ff_hot
      - droop
-     - extracted stage
+     - drawn buffer
    * - Supply current, bias included, reference excluded
      - 20 uA max
-     - 11.77 uA
+     - 11.63 uA
      - tt
      - current
-     - extracted stage
+     - drawn buffer
    * - SNDR, 1.1 kHz 1.2 Vpp sine at 100 kS/s
      - 58 dB min
-     - 59.28 dB
+     - 59.44 dB
      - ff_hot
      - sndr
-     - model
+     - model, drawn buffer
    * - Model against transistors, 50-sample ramp, RMS
      - 1 mV max
-     - 0.159 mV
+     - 0.161 mV
      - tt
      - model_match
-     - model and extracted stage
+     - model and drawn buffer
    * - Held sample against input, six levels, typical
      - 10 mV max
-     - 0.47 mV
+     - 0.471 mV
      - tt
      - function
-     - extracted stage
+     - drawn buffer
    * - Held sample against input, six levels
      - 10 mV max
-     - 1.55 mV
+     - 1.60 mV
      - fs_hot
      - function
-     - extracted stage
+     - drawn buffer
    * - Held sample against input, third hold after a 10 us supply ramp
      - 10 mV max
-     - 0.66 mV
+     - 0.642 mV
      - fs_hot
      - startup
-     - extracted stage
+     - drawn buffer
 
-"Extracted stage" means the extracted input stage with every other block on
-its schematic. The phase margin is the lowest of three input levels (0.15 V,
+"Drawn buffer" means every block but the sampler extracted from its layout. The phase margin is the lowest of three input levels (0.15 V,
 VDD/2 and VDD - 0.15 V), one more than the row's description names. The
 settle bench steps between 0.15 V and 1.45 V, as the row defines, and the
 acquisition bench covers full-scale steps to VDD - 0.15 V.
@@ -291,22 +293,22 @@ run. They gate nothing.
      - Bench
    * - gm deviation
      - 8 % max
-     - 9.20 %, missed
+     - 9.24 %, missed
      - ss_cold
      - gm
    * - Supply current
      - 12 uA max
-     - 11.77 uA, met
+     - 11.63 uA, met
      - tt
      - current
    * - Untrimmed offset at 0.9 V, sigma
      - reported
-     - 1.49 mV
+     - 1.36 mV
      - tt, 20 seeds
      - trim
    * - Change of the trimmed offset from 0.15 V to VDD - 0.15 V
      - reported
-     - 0.11 to 4.24 mV
+     - 0.21 to 4.19 mV
      - tt, 20 seeds
      - trim
 
@@ -329,37 +331,37 @@ SIGNOFF OPEN.
      - Bench
    * - Stepped sample against the same level held without a step
      - 1 mV max
-     - 0.235 mV
-     - ss_cold
+     - 0.342 mV
+     - fs_hot
      - settle
    * - Acquisition time, full-scale step
      - 3 us max
-     - 2.50 us
+     - 2.75 us
      - fs_hot
      - acquisition
    * - Model against transistors at the largest held error, RMS
      - 1 mV max
-     - 0.176 mV
+     - 0.169 mV
      - fs_hot
      - model_match
    * - Model error with its table flattened over that of the full model
      - 1.5 min
-     - 1.35, missed
+     - 1.38, missed
      - fs_hot
      - model_match
    * - Held error, largest minus smallest over the six levels
      - 1.76 mV max
-     - 0.99 mV
+     - 1.05 mV
      - fs_hot
      - function
    * - Top mirror, source-drain above saturation voltage at VDD - 0.15 V
      - 0.05 V min
-     - 0.095 V
+     - 0.096 V
      - ff_hot
      - loop
    * - PMOS cascode, source-drain above saturation voltage at VDD - 0.15 V
      - 0.05 V min
-     - 0.138 V
+     - 0.137 V
      - ff_hot
      - loop
    * - Summing-stage sinks, drain-source above saturation voltage, both range ends, codes 0 and 31
@@ -369,27 +371,27 @@ SIGNOFF OPEN.
      - loop
    * - gm deviation under mismatch
      - 15 % max
-     - 12.60 %
+     - 9.71 %
      - tt, 20 seeds
      - gm
    * - Trim range, 15.5 mean steps, nominal devices
      - 6.4 mV min
-     - 6.99 mV
-     - tt
+     - 6.80 mV
+     - ss_cold
      - trim
    * - Mean trim step, nominal devices
      - 0.5 mV max
-     - 0.456 mV
-     - ff_hot
+     - 0.449 mV
+     - fs_hot
      - trim
    * - Largest trim step, in mean steps
      - 1.75 max
-     - 1.26
+     - 1.30
      - tt, 20 seeds
      - trim
    * - Smallest trim step, in mean steps
      - 0 min
-     - 0.78
+     - 0.83
      - tt, 20 seeds
      - trim
    * - Largest terminal voltage of a 1.8 V sampler device
@@ -404,7 +406,7 @@ SIGNOFF OPEN.
      - sampler_stress
    * - Held output 3 us after a 2 pF DAC from the far end of the range is joined
      - 1 mV max
-     - 0.125 mV
+     - 0.137 mV
      - ff_hot
      - kick
 
@@ -470,59 +472,59 @@ run, are given below.
      - ff_hot
      - fs_hot
    * - Track time constant (ns)
-     - 54.8
-     - 73.5
+     - 54.7
+     - 73.4
      - 66.3
-     - 46.5
-     - 51.7
+     - 46.4
+     - 51.5
    * - Aperture delay at VDD/2 (ns)
-     - 85.5
-     - 71.4
-     - 51.8
-     - 98.9
-     - 105.7
+     - 87.5
+     - 72.6
+     - 52.8
+     - 101.9
+     - 108.6
    * - Unity-gain frequency at VDD/2 (MHz)
-     - 0.729
-     - 0.811
-     - 0.697
-     - 0.673
-     - 0.643
+     - 0.684
+     - 0.760
+     - 0.659
+     - 0.628
+     - 0.598
    * - Slew rate up / down, 1.8 V range (V/us)
-     - 1.04 / 1.67
-     - 0.91 / 1.06
-     - 0.90 / 1.03
-     - 1.22 / 2.01
-     - 1.20 / 1.99
+     - 1.01 / 1.57
+     - 0.89 / 1.01
+     - 0.89 / 0.99
+     - 1.17 / 1.86
+     - 1.15 / 1.86
    * - Slew rate up / down, 1.2 V range (V/us)
-     - 0.63 / 0.86
-     - 0.53 / 0.58
-     - 0.53 / 0.57
-     - 0.75 / 1.10
-     - 0.75 / 1.08
+     - 0.62 / 0.84
+     - 0.51 / 0.56
+     - 0.51 / 0.55
+     - 0.72 / 1.04
+     - 0.72 / 1.02
    * - Settling time constant, 1.2 V range (ns)
      - 301
-     - 350
-     - 338
-     - 217
-     - 209
+     - 347
+     - 335
+     - 194
+     - 200
    * - Gain, 1.2 V range
      - 0.66680
      - 0.66678
      - 0.66677
      - 0.66695
-     - 0.66709
+     - 0.66708
    * - Untrimmed offset at VDD/2, 1.8 V / 1.2 V range (mV)
-     - -0.029 / -0.006
-     - -0.016 / 0.003
+     - -0.029 / -0.007
+     - -0.015 / 0.005
      - 0.020 / 0.014
-     - -0.063 / -0.157
-     - -0.320 / -0.422
+     - -0.065 / -0.158
+     - -0.325 / -0.421
    * - Mean trim step at the corner's supply and temperature, 1.8 V range (mV)
-     - 0.451
-     - 0.404
-     - 0.408
-     - 0.498
-     - 0.498
+     - 0.442
+     - 0.392
+     - 0.395
+     - 0.491
+     - 0.493
    * - Hold capacitance (pF)
      - 2.30
      - 2.60
@@ -550,7 +552,7 @@ for 1000 samples at 100 kS/s, exactly 11 cycles, in each range, and takes the
 FFT without a window. Signal is the bin at 11 cycles, and every other bin but
 DC is noise and distortion. The buffer's integrated output noise at VOUT is
 given at 0.15 V, VDD/2 and the top of the range, as estimated by .noise. The
-figures at each corner are given below. Each corner's bench took 35 to 38 s
+figures at each corner are given below. Each corner's bench took 50 to 56 s
 in the sign-off run.
 
 .. list-table::
@@ -563,39 +565,39 @@ in the sign-off run.
      - Largest spur, 1.8 V range (dBc at kHz)
      - SNDR, 1.2 V range (dB)
    * - tt
-     - 309 / 317 / 213
-     - 96 / 104 / 81
-     - 62.61
-     - -80.9 at 4.4
-     - 67.20
+     - 292 / 303 / 205
+     - 94 / 102 / 79
+     - 62.89
+     - -79.8 at 4.4
+     - 67.14
    * - ss_cold
-     - 311 / 267 / 230
-     - 72 / 78 / 71
-     - 62.98
-     - -83.3 at 47.1
-     - 70.05
+     - 292 / 252 / 216
+     - 71 / 77 / 69
+     - 63.52
+     - -83.8 at 47.1
+     - 70.16
    * - sf_cold
-     - 223 / 203 / 187
-     - 70 / 75 / 69
-     - 65.79
-     - -86.2 at 47.1
-     - 70.26
+     - 214 / 196 / 180
+     - 69 / 74 / 68
+     - 66.10
+     - -86.5 at 47.1
+     - 70.36
    * - ff_hot
-     - 328 / 358 / 231
-     - 132 / 141 / 122
-     - 59.28
-     - -65.9 at 2.2
+     - 312 / 340 / 221
+     - 129 / 137 / 118
+     - 59.44
+     - -65.7 at 2.2
      - 65.45
    * - fs_hot
-     - 353 / 384 / 220
-     - 140 / 149 / 123
-     - 61.13
-     - -81.4 at 47.1
-     - 65.08
+     - 331 / 366 / 211
+     - 136 / 145 / 120
+     - 61.54
+     - -81.9 at 47.1
+     - 65.29
 
 The noise sets the SNDR at every corner but ff_hot. There the second
-harmonic (-65.9 dBc) follows the bend of the held error over the range at
-85 C with the larger input pairs (0.52 mV of spread at ff_hot in the function
+harmonic (-65.7 dBc) follows the bend of the held error over the range at
+85 C with the larger input pairs (0.53 mV of spread at ff_hot in the function
 bench) and takes 1.8 dB from the noise-limited figure. In the 1.2 V range
 the divider's time constant filters the buffer's noise, so its SNDR is 4 to
 7 dB higher. The planted fault bootstrap_bottom_to_vss, which ties the
@@ -627,23 +629,23 @@ fs_hot, where the held error is largest. The figures are given below, in mV.
      - Largest held error
      - RMS difference, tables flattened
    * - tt
-     - 0.159
-     - 0.77
-     - 1.25
-     - 0.186
+     - 0.161
+     - 0.78
+     - 1.30
+     - 0.191
      - 0.096
-     - 0.41
-     - 0.65
-     - 0.117
+     - 0.40
+     - 0.67
+     - 0.118
    * - fs_hot
-     - 0.176
-     - 0.73
-     - 1.31
-     - 0.236
-     - 0.138
-     - 0.80
-     - 1.06
-     - 0.147
+     - 0.169
+     - 0.69
+     - 1.28
+     - 0.233
+     - 0.137
+     - 0.79
+     - 1.04
+     - 0.143
 
 The largest differences fall near 0.49 V, where the pairs cross over. The
 held value on the ramp dips there within one sample (-1.25 mV at 0.487 V at
@@ -652,9 +654,9 @@ tt, against -0.32 and -0.51 mV either side), and the staircase's pedestal at
 table's 0.125 V step. Since the input
 pairs grew for the trimmed offset at sf_cold (section 8), the bend is
 sharper there, and the flattened tables match nearly as well as the full
-ones: the ratio is 1.35 in the 1.8 V range and 1.06 in the 1.2 V range at
+ones: the ratio is 1.38 in the 1.8 V range and 1.04 in the 1.2 V range at
 fs_hot against the project's 1.5. Those rows stand in signoff/pending. The
-bench took 50 and 54 s at the two corners in the sign-off run.
+bench took 83 and 81 s at the two corners in the sign-off run.
 
 7. Input stage and loop
 =======================
@@ -673,46 +675,46 @@ from the gm and loop benches of the sign-off run, in the 1.8 V range.
      - Lowest DC loop gain (dB)
      - Sink margin (V)
    * - tt
-     - 8.87
+     - 8.81
      - 1.25
      - 0.51
-     - 0.52
-     - 66.0
+     - 0.49
+     - 66.3
      - 0.068
    * - ss_cold
-     - 9.80
+     - 9.76
      - 0.92
      - 0.56
-     - 0.68
-     - 73.3
+     - 0.64
+     - 73.1
      - 0.069
    * - sf_cold
-     - 9.99
+     - 9.95
      - 0.86
      - 0.51
-     - 0.70
-     - 76.9
+     - 0.66
+     - 77.1
      - 0.063
    * - ff_hot
-     - 7.99
+     - 7.91
      - 1.60
-     - 0.47
-     - 0.47
-     - 57.7
+     - 0.46
+     - 0.44
+     - 58.0
      - 0.065
    * - fs_hot
-     - 7.85
+     - 7.79
      - 1.66
-     - 0.52
-     - 0.32
-     - 56.8
-     - 0.073
+     - 0.51
+     - 0.30
+     - 57.0
+     - 0.072
 
 The P edge is the common-mode voltage above the crossover of the pairs at
 which the P pair's gm has fallen to half of its value there, and the N edge
 is the same below it for the N pair. The loop's unity-gain frequency is
-lowest at VDD - 0.15 V at fs_hot, 0.32 MHz, below the 0.7 MHz that the
-settling budget assumed. The settle bench still settles to 0.112 mV there.
+lowest at VDD - 0.15 V at fs_hot, 0.30 MHz, below the 0.7 MHz that the
+settling budget assumed. The settle bench still settles to 0.12 mV there.
 The sink margin is the smallest drain-source voltage above saturation of
 the summing stage's NMOS sinks, on both sides, at 0.15 V and VDD - 0.15 V,
 with the trim code at 0 and at 31. The NMOS cascode's gate diode stands on
@@ -724,7 +726,10 @@ sinks' source across corners.
 
 The trim step with nominal devices is given below, from the trim bench of
 the sign-off run. The sweep always runs at 1.8 V and 27 C, and the corner
-sets the process. The unit current is the drain current of one DAC unit.
+sets the process. The unit current is the trim DAC's mean step from its own
+configuration (signoff/pippin_trim.toml), with a 62.5 nA line at the
+corner's supply and temperature, because the macro's bench cannot probe a
+device of the drawn DAC.
 
 .. list-table::
    :header-rows: 1
@@ -736,34 +741,34 @@ sets the process. The unit current is the drain current of one DAC unit.
      - Largest DNL (step)
      - P share of gm at 0.9 V, 1.62 V, -20 C
    * - tt
-     - 0.451
-     - 6.99
-     - 1.96
-     - 0.012
-     - 0.41
+     - 0.441
+     - 6.84
+     - 1.931
+     - 0.039
+     - 0.42
    * - ss_cold
-     - 0.451
-     - 6.99
-     - 1.96
-     - 0.092
+     - 0.439
+     - 6.80
+     - 1.912
+     - 0.062
      - 0.29
    * - sf_cold
-     - 0.454
-     - 7.04
-     - 1.99
-     - 0.002
+     - 0.442
+     - 6.85
+     - 1.922
+     - 0.043
      - 0.17
    * - ff_hot
-     - 0.456
-     - 7.06
-     - 1.94
-     - 0.136
+     - 0.449
+     - 6.96
+     - 1.949
+     - 0.186
      - 0.45
    * - fs_hot
-     - 0.455
-     - 7.05
-     - 1.93
-     - 0.017
+     - 0.449
+     - 6.96
+     - 1.941
+     - 0.020
      - 0.48
 
 The untrimmed offset sigma splits between the input pairs (0.66 mV), the
@@ -772,7 +777,7 @@ offset-split`` at tt on the schematic. That deck takes each device's gm from
 the operating point, its threshold sigma from the kit's matching constants
 and the sinks' source degeneration (a factor of 3.0) from the operating
 point, and leaves out the resistors' own mismatch. Its root sum of squares,
-1.97 mV, lies above the 1.49 mV of the 20 seeds, because the top mirror's
+1.97 mV, lies above the 1.36 mV of the 20 seeds of the sign-off run, because the top mirror's
 share reads high.
 
 At sf_cold the P pair carries only 15 to 18 % of the gm at 0.9 V, 1.62 V and
@@ -861,9 +866,9 @@ first held sample with that of a twin macro held in the new range.
 -------------------
 
 The rows of the range are given below, from ``signoff run
-signoff/pippin.toml`` (schematic with the extracted input stage, and the
-model with parameters from block simulations on the same netlists, for SNDR
-and the match). The kick rows join a 2 pF DAC, precharged to the far end of
+signoff/pippin.toml`` (drawn buffer with the sampler on its schematic, and
+the model with parameters from block simulations on the same netlists, for
+SNDR and the match). The kick rows join a 2 pF DAC, precharged to the far end of
 the range, to VOUT through a kit transmission gate at the falling edge, and
 the 1.8 V range has its own kick row. None of these rows is locked.
 
@@ -878,93 +883,93 @@ the 1.8 V range has its own kick row. None of these rows is locked.
      - Source
    * - Held sample against 2/3 of the input, staircase, typical
      - 6.7 mV max
-     - 0.29 mV
+     - 0.290 mV
      - tt
      - range12_function
-     - extracted stage
+     - drawn buffer
    * - Held sample against 2/3 of the input, staircase
      - 6.7 mV max
-     - 0.69 mV
+     - 0.671 mV
      - fs_hot
      - range12_function
-     - extracted stage
+     - drawn buffer
    * - Gain against 2/3, from the end levels
      - 0.5 % max
-     - 0.065 %
+     - 0.064 %
      - fs_hot
      - range12_function
-     - extracted stage
+     - drawn buffer
    * - Held-error spread about the gain line
      - 1.17 mV max
-     - 0.23 mV
+     - 0.273 mV
      - ff_hot
      - range12_function
-     - extracted stage
+     - drawn buffer
    * - Settling, 3 us into hold, 0.15 V to 1.45 V steps
      - 0.67 mV max
-     - 0.086 mV
+     - 0.090 mV
      - ss_cold
      - range12_settle
-     - extracted stage
+     - drawn buffer
    * - Held output 3 us after a 2 pF DAC from the far end of the range is joined
      - 0.67 mV max
-     - 0.276 mV
+     - 0.329 mV
      - tt
      - range12_kick
-     - extracted stage
+     - drawn buffer
    * - Phase margin with the divider and 2 pF, both ends of the range
      - 55 deg min
-     - 69.6 deg
+     - 67.6 deg
      - ff_hot
      - loop
-     - extracted stage
+     - drawn buffer
    * - First held sample after RANGE changes, against the new range held steady
      - 0.67 mV max
-     - 0.005 mV
+     - 0.007 mV
      - tt
      - range_change
-     - extracted stage
+     - drawn buffer
    * - Supply current, VIN 0.9 V
      - 20 uA max
-     - 12.89 uA
+     - 12.74 uA
      - tt
      - range12_current
-     - extracted stage
+     - drawn buffer
    * - Supply current, stretch goal
      - 14 uA max
-     - 12.89 uA, met
+     - 12.74 uA, met
      - tt
      - range12_current
-     - extracted stage
+     - drawn buffer
    * - SNDR, 1.1 kHz 1.2 Vpp sine
      - 58 dB min
-     - 65.08 dB
+     - 65.29 dB
      - fs_hot
      - sndr
-     - model
+     - model, drawn buffer
    * - Model against transistors, 50-sample ramp, RMS
      - 0.67 mV max
      - 0.096 mV
      - tt
      - model_match
-     - model and extracted stage
+     - model and drawn buffer
    * - The same where the held error is largest
      - 0.67 mV max
-     - 0.138 mV
+     - 0.137 mV
      - fs_hot
      - model_match
-     - model and extracted stage
+     - model and drawn buffer
    * - Model error with its table flattened over that of the full model
      - 1.5 min
-     - 1.06, missed
+     - 1.04, missed
      - fs_hot
      - model_match
-     - model and extracted stage
+     - model and drawn buffer
 
 The held error in the 1.2 V range is VOUT minus two thirds of the input.
 The gain is taken from the staircase's end levels, and the spread is the
 largest minus the smallest held error about the line through them. The
-supply current at 0.9 V in is 1.12 uA above that of the 1.8 V range, while
+supply current at 0.9 V in is 1.11 uA above that of the 1.8 V range, while
 the divider alone carries about 1.5 uA there. The buffer's noise at VOUT in
 this range, and the divider's kT/C share, are given with the SNDR in section
 6.3. The worst kick is at tt. In the first runs of the kick bench, on the
@@ -1057,21 +1062,139 @@ limit, 1.03 mV against 1.17 mV, at 85 C with passives high.
 11. Layout
 ==========
 
-The input stage with its Zener is drawn by layout/pippin_inp.tcl from the
-kit's Magic device generators, in 15,463 um2. Its pairs are split into
-fingers and placed common-centroid with dummies, and each Zener diode sits
-beside the pair device that it copies. DRC in Magic and in the kit's
-KLayout deck, netgen LVS and the capacitance extraction pass in ``signoff
-run signoff/pippin_inp.toml``. The extracted stage's gm deviation is at most
-9.20 % (ss_cold) in that run, with the bias mirror simulated from its
-schematic. The other blocks are not drawn.
+Every block of the buffer and the bias mirror is drawn by a short Magic Tcl
+script, layout/pippin_BLOCK.tcl, from the kit's device generators. The
+scripts share one file of drawing procedures, layout/pippin_draw.tcl, which
+places single-device cells in rows with dummies, each row in its own guard
+ring, and runs every net in the channel of its row and a metal 3 riser. The
+rows and matching of each block are described in layout/README.md. The
+sampler is not drawn.
+
+Each drawn block has its own configuration of kind analog, with the five
+corners of the macro and one row on a bench that holds that block alone.
+DRC in Magic and in the kit's KLayout deck, netgen LVS and the capacitance
+extraction pass in each, and every one ends in SIGNOFF PASS. The areas and
+block rows are given below, from ``signoff run signoff/BLOCK.toml`` on each
+configuration. The area is the bounding box of the block's top cell, and
+the block rows are simulated on the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Wiring (fF)
+     - Block row
+     - Limit
+     - Worst
+     - Corner
+   * - pippin_inp
+     - 15,463
+     - 985
+     - gm deviation from its mean, with the drawn bias mirror
+     - 15 % max
+     - 9.24 %
+     - ss_cold
+   * - pippin_bias
+     - 87,521
+     - 1,228
+     - line current against its design ratio
+     - 5 % max
+     - 4.14 %
+     - fs_hot
+   * - pippin_sum
+     - 56,295
+     - 1,485
+     - sink drain-source voltage above saturation, folding nodes
+     - 0.05 V min
+     - 0.078 V
+     - sf_cold
+   * - pippin_trim
+     - 19,962
+     - 743
+     - mean DAC step from a 62.5 nA line
+     - 1.837 to 2.225 nA
+     - 1.912 nA
+     - ss_cold
+   * - pippin_out
+     - 12,653
+     - 219
+     - quiescent current from the class-AB loop
+     - 1.6 to 6.4 uA
+     - 2.58 uA
+     - sf_cold
+   * - pippin_range
+     - 9,640
+     - 179
+     - divider gain against 2/3
+     - 0.1 % max
+     - 0.051 %
+     - fs_hot
+
+The drawn blocks take 201,534 um2 in all. With the sampler still undrawn
+the macro has no outline yet, and its area is at least that sum. The bias
+mirror's area is mostly its 14 filter MIM units, stacked in one column
+beside two rows of transistors.
+
+The figures that drawing the buffer moves are compared below with the same
+benches on the schematics, every block from its netlist without wire loads
+(``signoff sim signoff/pippin.toml loop settle function trim --schematic``),
+against the sign-off run with the drawn buffer. The phase margin is the
+lowest of the three input levels in the 1.8 V range, and the settling and
+spread are those of the specification's settling row and the function_spread
+row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin, schematic / drawn (deg)
+     - Settling, schematic / drawn (mV)
+     - Held-error spread, schematic / drawn (mV)
+     - Trim step, schematic / drawn (mV)
+   * - tt
+     - 77.8 / 72.7
+     - 0.088 / 0.072
+     - 0.23 / 0.26
+     - 0.438 / 0.441
+   * - ss_cold
+     - 87.0 / 80.8
+     - 0.057 / 0.116
+     - 0.11 / 0.20
+     - 0.436 / 0.439
+   * - sf_cold
+     - 76.5 / 72.5
+     - 0.054 / 0.121
+     - 0.17 / 0.25
+     - 0.436 / 0.442
+   * - ff_hot
+     - 65.8 / 60.9
+     - 0.116 / 0.106
+     - 0.53 / 0.53
+     - 0.444 / 0.449
+   * - fs_hot
+     - 65.9 / 62.1
+     - 0.126 / 0.113
+     - 0.44 / 1.05
+     - 0.447 / 0.449
+
+Drawing costs 4 to 6 degrees of phase margin at every corner, and the
+lowest margin is 60.9 degrees at ff_hot against the specification's 55. The
+held-error spread doubles at fs_hot and stays within its 1.76 mV. The
+sign-off run before the other blocks were drawn, with only the input stage
+extracted, gave 0.99 mV there, so most of that rise came with the drawn
+input stage. The untrimmed
+offset sigma over 20 seeds is 1.25 mV on the schematics and 1.36 mV drawn.
+The seeds draw different devices in the two netlists, so that difference
+lies within the spread of a 20-seed estimate (about 16 %). The trim step
+moves by under 1 %.
 
 12. Plots
 =========
 
 The plots below are drawn by ``make plots`` from the sign-off run that the
-tables of sections 5 to 9 come from. The input stage is rendered from the
-built GDS.
+tables of sections 5 to 9 come from. The drawn blocks are rendered from
+their built GDS.
 
 .. figure:: img/gm_vs_cm.png
 
@@ -1079,7 +1202,7 @@ built GDS.
 
 .. figure:: img/loop_gain.png
 
-   Loop gain and phase at fs_hot, the corner with the lowest phase margin
+   Loop gain and phase at ff_hot, the corner with the lowest phase margin
    (loop bench).
 
 .. figure:: img/settle_step.png
@@ -1099,6 +1222,26 @@ built GDS.
 
    The drawn input stage.
 
+.. figure:: img/pippin_bias.png
+
+   The drawn bias mirror.
+
+.. figure:: img/pippin_sum.png
+
+   The drawn summing stage.
+
+.. figure:: img/pippin_trim.png
+
+   The drawn trim DAC.
+
+.. figure:: img/pippin_out.png
+
+   The drawn output stage.
+
+.. figure:: img/pippin_range.png
+
+   The drawn range select.
+
 The held error in both ranges is plotted in section 9.4.
 
 13. Open items
@@ -1107,13 +1250,13 @@ The held error in both ranges is plotted in section 9.4.
 Every open item is listed in signoff/pending, which CI prints on every run.
 They are the following.
 
-- The gm row of the drawn stage's own configuration is judged with the bias
-  mirror from its schematic, because pippin_bias is not drawn. The extracted
-  stage meets 15 % at every corner (worst 9.20 % at ss_cold).
-- The 8 % gm stretch goal is missed (9.20 % at ss_cold, 8.31 % at tt),
+- The 8 % gm stretch goal is missed (9.24 % at ss_cold, 8.34 % at tt),
   because the N pair's devices, drawn as two fingers of half their width,
   lose gm to the narrow-width shift.
 - The model's table rows, model_table_hot and range12_model_table_hot, are
-  missed at fs_hot (1.35 and 1.06 against 1.5, section 6.4). The held error
+  missed at fs_hot (1.38 and 1.04 against 1.5, section 6.4). The held error
   bends near 0.49 V, within one step of the model's 13-level table, and a
   finer table has not been tried.
+
+The sampler is not drawn, so the macro's rows are judged with it on its
+schematic, and the macro has no outline yet.

@@ -75,6 +75,19 @@ def test_extracted_stage_found_in_the_run(tmp_path):
     assert values.source("phase_margin", "tt") == "schematic"
     (tmp_path / "netlists" / "pippin_inp.spice").write_text("* extracted\n")
     assert values.source("phase_margin", "tt") == "schematic with extracted input stage"
+    (tmp_path / "netlists" / "pippin_out.spice").write_text("* extracted\n")
+    assert values.source("phase_margin", "tt") == "schematic with pippin_inp, pippin_out extracted"
+
+
+def test_drawn_buffer_found_in_the_run(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "netlists").mkdir()
+    shutil.copy(CASES / "values_worst_first.csv", tmp_path / "spec" / "values.csv")
+    for block in ("pippin_inp", "pippin_bias", "pippin_sum", "pippin_trim", "pippin_out", "pippin_range"):
+        (tmp_path / "netlists" / f"{block}.spice").write_text("* extracted\n")
+    (tmp_path / "netlists" / "pippin_sampler.schematic.spice").write_text("* schematic\n")
+    values = Values(tmp_path / "spec" / "values.csv")
+    assert values.source("phase_margin", "tt") == "drawn buffer, sampler on its schematic"
 
 
 @pytest.mark.parametrize("row, where", [("sndr", "ff_hot"), ("settling", "tt")])

@@ -56,15 +56,16 @@ MATCH_COLUMNS = ("sample", "vin_v", "transistor_v", "model_v")
 # which has four digits.
 MARGIN_SLACK  = 0.1
 
-# values.csv can say "schematic" for a run whose drawn input stage is
-# extracted, so the run's own netlist folder decides: an extracted cell has
-# no .schematic in its file name there.
+# values.csv can say "schematic" for a run whose drawn blocks are extracted,
+# so the run's own netlist folder decides: an extracted cell has no
+# .schematic in its file name there.
 NETLISTS = {
     "schematic":  "schematic",
     "configured": "schematic with extracted input stage",
     "layout":     "schematic with extracted input stage",
 }
-EXTRACTED_STAGE = "netlists/pippin_inp.spice"
+DRAWN_BLOCKS  = ("pippin_inp", "pippin_bias", "pippin_sum", "pippin_trim", "pippin_out", "pippin_range")
+DRAWN_BUFFER  = "drawn buffer, sampler on its schematic"
 
 # ------------------------------------------------------------------------------
 # drawing
@@ -135,8 +136,14 @@ class Values:
         netlist = self.entry(row, where)["netlist"]
         if netlist not in NETLISTS:
             raise PlotError(f"{self.path}: row {row} at {where} has unknown netlist {netlist!r}")
-        if netlist == "schematic" and (self.path.parent.parent / EXTRACTED_STAGE).is_file():
+        folder = self.path.parent.parent / "netlists"
+        extracted = [block for block in DRAWN_BLOCKS if (folder / f"{block}.spice").is_file()]
+        if len(extracted) == len(DRAWN_BLOCKS):
+            return DRAWN_BUFFER
+        if extracted == ["pippin_inp"]:
             return NETLISTS["layout"]
+        if extracted:
+            return "schematic with " + ", ".join(extracted) + " extracted"
         return NETLISTS[netlist]
 
 
