@@ -785,8 +785,12 @@ At sf_cold the P pair carries only 15 to 18 % of the gm at 0.9 V, 1.62 V and
 offset by the drop of that share times the difference of the pairs'
 offsets. The input pairs are therefore drawn at 289 um2 (P) and 64 um2 (N)
 a device, which holds that difference. The trim bench was run with 20 seeds
-at sf_cold and fs_hot outside CI, as ``make trim-sf_cold`` and ``make
-trim-fs_hot`` run it, on the same netlists, with the figures below.
+at sf_cold and fs_hot outside CI, by ``make trim-sf_cold`` and ``make
+trim-fs_hot``, on the drawn buffer, with the figures below. One seed of the
+20 at sf_cold misses 1.5 mV, at 1.62 V and -20 C. The two sets of 20 seeds
+run before the other blocks were drawn, with only the input stage
+extracted, gave 1.31 and 1.39 mV at sf_cold, but the extracted netlists
+draw other devices for the same seeds.
 
 .. list-table::
    :header-rows: 1
@@ -795,14 +799,14 @@ trim-fs_hot`` run it, on the same netlists, with the figures below.
      - sf_cold
      - fs_hot
    * - Offset after trim, worst of 20 seeds
-     - 1.31 mV, none above 1.5 mV
-     - 0.63 mV
-   * - Offset after trim, worst of a second set of 20 seeds (seed 2)
-     - 1.39 mV, none above 1.5 mV
-     - not run
+     - 1.73 mV, one seed above 1.5 mV (missed)
+     - 0.78 mV
+   * - Untrimmed offset sigma at 1.8 V and 27 C, 20 seeds
+     - 1.57 mV
+     - 1.19 mV
    * - P share of gm at 0.9 V, 1.62 V, -20 C
-     - 0.15 to 0.18
-     - not recorded
+     - 0.16 to 0.18
+     - 0.44 to 0.52
 
 9. 1.2 V range
 ==============
@@ -993,13 +997,13 @@ transistors and on the model.
 ==================================
 
 The shortest benches were also run once outside CI, by ``make crossings``,
-with the extracted input stage at five corners that cross the ranges in ways
+with the drawn buffer at five corners that cross the ranges in ways
 the signed-off corners do not: ff and fs at 1.62 V and 85 C with passives
 low, ss at 1.98 V and -20 C with passives high, ss at 1.62 V and -20 C with
 passives low, and ff at 1.98 V and 85 C with passives high. Every row held.
 The worst figures are given below. The trim, acquisition and model benches
 were not run at these corners. The 1.2 V range's spread comes closest to its
-limit, 1.03 mV against 1.17 mV, at 85 C with passives high.
+limit, 1.09 mV against 1.17 mV, at 85 C with passives high.
 
 .. list-table::
    :header-rows: 1
@@ -1008,55 +1012,55 @@ limit, 1.03 mV against 1.17 mV, at 85 C with passives high.
      - Worst
      - Corner
    * - gm deviation
-     - 11.00 %
+     - 11.06 %
      - ss, 1.98 V, -20 C
    * - Settling
-     - 0.145 mV
+     - 0.146 mV
      - fs, 1.62 V, 85 C
    * - Stepped against repeated sample
-     - 0.47 mV
+     - 0.69 mV
      - ff, 1.98 V, 85 C, passives high
    * - Phase margin
-     - 62.1 deg
-     - fs, 1.62 V, 85 C
+     - 60.4 deg
+     - ff, 1.62 V, 85 C
    * - Droop
-     - 0.069 mV
+     - 0.071 mV
      - ss, 1.62 V, -20 C, passives low
    * - Held sample against input
-     - 0.84 mV
+     - 0.87 mV
      - ff, 1.62 V, 85 C
    * - Held-error spread
-     - 0.70 mV
+     - 0.73 mV
      - ff, 1.62 V, 85 C
    * - Third hold after the supply ramp
-     - 0.46 mV
+     - 0.53 mV
      - ss, 1.98 V, -20 C
    * - Largest 1.8 V sampler terminal voltage
      - 1.865 V
      - ff, 1.98 V, 85 C, passives high
    * - Kick, 1.8 V range
-     - 0.144 mV
+     - 0.161 mV
      - ss, 1.62 V, -20 C, passives low
    * - 1.2 V range, held sample against 2/3 of the input
-     - 1.29 mV
+     - 1.36 mV
      - ff, 1.98 V, 85 C, passives high
    * - 1.2 V range, gain error
-     - 0.100 %
+     - 0.097 %
      - fs, 1.62 V, 85 C
    * - 1.2 V range, held-error spread about the gain line
-     - 1.03 mV
+     - 1.09 mV
      - ff, 1.98 V, 85 C, passives high
    * - 1.2 V range, settling
-     - 0.101 mV
+     - 0.104 mV
      - ss, 1.62 V, -20 C, passives low
    * - 1.2 V range, kick
-     - 0.230 mV
+     - 0.302 mV
      - ff, 1.62 V, 85 C
    * - 1.2 V range, phase margin
-     - 69.0 deg
+     - 67.2 deg
      - ff, 1.62 V, 85 C
    * - First sample after a range change
-     - 0.005 mV
+     - 0.007 mV
      - ff, 1.98 V, 85 C, passives high
 
 11. Layout
@@ -1253,6 +1257,9 @@ They are the following.
 - The 8 % gm stretch goal is missed (9.24 % at ss_cold, 8.34 % at tt),
   because the N pair's devices, drawn as two fingers of half their width,
   lose gm to the narrow-width shift.
+- The trimmed offset at sf_cold, run with 20 seeds outside CI, misses
+  1.5 mV on one seed (1.73 mV at 1.62 V and -20 C, section 8). The other
+  19 hold, and no repair has been tried yet.
 - The model's table rows, model_table_hot and range12_model_table_hot, are
   missed at fs_hot (1.38 and 1.04 against 1.5, section 6.4). The held error
   bends near 0.49 V, within one step of the model's 13-level table, and a

@@ -540,3 +540,17 @@ The summing stage first had its 16 sink units and bias diode in one row
 171,000 um2, mostly empty. The sinks are now crossed over six rows and every
 resistor is drawn as two equal series segments, and the outline is
 56,295 um2.
+
+8.9 Trimmed offset of 1.73 mV at sf_cold with the drawn buffer
+--------------------------------------------------------------
+
+``make trim-sf_cold`` on the drawn buffer gave 1.73 mV for one of its 20
+seeds (sample 17) against 1.5 mV. Every other seed held, and the worst of
+the others was under 1.5 mV. That seed trims to -0.15 mV at 1.8 V and 27 C
+and reads -1.73 mV only at 1.62 V and -20 C (-0.51 mV at 1.98 V and -20 C),
+so the miss is the weighting shift of the pairs' offsets as the P pair
+loses its share of gm at low supply, which the area of the input pairs
+sets. The extracted netlists draw other devices for the same seeds, so this
+set of 20 is not the one that gave 1.31 and 1.39 mV before the other blocks
+were drawn. No repair has been tried yet, and the figure stands in
+signoff/pending.

@@ -77,7 +77,7 @@ The 1.2 V range (RANGE high, VOUT two thirds of the held input) has the rows bel
 | range12_model_match_hot | at most 0.67 mV | 0.137 mV | fs_hot | model_match | model and drawn buffer |
 | range12_model_table_hot | at least 1.5 | 1.04, missed | fs_hot | model_match | model and drawn buffer |
 
-`signoff run signoff/pippin.toml` ends in SIGNOFF OPEN: every locked row is met, and only the two model table rows fail, which stand in signoff/pending. Three planted circuit faults are caught: buffer_inputs_swapped by function_typical, bootstrap_bottom_to_vss (the bootstrap's bottom plate on VSS during track) by sndr, and range_divider_legs_swapped (the divider's legs swapped for a gain of one third) by range12_function_typical. Each drawn block has its own configuration in signoff/ (pippin_inp, pippin_bias, pippin_sum, pippin_trim, pippin_out and pippin_range), in which Magic and KLayout DRC, netgen LVS and the extraction pass and one row on that block alone is met at five corners, and each ends in SIGNOFF PASS (layout/README.md). The input stage's gm row there is at most 9.24 % (ss_cold) with the drawn bias mirror. The trimmed offset at sf_cold and fs_hot, run with 20 seeds outside CI by `make trim-corners`, is at most 1.31 mV (sf_cold) and 0.63 mV (fs_hot). Every open item is listed with its figure in signoff/pending.
+`signoff run signoff/pippin.toml` ends in SIGNOFF OPEN: every locked row is met, and only the two model table rows fail, which stand in signoff/pending. Three planted circuit faults are caught: buffer_inputs_swapped by function_typical, bootstrap_bottom_to_vss (the bootstrap's bottom plate on VSS during track) by sndr, and range_divider_legs_swapped (the divider's legs swapped for a gain of one third) by range12_function_typical. Each drawn block has its own configuration in signoff/ (pippin_inp, pippin_bias, pippin_sum, pippin_trim, pippin_out and pippin_range), in which Magic and KLayout DRC, netgen LVS and the extraction pass and one row on that block alone is met at five corners, and each ends in SIGNOFF PASS (layout/README.md). The input stage's gm row there is at most 9.24 % (ss_cold) with the drawn bias mirror. The trimmed offset at sf_cold and fs_hot, run with 20 seeds on the drawn buffer outside CI by `make trim-corners`, is at most 0.78 mV at fs_hot, and at sf_cold one seed of 20 misses 1.5 mV with 1.73 mV (at 1.62 V and -20 C), which stands in signoff/pending. Every open item is listed with its figure in signoff/pending.
 
 ## Use
 
