@@ -473,8 +473,10 @@ missed it at every corner, worst 7.28 %. They ran in weak inversion, where
 DIBL made each line follow its client's voltage (TRIM_N 7 % high, INP_N
 6.2 % high at fs_hot). The units are now nfet_01v8 W 2 L 20 and
 pfet_01v8_lvt W 4 L 10, and the worst line is 4.14 % off (fs_hot). The
-PMOS gate area is smaller than before, so the lines still settle to 1 %
-within about 4.2 us of the reference at ss_cold. TRIM_N fell 8.5 % at tt
+PMOS gate area is smaller than before. A start-up transient of the bias
+block alone at ss_cold, not kept as a bench, settled the lines to 1 % within
+about 4.2 us of the reference (4.3 us with the old units), and the macro's
+startup row holds at every corner. TRIM_N fell 8.5 % at tt
 with the repair, and the trim DAC's reference was changed to match (8.3).
 
 8.3 Trim step under the range's need
