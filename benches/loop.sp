@@ -77,39 +77,29 @@ let point = 0
 foreach level 0.15 $&vmid $&vtop
   alter VIN dc = $level
 
-  * sinks at codes 0 and 31
-  alter VT4 dc = 0
-  op
-  let rk_g = v(sum_n)
-  let rk1_d = v(pdn)
-  let rk1_s = v(xsum.sn1)
-  let rk2_d = v(pdp)
-  let rk2_s = v(xsum.sn2)
-  alter VRKG dc = $&rk_g
-  alter VRK1D dc = $&rk1_d
-  alter VRK1S dc = $&rk1_s
-  alter VRK2D dc = $&rk2_d
-  alter VRK2S dc = $&rk2_s
-  op
-  set code0 = "$&@m.xrk1.msky130_fd_pr__nfet_01v8[vds] $&@m.xrk1.msky130_fd_pr__nfet_01v8[vdsat] $&@m.xrk2.msky130_fd_pr__nfet_01v8[vds] $&@m.xrk2.msky130_fd_pr__nfet_01v8[vdsat]"
+  * sinks at codes 0 and 31, every bit low and then every bit high
+  set sinks = ""
+  foreach bits 0 $&vhigh
+    alter VT4 dc = $bits
+    alter VT3 dc = $bits
+    alter VT2 dc = $bits
+    alter VT1 dc = $bits
+    alter VT0 dc = $bits
+    op
+    let rk_g = v(sum_n)
+    let rk1_d = v(pdn)
+    let rk1_s = v(xsum.sn1)
+    let rk2_d = v(pdp)
+    let rk2_s = v(xsum.sn2)
+    alter VRKG dc = $&rk_g
+    alter VRK1D dc = $&rk1_d
+    alter VRK1S dc = $&rk1_s
+    alter VRK2D dc = $&rk2_d
+    alter VRK2S dc = $&rk2_s
+    op
+    set sinks = "$sinks $&@m.xrk1.msky130_fd_pr__nfet_01v8[vds] $&@m.xrk1.msky130_fd_pr__nfet_01v8[vdsat] $&@m.xrk2.msky130_fd_pr__nfet_01v8[vds] $&@m.xrk2.msky130_fd_pr__nfet_01v8[vdsat]"
+  end
   alter VT4 dc = $&vhigh
-  alter VT3 dc = $&vhigh
-  alter VT2 dc = $&vhigh
-  alter VT1 dc = $&vhigh
-  alter VT0 dc = $&vhigh
-  op
-  let rk_g = v(sum_n)
-  let rk1_d = v(pdn)
-  let rk1_s = v(xsum.sn1)
-  let rk2_d = v(pdp)
-  let rk2_s = v(xsum.sn2)
-  alter VRKG dc = $&rk_g
-  alter VRK1D dc = $&rk1_d
-  alter VRK1S dc = $&rk1_s
-  alter VRK2D dc = $&rk2_d
-  alter VRK2S dc = $&rk2_s
-  op
-  set code31 = "$&@m.xrk1.msky130_fd_pr__nfet_01v8[vds] $&@m.xrk1.msky130_fd_pr__nfet_01v8[vdsat] $&@m.xrk2.msky130_fd_pr__nfet_01v8[vds] $&@m.xrk2.msky130_fd_pr__nfet_01v8[vdsat]"
   alter VT3 dc = 0
   alter VT2 dc = 0
   alter VT1 dc = 0
@@ -130,7 +120,7 @@ foreach level 0.15 $&vmid $&vtop
   echo $level $&@m.xrtop.msky130_fd_pr__pfet_01v8_lvt[vds]
 + $&@m.xrtop.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + $&@m.xrcas.msky130_fd_pr__pfet_01v8_lvt[vds]
-+ $&@m.xrcas.msky130_fd_pr__pfet_01v8_lvt[vdsat] $code0 $code31 >> headroom.txt
++ $&@m.xrcas.msky130_fd_pr__pfet_01v8_lvt[vdsat] $sinks >> headroom.txt
   ac dec 40 10 100meg
   let t = -v(buf) / v(inn)
   let t_re = real(t)
