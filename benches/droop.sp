@@ -46,9 +46,9 @@ XDUT3 vdd vss vin3 out3 clk3 ib3 t4 t0 t0 t0 t0 t0 pippin_sh
 XCL3  out3 vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 
 * Node capacitance for the leakage figure at the corner's MIM density: the
-* four 16.8 um hold plates. The buffer's input gates add about 0.5 pF that is
-* left out, so leak_pa reads low by about a fifth.
-.param cplate = {sw_cap_mim_ca*(16.8+sw_cap_mim_dw*1e6)**2}
+* four 27.1 um hold plates. The buffer's input gates add about 1 pF that is
+* left out, so leak_pa reads low by about a seventh.
+.param cplate = {sw_cap_mim_ca*(27.1+sw_cap_mim_dw*1e6)**2}
 .param cnode  = {4*cplate}
 
 * carries the node capacitance in fF into the control block

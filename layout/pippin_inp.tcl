@@ -10,6 +10,7 @@ source [file join [file dirname [info script]] pippin_draw.tcl]
 
 draw::kinds pippin_inp {
     pair_p  pfet_01v8_lvt  {w 8.5 l 17}
+    diode_p pfet_01v8_lvt  {w 4.25 l 8.5}
     shunt_p pfet_01v8_lvt  {w 4 l 1}
     tail_p  pfet_01v8_lvt  {w 8 l 2}
     pair_n  nfet_01v8_lvt  {w 1.6 l 20}
@@ -21,11 +22,11 @@ draw::kinds pippin_inp {
 #------------------------------------------------------------------------------
 # Rows
 #------------------------------------------------------------------------------
-# The input pairs are split into halves with their Zener diode copies beside
-# them. The P halves are placed ABBA in one row, the narrower N halves in two
-# rows, crossed so that every N device has its centroid at the middle of the
-# pair. Every row ends in dummies whose terminals all sit on the rail of
-# their well.
+# The input pairs are split into halves with their Zener diodes beside them,
+# each diode half at the pair's W/L. The P halves are placed ABBA in one row,
+# the narrower N halves in two rows, crossed so that every N device has its
+# centroid at the middle of the pair. Every row ends in dummies whose
+# terminals all sit on the rail of their well.
 
 set rows {
     tail_n VSS {
@@ -60,12 +61,12 @@ set rows {
     }
     pair_p SP {
         DPP1   pair_p  SP    SP    SP
-        XMZP_1 pair_p  ZM    ZM    SP
+        XMZP_1 diode_p ZM    ZM    SP
         XMP1_1 pair_p  INP   SP    PDP
         XMP2_1 pair_p  INN   SP    PDN
         XMP2_2 pair_p  INN   PDN   SP
         XMP1_2 pair_p  INP   PDP   SP
-        XMZP_2 pair_p  ZM    SP    ZM
+        XMZP_2 diode_p ZM    SP    ZM
         DPP2   pair_p  SP    SP    SP
         XMSH   shunt_p ZG    SP    SN
     }

@@ -9,7 +9,7 @@ source [file join [file dirname [info script]] pippin_draw.tcl]
 #------------------------------------------------------------------------------
 
 draw::kinds pippin_sum {
-    mirror_p  pfet_01v8_lvt     {w 12 l 12}
+    mirror_p  pfet_01v8_lvt     {w 8.5 l 8.5}
     casc_p    pfet_01v8_lvt     {w 16 l 1}
     ab_p      pfet_01v8_lvt     {w 8 l 1}
     diode_cp  pfet_01v8_lvt     {w 0.42 l 8}
@@ -22,6 +22,7 @@ draw::kinds pippin_sum {
     rep_n1    nfet_01v8         {w 0.42 l 0.8}
     sink      nfet_01v8         {w 5 l 20}
     half      res_high_po_1p41  {l 123.07}
+    guard     cap_mim_m3_1      {w 7 l 7}
 }
 
 #------------------------------------------------------------------------------
@@ -36,7 +37,7 @@ draw::kinds pippin_sum {
 # The units of each sink are placed point-symmetric about the array's
 # middle, so both sinks share its centroid, and the bias diode XMNBD and a
 # dummy take the two middle places. The top mirror is split into two
-# fingers of W 12, placed ABBA. The PMOS bias diodes sit in the mirror row,
+# fingers of W 8.5, placed ABBA. The PMOS bias diodes sit in the mirror row,
 # because in the cascode row their extra tracks put the middle of the wide
 # devices more than 15 um from the ring (LU.3).
 
@@ -166,4 +167,7 @@ draw::begin pippin_sum \
      ABP1 ABN1 PDP PDN NDP NDN GP GN SUM_N CAS_P CAS_N AB_P AB_N VDD VSS} \
     {VDD VSS PDP PDN NDP NDN GP GN SUM_N CAS_P CAS_N AB_P AB_N}
 draw::rows $rows
+draw::caps resistor {
+    XCY guard Y VSS
+}
 draw::finish

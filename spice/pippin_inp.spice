@@ -23,8 +23,11 @@ XMN2 NDN INN SN  VSS sky130_fd_pr__nfet_01v8_lvt W=3.2 L=20 ad=0.93 as=0.93 pd=6
 *------------------------------------------------------------------------------
 * electronic Zener
 *------------------------------------------------------------------------------
-* diode pair, copies of one device of each input pair
-XMZP ZM  ZM  SP  SP  sky130_fd_pr__pfet_01v8_lvt W=17 L=17   ad=4.93 as=4.93 pd=34.58 ps=34.58
+* diode pair at the W/L of the pairs' devices
+* The diode PMOS needs the P device's current density, not its area, so it
+* is a quarter of it. Its gate and junctions sit on SP, which must slew with
+* the output on a rising step.
+XMZP ZM  ZM  SP  SP  sky130_fd_pr__pfet_01v8_lvt W=8.5 L=8.5 ad=2.47 as=2.47 pd=17.58 ps=17.58
 XMZN ZM  ZM  SN  VSS sky130_fd_pr__nfet_01v8_lvt W=3.2 L=20 ad=0.93 as=0.93 pd=6.98 ps=6.98
 * Sense at 1/1.2 of the diode NMOS in width, with L at its limit, so the
 * diodes run at 1.2 times IREF and each pair carries a third of I_T in the

@@ -10,17 +10,19 @@
 XMPO VOUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6.3 L=4 ad=1.83 as=1.83 pd=13.18 ps=13.18
 XMNO VOUT GN VSS VSS sky130_fd_pr__nfet_01v8     W=6.7 L=1 ad=1.94 as=1.94 pd=13.98 ps=13.98
 
-* Miller capacitors, 1 pF each, bottom plate on VOUT. 0.6 pF left 53 deg
-* of margin at sf_cold once the top mirror grew to 64 um2. 0.7 pF fell under
-* 60 deg at ff_hot with the sink resistors. 1 pF also narrows the noise
-* bandwidth, and settling stays under 0.12 mV.
-XCCP CP VOUT sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-XCCN CN VOUT sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+* Miller capacitors, 0.7 pF each, bottom plate on VOUT. The load sits
+* behind the output filter in pippin_range, which takes the noise above the
+* loop's bandwidth, so the loop is set for acquisition. 0.6 pF reached a
+* 1.5 us lead at fs_hot, but then no zero resistor held 55 deg through the
+* pairs' crossover at both ss_cold and ff_hot.
+XCCP CP VOUT sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6
+XCCN CN VOUT sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6
 
-* Zero resistors, about 190 kOhm, which puts the left-half-plane zero near
-* 0.9 MHz, under the output pole. 30 kOhm left 45 deg at sf_cold once the
-* top mirror went to W/L 2.
-XRCP GP CP VSS sky130_fd_pr__res_high_po_0p35 L=190
-XRCN GN CN VSS sky130_fd_pr__res_high_po_0p35 L=190
+* Zero resistors, about 288 kOhm, for a left-half-plane zero near 0.8 MHz.
+* The input stage's gm is 1.4 times higher at -20 C than at 85 C, so a
+* larger resistor speeds the hot corners and costs margin at the cold ones
+* through the pairs' crossover: 320 kOhm left 47.7 deg at ss_cold there.
+XRCP GP CP VSS sky130_fd_pr__res_high_po_0p35 L=288
+XRCN GN CN VSS sky130_fd_pr__res_high_po_0p35 L=288
 
 .ends pippin_out

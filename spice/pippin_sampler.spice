@@ -25,13 +25,15 @@ XMI3P CKD    CK     VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1    ad=
 XCD   CKD    VSS    sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
 * ---------------------------------------------------------------- plates
-* Boost near 0.8 VDD. Gate to drain then stays under 1.6 V during a
-* full-scale step through 10 kOhm at ff_hot, where the switch lags the input.
+* Boost near 0.8 VDD. It is sized against the switch gate and the plate
+* parasitics, and the hold capacitor does not load it. Gate to drain stays
+* under 1.67 V during a full-scale step through 10 kOhm at ff_hot and fs_hot,
+* where the switch lags the input.
 XCB   TOP    BOTTOM sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * Holds the bottom plate still while the gate falls. Without it the falling
-* gate drags both plates, and VIN through MIN, and the pedestal moves by
-* 0.2 mV across the input range.
+* gate drags both plates, and VIN through MIN, and the pedestal spread across
+* the input range grows by up to 0.05 mV.
 XCBG  BOTTOM VSS    sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 
 * ---------------------------------------------------------------- hold phase
@@ -70,16 +72,22 @@ XMTH  CHARGE LINK   TOP    TOP    sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2    ad=
 XMIN  BOTTOM GATE   VIN    VSS    sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- switch
-* Ron 1.1 to 2.9 kOhm. L above minimum for hold leakage, short enough that
-* the body effect barely changes the channel charge across the range.
+* Ron 1.1 to 2.9 kOhm, under a third of the source's 10 kOhm, so the track
+* time constant with the hold capacitor is 59 to 84 ns. Twice the width would
+* save only 5 to 10 ns and nearly double the pedestal. L above minimum for
+* hold leakage, short enough that the body effect barely changes the channel
+* charge across the range.
 XMSW  HOLD   GATE   VIN    VSS    sky130_fd_pr__nfet_01v8      W=1    L=0.2  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- hold capacitor
-* 2.02 pF at cap low, 2.30 pF typical
-XCH1  HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8
-XCH2  HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8
-XCH3  HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8
-XCH4  HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8
+* 5.25 pF at cap low, 5.94 pF typical. The size is set by the input pairs'
+* gate capacitance to their tails, which still move after the edge and which
+* the hold node follows by about 0.17. Four units, because the MIM device is
+* drawn at most 30 um a side.
+XCH1  HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 W=27.1 L=27.1
+XCH2  HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 W=27.1 L=27.1
+XCH3  HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 W=27.1 L=27.1
+XCH4  HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 W=27.1 L=27.1
 
 * ---------------------------------------------------------------- wire loads
 Ccw_top    TOP    VSS 10f

@@ -71,15 +71,21 @@ XMAN1 ABN1 ABN1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.12 as=0.12 pd=
 
 *---------------------------------------------------------------- left branch
 * Top mirror, W/L 2 for a Vdsat near 0.27 V at ff_hot, so that it and the
-* cascode fit under GP at VDD-0.15 V. Its gm is twice the input gm, and
-* 288 um2 holds its offset share near 1.9 mV. Its gate area sets the pole
-* on X, already near the unity-gain frequency, so it was not grown further.
-XMP1  NDN X     VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* cascode fit under GP at VDD-0.15 V. Its gm is twice the input gm. Its
+* gate area sets how fast X recovers after the N pair has carried the whole
+* tail through a falling step, so it is 144.5 um2: at 288 um2 X took 2 us
+* and a falling step needed a 2.5 us lead at fs_hot, and at 72 um2 the loop
+* rang at sf_cold. The trim absorbs the larger offset share.
+XMP1  NDN X     VDD VDD sky130_fd_pr__pfet_01v8_lvt W=17 L=8.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
 * cascodes, W/L 16 for a Vdsat near 0.1 V at the top of the range
 XMPC1 X   CAS_P NDN VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * floating replica, weak inversion so the stack fits at 1.62 V
 XMAB1 Y   AB_P  X   VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMAB2 X   AB_N  Y   VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Y's own capacitance damps the left branch. Without it the schematic rang
+* near 9 MHz at ss and sf, 1.98 V, -20 C, which only the drawn block's
+* wiring held off, and it adds 3 to 5 deg through the pairs' crossover.
+XCY   Y   VSS   sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 XMNC1 Y   CAS_N PDN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Sink, eight units of the diode, 2 uA. A single W 8 device gave 11:1
 * through the narrow-width shift of the W 1 diode. The units run in weak
@@ -100,7 +106,7 @@ XRN1a SN1 RN1M VSS sky130_fd_pr__res_high_po_1p41 L=123.07
 XRN1b RN1M VSS VSS sky130_fd_pr__res_high_po_1p41 L=123.07
 
 *---------------------------------------------------------------- right branch
-XMP2  NDP X     VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMP2  NDP X     VDD VDD sky130_fd_pr__pfet_01v8_lvt W=17 L=8.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
 * as the left branch
 XMPC2 GP  CAS_P NDP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMAB3 GN  AB_P  GP  VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

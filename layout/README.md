@@ -18,16 +18,16 @@ The rows of each block are listed below from the bottom up, with their matching.
 
 | Block | Rows | Matching |
 |---|---|---|
-| pippin_inp | N tail; N pair lower and upper; P pair; P tail | input pairs split into halves, P halves ABBA with the Zener PMOS halves outside them, N halves crossed over two rows; each Zener diode beside the pair device that it copies |
+| pippin_inp | N tail; N pair lower and upper; P pair; P tail | input pairs split into halves, P halves ABBA with the Zener PMOS halves outside them, N halves crossed over two rows; each Zener diode beside the pair device that it copies, at that device's W/L (the diode PMOS at a quarter of the P device's area) |
 | pippin_bias | NMOS units; PMOS units; 14 filter MIM units in the column | four reference diodes in the middle of the NMOS row with two sinks either side; the PMOS diode in the middle of the PMOS row with the trim stack split two and two around it and the sources outside |
-| pippin_sum | resistor segments; six sink rows; NMOS control; PMOS control; top mirror | every resistor drawn as two equal res_high_po_1p41 segments, XRN1 and XRN2 side by side ABBA in the middle with the bias chains symmetric around them; the 16 sink units crossed over six rows of three, point-symmetric about the array's middle, so both sinks share one centroid; the top mirror as two W 12 fingers a device, ABBA; cascodes and class-AB devices in pairs |
+| pippin_sum | resistor segments; six sink rows; NMOS control; PMOS control; top mirror; the 0.1 pF MIM on Y in the column | every resistor drawn as two equal res_high_po_1p41 segments, XRN1 and XRN2 side by side ABBA in the middle with the bias chains symmetric around them; the 16 sink units crossed over six rows of three, point-symmetric about the array's middle, so both sinks share one centroid; the top mirror as two W 8.5 L 8.5 fingers a device, ABBA; cascodes and class-AB devices in pairs |
 | pippin_trim | five array rows of 13; steering pairs; N inverters; P inverters | 32 reference diodes and 31 bit units in an array whose slots are taken in pairs mirrored through the centre, bit 4 nearest, then bits 3, 2 and 1, then the reference; bit 0 in the centre slot; the two corner slots left over hold dummies |
 | pippin_out | output NMOS; zero resistors; output PMOS; two Miller MIMs in the column | D, XRCP, XRCN, D side by side; the two Miller capacitors stacked alike |
 | pippin_range | divider units; NMOS switch, gate and inverter; PMOS gate and inverter | D, XRD1, XRD2, XRD3, D side by side |
 
 The summing stage's sinks are crossed over six rows rather than interleaved in one. In one row of 16 units and the bias diode the row ran to 412 um, and the block's outline to 171,000 um². The crossed rows keep a common centroid for both sinks at a third of that area.
 
-The trim DAC's reference is 32 diodes rather than 34. The units sit at the folding nodes' 0.29 V, below the diodes' gate voltage, and lost up to 2 % of their current to output conductance, which left the step under the 1.84 nA that the trim range needs (doc/failures.rst, section 8).
+The trim DAC's reference is 32 diodes rather than 34. The units sit at the folding nodes' 0.29 V, below the diodes' gate voltage, and lost up to 2 % of their current to output conductance, which left the step under the 1.84 nA that the trim range needs (Pippin-hold failure log, section 8.3).
 
 ## 3. Ports
 
@@ -42,9 +42,9 @@ The commands below build and check the blocks. The GDS and every extraction stay
 | `make layout` | runs each block's script in Magic and writes build/gds/BLOCK.gds (also part of `make build`) |
 | `make layout-png` | renders each GDS to doc/img/BLOCK.png with tools/layout_png.py |
 | `signoff extract signoff/BLOCK.toml BLOCK` | LVS match and the extracted netlist, in seconds |
-| `signoff run signoff/BLOCK.toml` | DRC, LVS, extraction and the block's own row at five corners |
+| `signoff run signoff/BLOCK.toml` | DRC, LVS, extraction and the block's own rows at five corners |
 
-Each block has a configuration of kind analog, with its own corners (tt, ss_cold, ff_hot, sf_cold and fs_hot) and one row on a bench that holds that block alone, fed by bench sources. DRC runs Magic's full rules and the kit's KLayout deck. LVS compares sizes within 1 % after merging parallel fingers and series resistors and dropping the shorted dummies. Extraction is capacitance only. The input stage's configuration also carries the planted fault tests/faults/layout_pair_gate_swapped.patch, which moves the gate of one XMP1 finger to the INN track, and LVS must fail on it.
+Each block has a configuration of kind analog, with its own corners (tt, ss_cold, ff_hot, sf_cold and fs_hot) and its own rows on a bench that holds that block alone, fed by bench sources. The range select has three rows and every other block one. DRC runs Magic's full rules and the kit's KLayout deck. LVS compares sizes within 1 % after merging parallel fingers and series resistors and dropping the shorted dummies. Extraction is capacitance only. The input stage's configuration also carries two planted faults. tests/faults/layout_pair_gate_swapped.patch moves the gate of one XMP1 finger to the INN track, and LVS must fail on it. tests/faults/zener_diode_narrowed.patch draws the Zener's diode PMOS at a quarter of the pair's W/L in both the netlist and the layout, and the gm row must fail on it (22 to 34 % over the corners in the sign-off run).
 
 | Block | Configuration | Block row | Limit | Bench |
 |---|---|---|---|---|
@@ -54,6 +54,8 @@ Each block has a configuration of kind analog, with its own corners (tt, ss_cold
 | pippin_trim | signoff/pippin_trim.toml | mean DAC step, codes 0 to 31, from a 62.5 nA line | 1.837 to 2.225 nA | benches/trim_step.sp |
 | pippin_out | signoff/pippin_out.toml | quiescent current, gates from the class-AB translinear loop, VOUT at VDD/2 | 1.6 to 6.4 uA | benches/out_quiescent.sp |
 | pippin_range | signoff/pippin_range.toml | divider gain against 2/3, from the ends of the input range | within 0.1 % | benches/range_ratio.sp |
+| | | BUF less VOUT at DC in the 1.8 V range, ff_hot and fs_hot | at most 0.1 mV | benches/range_ratio.sp |
+| | | filter resistance from BUF to VOUT in the 1.8 V range, tt | 133 to 160 kOhm | benches/range_ratio.sp |
 
 ## 5. Results
 
@@ -61,12 +63,12 @@ The figures below come from `signoff run` on each block's configuration, on the 
 
 | Block | Area (um²) | Wiring capacitance (fF) | Block row, worst | Corner |
 |---|---|---|---|---|
-| pippin_inp | 15,463 | 985 | 9.24 % | ss_cold |
+| pippin_inp | 14,025 | 926 | 8.56 % | ff_hot |
 | pippin_bias | 87,521 | 1,228 | 4.14 % | fs_hot |
-| pippin_sum | 56,295 | 1,485 | 0.078 V | sf_cold |
+| pippin_sum | 59,403 | 1,395 | 0.078 V | sf_cold |
 | pippin_trim | 19,962 | 743 | 1.912 nA | ss_cold |
-| pippin_out | 12,653 | 219 | 2.58 uA | sf_cold |
-| pippin_range | 9,640 | 179 | 0.051 % | fs_hot |
-| buffer and bias, sum of the blocks | 201,534 | | | |
+| pippin_out | 16,788 | 205 | 2.58 uA | sf_cold |
+| pippin_range | 9,587 | 173 | gain 0.032 %, leakage 2.8e-5 mV, filter 134.2 kOhm | fs_hot, ff_hot, tt |
+| buffer and bias, sum of the blocks | 207,286 | | | |
 
-The bias mirror's area is mostly its column of 14 filter MIM units (about 336 um tall beside rows 220 um wide), and the summing stage's about a third its riser bus of 53 nets. The input stage's gm in its own configuration is simulated with the drawn bias mirror, and each block row's figures at every corner are in doc/datasheet.rst, section 11.
+The bias mirror's area is mostly its column of 14 filter MIM units (about 336 um tall beside rows 220 um wide), and the summing stage's about a third its riser bus of 53 nets. The input stage's gm in its own configuration is simulated with the drawn bias mirror. The datasheet, Pippin-hold sample & hold, section 11, gives the same figures with each row's limit.
