@@ -55,7 +55,7 @@ XRK1 RK1D RKG RK1S 0 sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 p
 XRK2 RK2D RKG RK2S 0 sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 VRTG RTG 0 0
 VRTD RTD 0 0
-XRTOP RTD RTG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XRTOP RTD RTG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=17 L=8.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
 VRCG RCG 0 0
 VRCD RCD 0 0
 VRCS RCS 0 0
@@ -129,6 +129,19 @@ foreach level 0.15 $&vmid $&vtop
   let point = point + 1
 end
 
+* Through the pairs' crossover, which lies from 0.43 V to 0.57 V over the
+* corners. There the Zener's own loop moves the tails, and at ss_cold the
+* margin was lowest there.
+foreach level 0.4 0.42 0.44 0.46 0.48 0.5 0.52 0.54 0.56 0.58 0.6 0.62 0.64
+  alter VIN dc = $level
+  op
+  ac dec 40 10 100meg
+  let t = -v(buf) / v(inn)
+  let t_re = real(t)
+  let t_im = imag(t)
+  wrdata cross_{$level}.txt t_re t_im
+end
+
 * 1.2 V range, the divider on BUF and the load behind it
 alter VRNG dc = $&vhigh
 let point = 0
@@ -141,6 +154,15 @@ foreach level 0.15 $&vmid $&vtop12
   let t_im = imag(t)
   wrdata loop12_{$&point}.txt t_re t_im
   let point = point + 1
+end
+foreach level 0.4 0.42 0.44 0.46 0.48 0.5 0.52 0.54 0.56 0.58 0.6 0.62 0.64
+  alter VIN dc = $level
+  op
+  ac dec 40 10 100meg
+  let t = -v(buf) / v(inn)
+  let t_re = real(t)
+  let t_im = imag(t)
+  wrdata cross12_{$level}.txt t_re t_im
 end
 .endc
 .end

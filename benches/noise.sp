@@ -5,8 +5,9 @@ Pippin-hold noise bench
 * ngspice has no periodic noise analysis, so the noise of a held sample is
 * estimated from .noise at a fixed input, at 0.15 V, VDD / 2 and the top of
 * each range. The loop closes at BUF and the load sits on VOUT behind
-* pippin_range, as in the macro. res_high_po is noiseless in ngspice, so the
-* 1.2 V range's figures leave out the divider's own kT/C of the load.
+* pippin_range, as in the macro. The kit's res_high_po makes thermal noise
+* in .noise, so the figures include the divider's, which in the 1.8 V range
+* is also the output filter.
 
 *---------------------------------------------------------------- supplies
 VDD  VDD 0 {vdd}

@@ -19,9 +19,11 @@ only if the longest lead passes and the shortest fails.
     python3 -m measure.acquisition
 
 prints acquisition_us (the longer of both directions), acquisition_rise_us
-and acquisition_fall_us, after a line for each stepped hold. A missing,
-short or garbled record, or an answer that the leads do not bracket, exits
-non-zero without a figure.
+and acquisition_fall_us, and the held error in mV of the step 1.0 us before
+its edge in each direction (held_error_1us_rise_mv, held_error_1us_fall_mv),
+after a line for each stepped hold. A missing, short or garbled record, a
+record without exactly one step at 1.0 us in each direction, or an answer
+that the leads do not bracket, exits non-zero without a figure.
 """
 
 import sys
@@ -39,6 +41,7 @@ LEVEL_TOLERANCE = 0.01
 STEP_SETTLE = 20e-9
 LIMIT = 1e-3
 LEAD_GRID = 1e-9
+REPORTED_LEAD = 1.0e-6
 
 
 # ------------------------------------------------------------------------------
@@ -140,6 +143,14 @@ def acquisition_time(leads_errors, direction):
                        f"already passes, so the leads do not bracket the answer")
 
 
+def error_at_lead(leads_errors, lead, direction):
+    """Held error of the one step at a lead, in volts."""
+    found = [error for step_lead, error in leads_errors if abs(step_lead - lead) < LEAD_GRID / 2]
+    if len(found) != 1:
+        raise MeasureError(f"{direction}: {len(found)} steps {lead * 1e6:.4g} us before an edge, 1 needed")
+    return found[0]
+
+
 def held_errors(record):
     """Lists of (lead, held error) for the rising and the falling steps."""
     stepped, references = classify_holds(record)
@@ -158,6 +169,8 @@ def acquisition_figures(rise, fall):
         "acquisition_us": max(rise_time, fall_time) * 1e6,
         "acquisition_rise_us": rise_time * 1e6,
         "acquisition_fall_us": fall_time * 1e6,
+        "held_error_1us_rise_mv": error_at_lead(rise, REPORTED_LEAD, "rise") * 1e3,
+        "held_error_1us_fall_mv": error_at_lead(fall, REPORTED_LEAD, "fall") * 1e3,
     }
 
 

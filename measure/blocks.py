@@ -4,9 +4,12 @@
 """Model parameters from the block simulations of the model benches.
 
 The staircase record (columns time, clk, vsrc, vhold, vout) holds one period
-a level: a warm-up period, the evenly spaced levels from 0.15 V to the top of
-the range at trim code 16, a full-scale step down and one up at track start,
-then the middle level at codes 0 and 31. The top is VDD - 0.15 V in the
+a level: a warm-up period, the levels at trim code 16 in rising order, a
+full-scale step down and one up at track start, then the middle level at
+codes 0 and 31. The levels are 13 evenly spaced from 0.15 V to the top of the
+range, and five more about each of two edges, where the held
+error bends: the pairs' crossover and the P pair's edge near the top. The
+edges are found by a slow ramp of the buffer in the same session. The top is VDD - 0.15 V in the
 1.8 V range and min(VDD - 0.15 V, 1.65 V) in the 1.2 V range. At each level
 the pedestal is the hold node 0.5 us after the falling edge less the input,
 with the droop over those 0.5 us taken off, the droop rate is the slope of
@@ -44,15 +47,12 @@ from measure.held import (INPUT_LEAD, RANGE_GAIN, SAMPLE_DELAY, falling_edges, r
 from measure.table import MeasureError
 
 RECORD_COLUMNS = ("time", "clk", "vsrc", "vhold", "vout")
-LEVELS = 13
+LEVELS = 13                  # evenly spaced, before the edge levels
 LEVEL_MARGIN_V = 0.15
 WARM_UP = 1
-FALL_PERIOD = WARM_UP + LEVELS
-RISE_PERIOD = FALL_PERIOD + 1
-LOW_CODE_PERIOD = RISE_PERIOD + 1
-HIGH_CODE_PERIOD = LOW_CODE_PERIOD + 1
-APERTURE_PERIOD = HIGH_CODE_PERIOD + 1
-PERIODS = APERTURE_PERIOD + 1
+EDGE_OFFSETS_V = (-0.045, -0.015, 0.015, 0.045, 0.075)
+EDGE_SPACING_V = 0.01         # closest an edge level may come to another
+EDGE_SLOPE = 0.5              # of the P tail's swing against the input
 APERTURE_SLOPE = 0.05e6      # V/s, through the falling edge
 APERTURE_LEAD_V = 0.15       # below VDD / 2 at track start
 TABLE_CODE = 16
@@ -81,14 +81,91 @@ def range_top(vdd, range12=False):
     return range12_input_top(vdd) if range12 else vdd - LEVEL_MARGIN_V
 
 
-def levels(vdd, range12=False):
-    """Staircase input levels in volts, evenly spaced over the input range."""
-    return np.linspace(LEVEL_MARGIN_V, range_top(vdd, range12), LEVELS)
+def levels(vdd, range12=False, extra=()):
+    """Staircase input levels in volts, rising.
+
+    The evenly spaced levels span the input range, and each extra level
+    inside it joins them unless it lies within EDGE_SPACING_V of one kept.
+    """
+    top = range_top(vdd, range12)
+    kept = list(np.linspace(LEVEL_MARGIN_V, top, LEVELS))
+    for level in sorted(extra):
+        if not math.isfinite(level):
+            raise MeasureError(f"extra level {level} is not finite")
+        if LEVEL_MARGIN_V < level < top and min(abs(level - other) for other in kept) >= EDGE_SPACING_V:
+            kept.append(round(level, 6))
+    return np.array(sorted(kept))
 
 
 def middle(vdd, range12=False):
-    """Middle staircase level, VDD / 2 in the 1.8 V range."""
-    return float(levels(vdd, range12)[LEVELS // 2])
+    """Middle evenly spaced level, VDD / 2 in the 1.8 V range."""
+    return float(np.linspace(LEVEL_MARGIN_V, range_top(vdd, range12), LEVELS)[LEVELS // 2])
+
+
+class Layout:
+    """Period numbers of a staircase with a number of levels."""
+
+    def __init__(self, count):
+        self.fall = WARM_UP + count
+        self.rise = self.fall + 1
+        self.low_code = self.rise + 1
+        self.high_code = self.low_code + 1
+        self.aperture = self.high_code + 1
+        self.periods = self.aperture + 1
+
+
+# ------------------------------------------------------------------------------
+# pair edges
+# ------------------------------------------------------------------------------
+
+EDGE_GRID_V = 0.005
+
+
+def pair_edges(vin, tail_p, middle_v):
+    """Input levels in volts of the pairs' crossover and of the P pair's edge.
+
+    tail_p is the P tail's voltage while the input ramps slowly through the
+    range with the buffer in unity gain. The tail follows the input with a
+    slope near one while the P pair carries the tail current alone, and the
+    slope dips where the electronic Zener hands the current to the N pair.
+    The crossover is the lowest slope below middle_v, which must lie inside
+    that span. Near the top the tail runs out of headroom and stops, and the P
+    pair's edge is the last input at which the slope is still EDGE_SLOPE. At a
+    high supply the P pair conducts to the top of the ramp, and has no edge.
+    """
+    vin = np.asarray(vin, dtype=float)
+    tail = np.asarray(tail_p, dtype=float)
+    if vin.size < 3 or tail.shape != vin.shape:
+        raise MeasureError("the edge ramp needs three or more points, one tail voltage a point")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(tail))):
+        raise MeasureError("the edge ramp is not finite")
+    if np.any(np.diff(vin) <= 0):
+        raise MeasureError("the edge ramp's input does not rise")
+    if not vin[0] < middle_v < vin[-1]:
+        raise MeasureError(f"the edge ramp from {vin[0]:.4f} V to {vin[-1]:.4f} V misses {middle_v:.4f} V")
+
+    grid = np.arange(vin[0], vin[-1], EDGE_GRID_V)
+    slope = np.gradient(np.interp(grid, vin, tail), grid)
+    lower = np.nonzero(grid <= middle_v)[0]
+    lowest = lower[np.argmin(slope[lower])]
+    if lowest in (lower[0], lower[-1]):
+        raise MeasureError(f"the P tail's slope falls to the end of the span at {grid[lowest]:.4f} V, "
+                           f"so the pairs cross over outside it")
+    edges = [float(grid[lowest])]
+
+    following = np.nonzero(slope >= EDGE_SLOPE)[0]
+    last = following[-1] if following.size else -1
+    if last <= lowest:
+        raise MeasureError("the P tail never follows the input above the crossover")
+    if last < grid.size - 1:
+        share = (slope[last] - EDGE_SLOPE) / (slope[last] - slope[last + 1])
+        edges.append(float(grid[last] + share * EDGE_GRID_V))
+    return edges
+
+
+def edge_levels(edges):
+    """Extra staircase levels around each pair edge."""
+    return [edge + offset for edge in edges for offset in EDGE_OFFSETS_V]
 
 
 # ------------------------------------------------------------------------------
@@ -135,15 +212,18 @@ def step_figures(record, start, edge):
     return slew, track_tau, settle_tau
 
 
-def staircase(record, vdd, range12=False):
-    """Model parameters of the staircase record at supply vdd, in one range."""
+def staircase(record, vdd, range12=False, extra=()):
+    """Model parameters of the staircase record at supply vdd, in one range,
+    with the extra levels that its deck was given."""
     time = record["time"]
+    expected = levels(vdd, range12, extra)
+    layout = Layout(len(expected))
     edges = falling_edges(time, record["clk"])
-    if edges.size < PERIODS:
-        raise MeasureError(f"{edges.size} falling clock edges, {PERIODS} expected")
-    edges = edges[:PERIODS]
-    expected = levels(vdd, range12)
+    if edges.size < layout.periods:
+        raise MeasureError(f"{edges.size} falling clock edges, {layout.periods} expected")
+    edges = edges[:layout.periods]
     centre = middle(vdd, range12)
+    centre_index = int(np.argmin(np.abs(expected - centre)))
 
     # levels, hold node and VOUT at each sample
     rows = []
@@ -172,29 +252,28 @@ def staircase(record, vdd, range12=False):
     # Trim step from codes 0 and 31 at the middle level, taken on the
     # buffer's own error so that a fault of the sampler cannot reverse it.
     outputs = {}
-    for period in (LOW_CODE_PERIOD, HIGH_CODE_PERIOD):
+    for period in (layout.low_code, layout.high_code):
         vin = value_at(time, record["vsrc"], edges[period] - INPUT_LEAD_S)
         if abs(vin - centre) > LEVEL_SLACK_V:
             raise MeasureError(f"sample {period} is at {vin:.4f} V, not {centre:.4f} V")
         instant = edges[period] + SAMPLE_DELAY_S
         outputs[period] = (value_at(time, record["vout"], instant)
                            - gain * value_at(time, record["vhold"], instant))
-    trim_step = (outputs[HIGH_CODE_PERIOD] - outputs[LOW_CODE_PERIOD]) / (HIGH_CODE - LOW_CODE)
+    trim_step = (outputs[layout.high_code] - outputs[layout.low_code]) / (HIGH_CODE - LOW_CODE)
     if trim_step <= 0:
         raise MeasureError(f"the held error falls with the trim code ({trim_step * 1e3:+.4f} mV a step)")
 
-    centre_index = LEVELS // 2
     offset = buffer[centre_index] - trim_step * (TABLE_CODE - MID_CODE)
 
-    slew_fall, tau_fall, settle_fall = step_figures(record, edges[FALL_PERIOD] - TRACK_S, edges[FALL_PERIOD])
-    slew_rise, tau_rise, settle_rise = step_figures(record, edges[RISE_PERIOD] - TRACK_S, edges[RISE_PERIOD])
+    slew_fall, tau_fall, settle_fall = step_figures(record, edges[layout.fall] - TRACK_S, edges[layout.fall])
+    slew_rise, tau_rise, settle_rise = step_figures(record, edges[layout.rise] - TRACK_S, edges[layout.rise])
     if slew_fall <= 0 or slew_rise <= 0:
         raise MeasureError("a slew rate is not positive")
     if settle_fall <= 0 or settle_rise <= 0:
         raise MeasureError("a settling time constant is not positive")
     track_tau = 0.5 * (tau_rise + tau_fall)
     table = np.column_stack([rows[:, 0], rows[:, 1], buffer, rows[:, 4]])
-    aperture = aperture_delay(record, edges[APERTURE_PERIOD], table, track_tau)
+    aperture = aperture_delay(record, edges[layout.aperture], table, track_tau)
 
     return {
         "gain":               gain,
@@ -230,8 +309,8 @@ def aperture_delay(record, edge, table, track_tau):
     return (held_input - level) / slope + track_tau
 
 
-def read_staircase(path, vdd, range12=False):
-    return staircase(read_record(path, RECORD_COLUMNS), vdd, range12)
+def read_staircase(path, vdd, range12=False, extra=()):
+    return staircase(read_record(path, RECORD_COLUMNS), vdd, range12, extra)
 
 
 # ------------------------------------------------------------------------------
@@ -242,6 +321,36 @@ def settle_tau_ns(ugf_hz):
     if not ugf_hz > 0:
         raise MeasureError(f"unity-gain frequency {ugf_hz} Hz is not positive")
     return 1e9 / (2 * math.pi * ugf_hz)
+
+
+FILTER_PASS_SLACK = 0.02      # of unity, below the pole
+
+
+def filter_tau_ns(frequency_hz, magnitude):
+    """Time constant in ns of a first-order low pass from its response.
+
+    The pole is where the magnitude falls through 1/sqrt(2), interpolated on
+    logarithmic frequency. The response must pass near unity at its first
+    frequency and fall through the pole inside the sweep.
+    """
+    frequency = np.asarray(frequency_hz, dtype=float)
+    gain = np.asarray(magnitude, dtype=float)
+    if frequency.size < 2 or frequency.shape != gain.shape:
+        raise MeasureError("the filter response needs two or more points, one gain a frequency")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise MeasureError("the filter response is not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the filter response's frequency does not rise")
+    if abs(gain[0] - 1) > FILTER_PASS_SLACK:
+        raise MeasureError(f"the filter passes {gain[0]:.4f} of its input at {frequency[0]:.4g} Hz, not 1")
+    below = np.nonzero(gain < 1 / math.sqrt(2))[0]
+    if below.size == 0:
+        raise MeasureError("the filter response never falls to 1/sqrt(2)")
+    k = below[0]
+    level = 1 / math.sqrt(2)
+    share = (gain[k - 1] - level) / (gain[k - 1] - gain[k])
+    pole = math.exp(math.log(frequency[k - 1]) + share * (math.log(frequency[k]) - math.log(frequency[k - 1])))
+    return 1e9 / (2 * math.pi * pole)
 
 
 def ktc_noise_uv(capacitance_f, temp_c):
@@ -268,8 +377,9 @@ def largest_noise_uv(figures):
 # parameter file
 # ------------------------------------------------------------------------------
 
-SCALARS = ("track_tau_ns", "aperture_ns", "settle_tau_ns", "slew_rise_v_per_us", "slew_fall_v_per_us",
-           "offset_mv", "trim_step_mv", "noise_ktc_uv", "noise_buffer_uv",
+SCALARS = ("track_tau_ns", "aperture_ns", "settle_tau_ns", "filter_tau_ns", "slew_rise_v_per_us",
+           "slew_fall_v_per_us", "offset_mv", "trim_step_mv", "noise_ktc_uv", "noise_buffer_uv",
+           "noise_filter_uv",
            "range12_gain", "range12_settle_tau_ns", "range12_slew_rise_v_per_us",
            "range12_slew_fall_v_per_us", "range12_offset_mv", "range12_trim_step_mv",
            "range12_noise_buffer_uv", "range12_noise_divider_uv")

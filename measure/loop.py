@@ -22,9 +22,15 @@ code is printed with its voltages, common mode and code.
 
     python3 -m measure.loop
 
+It also writes cross_V.txt and cross12_V.txt, loop records at 13 input
+levels V through the pairs' crossover, where the electronic Zener hands the
+tail current from one pair to the other.
+
 prints pm_deg (the lowest margin), ugf_mhz (the lowest unity-gain frequency),
 gain_db (the lowest gain at the first frequency), the same with the prefix
-range12_ for the 1.2 V range, the source-drain and saturation voltages of
+range12_ for the 1.2 V range, the lowest margin through the crossover with
+its input level (pm_cross_deg, pm_cross_vin, and the same with range12_),
+the source-drain and saturation voltages of
 both devices with their margins in volts, and the sinks' worst margin as
 sink_margin_v. A missing or garbled file, a gain that never crosses unity, a
 loop that is positive at low frequency or a voltage that is not positive
@@ -33,6 +39,7 @@ exits non-zero without a figure.
 
 import glob
 import os
+import re
 import sys
 
 import numpy as np
@@ -136,12 +143,33 @@ def range_figures(folder, stem, prefix):
     }
 
 
+# crossover records, one a level, the input level in the file name
+CROSSOVER = (("cross", ""), ("cross12", "range12_"))
+CROSS_LEVELS = 13
+
+
+def crossover_figures(folder, stem, prefix):
+    """Lowest margin over the levels through the pairs' crossover, and its level."""
+    results = []
+    for path in glob.glob(os.path.join(folder, f"{stem}_*.txt")):
+        match = re.fullmatch(rf"{stem}_(\d+\.\d+)\.txt", os.path.basename(path))
+        if not match:
+            raise MeasureError(f"{path}: no input level in the file name")
+        results.append((margin(*read_loop(path))[1], float(match[1])))
+    if len(results) != CROSS_LEVELS:
+        raise MeasureError(f"{len(results)} {stem}_*.txt in {folder}, {CROSS_LEVELS} expected")
+    pm, level = min(results)
+    return {f"{prefix}pm_cross_deg": pm, f"{prefix}pm_cross_vin": level}
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         figures = {}
         for stem, prefix in RANGES:
             figures.update(range_figures(folder, stem, prefix))
+        for stem, prefix in CROSSOVER:
+            figures.update(crossover_figures(folder, stem, prefix))
         table = read_headroom(os.path.join(folder, HEADROOM_FILE))
         figures.update(headroom(table))
         figures.update(sink_headroom(table))

@@ -15,7 +15,7 @@ from measure import blocks
 from measure.held import falling_edges, held_samples, read_record
 from measure.loop import margin, read_loop
 from measure.spectrum import read_samples, rms_difference, sndr, spectrum_dbc
-from measure.table import MeasureError
+from measure.table import MeasureError, read_table
 from sim.fixture import (EDGE, PERIOD, TRACK, BenchError, corner_value, environment,
                          level_files, macro_deck, pwl)
 from sim.session import Session, SimulationError, confirm_temperature
@@ -42,6 +42,12 @@ MAX_STEP    = 50e-9
 RECORD_TAIL = 0.2e-6
 NOISE_START = 100
 NOISE_STOP  = 100e6
+EDGE_START    = 2e-6
+EDGE_RAMP     = 100e-6
+EDGE_STEP     = 100e-9
+EDGE_MAX_STEP = 200e-9
+RESISTOR_CHECK_F = 2e-12
+RESISTOR_NOISE_SLACK = 0.05
 HOLD_CELL   = "pippin_sampler"
 HOLD_NET    = "hold"
 LOAD        = "c.xcl.c1"
@@ -57,21 +63,21 @@ def trim_levels(code, high, low):
     return {bit: high if level else low for bit, level in zip(TRIM_BITS, code_bits(code))}
 
 
-def staircase_points(vdd, range12=False):
+def staircase_points(vdd, range12=False, extra=()):
     """Source level and trim code of each period of the staircase run."""
-    levels = blocks.levels(vdd, range12)
+    levels = blocks.levels(vdd, range12, extra)
     low, high, middle = levels[0], levels[-1], blocks.middle(vdd, range12)
     periods = [(low, TABLE_CODE)]
     periods += [(level, TABLE_CODE) for level in levels]
     periods += [(low, TABLE_CODE), (high, TABLE_CODE)]
     periods += [(middle, blocks.LOW_CODE), (middle, blocks.HIGH_CODE)]
-    assert len(periods) == blocks.APERTURE_PERIOD
+    assert len(periods) == blocks.Layout(len(levels)).aperture
     return periods
 
 
-def aperture_points(vdd, range12=False):
+def aperture_points(vdd, range12=False, extra=()):
     """PWL points of the last period, a ramp through its falling edge at the middle level."""
-    start = blocks.APERTURE_PERIOD * PERIOD
+    start = blocks.Layout(len(blocks.levels(vdd, range12, extra))).aperture * PERIOD
     middle = blocks.middle(vdd, range12)
     low = middle - blocks.APERTURE_SLOPE * TRACK
     return [(start, middle), (start + EDGE, low), (start + PERIOD, low + blocks.APERTURE_SLOPE * PERIOD)]
@@ -94,10 +100,10 @@ def range_level(range12):
     return "{vdd}" if range12 else "0"
 
 
-def staircase_deck(paths, vdd, range12=False):
-    periods = staircase_points(vdd, range12)
+def staircase_deck(paths, vdd, range12=False, extra=()):
+    periods = staircase_points(vdd, range12, extra)
     source = pwl(stepped([round(level, 6) for level, _ in periods])
-                 + [(time, round(value, 6)) for time, value in aperture_points(vdd, range12)])
+                 + [(time, round(value, 6)) for time, value in aperture_points(vdd, range12, extra)])
     periods.append((blocks.middle(vdd, range12), TABLE_CODE))
     levels = [trim_levels(code, vdd, 0) for _, code in periods]
     trims = {bit: pwl(stepped([level[bit] for level in levels])) for bit in TRIM_BITS}
@@ -151,8 +157,7 @@ XBUF2  VDD 0 VNOISE BUF2 {code} INP_P2 INP_N2 SUM_N2 CAS_P2 CAS_N2 AB_P2 AB_N2 T
 XRNG2  VDD 0 BUF2 VOUT2 0 pippin_range
 XCL2   VOUT2 0 {load}
 
-* unity gain for noise, 1.2 V range. res_high_po is noiseless in ngspice, so
-* the divider's own share is left out here and added by the model as kT/C.
+* unity gain for noise, 1.2 V range
 IREF3  REF IBIAS3 1u
 XBIAS3 VDD 0 IBIAS3 INP_P3 INP_N3 SUM_N3 CAS_P3 CAS_N3 AB_P3 AB_N3 TRIM_N3 pippin_bias
 XBUF3  VDD 0 VNOISE BUF3 {code} INP_P3 INP_N3 SUM_N3 CAS_P3 CAS_N3 AB_P3 AB_N3 TRIM_N3 pippin_buf
@@ -160,6 +165,36 @@ XRNG3  VDD 0 BUF3 VOUT3 VDD pippin_range
 XCL3   VOUT3 0 {load}
 
 VNOISE VNOISE 0 dc {vdd / 2:.6f} ac 1
+
+* lone divider resistor with 2 pF, to learn whether .noise counts its noise
+VRC   RCIN 0 dc 0 ac 1
+XRC   RCIN RCOUT 0 sky130_fd_pr__res_high_po_0p69 L=424
+CRC   RCOUT 0 {RESISTOR_CHECK_F}
+.end
+"""
+
+
+def edge_deck(paths, vdd):
+    """Buffer in unity gain in the 1.8 V range, its input ramping slowly
+    through the range. It has a deck of its own, because beside the
+    open-loop buffer of the loop deck the ramp took thousands of steps."""
+    levels = trim_levels(TABLE_CODE, "VDD", "0")
+    code = " ".join(levels[bit] for bit in TRIM_BITS)
+    low, top = blocks.LEVEL_MARGIN_V, vdd - blocks.LEVEL_MARGIN_V
+    return f"""\
+* pippin_buf slow ramp for the pair edges
+.include {paths['SIGNOFF_HEADER']}
+.include {paths['SIGNOFF_NETLIST']}
+.include {level_files()[0]}
+
+VDD   VDD 0 {{vdd}}
+VREF  REF 0 1.8
+IREF  REF IBIAS 1u
+XBIAS VDD 0 IBIAS INP_P INP_N SUM_N CAS_P CAS_N AB_P AB_N TRIM_N pippin_bias
+XBUF  VDD 0 VRAMP BUF {code} INP_P INP_N SUM_N CAS_P CAS_N AB_P AB_N TRIM_N pippin_buf
+XRNG  VDD 0 BUF VOUT 0 pippin_range
+XCL   VOUT 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1
+VRAMP VRAMP 0 pwl(0 {low} {EDGE_START} {low} {EDGE_START + EDGE_RAMP} {top:.6f})
 .end
 """
 
@@ -193,11 +228,15 @@ def hold_capacitors(netlist):
 
 # ------------------------------------------------------------------ block simulations
 
-def staircase_run(session, folder, vdd, temp, range12, prints=()):
+def staircase_run(session, paths, vdd, temp, range12, extra, prints=()):
     """Staircase parameters of one range, and the reply to the extra prints."""
+    folder = paths["SIGNOFF_DIR"]
     name = "staircase12" if range12 else "staircase"
-    stop = (blocks.PERIODS - 1) * PERIOD + TRACK + blocks.DROOP_END_S + RECORD_TAIL
+    (folder / f"{name}.sp").write_text(staircase_deck(paths, vdd, range12, extra))
+    layout = blocks.Layout(len(blocks.levels(vdd, range12, extra)))
+    stop = (layout.periods - 1) * PERIOD + TRACK + blocks.DROOP_END_S + RECORD_TAIL
     reply = session.run([
+        f"source {name}.sp",
         f"tran {TRAN_STEP} {stop} 0 {MAX_STEP}",
         "let clk = v(clk)",
         "let vsrc = v(src)",
@@ -208,69 +247,130 @@ def staircase_run(session, folder, vdd, temp, range12, prints=()):
         "destroy all",
     ])
     confirm_temperature(reply, temp, f"{range_name(range12)} staircase")
-    return blocks.read_staircase(folder / f"{name}.txt", vdd, range12), reply
+    return blocks.read_staircase(folder / f"{name}.txt", vdd, range12, extra), reply
 
 
-def noise_runs(session, vdd, temp):
+def noise_runs(session, folder, vdd, temp):
     """Integrated output noise in uV of the buffer in each range at each noise level.
 
     ngspice has no periodic noise analysis, so the noise of the held sample is
-    estimated from .noise of the buffer in unity gain at a fixed input.
+    estimated from .noise of the buffer in unity gain at a fixed input. The
+    density at VDD / 2 goes to noise_density.txt and range12_noise_density.txt.
     """
     figures = {}
     for range12, output in ((False, "vout2"), (True, "vout3")):
+        prefix = "range12_" if range12 else ""
         for level, value in noise_levels(vdd, range12).items():
-            reply = session.run([
+            commands = [
                 f"alter vnoise dc = {value:.6f}",
                 f"noise v({output}) vnoise dec 20 {NOISE_START} {NOISE_STOP}",
                 "print onoise_total",
-            ])
+            ]
+            if level == "mid":
+                commands += ["setplot previous", f"wrdata {prefix}noise_density.txt onoise_spectrum"]
+            reply = session.run(commands + ["destroy all"])
             confirm_temperature(reply, temp, f"{range_name(range12)} noise at {value:.4f} V")
-            figures[("range12_" if range12 else "") + f"noise_{level}_uv"] = \
-                printed_value(reply, "onoise_total") * 1e6
+            figures[f"{prefix}noise_{level}_uv"] = printed_value(reply, "onoise_total") * 1e6
+        read_table(folder / f"{prefix}noise_density.txt", ("frequency", "onoise_spectrum"))
     return figures
 
 
-def block_parameters(session, paths, vdd, temp, noise=True):
-    """Model parameters at the corner, from both staircases, the loop and .noise.
-
-    Without noise the runs of .noise are left out and every noise figure is zero.
-    """
-    folder = paths["SIGNOFF_DIR"]
-    capacitors = hold_capacitors(paths["SIGNOFF_NETLIST"])
-    prints = [f"print @{path}[capacitance]" for path in capacitors + [LOAD]]
-    wide, reply = staircase_run(session, folder, vdd, temp, False, prints)
-    capacitance = sum(printed_value(reply, f"@{path}[capacitance]") for path in capacitors)
-    load = printed_value(reply, f"@{LOAD}[capacitance]")
-
-    (folder / "staircase12.sp").write_text(staircase_deck(paths, vdd, range12=True))
-    session.run(["source staircase12.sp"])
-    narrow, _ = staircase_run(session, folder, vdd, temp, True)
-
-    (folder / "buffer.sp").write_text(buffer_deck(paths, vdd))
+def buffer_runs(session, folder, temp):
+    """Unity-gain frequency and filter time constant from the buffer deck."""
     reply = session.run([
-        "source buffer.sp",
         "op",
         "ac dec 40 10 100meg",
         "let t = -v(buf) / v(inn)",
         "let t_re = real(t)",
         "let t_im = imag(t)",
         "wrdata loop.txt t_re t_im",
+        "let passed = abs(v(vout) / v(buf))",
+        "wrdata filter.txt passed",
+        "destroy all",
     ])
     confirm_temperature(reply, temp, "buffer", analyses=2)
     ugf, _, _ = margin(*read_loop(folder / "loop.txt"))
+    response = read_table(folder / "filter.txt", ("frequency", "passed"))
+    return ugf, blocks.filter_tau_ns(response["frequency"], response["passed"])
+
+
+def edge_run(session, paths, vdd, temp):
+    """Input levels of the pairs' crossover and of the P pair's edge, from a
+    slow ramp of the buffer alone in unity gain."""
+    folder = paths["SIGNOFF_DIR"]
+    (folder / "edge.sp").write_text(edge_deck(paths, vdd))
+    reply = session.run([
+        "source edge.sp",
+        f"tran {EDGE_STEP} {EDGE_START + EDGE_RAMP} 0 {EDGE_MAX_STEP}",
+        "let vin = v(vramp)",
+        "let tail_p = v(xbuf.xinp.sp)",
+        "wrdata edge.txt vin tail_p",
+        "destroy all",
+    ])
+    confirm_temperature(reply, temp, "edge ramp")
+    ramp = read_table(folder / "edge.txt", ("time", "vin", "tail_p"))
+    rising = ramp["time"] > EDGE_START
+    return blocks.pair_edges(ramp["vin"][rising], ramp["tail_p"][rising], blocks.middle(vdd))
+
+
+def resistor_noise_left_out(session, temp):
+    """Whether .noise leaves out the thermal noise of res_high_po.
+
+    The buffer deck holds a lone resistor of the divider's kind with a plain
+    capacitor, whose output noise is kT/C when the kit's model makes noise
+    and nothing when it does not. Anything between fails.
+    """
+    reply = session.run([
+        f"noise v(rcout) vrc dec 20 {NOISE_START} {NOISE_STOP}",
+        "print onoise_total",
+        "destroy all",
+    ])
+    confirm_temperature(reply, temp, "resistor noise check")
+    share = printed_value(reply, "onoise_total") * 1e6 / blocks.ktc_noise_uv(RESISTOR_CHECK_F, temp)
+    if share >= 1 - RESISTOR_NOISE_SLACK:
+        return False, share
+    if share <= RESISTOR_NOISE_SLACK:
+        return True, share
+    raise BenchError(f"the lone res_high_po makes {share:.3f} of kT/C, neither all nor none")
+
+
+def block_parameters(session, paths, vdd, temp, noise=True):
+    """Model parameters at the corner, from the buffer's loop, filter, DC sweep
+    and .noise, then from both staircases with levels around the pair edges.
+
+    The session starts on the buffer deck, and the edge ramp and staircases
+    each load their own deck. Without noise the runs of .noise are left out
+    and every noise figure is zero.
+    """
+    folder = paths["SIGNOFF_DIR"]
+    ugf, filter_tau = buffer_runs(session, folder, temp)
+    figures = noise_runs(session, folder, vdd, temp) if noise else {}
+    left_out, share = resistor_noise_left_out(session, temp) if noise else (False, 0.0)
+    edges = edge_run(session, paths, vdd, temp)
+    extra = blocks.edge_levels(edges)
+
+    capacitors = hold_capacitors(paths["SIGNOFF_NETLIST"])
+    prints = [f"print @{path}[capacitance]" for path in capacitors + [LOAD]]
+    wide, reply = staircase_run(session, paths, vdd, temp, False, extra, prints)
+    capacitance = sum(printed_value(reply, f"@{path}[capacitance]") for path in capacitors)
+    load = printed_value(reply, f"@{LOAD}[capacitance]")
+    narrow, _ = staircase_run(session, paths, vdd, temp, True, extra)
 
     parameters = dict(wide)
     parameters.update({
         "settle_tau_ns":         blocks.settle_tau_ns(ugf),
+        "filter_tau_ns":         filter_tau,
         "range12_settle_tau_ns": narrow["settle_tail_ns"],
         "range12_table":         narrow["table"],
+        "pair_edges_v":          edges,
     })
     for name in ("gain", "offset_mv", "trim_step_mv", "slew_rise_v_per_us", "slew_fall_v_per_us"):
         parameters[f"range12_{name}"] = narrow[name]
 
+    # The resistors' kT/C at the load is added by hand only where .noise
+    # leaves it out.
+    resistor_noise = blocks.ktc_noise_uv(load, temp) if left_out else 0.0
     if noise:
-        figures = noise_runs(session, vdd, temp)
         parameters.update(figures)
         parameters.update({
             "noise_buffer_uv":          blocks.largest_noise_uv(
@@ -278,15 +378,18 @@ def block_parameters(session, paths, vdd, temp, noise=True):
             "range12_noise_buffer_uv":  blocks.largest_noise_uv(
                 figures[f"range12_noise_{level}_uv"] for level in ("low", "mid", "high")),
             "noise_ktc_uv":             blocks.ktc_noise_uv(capacitance, temp),
-            "range12_noise_divider_uv": blocks.ktc_noise_uv(load, temp),
+            "noise_filter_uv":          resistor_noise,
+            "range12_noise_divider_uv": resistor_noise,
+            "resistor_noise_share":     share,
         })
     else:
         parameters.update({name: 0.0 for name in
                            ("noise_buffer_uv", "range12_noise_buffer_uv", "noise_ktc_uv",
-                            "range12_noise_divider_uv")})
+                            "noise_filter_uv", "range12_noise_divider_uv")})
 
     session.log.write(f"## hold capacitance {capacitance * 1e12:.4f} pF, load {load * 1e12:.4f} pF, "
-                      f"unity-gain frequency {ugf / 1e6:.4f} MHz, settling tail "
+                      f"unity-gain frequency {ugf / 1e6:.4f} MHz, filter {filter_tau:.1f} ns, "
+                      f"pair edges {', '.join(f'{edge:.4f}' for edge in edges)} V, settling tail "
                       f"{wide['settle_tail_ns']:.1f} ns (1.8 V range, not used) and "
                       f"{narrow['settle_tail_ns']:.1f} ns (1.2 V range)\n")
     return parameters
@@ -396,7 +499,10 @@ def sndr_bench(paths, vdd, temp):
     figures.update({
         "noise_buffer_uv":          parameters["noise_buffer_uv"],
         "noise_ktc_uv":             ktc,
-        "noise_uv_rms":             math.hypot(parameters["noise_buffer_uv"], ktc),
+        "noise_filter_uv":          parameters["noise_filter_uv"],
+        "noise_uv_rms":             math.sqrt(parameters["noise_buffer_uv"] ** 2 + ktc ** 2
+                                              + parameters["noise_filter_uv"] ** 2),
+        "filter_tau_ns":            parameters["filter_tau_ns"],
         "range12_noise_buffer_uv":  parameters["range12_noise_buffer_uv"],
         "range12_noise_divider_uv": parameters["range12_noise_divider_uv"],
         "range12_noise_uv_rms":     math.sqrt((parameters["range12_gain"] * ktc) ** 2
@@ -404,6 +510,9 @@ def sndr_bench(paths, vdd, temp):
                                               + parameters["range12_noise_divider_uv"] ** 2),
         "range12_gain":             parameters["range12_gain"],
         "aperture_ns":              parameters["aperture_measured_ns"],
+        "resistor_noise_share":     parameters["resistor_noise_share"],
+        "crossover_v":              parameters["pair_edges_v"][0],
+        "table_levels":             len(parameters["table"]),
     })
     return figures
 
@@ -449,8 +558,8 @@ def match_bench(paths, vdd, temp):
 
 
 def _first_deck(paths, vdd):
-    deck = paths["SIGNOFF_DIR"] / "staircase.sp"
-    deck.write_text(staircase_deck(paths, vdd))
+    deck = paths["SIGNOFF_DIR"] / "buffer.sp"
+    deck.write_text(buffer_deck(paths, vdd))
     return deck
 
 

@@ -41,6 +41,8 @@ def test_rise_worse():
     assert result["acquisition_rise_us"] == pytest.approx(1.25, abs=1e-3)
     assert result["acquisition_fall_us"] == pytest.approx(1.0, abs=1e-3)
     assert result["acquisition_us"] == pytest.approx(1.25, abs=1e-3)
+    assert result["held_error_1us_rise_mv"] == pytest.approx(3.0, abs=1e-3)
+    assert result["held_error_1us_fall_mv"] == pytest.approx(-0.95, abs=1e-3)
 
 
 # At 1.62 V, so the top level is 1.47 V.
@@ -49,6 +51,8 @@ def test_fall_worse():
     assert result["acquisition_rise_us"] == pytest.approx(1.0, abs=1e-3)
     assert result["acquisition_fall_us"] == pytest.approx(1.75, abs=1e-3)
     assert result["acquisition_us"] == pytest.approx(1.75, abs=1e-3)
+    assert result["held_error_1us_rise_mv"] == pytest.approx(0.9, abs=1e-3)
+    assert result["held_error_1us_fall_mv"] == pytest.approx(-3.0, abs=1e-3)
 
 
 def test_leads_come_from_the_record():
@@ -72,6 +76,7 @@ def test_leads_come_from_the_record():
     ("no_top_reference", "no reference"),
     ("three_steps", "3 steps"),
     ("short", "outside the record"),
+    ("no_1us_lead", "0 steps 1 us"),
 ])
 def test_bad_record_fails(name, message):
     with pytest.raises(MeasureError, match=message):
@@ -90,5 +95,6 @@ def test_command_prints_figures(tmp_path):
     result = run(tmp_path, CASES / "acquisition" / "rise_worse.txt")
     assert result.returncode == 0
     printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    assert set(printed) == {"acquisition_us", "acquisition_rise_us", "acquisition_fall_us"}
+    assert set(printed) == {"acquisition_us", "acquisition_rise_us", "acquisition_fall_us",
+                            "held_error_1us_rise_mv", "held_error_1us_fall_mv"}
     assert float(printed["acquisition_us"]) == pytest.approx(1.25, abs=1e-3)

@@ -33,7 +33,7 @@ def nonlinear(level, middle=VDD / 2):
     return 0.2e-3 * ((level - middle) / 0.75) ** 2
 
 
-def record(periods=None, aperture=APERTURE, vdd=VDD, range12=False, gain=1.0):
+def record(periods=None, aperture=APERTURE, vdd=VDD, range12=False, gain=1.0, extra=()):
     """Time, clock, source, hold node and output of the staircase run.
 
     VOUT slews, then settles with SETTLE_TAU toward gain times the hold node
@@ -41,7 +41,7 @@ def record(periods=None, aperture=APERTURE, vdd=VDD, range12=False, gain=1.0):
     so the line through the end levels has the gain given.
     """
     middle = blocks.middle(vdd, range12)
-    periods = (periods or staircase_points(vdd, range12)) + [(middle, blocks.TABLE_CODE)]
+    periods = (periods or staircase_points(vdd, range12, extra)) + [(middle, blocks.TABLE_CODE)]
     time = np.arange(0, (len(periods) - 1) * 10e-6 + 8.7e-6, STEP_S)
     phase = np.mod(time, 10e-6)
     index = np.minimum((time // 10e-6).astype(int), len(periods) - 1)
@@ -50,7 +50,7 @@ def record(periods=None, aperture=APERTURE, vdd=VDD, range12=False, gain=1.0):
     clk = np.where(phase < 3e-6, vdd, 0.0)
 
     # the last period ramps through its edge
-    ramp = aperture_points(vdd, range12)
+    ramp = aperture_points(vdd, range12, extra)
     last = index == len(periods) - 1
     source = level.copy()
     source[last] = np.interp(time[last], [ramp[1][0], ramp[2][0]], [ramp[1][1], ramp[2][1]])
@@ -183,13 +183,99 @@ def test_noise_levels_at_high_supply():
 def test_range12_staircase_at_high_supply():
     periods = staircase_points(1.98, range12=True)
     assert max(level for level, _ in periods) == pytest.approx(1.65)
-    assert periods[blocks.LOW_CODE_PERIOD] == (pytest.approx(0.9), blocks.LOW_CODE)
+    assert periods[blocks.Layout(blocks.LEVELS).low_code] == (pytest.approx(0.9), blocks.LOW_CODE)
     assert aperture_points(1.98, range12=True)[0][1] == pytest.approx(0.9)
 
 
 def test_range12_settling_tail():
     parameters = blocks.staircase(record(range12=True, gain=RANGE12_GAIN), VDD, range12=True)
     assert parameters["settle_tail_ns"] == pytest.approx(SETTLE_TAU * 1e9, rel=0.05)
+
+
+# ------------------------------------------------------------------ edge levels
+
+# At 1.8 V the even levels are 0.15 V apart by 0.125 V, so 0.53 V lies 5 mV
+# from 0.525 V and is dropped, and 0.16 V lies under the first level.
+def test_extra_levels_join_in_order():
+    levels = blocks.levels(VDD, extra=[0.51, 0.46, 0.53, 0.49, 0.05, 1.9])
+    assert levels.size == blocks.LEVELS + 3
+    assert np.all(np.diff(levels) > 0)
+    assert set(np.round(levels, 6)) >= {0.46, 0.49, 0.51}
+    assert not np.any(np.abs(levels - 0.53) < 1e-6)
+    assert blocks.levels(VDD, extra=[0.49, 0.51, 0.46]) == pytest.approx(blocks.levels(VDD, extra=[0.46, 0.49, 0.51]))
+
+
+def test_extra_level_not_finite_fails():
+    with pytest.raises(MeasureError, match="not finite"):
+        blocks.levels(VDD, extra=[0.5, math.nan])
+
+
+def test_staircase_with_extra_levels():
+    extra = [0.46, 0.49, 0.51]
+    parameters = blocks.staircase(record(extra=extra), VDD, extra=extra)
+    table = np.array(parameters["table"])
+    levels = blocks.levels(VDD, extra=extra)
+    assert table[:, 0] == pytest.approx(levels)
+    assert table[:, 1] == pytest.approx([pedestal(v) * 1e3 for v in levels], abs=1e-5)
+    assert table[:, 2] == pytest.approx([nonlinear(v) * 1e3 for v in levels], abs=1e-5)
+    assert parameters["offset_mv"] == pytest.approx(OFFSET * 1e3, abs=1e-3)
+    assert parameters["trim_step_mv"] == pytest.approx(TRIM_STEP * 1e3, abs=1e-5)
+
+
+def test_staircase_read_without_its_extra_levels_fails():
+    with pytest.raises(MeasureError, match="not"):
+        blocks.staircase(record(extra=[0.46, 0.49]), VDD)
+
+
+def tail_ramp(dips=((0.5, 0.1),), saturation=1.65, top=1.83):
+    """P tail over a slow input ramp: slope one, a dip of the given depth at
+    each crossover, and a knee whose slope is exactly 0.5 at saturation."""
+    vin = np.linspace(0.15, top, 400)
+    tail = vin + 0.6
+    for centre, depth in dips:
+        tail -= depth / (1 + np.exp(-(vin - centre) / 0.04))
+    tail -= 0.02 * np.logaddexp(0, (vin - saturation) / 0.02)
+    return vin, tail
+
+
+def test_pair_edges_known_answer():
+    edges = blocks.pair_edges(*tail_ramp(), middle_v=0.9)
+    assert edges == pytest.approx([0.5, 1.65], abs=0.005)
+
+
+def test_pair_edges_without_a_p_edge():
+    vin, tail = tail_ramp(top=1.5)
+    assert blocks.pair_edges(vin, tail, middle_v=0.825) == pytest.approx([0.5], abs=0.005)
+
+
+@pytest.mark.parametrize("dips, crossover", [(((0.35, 0.04), (0.6, 0.12)), 0.6),
+                                             (((0.35, 0.12), (0.6, 0.04)), 0.35)])
+def test_pair_edges_pick_the_deeper_dip(dips, crossover):
+    edges = blocks.pair_edges(*tail_ramp(dips=dips), middle_v=0.9)
+    assert edges[0] == pytest.approx(crossover, abs=0.005)
+
+
+def test_bad_edge_ramps_fail():
+    vin, tail = tail_ramp()
+    with pytest.raises(MeasureError, match="outside"):
+        blocks.pair_edges(vin, tail, middle_v=0.45)
+    with pytest.raises(MeasureError, match="misses"):
+        blocks.pair_edges(vin, tail, middle_v=1.9)
+    with pytest.raises(MeasureError, match="never follows"):
+        blocks.pair_edges(vin, np.full_like(vin, 1.0), middle_v=0.9)
+    with pytest.raises(MeasureError, match="does not rise"):
+        blocks.pair_edges(vin[::-1], tail[::-1], middle_v=0.9)
+    with pytest.raises(MeasureError, match="not finite"):
+        blocks.pair_edges(vin, np.where(vin > 1, math.nan, tail), middle_v=0.9)
+    with pytest.raises(MeasureError, match="one tail voltage"):
+        blocks.pair_edges(vin, tail[:-1], middle_v=0.9)
+
+
+def test_edge_levels_around_each_edge():
+    levels = blocks.edge_levels([0.5, 1.65])
+    assert len(levels) == 2 * len(blocks.EDGE_OFFSETS_V)
+    assert min(levels) == pytest.approx(0.5 + min(blocks.EDGE_OFFSETS_V))
+    assert max(levels) == pytest.approx(1.65 + max(blocks.EDGE_OFFSETS_V))
 
 
 def test_record_file_reads(tmp_path):
@@ -227,8 +313,9 @@ def test_bad_noise_figures_fail(figures):
 def full_parameters(parameters):
     full = dict(parameters)
     full.update({f"range12_{name}": value for name, value in parameters.items()})
-    full.update(settle_tau_ns=170, noise_ktc_uv=45, noise_buffer_uv=300, range12_settle_tau_ns=250,
-                range12_gain=0.667, range12_noise_buffer_uv=100, range12_noise_divider_uv=45)
+    full.update(settle_tau_ns=170, filter_tau_ns=270, noise_ktc_uv=45, noise_buffer_uv=300,
+                noise_filter_uv=0, range12_settle_tau_ns=250, range12_gain=0.667,
+                range12_noise_buffer_uv=100, range12_noise_divider_uv=0)
     return full
 
 
@@ -259,7 +346,7 @@ def test_parameter_text_rejects_non_finite_or_missing(parameters):
 def test_trim_step_taken_on_the_buffer_error():
     columns = record()
     edges = blocks.falling_edges(columns["time"], columns["clk"])
-    late = edges[blocks.HIGH_CODE_PERIOD] - 3e-6
+    late = edges[blocks.Layout(blocks.LEVELS).high_code] - 3e-6
     shifted = (columns["time"] >= late) & (columns["time"] < late + 10e-6)
     columns["vhold"] = np.where(shifted, columns["vhold"] - 20e-3, columns["vhold"])
     columns["vout"] = np.where(shifted, columns["vout"] - 20e-3, columns["vout"])

@@ -125,6 +125,9 @@ def run_loop(tmp_path, ranges):
         for index, name in enumerate(names):
             shutil.copy(CASES / "loop" / f"{name}.txt", tmp_path / f"{stem}_{index}.txt")
     shutil.copy(CASES / "loop" / "headroom_rising.txt", tmp_path / loop.HEADROOM_FILE)
+    for stem in ("cross", "cross12"):
+        for level in range(loop.CROSS_LEVELS):
+            shutil.copy(CASES / "loop" / "two_pole_5meg.txt", tmp_path / f"{stem}_{0.4 + 0.02 * level:.2f}.txt")
     result = subprocess.run([sys.executable, "-m", "measure.loop"], cwd=ROOT,
                             env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
                             capture_output=True, text=True)

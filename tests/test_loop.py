@@ -16,10 +16,23 @@ CASES = Path(__file__).resolve().parent / "cases" / "loop"
 ROOT = CASES.parent.parent.parent
 
 
-def run(tmp_path, headroom_case):
+CROSS_VIN = ("0.4", "0.42", "0.44", "0.46", "0.48", "0.5", "0.52", "0.54", "0.56", "0.58", "0.6", "0.62", "0.64")
+
+
+def write_crossover(tmp_path, stem, low_margin_at, levels=CROSS_VIN):
+    """Crossover records with the two-pole case of the lower margin at one level."""
+    for level in levels:
+        name = "two_pole_2meg" if level == low_margin_at else "two_pole_5meg"
+        shutil.copy(CASES / f"{name}.txt", tmp_path / f"{stem}_{level}.txt")
+
+
+def run(tmp_path, headroom_case, cross=("0.52", "0.46")):
     for stem in ("loop", "loop12"):
         for index, name in enumerate(("two_pole_2meg", "two_pole_5meg", "two_pole_5meg")):
             shutil.copy(CASES / f"{name}.txt", tmp_path / f"{stem}_{index}.txt")
+    if cross:
+        write_crossover(tmp_path, "cross", cross[0])
+        write_crossover(tmp_path, "cross12", cross[1])
     if headroom_case:
         shutil.copy(CASES / f"{headroom_case}.txt", tmp_path / loop.HEADROOM_FILE)
     result = subprocess.run([sys.executable, "-m", "measure.loop"], cwd=ROOT,
@@ -71,6 +84,41 @@ def test_command_prints_headroom(tmp_path):
     assert figures["sink_vdsat_v"] == pytest.approx(0.11, abs=1e-4)
     assert figures["sink_code"] == 31
     assert "pm_deg" in figures
+
+
+def case_margin(name):
+    return loop.margin(*loop.read_loop(CASES / f"{name}.txt"))[1]
+
+
+# The level of the lower margin is read from the file name, in each range.
+@pytest.mark.parametrize("cross", [("0.52", "0.46"), ("0.4", "0.64")])
+def test_command_prints_crossover(tmp_path, cross):
+    code, figures = run(tmp_path, "headroom_falling", cross)
+    assert code == 0
+    assert case_margin("two_pole_2meg") < case_margin("two_pole_5meg") - 5
+    assert figures["pm_cross_deg"] == pytest.approx(case_margin("two_pole_2meg"), abs=0.01)
+    assert figures["pm_cross_vin"] == pytest.approx(float(cross[0]))
+    assert figures["range12_pm_cross_deg"] == pytest.approx(case_margin("two_pole_2meg"), abs=0.01)
+    assert figures["range12_pm_cross_vin"] == pytest.approx(float(cross[1]))
+
+
+def test_crossover_level_missing_fails(tmp_path):
+    write_crossover(tmp_path, "cross", "0.5", CROSS_VIN[:-1])
+    with pytest.raises(loop.MeasureError, match="12 cross"):
+        loop.crossover_figures(str(tmp_path), "cross", "")
+
+
+def test_crossover_without_level_in_name_fails(tmp_path):
+    write_crossover(tmp_path, "cross", "0.5", CROSS_VIN[:-1])
+    shutil.copy(CASES / "two_pole_5meg.txt", tmp_path / "cross_top.txt")
+    with pytest.raises(loop.MeasureError, match="no input level"):
+        loop.crossover_figures(str(tmp_path), "cross", "")
+
+
+def test_command_fails_without_crossover(tmp_path):
+    code, figures = run(tmp_path, "headroom_falling", cross=None)
+    assert code != 0
+    assert not figures
 
 
 BAD_HEADROOM = ["headroom_garbled", "headroom_garbled_token", "headroom_negative",

@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from measure.blocks import filter_tau_ns
 from measure.spectrum import read_samples
-from measure.table import read_table
+from measure.table import MeasureError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model"
@@ -80,7 +81,8 @@ def test_trim_code_moves_the_held_error(image, tmp_path):
 def test_droop_lowers_the_sample_over_3_us(image, tmp_path):
     quiet = held_mv(image, tmp_path, "quiet.txt", 0.9)
     drooped = held_mv(image, tmp_path, "droop.txt", 0.9)
-    assert drooped - quiet == pytest.approx([-0.01 * 3] * 2, abs=1e-3)
+    # VOUT follows the sloping hold node 100 ns + 50 ns late
+    assert drooped - quiet == pytest.approx([-0.01 * (3 - 0.15)] * 2, abs=2e-4)
 
 
 def test_ramp_samples_follow_the_input(image, tmp_path):
@@ -103,6 +105,18 @@ def test_aperture_delay_samples_a_ramp_later(image, tmp_path):
         held.append(read_samples(output, 4)["held_v"])
     # 100 ns at 50 mV/us, once the ramp has started before the edge
     assert (held[1] - held[0])[1:3] * 1e3 == pytest.approx([5.0] * 2, abs=0.05)
+
+
+@pytest.mark.parametrize("level, pedestal_mv, nonlinear_mv", [
+    (0.575, -0.75, 0.15),
+    (1.325, -1.25, -0.30),
+])
+def test_uneven_levels_interpolate_within_their_own_span(image, tmp_path, level, pedestal_mv,
+                                                         nonlinear_mv):
+    # levels at 0.15, 1.0 and 1.65 V, each point halfway along a span
+    error = held_mv(image, tmp_path, "uneven_levels.txt", level)
+    expected = pedestal_mv + OFFSET_MV + STEP_MV / 2 + nonlinear_mv
+    assert error == pytest.approx([expected] * 2, abs=2e-3)
 
 
 # ------------------------------------------------------------------ 1.2 V range
@@ -142,7 +156,10 @@ def test_range12_step_slews_at_its_own_rate(image, tmp_path, start, stop, rate):
 
 
 def test_range12_settles_with_its_own_time_constant(image, tmp_path):
-    # a 10 mV step settles without slewing, 100 ns against 300 ns
+    # A 10 mV step settles without slewing. In the 1.8 V range the buffer's
+    # 100 ns and the filter's 50 ns leave 1/e of the step at 158.5 ns, where
+    # 2 exp(-t / 100 ns) - exp(-t / 50 ns) = 1/e. The 1.2 V range has one
+    # pole of 300 ns.
     remains = []
     for name in ("1.8", "1.2"):
         folder = tmp_path / name
@@ -156,12 +173,12 @@ def test_range12_settles_with_its_own_time_constant(image, tmp_path):
         final = vout[np.argmax(time > 29.9e-6)]
         moved = np.abs(final - vout[start:start + 200]) / abs(final - vout[start])
         remains.append(time[start + np.argmax(moved < np.exp(-1))] - time[start])
-    assert remains[0] == pytest.approx(100e-9, abs=15e-9)
+    assert remains[0] == pytest.approx(158.5e-9, abs=15e-9)
     assert remains[1] == pytest.approx(300e-9, abs=15e-9)
 
 
-@pytest.mark.parametrize("range_name, rms_uv", [("1.8", 0.0), ("1.2", 300.0)])
-def test_divider_noise_only_in_the_1_2_v_range(image, tmp_path, range_name, rms_uv):
+@pytest.mark.parametrize("range_name, rms_uv", [("1.8", 200.0), ("1.2", 300.0)])
+def test_each_range_draws_its_own_resistor_noise(image, tmp_path, range_name, rms_uv):
     result, output, _ = run(image, tmp_path, "divider_noise.txt", samples=200, start=0.9, stop=0.9,
                             extra=[f"+range={range_name}"])
     assert result.returncode == 0, result.stdout
@@ -220,10 +237,10 @@ def test_fixed_seed_repeats(image, tmp_path):
 # ------------------------------------------------------------------ bad parameter files
 
 @pytest.mark.parametrize("case, words", [
-    ("missing_step.txt", "16 of 17 parameters"),
+    ("missing_step.txt", "18 of 19 parameters"),
     ("garbled.txt", "no value for offset_mv"),
     ("falling_levels.txt", "levels do not rise"),
-    ("uneven_levels.txt", "not evenly spaced"),
+    ("repeated_level.txt", "levels do not rise"),
     ("no_range12_table.txt", "fewer than two table levels"),
     ("repeated.txt", "repeated parameter range12_offset_mv"),
     ("no_such_file.txt", "cannot open"),
@@ -239,3 +256,37 @@ def test_unknown_range_stops_the_run(image, tmp_path):
     result, output, _ = run(image, tmp_path, "quiet.txt", extra=["+range=1.5"])
     assert result.returncode != 0
     assert "unknown range 1.5" in result.stdout
+
+
+# ------------------------------------------------------------------ filter time constant
+
+def one_pole(pole_hz, frequency):
+    return 1 / np.sqrt(1 + (frequency / pole_hz) ** 2)
+
+
+@pytest.mark.parametrize("pole_hz", [0.3e6, 0.6e6])
+def test_filter_time_constant_of_one_pole(pole_hz):
+    frequency = np.logspace(1, 8, 281)
+    assert filter_tau_ns(frequency, one_pole(pole_hz, frequency)) == \
+        pytest.approx(1e9 / (2 * np.pi * pole_hz), rel=2e-3)
+
+
+def test_filter_time_constant_reads_the_first_fall():
+    # a response that falls through the pole at 0.6 MHz and rises again later
+    frequency = np.logspace(1, 8, 281)
+    gain = one_pole(0.6e6, frequency)
+    gain[frequency > 20e6] = 1.0
+    assert filter_tau_ns(frequency, gain) == pytest.approx(1e9 / (2 * np.pi * 0.6e6), rel=2e-3)
+
+
+@pytest.mark.parametrize("frequency, gain, words", [
+    ([1e3, 1e6, 1e7], [1.0, 0.9, 0.8], "never falls"),
+    ([1e3, 1e6, 1e7], [0.5, 0.4, 0.3], "not 1"),
+    ([1e3, 1e7, 1e6], [1.0, 0.5, 0.6], "does not rise"),
+    ([1e3, 1e6, 1e7], [1.0, np.nan, 0.3], "not finite"),
+    ([1e3, 1e6], [1.0, 0.6, 0.3], "one gain a frequency"),
+    ([1e3], [1.0], "two or more points"),
+])
+def test_filter_time_constant_rejects_bad_responses(frequency, gain, words):
+    with pytest.raises(MeasureError, match=words):
+        filter_tau_ns(np.array(frequency), np.array(gain))

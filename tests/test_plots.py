@@ -56,6 +56,14 @@ def test_worst_corner_is_lowest_margin(name):
     assert worst["value"] == pytest.approx(60.33)
 
 
+@pytest.mark.parametrize("name", ["values_worst_last.csv", "values_worst_first.csv"])
+def test_worst_corner_is_longest_acquisition(name):
+    worst = Values(CASES / name).worst_corner("acquisition_time", highest=True)
+    assert worst["where"] == "fs_hot"
+    assert worst["value"] == pytest.approx(2.0)
+    assert Values(CASES / name).worst_corner("acquisition_time")["where"] == "tt"
+
+
 def test_worst_corner_leaves_samples_out():
     assert Values(CASES / "values_sample_lowest.csv").worst_corner("gm_flatness_mismatch")["where"] == "ss_cold"
 

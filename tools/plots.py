@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from measure.acquisition import NAMES as ACQUISITION_NAMES, held_errors
 from measure.gm import read_sweep
 from measure.held import read_record
 from measure.loop import HEADROOM_FILE, margin, read_headroom, read_loop
@@ -44,6 +45,8 @@ SETTLE_ROW    = "settling"
 TRIM_ROW      = "trim_step"
 SNDR_ROW      = "sndr"
 MATCH_ROW     = "model_match"
+LEAD_ROW      = "acquisition_time"
+NOISE_FILES   = (("noise_density.txt", "1.8 V range"), ("range12_noise_density.txt", "1.2 V range"))
 
 # The model_match bench runs at tt and at fs_hot, where the held error is
 # largest, and writes one ramp a range.
@@ -125,12 +128,12 @@ class Values:
                 return entry
         raise PlotError(f"{self.path}: no figure of row {row} at {where}")
 
-    def worst_corner(self, row):
-        """Corner with the lowest figure of a row, samples left out."""
+    def worst_corner(self, row, highest=False):
+        """Corner with the lowest figure of a row, or the highest, samples left out."""
         corners = [entry for entry in self.entries(row) if " " not in entry["where"]]
         if not corners:
             raise PlotError(f"{self.path}: row {row} has no figure at a corner")
-        return min(corners, key=lambda entry: entry["value"])
+        return (max if highest else min)(corners, key=lambda entry: entry["value"])
 
     def source(self, row, where):
         netlist = self.entry(row, where)["netlist"]
@@ -418,6 +421,47 @@ def plot_range_error(run, values, path):
     save(figure, path)
 
 
+def plot_held_lead(run, values, path):
+    worst = values.worst_corner(LEAD_ROW, highest=True)["where"]
+    corners = (TYPICAL,) if worst == TYPICAL else (TYPICAL, worst)
+    source = values.source(LEAD_ROW, TYPICAL)
+
+    # The errors span four decades, so the axis is linear only within 1 mV.
+    figure, (axes,) = new_figure()
+    for colour, corner in zip(("C0", "C3"), corners):
+        record = read_record(bench_folder(run, "acquisition", corner) / "held.txt", ACQUISITION_NAMES)
+        for (label, pairs), style in zip(zip(("rise", "fall"), held_errors(record)), ("-", "--")):
+            pairs = sorted(pairs)
+            axes.plot([lead * 1e6 for lead, _ in pairs], [error * 1e3 for _, error in pairs], color=colour,
+                      linestyle=style, marker="o", markersize=3, linewidth=1, label=f"{corner}, {label}")
+    axes.set_yscale("symlog", linthresh=1)
+    for limit in (-1, 1):
+        axes.axhline(limit, color="black", linewidth=0.6, linestyle=":")
+    axes.set_xlabel("Lead of the full-scale step before the falling edge (us)")
+    axes.set_ylabel("Held error (mV)")
+    axes.set_title(f"Held error against the lead, {source}", fontsize=10)
+    axes.legend(loc="best", fontsize=8)
+    save(figure, path)
+
+
+def plot_noise_density(run, values, path):
+    worst = values.worst_corner(SNDR_ROW)["where"]
+    corners = (TYPICAL,) if worst == TYPICAL else (TYPICAL, worst)
+    source = values.source(SNDR_ROW, TYPICAL)
+
+    figure, (axes,) = new_figure()
+    for colour, corner in zip(("C0", "C3"), corners):
+        for (name, label), style in zip(NOISE_FILES, ("-", "--")):
+            density = read_table(bench_folder(run, "sndr", corner) / name, ("frequency", "onoise_spectrum"))
+            axes.loglog(density["frequency"], density["onoise_spectrum"] * 1e9, color=colour, linestyle=style,
+                        linewidth=1, label=f"{corner}, {label}")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Output noise at VOUT (nV/rtHz)")
+    axes.set_title(f"Output noise density at VDD/2, unity gain, {source}", fontsize=10)
+    axes.legend(loc="lower left", fontsize=8)
+    save(figure, path)
+
+
 PLOTS = {
     "gm_vs_cm":       plot_gm,
     "loop_gain":      plot_loop,
@@ -425,6 +469,8 @@ PLOTS = {
     "trim_sweep":     plot_trim,
     "model_spectrum": plot_spectrum,
     "range_error":    plot_range_error,
+    "held_error_lead": plot_held_lead,
+    "noise_density":  plot_noise_density,
 }
 
 

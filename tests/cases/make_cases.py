@@ -281,6 +281,10 @@ def acquisition_cases():
     plan[12] = ((1.75, 1.5, 1.25), plan[12][1])
     write(folder / "three_steps.txt", acquisition_record(plan))
 
+    # bracketed, but no step 1.0 us before its edge
+    leads = (3.0, 2.5, 2.0, 1.75, 1.5, 1.25, 0.9, 0.75, 0.5)
+    write(folder / "no_1us_lead.txt", acquisition_record(acquisition_plan(rise, fall, leads=leads)))
+
 
 def loop_cases():
     folder = HERE / "loop"
