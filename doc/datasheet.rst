@@ -9,7 +9,7 @@ Pippin-hold sample & hold
 1. Description
 ==============
 
-Pippin-hold samples a rail-to-rail signal onto a 2.3 pF MIM hold capacitor
+Pippin-hold samples a rail-to-rail signal onto a 5.94 pF MIM hold capacitor
 through a bootstrapped nfet_01v8 switch, and drives the held voltage into the
 2 pF input DAC of a 10-bit SAR converter through a unity-gain buffer. The
 buffer's input stage is a pair of nfet_01v8_lvt and a pair of pfet_01v8_lvt
@@ -23,14 +23,19 @@ A folded-cascode stage sums both pairs and drives a class-AB push-pull output
 through a floating class-AB control. The summing stage's NMOS sinks have
 poly source resistors and the bias lines of the tails, the class-AB control
 and the NMOS cascodes have MIM filter capacitors, which together halve the
-buffer's output noise. Miller capacitors of 1 pF with series poly resistors
-compensate the loop. A 5-bit steered current DAC in the summing stage trims
-the offset, and one mirror from a 1 uA reference biases the macro.
+buffer's output noise. Miller capacitors of 0.7 pF with 288 kOhm poly zero
+resistors compensate the loop, and a 0.1 pF MIM capacitor on the summing
+stage's node Y damps its left branch. A 5-bit steered current DAC in the
+summing stage trims the offset, and one mirror from a 1 uA reference biases
+the macro.
 
-The buffer's loop closes on the output stage's own node. The RANGE pin picks
-what VOUT gets from that node. For a 1.8 V converter a transmission gate
-joins it to VOUT, and for a 1.2 V converter a divider of three equal poly
-resistors sets VOUT to two thirds of the held input (section 9).
+The buffer's loop closes on the output stage's own node BUF, and a divider
+of three equal poly resistors stands between BUF and VOUT in both ranges.
+For a 1.8 V converter (RANGE low) a transmission gate joins BUF to the foot
+of the divider. No DC current then flows, and the divider is a low-pass
+filter of 134 kOhm at tt whose pole with the 2 pF load lies near 0.6 MHz.
+For a 1.2 V converter (RANGE high) the foot is switched to VSS, and VOUT is
+two thirds of the held input (section 9).
 
 The blocks are shown below.
 
@@ -39,13 +44,13 @@ The blocks are shown below.
     CLK ──► clock buffer ──► bootstrap ──┐ gate
     VIN ──────────────────────────► [nfet_01v8] ──┬── HOLD ──► IN+ ─┐
                                                 C_hold             │  input stage      summing stage     class-AB out         range
-                                                (MIM)              ├► N pair ─┐    ┌► folded cascode ► push-pull ──┬─ BUF ─► gate or ──► VOUT
+                                                (MIM)              ├► N pair ─┐    ┌► folded cascode ► push-pull ──┬─ BUF ─► filter or ──► VOUT
                                                   │                │  Zener  ─┼────┤  class-AB control  + Miller   │        2/3 divider  (2 pF)
                                                  VSS      ┌ IN− ───┘  P pair ─┘    └► trim DAC                      │
                                                           └─────────────────────────────────────────────────────────┘
     IBIAS (1 uA) ──► bias mirror ──► tails, cascodes, class-AB bias, trim unit current (filtered lines)
     TRIM[4:0] ──► trim DAC steering
-    RANGE ──► pippin_range: low joins BUF to VOUT, high sets VOUT to 2/3 of BUF
+    RANGE ──► pippin_range: low filters BUF into VOUT, high sets VOUT to 2/3 of BUF
 
 2. Pins
 =======
@@ -106,7 +111,7 @@ bench and the model use it.
    * - Load
      - 2 pF on VOUT (cap_mim_m3_1)
    * - Aperture delay, falling CLK edge to the switch opening
-     - 53 to 109 ns (model parameter, sndr bench)
+     - 38 to 53 ns (model parameter, sndr bench)
 
 The acquisition time is the shortest lead of a full-scale input step
 (0.15 V to VDD - 0.15 V or back) before the falling CLK edge for which the
@@ -114,8 +119,8 @@ held sample is within 1 mV of a sample of the same level taken without the
 step, at that lead and every longer one. The acquisition bench tries leads
 from 3 us down to 0.25 us in 0.25 us steps. Its figures, from the
 acquisition bench of ``signoff run signoff/pippin.toml`` (drawn buffer, with
-the sampler on its schematic), are given below. The project row acquisition_time
-holds them to the 3 us track.
+the sampler on its schematic), are given below with the held error of the
+step 1.0 us before the edge.
 
 .. list-table::
    :header-rows: 1
@@ -124,34 +129,71 @@ holds them to the 3 us track.
      - Acquisition (us)
      - Rising step (us)
      - Falling step (us)
+     - Held error at 1.0 us, rising (mV)
+     - Held error at 1.0 us, falling (mV)
    * - tt
-     - 2.25
-     - 2.25
      - 1.50
+     - 1.50
+     - 1.25
+     - +12.5
+     - -3.7
    * - ss_cold
-     - 2.25
-     - 2.25
-     - 2.25
-   * - sf_cold
-     - 2.25
-     - 2.25
      - 1.75
+     - 1.50
+     - 1.75
+     - +5.5
+     - -6.6
+   * - sf_cold
+     - 1.75
+     - 1.50
+     - 1.75
+     - +5.8
+     - -6.8
    * - ff_hot
-     - 2.50
-     - 2.00
-     - 2.50
+     - 1.50
+     - 1.50
+     - 1.50
+     - +42.8
+     - +0.4
    * - fs_hot
-     - 2.75
-     - 2.00
-     - 2.75
+     - 1.75
+     - 1.75
+     - 1.50
+     - +50.4
+     - +0.7
+
+The project row acquisition_time holds these figures to the 3 us track,
+which every corner meets with 1.25 us to spare. The row acquisition_margin
+holds them to 1.5 us, half the track, so that a sample is right whatever
+the buffer does at the edge. It is missed at ss_cold, sf_cold and fs_hot
+with 1.75 us, and stands in signoff/pending. At a 1.5 us lead a falling
+step is 1.54 mV off at ss_cold and 1.44 mV at sf_cold, and a rising step
+1.17 mV at fs_hot.
+
+At short leads the buffer is still moving when the switch opens. The input
+pairs' tails then move on after the edge, and the hold node follows them by
+about 0.17 through the pairs' gate capacitance, so the error grows steeply
+below 1.5 us and is largest for a rising step at the hot corners. The plot
+below shows the held error against the lead at tt and at ss_cold, one of the
+three corners with the longest acquisition time.
+
+.. figure:: img/held_error_lead.png
+
+   Held error against the lead of a full-scale step, both directions, at tt
+   and ss_cold (acquisition bench, drawn buffer).
 
 4. Operation
 ============
 
 While CLK is high the switch is on and HOLD follows VIN through the source's
-10 kOhm with a time constant of 46 to 73 ns. The switch opens 53 to 109 ns
-after CLK falls, as the model's block runs measure it at VDD/2, and VOUT is
-settled to its final value 3 us later. The
+10 kOhm. The hold capacitor is four cap_mim_m3_1 plates of 27.1 um a side,
+5.94 pF at tt, 5.26 pF with the capacitors low and 6.67 pF with them high.
+With the switch's on-resistance the time constant (10 kOhm + Ron) C_h is
+59 to 84 ns, and the staircase of the whole macro in the sndr bench measures
+85 to 124 ns on a full-scale step (section 6.2). The kT/C noise of the hold
+capacitor is 26 uV RMS at tt and 31 uV at 85 C with the capacitors low. The
+switch opens 38 to 53 ns after CLK falls, as the model's block runs measure
+it at VDD/2, and VOUT is settled to its final value 3 us later. The
 bootstrap drives the switch gate to about VIN + 0.8 VDD during track, so its
 on-resistance stays between 1.1 and 2.9 kOhm over the range. Every device of
 the bootstrap that sees the boosted node is a g5v0d10v5 thick-oxide device.
@@ -172,7 +214,7 @@ formats are given in Pippin-hold offset trim, section 2.
 The first hold after power-up is not valid. The operating point of a
 simulation leaves the bootstrap capacitor uncharged, and the first hold of
 the acquisition bench is off by 96 mV at tt. The third hold after a 10 us
-supply ramp is within 0.64 mV of its input at every corner (startup row).
+supply ramp is within 0.27 mV of its input at every corner (startup row).
 
 5. Characteristics
 ==================
@@ -188,7 +230,7 @@ schematic, which signoff reports as met on the schematic. Mismatch rows use
 20 fixed seeds at tt. SNDR is judged on the model, whose parameters come
 from block simulations on the same netlists at the same corner. The rows of
 the 1.2 V range are given in section 9, and the figures that drawing the
-buffer moved are compared with the schematic in section 11.
+buffer moves are compared with the schematic in section 11.
 
 5.1 Specification rows
 ----------------------
@@ -207,75 +249,77 @@ measures each. Every row is met.
      - Source
    * - gm deviation from its mean, 0.15 V to VDD - 0.15 V
      - 15 % max
-     - 9.24 %
-     - ss_cold
+     - 8.56 %
+     - ff_hot
      - gm
      - drawn buffer
    * - Settling, 3 us into hold against the final value
      - 1 mV max
-     - 0.121 mV
-     - sf_cold
+     - 0.067 mV
+     - fs_hot
      - settle
      - drawn buffer
-   * - Phase margin, unity gain, 2 pF
+   * - Phase margin, unity gain, 2 pF behind the filter
      - 55 deg min
-     - 60.9 deg
+     - 66.7 deg
      - ff_hot
      - loop
      - drawn buffer
    * - Offset at 0.9 V after trim, 1.62 to 1.98 V, -20 to 85 C
      - 1.5 mV max
-     - 0.708 mV
+     - 1.12 mV
      - tt, 20 seeds
      - trim
      - drawn buffer
    * - Hold droop in 5 us
      - 0.5 mV max
-     - 0.055 mV
+     - 0.0074 mV
      - ff_hot
      - droop
      - drawn buffer
    * - Supply current, bias included, reference excluded
      - 20 uA max
-     - 11.63 uA
+     - 11.59 uA
      - tt
      - current
      - drawn buffer
    * - SNDR, 1.1 kHz 1.2 Vpp sine at 100 kS/s
      - 58 dB min
-     - 59.44 dB
-     - ff_hot
+     - 65.28 dB
+     - fs_hot
      - sndr
      - model, drawn buffer
    * - Model against transistors, 50-sample ramp, RMS
      - 1 mV max
-     - 0.161 mV
+     - 0.125 mV
      - tt
      - model_match
      - model and drawn buffer
    * - Held sample against input, six levels, typical
      - 10 mV max
-     - 0.471 mV
+     - 0.124 mV
      - tt
      - function
      - drawn buffer
    * - Held sample against input, six levels
      - 10 mV max
-     - 1.60 mV
+     - 0.823 mV
      - fs_hot
      - function
      - drawn buffer
    * - Held sample against input, third hold after a 10 us supply ramp
      - 10 mV max
-     - 0.642 mV
+     - 0.265 mV
      - fs_hot
      - startup
      - drawn buffer
 
-"Drawn buffer" means every block but the sampler extracted from its layout. The phase margin is the lowest of three input levels (0.15 V,
-VDD/2 and VDD - 0.15 V), one more than the row's description names. The
-settle bench steps between 0.15 V and 1.45 V, as the row defines, and the
-acquisition bench covers full-scale steps to VDD - 0.15 V.
+"Drawn buffer" means every block but the sampler extracted from its layout.
+The phase margin is the lowest of three input levels (0.15 V, VDD/2 and
+VDD - 0.15 V), one more than the row's description names, and it is lowest
+at 0.15 V at every corner. The settle bench steps between 0.15 V and
+1.45 V, as the row defines, and the acquisition bench covers full-scale
+steps to VDD - 0.15 V.
 
 5.2 Stretch and reported rows
 -----------------------------
@@ -293,32 +337,38 @@ run. They gate nothing.
      - Bench
    * - gm deviation
      - 8 % max
-     - 9.24 %, missed
-     - ss_cold
+     - 8.56 %, missed
+     - ff_hot
      - gm
    * - Supply current
      - 12 uA max
-     - 11.63 uA, met
+     - 11.59 uA, met
      - tt
      - current
    * - Untrimmed offset at 0.9 V, sigma
      - reported
-     - 1.36 mV
+     - 2.74 mV
      - tt, 20 seeds
      - trim
    * - Change of the trimmed offset from 0.15 V to VDD - 0.15 V
      - reported
-     - 0.21 to 4.19 mV
+     - 0.16 to 4.10 mV
      - tt, 20 seeds
      - trim
+
+The gm deviation lies between 7.48 % (fs_hot) and 8.56 % (ff_hot), so the
+8 % goal is missed at four corners of five.
 
 5.3 Project rows
 ----------------
 
 The project adds the rows below to hold hazards that the specification's
 rows leave open. Their limits follow from the timing, the 10-bit LSB and the
-device ratings. Every row but the model's table row is met, and that row
-stands in signoff/pending with its figure (section 6.4), so the run ends in
+device ratings. The design rows (acquisition_margin, sndr_design,
+phase_margin_design and phase_margin_crossover) hold margins that the
+specification's rows do not ask for, and their 1.2 V counterparts are given
+in section 9.3. Every row but acquisition_margin is met, and that row stands
+in signoff/pending with its figure (section 3), so the run ends in
 SIGNOFF OPEN.
 
 .. list-table::
@@ -329,91 +379,145 @@ SIGNOFF OPEN.
      - Worst
      - Corner
      - Bench
+     - Source
    * - Stepped sample against the same level held without a step
      - 1 mV max
-     - 0.342 mV
+     - 0.189 mV
      - fs_hot
      - settle
+     - drawn buffer
    * - Acquisition time, full-scale step
      - 3 us max
-     - 2.75 us
+     - 1.75 us
+     - ss_cold, sf_cold, fs_hot
+     - acquisition
+     - drawn buffer
+   * - Acquisition time with half the track to spare
+     - 1.5 us max
+     - 1.75 us, missed
+     - ss_cold, sf_cold, fs_hot
+     - acquisition
+     - drawn buffer
+   * - Held error of a rising full-scale step 1.0 us before the edge
+     - reported
+     - +50.4 mV
      - fs_hot
      - acquisition
+     - drawn buffer
+   * - Held error of a falling full-scale step 1.0 us before the edge
+     - reported
+     - -6.80 mV
+     - sf_cold
+     - acquisition
+     - drawn buffer
    * - Model against transistors at the largest held error, RMS
      - 1 mV max
-     - 0.169 mV
+     - 0.090 mV
      - fs_hot
      - model_match
+     - model and drawn buffer
    * - Model error with its table flattened over that of the full model
      - 1.5 min
-     - 1.38, missed
+     - 2.01
      - fs_hot
      - model_match
-   * - Held error, largest minus smallest over the six levels
-     - 1.76 mV max
-     - 1.05 mV
+     - model and drawn buffer
+   * - SNDR, design target
+     - 64 dB min
+     - 65.28 dB
      - fs_hot
-     - function
-   * - Top mirror, source-drain above saturation voltage at VDD - 0.15 V
-     - 0.05 V min
-     - 0.096 V
+     - sndr
+     - model, drawn buffer
+   * - Phase margin at 0.15 V, VDD/2 and VDD - 0.15 V, design target
+     - 60 deg min
+     - 66.7 deg
      - ff_hot
      - loop
+     - drawn buffer
+   * - Phase margin through the pairs' crossover, 13 levels from 0.4 V to 0.64 V
+     - 55 deg min
+     - 58.4 deg
+     - ff_hot
+     - loop
+     - drawn buffer
+   * - Held error, largest minus smallest over the six levels
+     - 1.76 mV max
+     - 0.532 mV
+     - fs_hot
+     - function
+     - drawn buffer
+   * - Top mirror, source-drain above saturation voltage at VDD - 0.15 V
+     - 0.05 V min
+     - 0.097 V
+     - ff_hot
+     - loop
+     - drawn buffer
    * - PMOS cascode, source-drain above saturation voltage at VDD - 0.15 V
      - 0.05 V min
      - 0.137 V
      - ff_hot
      - loop
+     - drawn buffer
    * - Summing-stage sinks, drain-source above saturation voltage, both range ends, codes 0 and 31
      - 0.05 V min
      - 0.063 V
      - sf_cold
      - loop
+     - drawn buffer
    * - gm deviation under mismatch
      - 15 % max
-     - 9.71 %
+     - 10.91 %
      - tt, 20 seeds
      - gm
+     - drawn buffer
    * - Trim range, 15.5 mean steps, nominal devices
      - 6.4 mV min
-     - 6.80 mV
+     - 7.05 mV
      - ss_cold
      - trim
+     - drawn buffer
    * - Mean trim step, nominal devices
      - 0.5 mV max
-     - 0.449 mV
+     - 0.472 mV
      - fs_hot
      - trim
+     - drawn buffer
    * - Largest trim step, in mean steps
      - 1.75 max
-     - 1.30
+     - 1.21
      - tt, 20 seeds
      - trim
+     - drawn buffer
    * - Smallest trim step, in mean steps
      - 0 min
-     - 0.83
+     - 0.72
      - tt, 20 seeds
      - trim
+     - drawn buffer
    * - Largest terminal voltage of a 1.8 V sampler device
      - 1.98 V max
      - 1.865 V
      - ff_hot
      - sampler_stress
+     - drawn buffer
    * - Largest terminal voltage of a 5 V sampler device
      - 5.5 V max
      - 3.63 V
      - ff_hot
      - sampler_stress
+     - drawn buffer
    * - Held output 3 us after a 2 pF DAC from the far end of the range is joined
      - 1 mV max
-     - 0.137 mV
-     - ff_hot
+     - 0.447 mV
+     - sf_cold
      - kick
+     - drawn buffer
 
-The trim figures are taken at 1.8 V and 27 C with the corner's process,
-where the production trim runs. At 85 C and 1.98 V the model's block runs
-measure a larger step (0.498 mV at ff_hot and fs_hot), because gm falls
-with temperature at a fixed tail current.
+The two held-error rows are reported and gate nothing. The trim figures are
+taken at 1.8 V and 27 C with the corner's process, where the production trim
+runs. At 85 C and 1.98 V the model's block runs measure a larger step
+(0.514 mV at ff_hot and 0.515 mV at fs_hot), because gm falls with
+temperature at a fixed tail current.
 
 6. Model
 ========
@@ -426,41 +530,74 @@ VIN and VOUT, CLK, TRIM[4:0] and RANGE. It runs in Icarus Verilog with a
 10 ns step. While the switch is on, the hold node follows VIN with the track
 time constant. The switch opens one aperture delay after CLK falls, and the
 hold node then takes the pedestal of its level from a table against the
-input, plus a kT/C noise draw, and droops at the table's rate. VOUT moves
-toward the range's gain (1, or the measured value near 2/3) times the hold
-node plus the range's buffer error, which is the untrimmed offset, the trim
-correction (TRIM - 15.5) times the mean step, the nonlinearity from the
-range's own table and, in hold, a draw of the output noise. It slews at the
-range's measured rate, up or down, and settles with the time constant
-1/(2 pi f_u) of the loop's unity-gain frequency in the 1.8 V range, or with
-the measured tail of the step in the 1.2 V range, where VOUT recovers
-through the divider. The draws come from a fixed seed.
+input, plus a kT/C noise draw, and droops at the table's rate. The buffer's
+output BUF moves toward the range's gain (1, or the measured value near 2/3)
+times the hold node plus the range's buffer error, which is the untrimmed
+offset, the trim correction (TRIM - 15.5) times the mean step, the
+nonlinearity from the range's own table and, in hold, a draw of the output
+noise. It slews at the range's measured rate, up or down. In the 1.8 V range
+it settles with the time constant 1/(2 pi f_u) of the loop's unity-gain
+frequency, and VOUT follows BUF through a first-order filter with the
+measured time constant of the divider and the load. In the 1.2 V range BUF
+settles with the measured tail of the step, which is taken at VOUT and so
+already holds the divider's pole, and VOUT is BUF. The draws come from a
+fixed seed. Each step of the model is given below.
+
+.. code-block:: text
+
+    track        V_h <- V_h + (VIN - V_h) (1 - exp(-dt / tau_track))
+    switch opens V_h <- V_h + P(V_h) + n_kTC
+    hold         V_h <- V_h + D(V_h) dt
+    target       V_t  = G V_h + V_os + s (TRIM - 15.5) + N(V_h) + n_out   (n_out in hold only)
+    buffer       V_b <- V_b + clamp((V_t - V_b) (1 - exp(-dt / tau_settle)), -SR_fall dt, SR_rise dt)
+    output       VOUT <- VOUT + (V_b - VOUT) (1 - exp(-dt / tau_filter))   (1.8 V range; VOUT = V_b at 1.2 V)
+
+P, N and D are the pedestal, nonlinearity and droop interpolated from the
+range's table. The table's levels are uneven, so the model resamples it once
+at load time onto an even grid of 2048 points, and each step finds its place
+by division.
 
 The sndr and model_match command benches make the parameters at the bench's
-own corner in one ngspice session. A staircase transient of the whole macro
-in each range holds 13 evenly spaced levels from 0.15 V to the top of the
-range (pedestal, droop and nonlinearity at each), steps full scale down and
-up at track start (slew rates, settling, track time constant), holds the
-middle level at codes 0 and 31 (trim step, taken on VOUT less the hold node)
-and ramps through its last edge (aperture delay). The 1.2 V range's gain
-comes from the end levels of its staircase. An ac run of the buffer with its
-loop broken gives the unity-gain frequency at VDD/2, .noise of the buffer in
-unity gain gives its integrated output noise from 100 Hz to 100 MHz at
-0.15 V, VDD/2 and the top of each range, and the hold and load capacitances
-are read from the netlist at the corner. No parameter is typed in or kept
-from an earlier run.
+own corner in one ngspice session. An ac run of the buffer with its loop
+broken gives the unity-gain frequency at VDD/2, and the same run gives the
+filter's time constant in the 1.8 V range from the -3 dB point of the
+magnitude of v(vout)/v(buf). .noise of the buffer in unity gain gives its
+integrated output noise at VOUT from 100 Hz to 100 MHz at 0.15 V, VDD/2 and
+the top of each range, and writes the density at VDD/2. A slow ramp of the
+buffer alone in unity gain, 100 us from 0.15 V to VDD - 0.15 V, finds two
+edges from the slope of the P tail's voltage against the input. The pairs'
+crossover is the lowest slope below VDD/2, where the Zener hands the tail
+current over, and the P pair's edge is the last input near the top at which
+the slope is still 0.5. At a high supply the P pair can conduct to the top
+of the ramp, and then has no edge.
+
+A staircase transient of the whole macro in each range holds 13 evenly
+spaced levels from 0.15 V to the top of the range, and five more at -45,
+-15, +15, +45 and +75 mV about each edge, of which a level within 10 mV of
+one already kept is dropped (pedestal, droop and nonlinearity at each). It
+steps full scale down and up at track start (slew rates, settling, track
+time constant), holds the middle level at codes 0 and 31 (trim step, taken
+on VOUT less the hold node) and ramps through its last edge (aperture
+delay). The 1.2 V range's gain comes from the end levels of its staircase,
+and the hold and load capacitances are read from the netlist at the corner.
+No parameter is typed in or kept from an earlier run.
 
 The noise is an estimate from .noise, because ngspice has no periodic noise
 analysis and its devices are silent in a transient. The model draws the
-largest of the three levels' noise at every level. The divider's resistors
-are noiseless in ngspice, so in the 1.2 V range the model adds their noise
-as kT/C of the load.
+largest of the three levels' noise at every level, and the hold capacitor's
+kT/C at every sample. The kit's res_high_po models make thermal noise in
+.noise on this machine, so the divider's share at the load is already in the
+buffer's output noise, in both ranges. Every session checks this on a lone
+res_high_po_0p69 with 2 pF, whose output noise came to 0.994 to 0.995 of
+kT/C in the sign-off run. The bench adds a resistor's kT/C by hand only where
+that check finds none, and fails where it finds part of it (Pippin-hold
+failure log, section 9.2).
 
 6.2 Parameters
 --------------
 
 The model's parameters at each corner, from the sndr bench of the sign-off
-run, are given below.
+run (drawn buffer), are given below.
 
 .. list-table::
    :header-rows: 1
@@ -472,88 +609,124 @@ run, are given below.
      - ff_hot
      - fs_hot
    * - Track time constant (ns)
-     - 54.7
-     - 73.4
-     - 66.3
-     - 46.4
-     - 51.5
+     - 98.7
+     - 124.2
+     - 114.1
+     - 84.9
+     - 92.5
    * - Aperture delay at VDD/2 (ns)
-     - 87.5
-     - 72.6
-     - 52.8
-     - 101.9
-     - 108.6
+     - 45.9
+     - 50.2
+     - 37.5
+     - 47.4
+     - 53.4
    * - Unity-gain frequency at VDD/2 (MHz)
-     - 0.684
-     - 0.760
-     - 0.659
-     - 0.628
-     - 0.598
+     - 1.111
+     - 1.756
+     - 1.217
+     - 0.918
+     - 0.849
+   * - Settling time constant, 1.8 V range (ns)
+     - 143
+     - 91
+     - 131
+     - 173
+     - 188
+   * - Filter time constant, 1.8 V range (ns)
+     - 282
+     - 349
+     - 352
+     - 223
+     - 220
    * - Slew rate up / down, 1.8 V range (V/us)
-     - 1.01 / 1.57
-     - 0.89 / 1.01
-     - 0.89 / 0.99
-     - 1.17 / 1.86
-     - 1.15 / 1.86
+     - 1.25 / 1.49
+     - 1.00 / 1.03
+     - 0.99 / 1.01
+     - 1.54 / 2.05
+     - 1.52 / 2.02
    * - Slew rate up / down, 1.2 V range (V/us)
-     - 0.62 / 0.84
-     - 0.51 / 0.56
-     - 0.51 / 0.55
-     - 0.72 / 1.04
-     - 0.72 / 1.02
+     - 0.82 / 0.98
+     - 0.66 / 0.68
+     - 0.65 / 0.66
+     - 1.01 / 1.28
+     - 1.01 / 1.26
    * - Settling time constant, 1.2 V range (ns)
-     - 301
-     - 347
-     - 335
-     - 194
-     - 200
+     - 322
+     - 372
+     - 365
+     - 218
+     - 199
    * - Gain, 1.2 V range
      - 0.66680
-     - 0.66678
+     - 0.66679
      - 0.66677
      - 0.66695
      - 0.66708
    * - Untrimmed offset at VDD/2, 1.8 V / 1.2 V range (mV)
-     - -0.029 / -0.007
-     - -0.015 / 0.005
-     - 0.020 / 0.014
-     - -0.065 / -0.158
-     - -0.325 / -0.421
+     - -0.031 / -0.010
+     - -0.018 / -0.002
+     - 0.016 / 0.008
+     - -0.069 / -0.160
+     - -0.341 / -0.427
    * - Mean trim step at the corner's supply and temperature, 1.8 V range (mV)
-     - 0.442
-     - 0.392
-     - 0.395
-     - 0.491
-     - 0.493
+     - 0.462
+     - 0.410
+     - 0.412
+     - 0.514
+     - 0.515
    * - Hold capacitance (pF)
-     - 2.30
-     - 2.60
-     - 2.60
-     - 2.03
-     - 2.03
+     - 5.95
+     - 6.67
+     - 6.67
+     - 5.26
+     - 5.26
+   * - Load capacitance (pF)
+     - 2.00
+     - 2.24
+     - 2.24
+     - 1.77
+     - 1.77
    * - kT/C noise of the hold capacitor (uV RMS)
-     - 42
-     - 37
-     - 37
-     - 49
-     - 49
-   * - kT/C noise of the load behind the divider, 1.2 V range (uV RMS)
-     - 46
-     - 39
-     - 39
-     - 53
-     - 53
+     - 26.4
+     - 22.9
+     - 22.9
+     - 30.7
+     - 30.7
+   * - Pairs' crossover (V)
+     - 0.510
+     - 0.570
+     - 0.520
+     - 0.445
+     - 0.495
+   * - P pair's edge (V)
+     - 1.233
+     - 0.889
+     - 0.841
+     - 1.590
+     - 1.638
+   * - Table levels, 1.8 V range
+     - 21
+     - 22
+     - 20
+     - 21
+     - 21
+
+The settling time constant of the 1.8 V range is 1/(2 pi f_u). The step's
+own settling tail in that range, 179 to 359 ns, is written to the bench's
+log and not used, because it holds the filter's pole, which the model adds
+by itself.
 
 6.3 SNDR and noise
 ------------------
 
 The sndr bench runs the model with a 1.1 kHz, 1.2 Vpp sine centred at VDD/2
-for 1000 samples at 100 kS/s, exactly 11 cycles, in each range, and takes the
-FFT without a window. Signal is the bin at 11 cycles, and every other bin but
-DC is noise and distortion. The buffer's integrated output noise at VOUT is
-given at 0.15 V, VDD/2 and the top of the range, as estimated by .noise. The
-figures at each corner are given below. Each corner's bench took 50 to 56 s
-in the sign-off run.
+for 1000 samples at 100 kS/s, exactly 11 cycles, in each range, and takes
+the FFT without a window. Signal is the bin at 11 cycles, and every other
+bin but DC is noise and distortion. The buffer's integrated output noise at
+VOUT is given at 0.15 V, VDD/2 and the top of the range, as estimated by
+.noise with the resistors' own noise in it. The figures at each corner are
+given below. Each corner's bench took 65 to 81 s in the sign-off run, over
+its budget of a minute (section 13).
 
 .. list-table::
    :header-rows: 1
@@ -564,46 +737,60 @@ in the sign-off run.
      - SNDR, 1.8 V range (dB)
      - Largest spur, 1.8 V range (dBc at kHz)
      - SNDR, 1.2 V range (dB)
+     - Largest spur, 1.2 V range (dBc at kHz)
    * - tt
-     - 292 / 303 / 205
-     - 94 / 102 / 79
-     - 62.89
-     - -79.8 at 4.4
-     - 67.14
+     - 151 / 165 / 127
+     - 109 / 117 / 83
+     - 68.39
+     - -88.7 at 2.2
+     - 67.84
+     - -85.6 at 2.2
    * - ss_cold
-     - 292 / 252 / 216
-     - 71 / 77 / 69
-     - 63.52
-     - -83.8 at 47.1
-     - 70.16
+     - 123 / 130 / 105
+     - 90 / 103 / 73
+     - 70.44
+     - -90.9 at 47.1
+     - 68.99
+     - -89.3 at 47.1
    * - sf_cold
-     - 214 / 196 / 180
-     - 69 / 74 / 68
-     - 66.10
-     - -86.5 at 47.1
-     - 70.36
+     - 115 / 114 / 103
+     - 89 / 88 / 72
+     - 71.38
+     - -91.8 at 34.3
+     - 70.05
+     - -89.4 at 3.3
    * - ff_hot
-     - 312 / 340 / 221
-     - 129 / 137 / 118
-     - 59.44
-     - -65.7 at 2.2
-     - 65.45
+     - 203 / 219 / 162
+     - 141 / 151 / 129
+     - 65.84
+     - -82.2 at 2.2
+     - 65.53
+     - -81.3 at 2.2
    * - fs_hot
-     - 331 / 366 / 211
-     - 136 / 145 / 120
-     - 61.54
-     - -81.9 at 47.1
-     - 65.29
+     - 208 / 235 / 158
+     - 145 / 160 / 130
+     - 65.28
+     - -80.9 at 2.2
+     - 65.09
+     - -80.5 at 2.2
 
-The noise sets the SNDR at every corner but ff_hot. There the second
-harmonic (-65.7 dBc) follows the bend of the held error over the range at
-85 C with the larger input pairs (0.53 mV of spread at ff_hot in the function
-bench) and takes 1.8 dB from the noise-limited figure. In the 1.2 V range
-the divider's time constant filters the buffer's noise, so its SNDR is 4 to
-7 dB higher. The planted fault bootstrap_bottom_to_vss, which ties the
-bootstrap's bottom plate to VSS during track, gives 9.9 dB at ff_hot in both
-ranges (``signoff sim signoff/pippin.toml sndr --corner ff_hot`` on a patched
-copy) and fails the row.
+The noise sets the SNDR at every corner, and no spur rises above -80.5 dBc.
+The divider filters the buffer's noise in both ranges, so the noise at VDD/2
+in the 1.8 V range is 165 uV at tt and 235 uV at fs_hot, where the buffer
+without a filter gave 316 uV at tt (Pippin-hold design review, section 9,
+D2). The 1.2 V range's noise is about 0.7 of the 1.8 V range's, close to its
+gain of 2/3, so its SNDR lies 0.2 to 1.5 dB lower. The planted fault
+bootstrap_bottom_to_vss, which ties the bootstrap's bottom plate to VSS
+during track, gives 7.1 to 9.6 dB over the five corners in the sign-off
+run's fault check and fails the row.
+
+The output noise density at VDD/2 in both ranges is plotted below at tt and
+at fs_hot, the corner with the lowest SNDR.
+
+.. figure:: img/noise_density.png
+
+   Output noise density at VOUT at VDD/2, buffer in unity gain, 1.8 V and
+   1.2 V range, tt and fs_hot (.noise in the sndr bench, drawn buffer).
 
 6.4 Agreement with the transistors
 ----------------------------------
@@ -614,7 +801,8 @@ draws off because the transient has none, and compares the held samples.
 It runs the model a second time with its tables flattened (the middle
 level's pedestal at every level and no nonlinearity) to show how much of the
 held error's bend the tables carry. The project repeats the bench at
-fs_hot, where the held error is largest. The figures are given below, in mV.
+fs_hot, where the held error is largest. The figures from the sign-off run
+(model and drawn buffer) are given below, in mV.
 
 .. list-table::
    :header-rows: 1
@@ -629,40 +817,38 @@ fs_hot, where the held error is largest. The figures are given below, in mV.
      - Largest held error
      - RMS difference, tables flattened
    * - tt
-     - 0.161
-     - 0.78
-     - 1.30
-     - 0.191
-     - 0.096
-     - 0.40
-     - 0.67
-     - 0.118
+     - 0.125
+     - 0.76
+     - 0.98
+     - 0.140
+     - 0.083
+     - 0.51
+     - 0.58
+     - 0.098
    * - fs_hot
-     - 0.169
-     - 0.69
-     - 1.28
-     - 0.233
-     - 0.137
-     - 0.79
-     - 1.04
-     - 0.143
+     - 0.090
+     - 0.45
+     - 1.13
+     - 0.181
+     - 0.042
+     - 0.18
+     - 0.53
+     - 0.083
 
-The largest differences fall near 0.49 V, where the pairs cross over. The
-held value on the ramp dips there within one sample (-1.25 mV at 0.487 V at
-tt, against -0.32 and -0.51 mV either side), and the staircase's pedestal at
-0.525 V sits 0.37 mV below its neighbours, a feature narrower than the
-table's 0.125 V step. Since the input
-pairs grew for the trimmed offset at sf_cold (section 8), the bend is
-sharper there, and the flattened tables match nearly as well as the full
-ones: the ratio is 1.38 in the 1.8 V range and 1.04 in the 1.2 V range at
-fs_hot against the project's 1.5. Those rows stand in signoff/pending. The
-bench took 83 and 81 s at the two corners in the sign-off run.
+The largest differences and the largest held errors fall just below the
+pairs' crossover, at 0.487 V at tt and near 0.46 V at fs_hot. With the table's
+extra levels about the crossover and the P pair's edge, the flattened
+tables' error at fs_hot is 2.01 times that of the full ones in the 1.8 V
+range and 1.99 times in the 1.2 V range, against the project's 1.5. At tt
+the bend is milder, and the ratios are 1.12 and 1.18, which no row holds.
+The bench took 111 and 96 s at the two corners in the sign-off run.
 
 7. Input stage and loop
 =======================
 
 The input stage and the loop are described further by the figures below,
-from the gm and loop benches of the sign-off run, in the 1.8 V range.
+from the gm and loop benches of the sign-off run (drawn buffer), in the
+1.8 V range.
 
 .. list-table::
    :header-rows: 1
@@ -675,61 +861,114 @@ from the gm and loop benches of the sign-off run, in the 1.8 V range.
      - Lowest DC loop gain (dB)
      - Sink margin (V)
    * - tt
-     - 8.81
+     - 8.59
      - 1.25
      - 0.51
-     - 0.49
+     - 0.71
      - 66.3
      - 0.068
    * - ss_cold
-     - 9.76
+     - 9.61
      - 0.92
-     - 0.56
-     - 0.64
+     - 0.55
+     - 1.36
      - 73.1
      - 0.069
    * - sf_cold
-     - 9.95
+     - 9.80
      - 0.86
-     - 0.51
-     - 0.66
+     - 0.50
+     - 1.22
      - 77.1
      - 0.063
    * - ff_hot
-     - 7.91
+     - 7.65
      - 1.60
      - 0.46
-     - 0.44
+     - 0.59
      - 58.0
      - 0.065
    * - fs_hot
-     - 7.79
+     - 7.53
      - 1.66
      - 0.51
-     - 0.30
+     - 0.39
      - 57.0
      - 0.072
 
 The P edge is the common-mode voltage above the crossover of the pairs at
 which the P pair's gm has fallen to half of its value there, and the N edge
 is the same below it for the N pair. The loop's unity-gain frequency is
-lowest at VDD - 0.15 V at fs_hot, 0.30 MHz, below the 0.7 MHz that the
-settling budget assumed. The settle bench still settles to 0.12 mV there.
+lowest at VDD - 0.15 V at fs_hot, 0.39 MHz, below the 0.7 MHz that the
+settling budget assumed. The settle bench still settles to 0.067 mV there.
 The sink margin is the smallest drain-source voltage above saturation of
 the summing stage's NMOS sinks, on both sides, at 0.15 V and VDD - 0.15 V,
 with the trim code at 0 and at 31. The NMOS cascode's gate diode stands on
 a copy of the sinks' source resistors, so the folding nodes follow the
 sinks' source across corners.
 
+The loop bench reads the phase margin at 0.15 V, VDD/2 and the top of each
+range, and at 13 input levels from 0.4 V to 0.64 V in 20 mV steps through
+the pairs' crossover, where the Zener hands the tail current from one pair
+to the other. The margins of both ranges are given below, the crossover's
+with the input level at which it is lowest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1.8 V range, ends and VDD/2 (deg)
+     - 1.8 V range, crossover (deg at V)
+     - 1.2 V range, ends and VDD/2 (deg)
+     - 1.2 V range, crossover (deg at V)
+   * - tt
+     - 78.3
+     - 72.4 at 0.56
+     - 79.6
+     - 75.2 at 0.56
+   * - ss_cold
+     - 76.7
+     - 63.2 at 0.52
+     - 76.8
+     - 60.6 at 0.52
+   * - sf_cold
+     - 75.0
+     - 69.9 at 0.48
+     - 72.3
+     - 60.3 at 0.48
+   * - ff_hot
+     - 66.7
+     - 58.4 at 0.48
+     - 69.3
+     - 61.5 at 0.48
+   * - fs_hot
+     - 69.1
+     - 59.8 at 0.58
+     - 71.6
+     - 63.8 at 0.58
+
+The margin through the crossover is 4 to 16 degrees below that at the ends.
+The Miller capacitors are 0.7 pF with 288 kOhm zero resistors, which place
+the zero near 0.8 MHz. The input stage's gm is 1.4 times higher at -20 C
+than at 85 C at a fixed tail current, so a larger resistor speeds the hot
+corners and costs margin at the cold ones through the crossover. The
+0.1 pF capacitor on the summing stage's node Y adds 3 to 5 degrees through
+the crossover, and keeps the left branch from ringing near 9 MHz on the
+schematic at ss and sf, 1.98 V and -20 C (Pippin-hold failure log, sections
+9.4 and 9.7). The Zener's own regulation
+loop, broken on a copy of the input stage by ``make zener-loop`` on the
+schematic, has 69.8 to 72.5 degrees of margin at 1.7 to 2.4 MHz over the
+five corners.
+
 8. Trim
 =======
 
 The trim step with nominal devices is given below, from the trim bench of
-the sign-off run. The sweep always runs at 1.8 V and 27 C, and the corner
-sets the process. The unit current is the trim DAC's mean step from its own
-configuration (signoff/pippin_trim.toml), with a 62.5 nA line at the
-corner's supply and temperature, because the macro's bench cannot probe a
-device of the drawn DAC.
+the sign-off run (drawn buffer). The sweep always runs at 1.8 V and 27 C,
+and the corner sets the process. The unit current is the trim DAC's mean
+step from its own configuration (signoff/pippin_trim.toml), with a 62.5 nA
+line at the corner's supply and temperature, because the macro's bench
+cannot probe a device of the drawn DAC.
 
 .. list-table::
    :header-rows: 1
@@ -741,56 +980,54 @@ device of the drawn DAC.
      - Largest DNL (step)
      - P share of gm at 0.9 V, 1.62 V, -20 C
    * - tt
-     - 0.441
-     - 6.84
+     - 0.461
+     - 7.14
      - 1.931
-     - 0.039
+     - 0.004
      - 0.42
    * - ss_cold
-     - 0.439
-     - 6.80
+     - 0.455
+     - 7.05
      - 1.912
-     - 0.062
+     - 0.261
      - 0.29
    * - sf_cold
-     - 0.442
-     - 6.85
+     - 0.458
+     - 7.09
      - 1.922
-     - 0.043
+     - 0.041
      - 0.17
    * - ff_hot
-     - 0.449
-     - 6.96
+     - 0.471
+     - 7.30
      - 1.949
-     - 0.186
+     - 0.168
      - 0.45
    * - fs_hot
-     - 0.449
-     - 6.96
+     - 0.472
+     - 7.31
      - 1.941
-     - 0.020
+     - 0.009
      - 0.48
 
-The untrimmed offset sigma splits between the input pairs (0.66 mV), the
-summing stage's sinks (0.22 mV) and the top mirror (1.85 mV), from ``make
-offset-split`` at tt on the schematic. That deck takes each device's gm from
-the operating point, its threshold sigma from the kit's matching constants
-and the sinks' source degeneration (a factor of 3.0) from the operating
-point, and leaves out the resistors' own mismatch. Its root sum of squares,
-1.97 mV, lies above the 1.36 mV of the 20 seeds of the sign-off run, because the top mirror's
-share reads high.
+The untrimmed offset sigma over the 20 seeds of the sign-off run is 2.74 mV
+at tt. It was 1.36 mV with the top mirror at twice its present area, and
+halving that area to free the falling step doubled the mirror's share
+(Pippin-hold failure log, sections 9.4 and 9.14). Three times the sigma, 8.2
+mV, lies above the trim range of 7.05 to 7.31 mV, which the trim_range row
+holds only to its fixed 6.4 mV. The largest untrimmed offset of the 20
+seeds, -7.08 mV, takes code 29, and that seed's offset after trim, 1.12 mV,
+is the worst of the offset_trimmed row. The split of the sigma between the
+input pairs, the sinks and the top mirror (``make offset-split``) has not
+been rerun since the mirror was halved.
 
-At sf_cold the P pair carries only 15 to 18 % of the gm at 0.9 V, 1.62 V and
+At sf_cold the P pair carries only 17 % of the gm at 0.9 V, 1.62 V and
 -20 C, so the offset at the check point moves toward the N pair's own
 offset by the drop of that share times the difference of the pairs'
 offsets. The input pairs are therefore drawn at 289 um2 (P) and 64 um2 (N)
 a device, which holds that difference. The trim bench was run with 20 seeds
 at sf_cold and fs_hot outside CI, by ``make trim-sf_cold`` and ``make
-trim-fs_hot``, on the drawn buffer, with the figures below. One seed of the
-20 at sf_cold misses 1.5 mV, at 1.62 V and -20 C. The two sets of 20 seeds
-run before the other blocks were drawn, with only the input stage
-extracted, gave 1.31 and 1.39 mV at sf_cold, but the extracted netlists
-draw other devices for the same seeds.
+trim-fs_hot``, on the drawn buffer, with the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -798,15 +1035,27 @@ draw other devices for the same seeds.
    * - Figure
      - sf_cold
      - fs_hot
-   * - Offset after trim, worst of 20 seeds
-     - 1.73 mV, one seed above 1.5 mV (missed)
-     - 0.78 mV
+   * - Offset after trim, 20 seeds
+     - 0.22 to 1.98 mV, two seeds above 1.5 mV (missed)
+     - 0.12 to 0.90 mV
    * - Untrimmed offset sigma at 1.8 V and 27 C, 20 seeds
-     - 1.57 mV
-     - 1.19 mV
+     - 3.03 mV
+     - 2.53 mV
+   * - Untrimmed offset, 20 seeds
+     - -7.91 to 5.19 mV
+     - -6.44 to 4.34 mV
+   * - Chosen code, 20 seeds
+     - 4 to 31
+     - 6 to 28
    * - P share of gm at 0.9 V, 1.62 V, -20 C
      - 0.16 to 0.18
-     - 0.44 to 0.52
+     - 0.44 to 0.56
+
+Two seeds of the 20 at sf_cold miss the specification's 1.5 mV, with
+1.98 mV (seed 14, untrimmed +5.19 mV, code 4) and 1.69 mV (seed 20,
+untrimmed -5.44 mV, code 28). Seed 11, untrimmed -7.91 mV, takes code 31,
+the end of the range, and trims to 1.43 mV. The same seeds at fs_hot hold
+0.90 mV. The miss at sf_cold is an open item (section 13).
 
 9. 1.2 V range
 ==============
@@ -829,26 +1078,39 @@ The leaf pippin_range holds the parts below.
    * - Part
      - Devices
      - Job
-   * - Transmission gate
-     - nfet_01v8_lvt W 1.75 L 0.5, pfet_01v8_lvt W 3.5 L 0.5
-     - joins BUF to VOUT while RANGE is low
    * - Divider
-     - three res_high_po W 0.69 L 424, about 200 kOhm each
-     - one unit from BUF to VOUT, two from VOUT to the switch
+     - three res_high_po_0p69 L 424, about 200 kOhm each
+     - one unit from BUF to VOUT, two from VOUT to the foot DBOT
+   * - Transmission gate
+     - nfet_01v8_lvt W 0.84 L 0.5, pfet_01v8_lvt W 1.75 L 0.5
+     - joins BUF to DBOT while RANGE is low
    * - Bottom switch
      - nfet_01v8 W 4 L 0.25
-     - closes the lower leg to VSS while RANGE is high
+     - closes DBOT to VSS while RANGE is high
    * - RANGE inverter
      - nfet_01v8 W 0.42, pfet_01v8 W 0.84, L 0.15
      - drives the gate's NMOS
 
-Equal units set the ratio by matching alone, and the switch at the bottom
-of the lower leg has its full gate drive, so its on-resistance adds about
-0.03 % to the gain. The Thevenin resistance at VOUT is 2/9 of the 0.60 MOhm
-total. A converter's DAC joined at the falling edge recovers through it
-alone, with a time constant of 0.27 us at tt and 2 pF. The divider draws
-the voltage of BUF over its total, 1.5 uA at 0.9 V in and 2.75 uA at the top
-of the range at tt.
+Equal units set the ratio by matching alone, and the bottom switch has its
+full gate drive, so its on-resistance adds about 0.03 % to the gain. Nothing
+sits in the upper leg, where a device above VOUT would lack gate drive at
+1.62 V and bend the gain at the top of the range. The Thevenin resistance at
+VOUT is 2/9 of the 0.60 MOhm total, 133 kOhm. A converter's DAC joined at the
+falling edge recovers through it alone, with a time constant of 0.27 us at
+tt and 2 pF. The divider draws the voltage of BUF over its total, 1.5 uA at
+0.9 V in and 2.75 uA at the top of the range at tt.
+
+With RANGE low the same divider is the 1.8 V range's output filter. The
+bottom switch is off and the gate ties DBOT to BUF, so VOUT sees the upper
+leg in parallel with the lower leg and the gate. That is 134 kOhm at tt
+(filter_resistance, ``signoff run signoff/pippin_range.toml`` on the drawn
+block), and with the 2 pF load it makes a pole near 0.6 MHz. The filter's
+time constant at the corners is given in section 6.2. No DC current flows in
+either leg, so VOUT equals BUF at DC. The bottom switch's leakage at 85 C is
+drawn through the gate, not through the resistors, and moves VOUT by 2.8e-5
+mV at most (filter_leakage, ff_hot), against the row's 0.1 mV. The gate sits
+in series with the 0.4 MOhm lower leg, so its own resistance adds only a
+ninth of itself to the filter.
 
 The trim code chosen in the 1.8 V range serves both ranges, because the
 correction is scaled with the signal. The production trim runs with RANGE
@@ -872,9 +1134,10 @@ first held sample with that of a twin macro held in the new range.
 The rows of the range are given below, from ``signoff run
 signoff/pippin.toml`` (drawn buffer with the sampler on its schematic, and
 the model with parameters from block simulations on the same netlists, for
-SNDR and the match). The kick rows join a 2 pF DAC, precharged to the far end of
-the range, to VOUT through a kit transmission gate at the falling edge, and
-the 1.8 V range has its own kick row. None of these rows is locked.
+SNDR and the match). The kick rows join a 2 pF DAC, precharged to the far
+end of the range, to VOUT through a kit transmission gate at the falling
+edge, and the 1.8 V range has its own kick row. None of these rows is
+locked, and every one is met.
 
 .. list-table::
    :header-rows: 1
@@ -887,13 +1150,13 @@ the 1.8 V range has its own kick row. None of these rows is locked.
      - Source
    * - Held sample against 2/3 of the input, staircase, typical
      - 6.7 mV max
-     - 0.290 mV
+     - 0.179 mV
      - tt
      - range12_function
      - drawn buffer
    * - Held sample against 2/3 of the input, staircase
      - 6.7 mV max
-     - 0.671 mV
+     - 0.518 mV
      - fs_hot
      - range12_function
      - drawn buffer
@@ -903,69 +1166,93 @@ the 1.8 V range has its own kick row. None of these rows is locked.
      - fs_hot
      - range12_function
      - drawn buffer
+   * - Gain against 2/3 under mismatch
+     - 0.5 % max
+     - 0.207 %
+     - tt, 20 seeds
+     - range12_function
+     - drawn buffer
    * - Held-error spread about the gain line
      - 1.17 mV max
-     - 0.273 mV
-     - ff_hot
+     - 0.215 mV
+     - fs_hot
      - range12_function
      - drawn buffer
    * - Settling, 3 us into hold, 0.15 V to 1.45 V steps
      - 0.67 mV max
-     - 0.090 mV
-     - ss_cold
+     - 0.044 mV
+     - fs_hot
      - range12_settle
      - drawn buffer
    * - Held output 3 us after a 2 pF DAC from the far end of the range is joined
      - 0.67 mV max
-     - 0.329 mV
+     - 0.188 mV
      - tt
      - range12_kick
      - drawn buffer
    * - Phase margin with the divider and 2 pF, both ends of the range
      - 55 deg min
-     - 67.6 deg
+     - 69.3 deg
      - ff_hot
+     - loop
+     - drawn buffer
+   * - The same, design target
+     - 60 deg min
+     - 69.3 deg
+     - ff_hot
+     - loop
+     - drawn buffer
+   * - Phase margin through the pairs' crossover, 13 levels from 0.4 V to 0.64 V
+     - 55 deg min
+     - 60.3 deg
+     - sf_cold
      - loop
      - drawn buffer
    * - First held sample after RANGE changes, against the new range held steady
      - 0.67 mV max
-     - 0.007 mV
+     - 0.001 mV
      - tt
      - range_change
      - drawn buffer
    * - Supply current, VIN 0.9 V
      - 20 uA max
-     - 12.74 uA
+     - 12.72 uA
      - tt
      - range12_current
      - drawn buffer
    * - Supply current, stretch goal
      - 14 uA max
-     - 12.74 uA, met
+     - 12.72 uA, met
      - tt
      - range12_current
      - drawn buffer
    * - SNDR, 1.1 kHz 1.2 Vpp sine
      - 58 dB min
-     - 65.29 dB
+     - 65.09 dB
+     - fs_hot
+     - sndr
+     - model, drawn buffer
+   * - SNDR, design target
+     - 64 dB min
+     - 65.09 dB
      - fs_hot
      - sndr
      - model, drawn buffer
    * - Model against transistors, 50-sample ramp, RMS
      - 0.67 mV max
-     - 0.096 mV
+     - 0.083 mV
      - tt
      - model_match
      - model and drawn buffer
    * - The same where the held error is largest
      - 0.67 mV max
-     - 0.137 mV
+     - 0.042 mV
      - fs_hot
      - model_match
      - model and drawn buffer
    * - Model error with its table flattened over that of the full model
      - 1.5 min
-     - 1.04, missed
+     - 1.99
      - fs_hot
      - model_match
      - model and drawn buffer
@@ -973,13 +1260,13 @@ the 1.8 V range has its own kick row. None of these rows is locked.
 The held error in the 1.2 V range is VOUT minus two thirds of the input.
 The gain is taken from the staircase's end levels, and the spread is the
 largest minus the smallest held error about the line through them. The
-supply current at 0.9 V in is 1.11 uA above that of the 1.8 V range, while
-the divider alone carries about 1.5 uA there. The buffer's noise at VOUT in
-this range, and the divider's kT/C share, are given with the SNDR in section
-6.3. The worst kick is at tt. In the first runs of the kick bench, on the
-netlists before the input pairs grew, BUF overshot by about 8 mV at tt after
-the DAC was joined and decayed with about 0.56 us, slower than the divider's
-own 0.27 us.
+mismatch row takes the same gain over 20 seeds at tt, because the divider's
+units match by area and layout. The phase margin rows read 0.15 V, VDD/2
+and the top of the range, and the crossover row the 13 levels of section 7.
+The supply current at 0.9 V in is 1.13 uA above that of the 1.8 V range,
+where the divider carries no current, while the divider alone carries about
+1.5 uA here. The buffer's noise at VOUT in this range is given with the
+SNDR in section 6.3. The worst kick is at tt.
 
 9.4 Held error against the input
 --------------------------------
@@ -997,71 +1284,106 @@ transistors and on the model.
 ==================================
 
 The shortest benches were also run once outside CI, by ``make crossings``,
-with the drawn buffer at five corners that cross the ranges in ways
-the signed-off corners do not: ff and fs at 1.62 V and 85 C with passives
-low, ss at 1.98 V and -20 C with passives high, ss at 1.62 V and -20 C with
-passives low, and ff at 1.98 V and 85 C with passives high. Every row held.
-The worst figures are given below. The trim, acquisition and model benches
-were not run at these corners. The 1.2 V range's spread comes closest to its
-limit, 1.09 mV against 1.17 mV, at 85 C with passives high.
+with the drawn buffer and the sampler on its schematic, at five corners
+that cross the ranges in ways the signed-off corners do not. They are ff and
+fs at 1.62 V and 85 C with passives low, ss at 1.98 V and -20 C with
+passives high, ss at 1.62 V and -20 C with passives low, and ff at 1.98 V
+and 85 C with passives high. The trim, acquisition and model benches were
+not run at these corners. The worst figures are given below.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
+     - Limit
      - Worst
      - Corner
    * - gm deviation
-     - 11.06 %
+     - 15 % max
+     - 10.70 %
      - ss, 1.98 V, -20 C
    * - Settling
-     - 0.146 mV
+     - 1 mV max
+     - 0.088 mV
      - fs, 1.62 V, 85 C
    * - Stepped against repeated sample
-     - 0.69 mV
+     - 1 mV max
+     - 0.125 mV
      - ff, 1.98 V, 85 C, passives high
    * - Phase margin
-     - 60.4 deg
+     - 55 deg min
+     - 66.2 deg
+     - ff, 1.62 V, 85 C
+   * - Phase margin through the pairs' crossover
+     - none
+     - 55.3 deg
      - ff, 1.62 V, 85 C
    * - Droop
-     - 0.071 mV
-     - ss, 1.62 V, -20 C, passives low
+     - 0.5 mV max
+     - 0.0072 mV
+     - ff, 1.98 V, 85 C, passives high
    * - Held sample against input
-     - 0.87 mV
+     - 10 mV max
+     - 1.17 mV
      - ff, 1.62 V, 85 C
    * - Held-error spread
-     - 0.73 mV
+     - 1.76 mV max
+     - 1.23 mV
      - ff, 1.62 V, 85 C
    * - Third hold after the supply ramp
-     - 0.53 mV
+     - 10 mV max
+     - 0.84 mV
      - ss, 1.98 V, -20 C
    * - Largest 1.8 V sampler terminal voltage
+     - 1.98 V max
      - 1.865 V
      - ff, 1.98 V, 85 C, passives high
    * - Kick, 1.8 V range
-     - 0.161 mV
-     - ss, 1.62 V, -20 C, passives low
-   * - 1.2 V range, held sample against 2/3 of the input
-     - 1.36 mV
+     - 1 mV max
+     - 2.41 mV, missed
      - ff, 1.98 V, 85 C, passives high
+   * - 1.2 V range, held sample against 2/3 of the input
+     - 6.7 mV max
+     - 0.71 mV
+     - ff, 1.62 V, 85 C
    * - 1.2 V range, gain error
-     - 0.097 %
+     - 0.5 % max
+     - 0.055 %
      - fs, 1.62 V, 85 C
    * - 1.2 V range, held-error spread about the gain line
-     - 1.09 mV
-     - ff, 1.98 V, 85 C, passives high
+     - 1.17 mV max
+     - 0.78 mV
+     - ff, 1.62 V, 85 C
    * - 1.2 V range, settling
-     - 0.104 mV
-     - ss, 1.62 V, -20 C, passives low
+     - 0.67 mV max
+     - 0.057 mV
+     - fs, 1.62 V, 85 C
    * - 1.2 V range, kick
-     - 0.302 mV
+     - 0.67 mV max
+     - 0.138 mV
      - ff, 1.62 V, 85 C
    * - 1.2 V range, phase margin
-     - 67.2 deg
+     - 55 deg min
+     - 68.9 deg
+     - ff, 1.62 V, 85 C
+   * - 1.2 V range, phase margin through the crossover
+     - none
+     - 58.1 deg
      - ff, 1.62 V, 85 C
    * - First sample after a range change
-     - 0.007 mV
+     - 0.67 mV max
+     - 0.005 mV
      - ff, 1.98 V, 85 C, passives high
+
+Every row holds but the 1.8 V range's kick at ff, 1.98 V and 85 C with
+passives high, where a DAC at 0.15 V joined to a sample at 1.83 V leaves
+VOUT 2.41 mV high 3 us into hold. VOUT falls to 0.26 V, and the output
+stage, 0.15 V from VDD, sources the DAC's charge through the 1.8 V range's
+filter while BUF overshoots by 28 mV (Pippin-hold failure log, section
+9.12). Before the filter the charge came through the gate alone and the
+crossing held. Every locked corner holds 0.45 mV. The margin through the
+pairs' crossover, which no row of the crossings holds, comes to 55.3
+degrees at ff, 1.62 V and 85 C, and the held-error spread to 1.23 mV there.
 
 11. Layout
 ==========
@@ -1075,12 +1397,13 @@ rows and matching of each block are described in layout/README.md. The
 sampler is not drawn.
 
 Each drawn block has its own configuration of kind analog, with the five
-corners of the macro and one row on a bench that holds that block alone.
-DRC in Magic and in the kit's KLayout deck, netgen LVS and the capacitance
-extraction pass in each, and every one ends in SIGNOFF PASS. The areas and
-block rows are given below, from ``signoff run signoff/BLOCK.toml`` on each
-configuration. The area is the bounding box of the block's top cell, and
-the block rows are simulated on the extracted layout.
+corners of the macro and its own rows on a bench that holds that block
+alone. DRC in Magic and in the kit's KLayout deck, netgen LVS and the
+capacitance extraction pass in each, and every one ends in SIGNOFF PASS. The
+areas and block rows are given below, from ``signoff run
+signoff/pippin_BLOCK.toml`` on each configuration. The area is the bounding
+box of the block's top cell, and the block rows are simulated on the
+extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -1093,12 +1416,12 @@ the block rows are simulated on the extracted layout.
      - Worst
      - Corner
    * - pippin_inp
-     - 15,463
-     - 985
+     - 14,025
+     - 926
      - gm deviation from its mean, with the drawn bias mirror
      - 15 % max
-     - 9.24 %
-     - ss_cold
+     - 8.56 %
+     - ff_hot
    * - pippin_bias
      - 87,521
      - 1,228
@@ -1107,8 +1430,8 @@ the block rows are simulated on the extracted layout.
      - 4.14 %
      - fs_hot
    * - pippin_sum
-     - 56,295
-     - 1,485
+     - 59,403
+     - 1,395
      - sink drain-source voltage above saturation, folding nodes
      - 0.05 V min
      - 0.078 V
@@ -1121,30 +1444,45 @@ the block rows are simulated on the extracted layout.
      - 1.912 nA
      - ss_cold
    * - pippin_out
-     - 12,653
-     - 219
+     - 16,788
+     - 205
      - quiescent current from the class-AB loop
      - 1.6 to 6.4 uA
      - 2.58 uA
      - sf_cold
    * - pippin_range
-     - 9,640
-     - 179
+     - 9,587
+     - 173
      - divider gain against 2/3
      - 0.1 % max
-     - 0.051 %
+     - 0.032 %
      - fs_hot
+   * -
+     -
+     -
+     - BUF less VOUT at DC in the 1.8 V range
+     - 0.1 mV max
+     - 2.8e-5 mV
+     - ff_hot
+   * -
+     -
+     -
+     - filter resistance from BUF to VOUT in the 1.8 V range
+     - 133 to 160 kOhm
+     - 134.2 kOhm
+     - tt
 
-The drawn blocks take 201,534 um2 in all. With the sampler still undrawn
+The drawn blocks take 207,286 um2 in all. With the sampler still undrawn
 the macro has no outline yet, and its area is at least that sum. The bias
 mirror's area is mostly its 14 filter MIM units, stacked in one column
 beside two rows of transistors.
 
 The figures that drawing the buffer moves are compared below with the same
 benches on the schematics, every block from its netlist without wire loads
-(``signoff sim signoff/pippin.toml loop settle function trim --schematic``),
+(``signoff sim --schematic signoff/pippin.toml loop settle function trim``),
 against the sign-off run with the drawn buffer. The phase margin is the
-lowest of the three input levels in the 1.8 V range, and the settling and
+lowest of the three input levels in the 1.8 V range and the crossover margin
+the lowest of the 13 levels through the pairs' crossover. The settling and
 spread are those of the specification's settling row and the function_spread
 row.
 
@@ -1153,51 +1491,56 @@ row.
 
    * - Corner
      - Phase margin, schematic / drawn (deg)
+     - Crossover margin, schematic / drawn (deg)
      - Settling, schematic / drawn (mV)
      - Held-error spread, schematic / drawn (mV)
      - Trim step, schematic / drawn (mV)
    * - tt
-     - 77.8 / 72.7
-     - 0.088 / 0.072
-     - 0.23 / 0.26
-     - 0.438 / 0.441
+     - 88.0 / 78.3
+     - 77.6 / 72.4
+     - 0.052 / 0.048
+     - 0.13 / 0.13
+     - 0.437 / 0.461
    * - ss_cold
-     - 87.0 / 80.8
-     - 0.057 / 0.116
-     - 0.11 / 0.20
-     - 0.436 / 0.439
+     - 89.3 / 76.7
+     - 75.2 / 63.2
+     - 0.030 / 0.024
+     - 0.04 / 0.05
+     - 0.434 / 0.455
    * - sf_cold
-     - 76.5 / 72.5
-     - 0.054 / 0.121
-     - 0.17 / 0.25
-     - 0.436 / 0.442
+     - 87.7 / 75.0
+     - 79.6 / 69.9
+     - 0.028 / 0.027
+     - 0.09 / 0.11
+     - 0.434 / 0.458
    * - ff_hot
-     - 65.8 / 60.9
-     - 0.116 / 0.106
-     - 0.53 / 0.53
-     - 0.444 / 0.449
+     - 74.6 / 66.7
+     - 61.9 / 58.4
+     - 0.066 / 0.063
+     - 0.38 / 0.41
+     - 0.445 / 0.471
    * - fs_hot
-     - 65.9 / 62.1
-     - 0.126 / 0.113
-     - 0.44 / 1.05
-     - 0.447 / 0.449
+     - 76.2 / 69.1
+     - 63.8 / 59.8
+     - 0.072 / 0.067
+     - 0.53 / 0.53
+     - 0.448 / 0.472
 
-Drawing costs 4 to 6 degrees of phase margin at every corner, and the
-lowest margin is 60.9 degrees at ff_hot against the specification's 55. The
-held-error spread doubles at fs_hot and stays within its 1.76 mV. The
-sign-off run before the other blocks were drawn, with only the input stage
-extracted, gave 0.99 mV there, so most of that rise came with the drawn
-input stage. The untrimmed
-offset sigma over 20 seeds is 1.25 mV on the schematics and 1.36 mV drawn.
-The seeds draw different devices in the two netlists, so that difference
-lies within the spread of a 20-seed estimate (about 16 %). The trim step
-moves by under 1 %.
+Drawing costs 7 to 13 degrees of phase margin at the ends of the range and
+3 to 12 degrees through the crossover, and the lowest crossover margin is
+58.4 degrees at ff_hot against the project's 55. Of the drawn blocks, the
+summing stage's extraction costs the most there (Pippin-hold failure log,
+section 9.8). The settling and the held-error spread move by 0.03 mV at
+most, and the trim step is 5 to 6 % larger drawn. The untrimmed offset sigma
+over 20 seeds is 2.28 mV on the schematics and 2.74 mV drawn. The seeds draw
+different devices in the two netlists, and a 20-seed estimate of a sigma
+spreads by about 16 %, so that difference says little.
 
 12. Plots
 =========
 
 The plots below are drawn by ``make plots`` from the sign-off run that the
-tables of sections 5 to 9 come from. The drawn blocks are rendered from
+tables of sections 3 to 9 come from. The drawn blocks are rendered from
 their built GDS.
 
 .. figure:: img/gm_vs_cm.png
@@ -1206,8 +1549,8 @@ their built GDS.
 
 .. figure:: img/loop_gain.png
 
-   Loop gain and phase at ff_hot, the corner with the lowest phase margin
-   (loop bench).
+   Loop gain and phase at ff_hot, the corner with the lowest phase margin,
+   at 0.15 V (loop bench).
 
 .. figure:: img/settle_step.png
 
@@ -1246,7 +1589,8 @@ their built GDS.
 
    The drawn range select.
 
-The held error in both ranges is plotted in section 9.4.
+The held error against the lead is plotted in section 3, the output noise
+density in section 6.3 and the held error in both ranges in section 9.4.
 
 13. Open items
 ==============
@@ -1254,16 +1598,25 @@ The held error in both ranges is plotted in section 9.4.
 Every open item is listed in signoff/pending, which CI prints on every run.
 They are the following.
 
-- The 8 % gm stretch goal is missed (9.24 % at ss_cold, 8.34 % at tt),
-  because the N pair's devices, drawn as two fingers of half their width,
-  lose gm to the narrow-width shift.
-- The trimmed offset at sf_cold, run with 20 seeds outside CI, misses
-  1.5 mV on one seed (1.73 mV at 1.62 V and -20 C, section 8). The other
-  19 hold, and no repair has been tried yet.
-- The model's table rows, model_table_hot and range12_model_table_hot, are
-  missed at fs_hot (1.38 and 1.04 against 1.5, section 6.4). The held error
-  bends near 0.49 V, within one step of the model's 13-level table, and a
-  finer table has not been tried.
+- The 8 % gm stretch goal is missed (8.56 % at ff_hot, 7.48 to 8.56 % over
+  the corners), because the N pair's devices, drawn as two fingers of half
+  their width, lose gm to the narrow-width shift.
+- The design row acquisition_margin is missed with 1.75 us at ss_cold,
+  sf_cold and fs_hot against 1.5 us (section 3). The attempts are recorded
+  in the Pippin-hold failure log, section 9, and the designs that met
+  1.5 us at every corner left under 55 degrees of phase margin through the
+  pairs' crossover. The specification's 3 us track holds with 1.25 us to
+  spare.
+- The kick row misses 1 mV at the crossing ff, 1.98 V, 85 C with passives
+  high, with 2.41 mV (section 10). No repair has been tried yet.
+- The sndr bench takes 64 to 81 s a corner in the parallel sign-off run,
+  against a minute, because the table's edge levels lengthen both
+  staircases by about a quarter.
+- The trimmed offset at sf_cold misses 1.5 mV on two of 20 seeds, with
+  1.98 and 1.69 mV (section 8).
+- The trim range, 7.05 to 7.31 mV over the corners, no longer spans three
+  sigma of the untrimmed offset, 8.2 mV at tt (section 8). The row
+  trim_range holds its fixed 6.4 mV and is met.
 
 The sampler is not drawn, so the macro's rows are judged with it on its
 schematic, and the macro has no outline yet.

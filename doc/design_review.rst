@@ -406,3 +406,120 @@ Each case below is a failing case with its figure.
      - One edge finder with a threshold argument, one printing tail, and
        runs/offset_split.toml and runs/noise.toml.
      - Unit tests of the held-sample, acquisition and trim measurements.
+
+8. Review of the dynamic margins
+================================
+
+Section 9 of the plan (the hold node's coupling to the buffer, the output
+filter in the 1.8 V range, the loop's speed and the model's table) was read
+by one reviewer with the specification and the whole plan, who worked the
+cases by hand and ran no circuit. The cover column names the run of the
+finished design that holds each case. Figures are from
+``signoff run signoff/pippin.toml`` on the drawn buffer with the sampler on
+its schematic unless the column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R18
+     - A larger hold capacitor alone leaves the lead near 1.7 us: at
+       fs_hot the P tail still has 24 mV to move after the edge of a rising
+       step 1.5 us before it, and the held error is 4.0 mV with 6 pF.
+     - serious
+     - Hold capacitor 5.9 pF. The P tail was found not to set the lead, so
+       there is no slew boost (failure log, 9.3). The top mirror's area is
+       halved, which frees the falling step, with a capacitor on Y that
+       damps its branch (9.4), and the Miller capacitors are 0.7 pF with
+       288 kOhm (9.7).
+     - acquisition_margin at every corner: 1.5 us at tt and ff_hot,
+       1.75 us at ss_cold, sf_cold and fs_hot, pending. offset_trimmed at
+       sf_cold over 20 seeds (``make trim-sf_cold``): 1.98 mV, pending
+       (failure log, 9.14). Supply current at tt 11.59 uA.
+   * - R19
+     - The filter alone cannot reach 64 dB at ff_hot: with the crossover
+       bend's second harmonic at -65.9 dBc the 1.8 V range gives 63.1 dB.
+     - serious
+     - The divider is the 1.8 V range's filter, 134 kOhm at tt (failure
+       log, 9.1). The bend fell with the hold capacitor: its largest spur
+       is under -80 dBc at every corner.
+     - sndr_design and range12_sndr_design at every corner, at least
+       65.28 and 65.09 dB (fs_hot). kick at every corner, at most
+       0.45 mV (sf_cold). The crossing ff_hot_passives_high misses kick
+       (failure log, 9.12).
+   * - R20
+     - New benches would take CI past its budget.
+     - minor
+     - No deck was added. The new rows read the acquisition, sndr, loop and
+       range12_function benches, and the table's extra levels come from a
+       ramp of about a second in the same session.
+     - The CI time in the closing run. The sndr bench takes 43 to 49 s at
+       ff_hot on its own and 64 to 81 s a corner in the parallel sign-off
+       run, over the minute there.
+
+9. Review after the buffer was drawn
+====================================
+
+The range leaf, the input and summing stages, the model, the trim command,
+signoff/ and CI were read after the 1.2 V range landed, and the findings
+below were raised against the landed design. Each is a failing case with
+its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - D1
+     - The held sample depends on the buffer's lag at the edge: at fs_hot a
+       rising step 1.0 us before the edge was 149 mV off, and the P tail
+       rose 0.245 V after the edge with the hold node following by 0.086 V.
+     - serious
+     - R18.
+     - held_error_1us_rise and held_error_1us_fall at every corner: at
+       most +50.4 mV rising (fs_hot) and -6.8 mV falling (sf_cold).
+       Datasheet, section 3, plots the held error against the lead.
+   * - D2
+     - The output noise is not filtered in the 1.8 V range: 316 uV RMS at
+       tt, VDD/2, of which 83 uV lies below 300 kHz.
+     - serious
+     - R19. The noise runs now write the density at VDD/2 in both ranges.
+     - sndr bench at every corner: 165 uV at tt and 235 uV at fs_hot at
+       VDD/2 in the 1.8 V range, against 316 uV at tt before. Datasheet,
+       section 6.3.
+   * - D3
+     - The crossover bend sets the distortion (-65.9 dBc at ff_hot), and
+       the model's 0.125 V table misses it: model_table_hot 1.35 and
+       range12_model_table_hot 1.06.
+     - serious
+     - Table levels about the pairs' crossover and the P pair's edge, found
+       by a ramp in the same session. A ramp in 10 mV steps at ff_hot with
+       the 6 pF hold capacitor shows a step of 0.19 mV over 40 mV at the
+       crossover, the same in a staircase with a long settling time, and a
+       ramp-only dip of 0.12 mV on one sample.
+     - model_table_hot and range12_model_table_hot at fs_hot, met with
+       2.01 and 1.99.
+   * - D4
+     - Margins to be rejudged drawn: phase margin 62.7 deg at fs_hot with
+       the input stage drawn alone, the trim bench not run at the
+       crossings, the sinks' headroom read in the 1.8 V range only, and no
+       mismatch run of the divider's gain.
+     - minor
+     - phase_margin_design in both ranges, with the buffer drawn. The loop
+       bench also reads 13 levels through the crossover, where the landed
+       loop had 52.6 deg at ff_hot (failure log, 9.8). range12_gain_mismatch
+       over 20 seeds. The trim bench at the crossings and the sinks'
+       headroom in the 1.2 V range are not run.
+     - phase_margin_design at least 66.7 deg and range12_phase_margin_design
+       at least 69.3 deg (ff_hot). The crossover rows at least 58.4 deg
+       (ff_hot) and 60.3 deg (sf_cold, 1.2 V range). range12_gain_mismatch
+       at most 0.21 % (tt, 20 seeds).

@@ -48,7 +48,7 @@ W 2 L 8 units. The trim bench of the sign-off run now gives a sigma of
 frequency, so the Miller capacitors grew from 0.6 to 0.7 pF each.
 
 1.5 Held-error spread of 2.7 to 3.7 mV at 85 C
----------------------------------------------
+----------------------------------------------
 
 The top mirror (W/L 1) needed 0.37 V of saturation voltage, and at
 VDD - 0.15 V and 85 C the PMOS cascode was left 0.18 V of the 0.50 V from
@@ -66,7 +66,7 @@ They are now W 5 L 20 at the same W/L, which lowered the sigma over 20
 seeds at tt to 1.41 mV on the schematic (trim bench).
 
 1.7 Phase margin of 44.7 degrees after the headroom repair
----------------------------------------------------------
+----------------------------------------------------------
 
 The larger top mirror put more gate capacitance on its node, whose pole
 fell toward the unity-gain frequency, and sf_cold dropped to 44.7 deg. The
@@ -173,7 +173,7 @@ the sense current and IREF. With 0.2 pF it was still moving 3 us later, so
 SP fell by 11 to 22 mV during hold and pulled the floating hold node down
 through the P pair's gates. The held error of that sample was -3.9 mV at
 ff_hot and -2.8 mV at fs_hot with the extracted stage (function bench). A
-PMOS clamp (XMCL) now holds ZG near SP + |Vtp| while the N pair is off,
+PMOS clamp (XMCL) now holds ZG near SP + \|Vtp\| while the N pair is off,
 returning IREF to VSS so that the P pair's current does not change, and the
 capacitor is halved to 0.1 pF. The Zener loop keeps at least 83 deg of
 phase margin (make zener-loop, schematic), and the spread over the
@@ -555,4 +555,192 @@ loses its share of gm at low supply, which the area of the input pairs
 sets. The extracted netlists draw other devices for the same seeds, so this
 set of 20 is not the one that gave 1.31 and 1.39 mV before the other blocks
 were drawn. No repair has been tried yet, and the figure stands in
+signoff/pending.
+
+9. Dynamic margins
+==================
+
+9.1 Filter in parallel with the divider's upper leg
+---------------------------------------------------
+
+The first filter put 150 kOhm of res_high_po_0p69 from a node behind the
+transmission gate to VOUT. The divider's 200 kOhm upper leg lay in parallel
+with it, so the 1.8 V range saw about 87 kOhm and a pole near 0.9 MHz. The
+sndr bench on the schematic gave 197 uV of output noise at tt and 305 uV at
+fs_hot, and 63.1 dB at fs_hot. The divider is now the filter: in the 1.8 V
+range the gate joins BUF to the divider's foot, so VOUT sees the upper leg
+in parallel with the lower one, 134 kOhm at tt.
+
+9.2 Resistor noise counted twice
+--------------------------------
+
+The model added the divider's kT/C by hand, on the understanding that
+res_high_po makes no noise in ngspice. In the kit on this machine the
+resistor models make thermal noise: .noise of a lone res_high_po_0p69 with
+2 pF gives 45.4 uV at 27 C, which is kT/C. The 1.2 V range's resistor noise
+was therefore counted twice, and the first model of the filter would have
+done the same in the 1.8 V range. The sndr bench now runs that check in
+every session and adds kT/C by hand only where .noise leaves it out, and
+fails where the resistor makes neither all nor none of it.
+
+9.3 Slew boost on the P tail
+----------------------------
+
+The plan called for current into the P tail while it lags. With an ideal
+2 uA source into SP, switched by the input pair's differential voltage, the
+held error of a rising step 1.0 us before the edge fell from 38 to 11 mV at
+fs_hot (acquisition bench, schematic), but the leads of 1.25 to 2.0 us got
+worse (+5.5, -1.1, -1.4 and -1.0 mV) and a falling step was 249 mV off at a
+3 us lead. No device-level sense was found that draws nothing at a steady
+input: at 0.15 V, ZG sits at SP + \|Vtp\| through the clamp exactly as it does
+while the tail lags. The waveforms also showed SP leading BUF through a
+rising step (1.97 V 1.1 us after the step at fs_hot, with BUF at 1.83 V at
+1.3 us), so the tail does not set the lead. No boost was added. The Zener's
+diode PMOS is now a quarter of the P device's area at the same W/L.
+
+9.4 Falling steps held up by the top mirror's gate
+--------------------------------------------------
+
+With the 6 pF hold capacitor and 0.7 pF Miller capacitors a falling step
+still needed a 2.5 us lead at fs_hot (acquisition bench, schematic). During
+the step the N pair takes its whole tail from one side of the top mirror,
+whose gate X (288 um2 a device, about 5 pF) falls to 1.39 V, and after the N
+pair turns off X climbs back over about 0.9 us while BUF undershoots by
+90 mV and rings for 2 us. The hold node follows the P tail by about 0.2.
+Half the area brought a falling step at fs_hot to -0.65 mV at a 1.5 us lead
+on the drawn buffer (+1.32 mV before), and a quarter made the loop ring at
+sf_cold (8 mV at a 3 us lead). The half-area mirror raised the untrimmed
+offset sigma from 1.36 to 2.07 mV (tt, 20 seeds), inside the trim range.
+With it the buffer on its schematic oscillated near 9 MHz at ss and sf,
+1.98 V and -20 C (BUF 0.87 V peak to peak, -18.8 mV in the trim bench's
+check there), in the left branch of the summing stage, which the drawn
+block's wiring damped. A full-area mirror lost the margin through the
+crossover at ff_hot instead (50.1 deg with 288 kOhm). The mirror stays at
+half its area, and a 0.1 pF MIM capacitor on Y damps the branch: 50 fF was
+enough on the schematic, and the capacitor adds 3 to 5 deg through the
+crossover.
+
+9.5 Larger hold capacitor or switch
+-----------------------------------
+
+Eight picofarads of hold capacitor (six plates of 25.7 um) raised the held
+error of a rising step 1.5 us before the edge from 1.11 to 1.45 mV at fs_hot
+(acquisition bench, drawn buffer), because the error at that lead is the
+push of the moving tails through the source's 10 kOhm during track, which
+does not fall with the hold capacitor. A switch of twice the width cut the
+track time constant by only 5 to 10 ns and raised the held error from 0.13
+to 0.39 mV at tt and from 0.86 to 1.19 mV at fs_hot (function bench,
+schematic), through twice the channel charge. Both were reverted.
+
+9.6 Line filter capacitors for noise
+------------------------------------
+
+Most of the buffer's output noise near 0.5 MHz came from the tail bias
+lines, whose current noise the pairs stop rejecting above the top mirror's
+pole. Tail line filters of 4 pF and 10 pF, against 1 pF, cut the 1.8 V
+range's noise at ff_hot only from 291 to 261 and 254 uV (noise bench,
+schematic, first filter), and raised the settle history at fs_hot from
+0.113 to 0.379 and 0.494 mV. They stay at 1 pF.
+
+9.7 Compensation against the pairs' crossover
+---------------------------------------------
+
+Miller capacitors of 0.6 pF with 300 kOhm zero resistors and the half-area
+top mirror gave a 1.5 us acquisition at every corner on the drawn buffer.
+The 1.2 V range's sndr bench at ss_cold then gave 62.1 dB: its staircase
+rang by 1.4 mV between samples at 0.52 V, where the pairs cross over, and
+the model's table took the ringing. The loop bench had read only 0.15 V,
+VDD/2 and the top of the range, and now also reads 13 levels from 0.4 V to
+0.64 V, through the crossover. There the margin was 47.9 deg at ss_cold in
+the 1.2 V range (drawn buffer), against 64 deg at the ends. The input
+stage's gm is 1.4 times higher at -20 C than at 85 C at a fixed tail
+current, so the zero resistor that the hot corners need leaves the cold
+loop's gain flat near unity above the zero. At 0.6 pF no resistor held
+55 deg through the crossover at both ss_cold and ff_hot, even with the
+capacitor on Y of 9.4: 292 kOhm met a 1.5 us lead at fs_hot and ss_cold
+with 54.9 deg at ff_hot, and 300 kOhm left 53.2 deg at ss_cold. At 0.5 pF
+the margin at ff_hot was 56 deg at the ends, and the SNDR 63.7 dB at
+fs_hot. The Miller capacitors are 0.7 pF with 288 kOhm.
+
+9.8 Crossover margin of the landed loop
+---------------------------------------
+
+The loop of the landed design, before any change here, has 52.6 deg through
+the crossover at ff_hot on its schematic and 48.2 deg drawn (loop bench with
+the crossover levels), against 65.8 and 60.9 deg at the three levels that
+its row read. Of the
+drawn blocks, the summing stage's extraction costs the most there: with
+0.7 pF and 250 kOhm at ff_hot the crossover margin is 60.8 deg on the
+schematic and 53.0 deg with only the summing stage drawn.
+
+9.9 Edge sweep by DC analysis
+-----------------------------
+
+The table's edge levels were first found by a DC sweep of the buffer deck in
+5 mV steps, which took 105 s at fs_hot because ngspice fell back to gmin
+stepping at every point. A slow transient ramp of 100 us took 2.5 s. Run in
+the buffer deck, beside the loop-broken buffer, the ramp then took 17,000
+time steps and 21 minutes on the drawn buffer at fs_hot. It now has a deck
+of its own with one buffer in unity gain, and takes about 1.3 s.
+
+9.10 Crossover taken from the N tail
+------------------------------------
+
+The N tail's slope against the input reaches 0.5 at 0.58 V at fs_hot, above
+the held error's bend near 0.49 V. The pairs' crossover is now the lowest
+slope of the P tail below VDD/2 (0.486 V at fs_hot), where the Zener hands
+the tail current over, and the table's extra levels start just below it.
+
+9.11 Acquisition margin of 1.75 us
+----------------------------------
+
+The 1.5 us design row for acquisition is still missed at ss_cold, sf_cold
+and fs_hot, with 1.75 us (sign-off run, drawn buffer). At a 1.5 us lead a
+falling step is 1.54 and 1.44 mV off at ss_cold and sf_cold, and a rising
+step 1.17 mV at fs_hot. The attempts are 9.3 (slew boost), 9.4 and 9.5 (top
+mirror, hold capacitor and switch) and 9.7 (compensation), and the designs
+that met 1.5 us at every corner left under 55 deg of phase margin through
+the crossover. The specification's 3 us track holds at every corner with
+1.25 us to spare.
+
+9.12 Kick at a crossing through the filter
+------------------------------------------
+
+At the crossing ff_hot_passives_high (ff, 1.98 V, 85 C, passives high) the
+kick bench gives 2.41 mV against 1 mV (``make crossings``, drawn buffer),
+for a DAC at 0.15 V joined to a sample at 1.83 V. VOUT falls to about
+0.26 V, and the output stage, 0.15 V from VDD, sources the DAC's charge
+through the 1.8 V range's filter. In that bench's waveform on an earlier
+state of the compensation (288 kOhm, no capacitor on Y), GP swung down to
+0.96 V and BUF overshot by 28 mV, so VOUT was still 2.36 mV high 3 us into
+hold. Before the filter the charge came through the 7 kOhm gate and the
+crossing held. Every locked corner holds 0.45 mV (sf_cold). No repair has
+been tried yet, and the figure stands in signoff/pending.
+
+9.13 A table level in the crossover's slow region
+-------------------------------------------------
+
+With the table's extra levels at -30, 0, +30 and +60 mV about the
+crossover, the first of them lay at 0.415 V at ff_hot and was reached from
+0.29 V. There, just below the crossover, the held sample came 0.3 mV low
+and drooped at 0.13 mV/us after that 125 mV step, and the model took the
+level's pedestal and droop as static. Its sine then had a spur at
+-72.6 dBc and 63.7 dB (sndr bench, drawn buffer), against 65.8 dB with
+levels at -45, -15, +15, +45 and +75 mV, which are kept.
+
+9.14 Offset spread of the half-area top mirror
+----------------------------------------------
+
+The half-area top mirror of 9.4 doubled its share of the offset. Over 20
+seeds the untrimmed offset's sigma is 2.74 mV at tt in the sign-off run and
+3.03 mV at sf_cold (``make trim-sf_cold``), against 1.36 mV with the
+full-area mirror, so three sigma (8.2 mV at tt) no longer lies inside the
+7.1 mV trim range. At sf_cold two of the 20 seeds trim to 1.98 and
+1.69 mV against 1.5 mV, and the seed with the largest offset (-7.9 mV)
+needs code 31, the end of the range. The full-area mirror with
+the capacitor on Y and larger zero resistors (330 kOhm) held the crossover
+margin (56.2 deg at ff_hot) but oscillated on its schematic at sf_cold,
+1.98 V and -20 C, and with 288 kOhm it left 50.1 deg through the crossover.
+No design that holds the offset, the crossover margin and the schematic's
+stability at once was found, and both offset figures stand in
 signoff/pending.

@@ -1,83 +1,95 @@
 # Pippin-hold
 
-Pippin-hold is a sample-and-hold hard macro for the 10-bit SAR ADC of a wearable ECG and PPG chip on SKY130. It tracks a rail-to-rail input from 0.15 V to VDD - 0.15 V at 1.62 to 1.98 V and -20 to 85 C, and hands the converter's 2 pF DAC a sample settled to 1 mV within 3 us, drawing 11.6 uA at typical, with an SNDR of at least 59 dB for a 1.1 kHz sine on its model. The RANGE pin selects a second output range for a 1.2 V converter, in which VOUT is two thirds of the held input. The hold buffer has a constant-gm rail-to-rail input stage in which an electronic Zener between the tails of the complementary pairs holds the sum of their gate-source voltages, and so the total gm, fixed across the common-mode range.
+Pippin-hold is a sample-and-hold hard macro for the 10-bit SAR ADC of a wearable ECG and PPG chip on SKY130. It tracks a rail-to-rail input from 0.15 V to VDD - 0.15 V at 1.62 to 1.98 V and -20 to 85 C, and hands the converter's 2 pF DAC a sample settled to 1 mV within 3 us, drawing 11.6 uA at typical, with an SNDR of at least 65 dB for a 1.1 kHz sine on its model. The RANGE pin selects a second output range for a 1.2 V converter, in which VOUT is two thirds of the held input. In the 1.8 V range the same resistor divider, with its foot joined to the buffer's output, is a 134 kOhm low-pass filter in front of the 2 pF load. The hold buffer has a constant-gm rail-to-rail input stage in which an electronic Zener between the tails of the complementary pairs holds the sum of their gate-source voltages, and so the total gm, fixed across the common-mode range.
 
 ```
  CLK ──► clock buffer ──► bootstrap ──┐ gate
  VIN ──────────────────────────► [nfet_01v8] ──┬── HOLD ──► IN+ ─┐
                                              C_hold             │  input stage      summing stage     class-AB out         range
-                                             (MIM)              ├► N pair ─┐    ┌► folded cascode ► push-pull ──┬─ BUF ─► gate or ──► VOUT
+                                             (MIM)              ├► N pair ─┐    ┌► folded cascode ► push-pull ──┬─ BUF ─► filter or ──► VOUT
                                                │                │  Zener  ─┼────┤  class-AB control  + Miller   │        2/3 divider  (2 pF)
                                               VSS      ┌ IN− ───┘  P pair ─┘    └► trim DAC                      │
                                                        └─────────────────────────────────────────────────────────┘
  IBIAS (1 uA) ──► bias mirror ──► tails, cascodes, class-AB bias, trim unit current (filtered lines)
  TRIM[4:0] ──► trim DAC steering
- RANGE ──► pippin_range: low joins BUF to VOUT, high sets VOUT to 2/3 of BUF
+ RANGE ──► pippin_range: low filters BUF into VOUT, high sets VOUT to 2/3 of BUF
 ```
 
 ## Results
 
-The figures below come from `signoff run signoff/pippin.toml` on the committed netlists, with the worst corner of each row. Every transistor bench simulates the drawn buffer: the input stage, bias mirror, summing stage, trim DAC, output stage and range select, each extracted from its Magic layout (capacitance only). The sampler, which is not drawn, is simulated from its schematic. The Source column says "drawn buffer" for those runs. SNDR is judged on the real-number model, whose parameters the sndr bench takes from block simulations at the same corner. Mismatch rows use 20 fixed seeds. The full datasheet is doc/datasheet.rst.
+The figures below come from `signoff run signoff/pippin.toml` on the committed netlists, with the worst corner of each row. Every transistor bench simulates the drawn buffer: the input stage, bias mirror, summing stage, trim DAC, output stage and range select, each extracted from its Magic layout (capacitance only). The sampler, which is not drawn, is simulated from its schematic. The Source column says "drawn buffer" for those runs. SNDR is judged on the real-number model, whose parameters the sndr bench takes from block simulations at the same corner. Mismatch rows use 20 fixed seeds. The datasheet, Pippin-hold sample & hold, gives the figures at every corner.
 
 | Row | Limit | Worst | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| gm_flatness | at most 15 % | 9.24 % | ss_cold | gm | drawn buffer |
-| settling | at most 1 mV | 0.121 mV | sf_cold | settle | drawn buffer |
-| phase_margin | at least 55 deg | 60.9 deg | ff_hot | loop | drawn buffer |
-| offset_trimmed | at most 1.5 mV | 0.708 mV | tt, 20 seeds | trim | drawn buffer |
-| droop | at most 0.5 mV | 0.055 mV | ff_hot | droop | drawn buffer |
-| supply_current | at most 20 uA | 11.63 uA | tt | current | drawn buffer |
-| sndr | at least 58 dB | 59.44 dB | ff_hot | sndr | model, drawn buffer |
-| model_match | at most 1 mV | 0.161 mV | tt | model_match | model and drawn buffer |
-| function_typical | at most 10 mV | 0.471 mV | tt | function | drawn buffer |
-| function_corners | at most 10 mV | 1.60 mV | fs_hot | function | drawn buffer |
-| startup | at most 10 mV | 0.642 mV | fs_hot | startup | drawn buffer |
-| gm_flatness_stretch | at most 8 % | 9.24 %, missed | ss_cold | gm | drawn buffer |
-| supply_current_stretch | at most 12 uA | 11.63 uA | tt | current | drawn buffer |
-| offset_untrimmed_sigma | reported | 1.36 mV | tt, 20 seeds | trim | drawn buffer |
-| offset_span | reported | 0.21 to 4.19 mV | tt, 20 seeds | trim | drawn buffer |
+| gm_flatness | at most 15 % | 8.56 % | ff_hot | gm | drawn buffer |
+| settling | at most 1 mV | 0.067 mV | fs_hot | settle | drawn buffer |
+| phase_margin | at least 55 deg | 66.7 deg | ff_hot | loop | drawn buffer |
+| offset_trimmed | at most 1.5 mV | 1.12 mV | tt, 20 seeds | trim | drawn buffer |
+| droop | at most 0.5 mV | 0.0074 mV | ff_hot | droop | drawn buffer |
+| supply_current | at most 20 uA | 11.59 uA | tt | current | drawn buffer |
+| sndr | at least 58 dB | 65.28 dB | fs_hot | sndr | model, drawn buffer |
+| model_match | at most 1 mV | 0.125 mV | tt | model_match | model and drawn buffer |
+| function_typical | at most 10 mV | 0.124 mV | tt | function | drawn buffer |
+| function_corners | at most 10 mV | 0.823 mV | fs_hot | function | drawn buffer |
+| startup | at most 10 mV | 0.265 mV | fs_hot | startup | drawn buffer |
+| gm_flatness_stretch | at most 8 % | 8.56 %, missed | ff_hot | gm | drawn buffer |
+| supply_current_stretch | at most 12 uA | 11.59 uA | tt | current | drawn buffer |
+| offset_untrimmed_sigma | reported | 2.74 mV | tt, 20 seeds | trim | drawn buffer |
+| offset_span | reported | 0.16 to 4.10 mV | tt, 20 seeds | trim | drawn buffer |
 
 The project adds the rows below to hold hazards that the specification's rows leave open.
 
-| Row | Limit | Worst | Corner | Bench |
-|---|---|---|---|---|
-| settle_history | at most 1 mV | 0.342 mV | fs_hot | settle |
-| acquisition_time | at most 3 us | 2.75 us | fs_hot | acquisition |
-| model_match_hot | at most 1 mV | 0.169 mV | fs_hot | model_match |
-| model_table_hot | at least 1.5 | 1.38, missed | fs_hot | model_match |
-| function_spread | at most 1.76 mV | 1.05 mV | fs_hot | function |
-| top_mirror_headroom | at least 0.05 V | 0.096 V | ff_hot | loop |
-| cascode_headroom | at least 0.05 V | 0.137 V | ff_hot | loop |
-| sink_headroom | at least 0.05 V | 0.063 V | sf_cold | loop |
-| gm_flatness_mismatch | at most 15 % | 9.71 % | tt, 20 seeds | gm |
-| trim_range | at least 6.4 mV | 6.80 mV | ss_cold | trim |
-| trim_step | at most 0.5 mV | 0.449 mV | fs_hot | trim |
-| trim_largest_step | at most 1.75 steps | 1.30 steps | tt, 20 seeds | trim |
-| trim_monotonic | at least 0 steps | 0.83 steps | tt, 20 seeds | trim |
-| bootstrap_stress | at most 1.98 V | 1.865 V | ff_hot | sampler_stress |
-| bootstrap_stress_thick | at most 5.5 V | 3.63 V | ff_hot | sampler_stress |
-| kick | at most 1 mV | 0.137 mV | ff_hot | kick |
+| Row | Limit | Worst | Corner | Bench | Source |
+|---|---|---|---|---|---|
+| settle_history | at most 1 mV | 0.189 mV | fs_hot | settle | drawn buffer |
+| acquisition_time | at most 3 us | 1.75 us | ss_cold, sf_cold, fs_hot | acquisition | drawn buffer |
+| acquisition_margin | at most 1.5 us | 1.75 us, missed | ss_cold, sf_cold, fs_hot | acquisition | drawn buffer |
+| held_error_1us_rise | reported | +50.4 mV | fs_hot | acquisition | drawn buffer |
+| held_error_1us_fall | reported | -6.80 mV | sf_cold | acquisition | drawn buffer |
+| model_match_hot | at most 1 mV | 0.090 mV | fs_hot | model_match | model and drawn buffer |
+| model_table_hot | at least 1.5 | 2.01 | fs_hot | model_match | model and drawn buffer |
+| sndr_design | at least 64 dB | 65.28 dB | fs_hot | sndr | model, drawn buffer |
+| phase_margin_design | at least 60 deg | 66.7 deg | ff_hot | loop | drawn buffer |
+| phase_margin_crossover | at least 55 deg | 58.4 deg | ff_hot | loop | drawn buffer |
+| function_spread | at most 1.76 mV | 0.532 mV | fs_hot | function | drawn buffer |
+| top_mirror_headroom | at least 0.05 V | 0.097 V | ff_hot | loop | drawn buffer |
+| cascode_headroom | at least 0.05 V | 0.137 V | ff_hot | loop | drawn buffer |
+| sink_headroom | at least 0.05 V | 0.063 V | sf_cold | loop | drawn buffer |
+| gm_flatness_mismatch | at most 15 % | 10.91 % | tt, 20 seeds | gm | drawn buffer |
+| trim_range | at least 6.4 mV | 7.05 mV | ss_cold | trim | drawn buffer |
+| trim_step | at most 0.5 mV | 0.472 mV | fs_hot | trim | drawn buffer |
+| trim_largest_step | at most 1.75 steps | 1.21 steps | tt, 20 seeds | trim | drawn buffer |
+| trim_monotonic | at least 0 steps | 0.72 steps | tt, 20 seeds | trim | drawn buffer |
+| bootstrap_stress | at most 1.98 V | 1.865 V | ff_hot | sampler_stress | drawn buffer |
+| bootstrap_stress_thick | at most 5.5 V | 3.63 V | ff_hot | sampler_stress | drawn buffer |
+| kick | at most 1 mV | 0.447 mV | sf_cold | kick | drawn buffer |
+
+The design rows (acquisition_margin, sndr_design, phase_margin_design, phase_margin_crossover and their 1.2 V counterparts) hold margins beyond the specification's rows. The phase margin through the crossover is the lowest of 13 input levels from 0.4 V to 0.64 V, where the electronic Zener hands the tail current from one pair to the other. The two held-error rows are reported and gate nothing.
 
 The 1.2 V range (RANGE high, VOUT two thirds of the held input) has the rows below, from the same run.
 
 | Row | Limit | Worst | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| range12_function_typical | at most 6.7 mV | 0.290 mV | tt | range12_function | drawn buffer |
-| range12_function | at most 6.7 mV | 0.671 mV | fs_hot | range12_function | drawn buffer |
+| range12_function_typical | at most 6.7 mV | 0.179 mV | tt | range12_function | drawn buffer |
+| range12_function | at most 6.7 mV | 0.518 mV | fs_hot | range12_function | drawn buffer |
 | range12_gain | within 0.5 % | 0.064 % | fs_hot | range12_function | drawn buffer |
-| range12_spread | at most 1.17 mV | 0.273 mV | ff_hot | range12_function | drawn buffer |
-| range12_settling | at most 0.67 mV | 0.090 mV | ss_cold | range12_settle | drawn buffer |
-| range12_kick | at most 0.67 mV | 0.329 mV | tt | range12_kick | drawn buffer |
-| range12_phase_margin | at least 55 deg | 67.6 deg | ff_hot | loop | drawn buffer |
-| range_change | at most 0.67 mV | 0.007 mV | tt | range_change | drawn buffer |
-| range12_supply_current | at most 20 uA | 12.74 uA | tt | range12_current | drawn buffer |
-| range12_supply_current_stretch | at most 14 uA | 12.74 uA | tt | range12_current | drawn buffer |
-| range12_sndr | at least 58 dB | 65.29 dB | fs_hot | sndr | model, drawn buffer |
-| range12_model_match | at most 0.67 mV | 0.096 mV | tt | model_match | model and drawn buffer |
-| range12_model_match_hot | at most 0.67 mV | 0.137 mV | fs_hot | model_match | model and drawn buffer |
-| range12_model_table_hot | at least 1.5 | 1.04, missed | fs_hot | model_match | model and drawn buffer |
+| range12_gain_mismatch | within 0.5 % | 0.207 % | tt, 20 seeds | range12_function | drawn buffer |
+| range12_spread | at most 1.17 mV | 0.215 mV | fs_hot | range12_function | drawn buffer |
+| range12_settling | at most 0.67 mV | 0.044 mV | fs_hot | range12_settle | drawn buffer |
+| range12_kick | at most 0.67 mV | 0.188 mV | tt | range12_kick | drawn buffer |
+| range12_phase_margin | at least 55 deg | 69.3 deg | ff_hot | loop | drawn buffer |
+| range12_phase_margin_design | at least 60 deg | 69.3 deg | ff_hot | loop | drawn buffer |
+| range12_phase_margin_crossover | at least 55 deg | 60.3 deg | sf_cold | loop | drawn buffer |
+| range_change | at most 0.67 mV | 0.001 mV | tt | range_change | drawn buffer |
+| range12_supply_current | at most 20 uA | 12.72 uA | tt | range12_current | drawn buffer |
+| range12_supply_current_stretch | at most 14 uA | 12.72 uA | tt | range12_current | drawn buffer |
+| range12_sndr | at least 58 dB | 65.09 dB | fs_hot | sndr | model, drawn buffer |
+| range12_sndr_design | at least 64 dB | 65.09 dB | fs_hot | sndr | model, drawn buffer |
+| range12_model_match | at most 0.67 mV | 0.083 mV | tt | model_match | model and drawn buffer |
+| range12_model_match_hot | at most 0.67 mV | 0.042 mV | fs_hot | model_match | model and drawn buffer |
+| range12_model_table_hot | at least 1.5 | 1.99 | fs_hot | model_match | model and drawn buffer |
 
-`signoff run signoff/pippin.toml` ends in SIGNOFF OPEN: every locked row is met, and only the two model table rows fail, which stand in signoff/pending. Three planted circuit faults are caught: buffer_inputs_swapped by function_typical, bootstrap_bottom_to_vss (the bootstrap's bottom plate on VSS during track) by sndr, and range_divider_legs_swapped (the divider's legs swapped for a gain of one third) by range12_function_typical. Each drawn block has its own configuration in signoff/ (pippin_inp, pippin_bias, pippin_sum, pippin_trim, pippin_out and pippin_range), in which Magic and KLayout DRC, netgen LVS and the extraction pass and one row on that block alone is met at five corners, and each ends in SIGNOFF PASS (layout/README.md). The input stage's gm row there is at most 9.24 % (ss_cold) with the drawn bias mirror. The trimmed offset at sf_cold and fs_hot, run with 20 seeds on the drawn buffer outside CI by `make trim-corners`, is at most 0.78 mV at fs_hot, and at sf_cold one seed of 20 misses 1.5 mV with 1.73 mV (at 1.62 V and -20 C), which stands in signoff/pending. Every open item is listed with its figure in signoff/pending.
+`signoff run signoff/pippin.toml` ends in SIGNOFF OPEN. Every locked row is met, and only the design row acquisition_margin fails, with 1.75 us against 1.5 us at ss_cold, sf_cold and fs_hot, which stands in signoff/pending. Five planted faults are caught. In the macro's configuration buffer_inputs_swapped fails function_typical, bootstrap_bottom_to_vss (the bootstrap's bottom plate on VSS during track) fails sndr with 7.1 to 9.6 dB, and range_divider_legs_swapped (the divider's legs swapped for a gain of one third) fails range12_function_typical. In the input stage's configuration layout_pair_gate_swapped (one P-pair finger's gate on the INN track) fails LVS, and zener_diode_narrowed (the Zener's diode PMOS at a quarter of the pair's W/L) fails the gm row with 22 to 34 %. Each drawn block has its own configuration in signoff/ (pippin_inp, pippin_bias, pippin_sum, pippin_trim, pippin_out and pippin_range), in which Magic and KLayout DRC, netgen LVS and the extraction pass and the block's own rows are met at five corners, and each ends in SIGNOFF PASS (layout/README.md). The input stage's gm row there is at most 8.56 % (ff_hot) with the drawn bias mirror. Outside CI the trim bench with 20 seeds on the drawn buffer (`make trim-corners`) holds 0.90 mV at fs_hot, but at sf_cold two seeds of 20 miss 1.5 mV with 1.98 and 1.69 mV. The untrimmed offset's sigma of 2.74 mV at tt also puts three sigma (8.2 mV) beyond the trim range of 7.05 to 7.31 mV. `make crossings` holds every row at the five crossing corners but the 1.8 V range's kick at ff, 1.98 V and 85 C with passives high, 2.41 mV against 1 mV. These items, the missed 8 % gm stretch goal and the sndr bench's 64 to 81 s a corner against its minute stand in signoff/pending with their figures.
 
 ## Use
 
