@@ -114,6 +114,11 @@ class Layout:
         self.periods = self.aperture + 1
 
 
+def staircase_layout(vdd, range12=False, extra=()):
+    """Period numbers of the staircase with the levels of a range and extra levels."""
+    return Layout(len(levels(vdd, range12, extra)))
+
+
 # ------------------------------------------------------------------------------
 # pair edges
 # ------------------------------------------------------------------------------
@@ -217,7 +222,7 @@ def staircase(record, vdd, range12=False, extra=()):
     with the extra levels that its deck was given."""
     time = record["time"]
     expected = levels(vdd, range12, extra)
-    layout = Layout(len(expected))
+    layout = staircase_layout(vdd, range12, extra)
     edges = falling_edges(time, record["clk"])
     if edges.size < layout.periods:
         raise MeasureError(f"{edges.size} falling clock edges, {layout.periods} expected")

@@ -71,13 +71,13 @@ def staircase_points(vdd, range12=False, extra=()):
     periods += [(level, TABLE_CODE) for level in levels]
     periods += [(low, TABLE_CODE), (high, TABLE_CODE)]
     periods += [(middle, blocks.LOW_CODE), (middle, blocks.HIGH_CODE)]
-    assert len(periods) == blocks.Layout(len(levels)).aperture
+    assert len(periods) == blocks.staircase_layout(vdd, range12, extra).aperture
     return periods
 
 
 def aperture_points(vdd, range12=False, extra=()):
     """PWL points of the last period, a ramp through its falling edge at the middle level."""
-    start = blocks.Layout(len(blocks.levels(vdd, range12, extra))).aperture * PERIOD
+    start = blocks.staircase_layout(vdd, range12, extra).aperture * PERIOD
     middle = blocks.middle(vdd, range12)
     low = middle - blocks.APERTURE_SLOPE * TRACK
     return [(start, middle), (start + EDGE, low), (start + PERIOD, low + blocks.APERTURE_SLOPE * PERIOD)]
@@ -122,17 +122,29 @@ def ramp_deck(paths, vdd, range12=False):
                       range_level=range_level(range12))
 
 
-def buffer_deck(paths, vdd):
-    """Buffer with its loop broken for ac, and one in unity gain for noise in each range."""
-    levels = trim_levels(TABLE_CODE, "VDD", "0")
-    code = " ".join(levels[bit] for bit in TRIM_BITS)
-    load = "sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1"
+LOAD_CAP = "sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1"
+
+
+def buffer_head(paths, title):
+    """Title and includes of a deck of the buffer's leaves."""
     return f"""\
-* pippin_buf loop gain and output noise
+* {title}
 .include {paths['SIGNOFF_HEADER']}
 .include {paths['SIGNOFF_NETLIST']}
 .include {level_files()[0]}
+"""
 
+
+def table_code_pins():
+    """TRIM4 to TRIM0 of a buffer instance at the table's code, as nets."""
+    levels = trim_levels(TABLE_CODE, "VDD", "0")
+    return " ".join(levels[bit] for bit in TRIM_BITS)
+
+
+def buffer_deck(paths, vdd):
+    """Buffer with its loop broken for ac, and one in unity gain for noise in each range."""
+    code = table_code_pins()
+    return buffer_head(paths, "pippin_buf loop gain and output noise") + f"""
 VDD VDD 0 {{vdd}}
 VREF REF 0 1.8
 
@@ -144,7 +156,7 @@ XSUM  VDD 0 PDP PDN NDP NDN GP GN SUM_N CAS_P CAS_N AB_P AB_N pippin_sum
 XTRIM VDD 0 {code} PDP PDN TRIM_N pippin_trim
 XOUT  VDD 0 GP GN BUF pippin_out
 XRNG  VDD 0 BUF VOUT 0 pippin_range
-XCL   VOUT 0 {load}
+XCL   VOUT 0 {LOAD_CAP}
 LBRK  BUF INN 1e9
 CINJ  INN ACIN 1
 VAC   ACIN 0 dc 0 ac 1
@@ -155,14 +167,14 @@ IREF2  REF IBIAS2 1u
 XBIAS2 VDD 0 IBIAS2 INP_P2 INP_N2 SUM_N2 CAS_P2 CAS_N2 AB_P2 AB_N2 TRIM_N2 pippin_bias
 XBUF2  VDD 0 VNOISE BUF2 {code} INP_P2 INP_N2 SUM_N2 CAS_P2 CAS_N2 AB_P2 AB_N2 TRIM_N2 pippin_buf
 XRNG2  VDD 0 BUF2 VOUT2 0 pippin_range
-XCL2   VOUT2 0 {load}
+XCL2   VOUT2 0 {LOAD_CAP}
 
 * unity gain for noise, 1.2 V range
 IREF3  REF IBIAS3 1u
 XBIAS3 VDD 0 IBIAS3 INP_P3 INP_N3 SUM_N3 CAS_P3 CAS_N3 AB_P3 AB_N3 TRIM_N3 pippin_bias
 XBUF3  VDD 0 VNOISE BUF3 {code} INP_P3 INP_N3 SUM_N3 CAS_P3 CAS_N3 AB_P3 AB_N3 TRIM_N3 pippin_buf
 XRNG3  VDD 0 BUF3 VOUT3 VDD pippin_range
-XCL3   VOUT3 0 {load}
+XCL3   VOUT3 0 {LOAD_CAP}
 
 VNOISE VNOISE 0 dc {vdd / 2:.6f} ac 1
 
@@ -178,22 +190,15 @@ def edge_deck(paths, vdd):
     """Buffer in unity gain in the 1.8 V range, its input ramping slowly
     through the range. It has a deck of its own, because beside the
     open-loop buffer of the loop deck the ramp took thousands of steps."""
-    levels = trim_levels(TABLE_CODE, "VDD", "0")
-    code = " ".join(levels[bit] for bit in TRIM_BITS)
     low, top = blocks.LEVEL_MARGIN_V, vdd - blocks.LEVEL_MARGIN_V
-    return f"""\
-* pippin_buf slow ramp for the pair edges
-.include {paths['SIGNOFF_HEADER']}
-.include {paths['SIGNOFF_NETLIST']}
-.include {level_files()[0]}
-
+    return buffer_head(paths, "pippin_buf slow ramp for the pair edges") + f"""
 VDD   VDD 0 {{vdd}}
 VREF  REF 0 1.8
 IREF  REF IBIAS 1u
 XBIAS VDD 0 IBIAS INP_P INP_N SUM_N CAS_P CAS_N AB_P AB_N TRIM_N pippin_bias
-XBUF  VDD 0 VRAMP BUF {code} INP_P INP_N SUM_N CAS_P CAS_N AB_P AB_N TRIM_N pippin_buf
+XBUF  VDD 0 VRAMP BUF {table_code_pins()} INP_P INP_N SUM_N CAS_P CAS_N AB_P AB_N TRIM_N pippin_buf
 XRNG  VDD 0 BUF VOUT 0 pippin_range
-XCL   VOUT 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1
+XCL   VOUT 0 {LOAD_CAP}
 VRAMP VRAMP 0 pwl(0 {low} {EDGE_START} {low} {EDGE_START + EDGE_RAMP} {top:.6f})
 .end
 """
@@ -233,8 +238,8 @@ def staircase_run(session, paths, vdd, temp, range12, extra, prints=()):
     folder = paths["SIGNOFF_DIR"]
     name = "staircase12" if range12 else "staircase"
     (folder / f"{name}.sp").write_text(staircase_deck(paths, vdd, range12, extra))
-    layout = blocks.Layout(len(blocks.levels(vdd, range12, extra)))
-    stop = (layout.periods - 1) * PERIOD + TRACK + blocks.DROOP_END_S + RECORD_TAIL
+    periods = blocks.staircase_layout(vdd, range12, extra).periods
+    stop = (periods - 1) * PERIOD + TRACK + blocks.DROOP_END_S + RECORD_TAIL
     reply = session.run([
         f"source {name}.sp",
         f"tran {TRAN_STEP} {stop} 0 {MAX_STEP}",
@@ -335,7 +340,7 @@ def resistor_noise_left_out(session, temp):
 
 
 def block_parameters(session, paths, vdd, temp, noise=True):
-    """Model parameters at the corner, from the buffer's loop, filter, DC sweep
+    """Model parameters at the corner, from the buffer's loop, filter, edge ramp
     and .noise, then from both staircases with levels around the pair edges.
 
     The session starts on the buffer deck, and the edge ramp and staircases
