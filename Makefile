@@ -23,8 +23,19 @@ build/gen/pippin_trim.spice: tools/trim_netlist.py
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS  := pippin_inp pippin_bias pippin_sum pippin_trim pippin_out pippin_range
+LEAVES  := pippin_sampler $(BLOCKS)
 
-layout: $(BLOCKS:%=build/gds/%.gds)
+layout: $(BLOCKS:%=build/gds/%.gds) build/gds/pippin_sh.gds build/lef/pippin_sh.lef
+
+# The top cell reads the leaves' GDS, and its script writes the LEF as well.
+build/gds/pippin_sh.gds: layout/pippin_sh.tcl layout/pippin_draw.tcl $(LEAVES:%=build/gds/%.gds)
+	rm -f $@ build/lef/pippin_sh.lef
+	mkdir -p build/log
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/log/pippin_sh.magic.log 2>&1
+	test -s $@ || { tail -20 build/log/pippin_sh.magic.log; exit 1; }
+
+build/lef/pippin_sh.lef: build/gds/pippin_sh.gds
+	test -s $@
 
 # Magic exits 0 after a script error, so a missing GDS is the only sign of one.
 build/gds/%.gds: layout/%.tcl layout/pippin_draw.tcl

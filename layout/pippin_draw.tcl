@@ -458,3 +458,489 @@ proc draw::finish {} {
     gds write build/gds/$top.gds
     quit -noprompt
 }
+
+#------------------------------------------------------------------------------
+# Top cell
+#------------------------------------------------------------------------------
+# The macro's top cell places the leaves' layouts, read from their GDS, and
+# joins their ports. Every port is a metal 3 riser in the leaf's bus, so a
+# join extends each riser along its own x to a track, steps up through via 3
+# and via 4, and runs in metal 5, which no leaf uses. Supplies run in metal 5
+# along the top and bottom edges and in the channels, fed from metal 4 spines
+# in the left margin. The checks below refuse any shape that would touch a
+# leaf's own metal or another net's.
+
+namespace eval draw {
+    variable leaves  [dict create]
+    variable placed  [dict create]
+    variable shapes  {}
+    variable outline {}
+    variable spine   [dict create]
+    variable vias    {}
+    variable straps  {}
+    variable pins_drawn {}
+    variable conflicts  {}
+}
+
+# rule sizes of the joins, in um
+namespace eval draw::rule {
+    variable m5_width   1.6
+    variable m5_space   1.6
+    variable m4_space   0.3
+    variable m3_space   0.3
+    variable riser      0.4
+    variable via4_pad   1.18
+    variable via3_pad   0.32
+    variable track      3.2
+    variable edge       1.6
+}
+
+proc draw::rule {name} {
+    return [um [set ::draw::rule::$name]]
+}
+
+# Each leaf's GDS is read, and its bounding box, its ports' labels and a flat
+# copy for probing its metal are kept.
+proc draw::leaves {instances} {
+    variable leaves
+    drc off
+    units internal
+    snap internal
+    set ::draw::scale [expr {round(1.0 / [magic::i2u 1])}]
+
+    foreach {instance cell} $instances {
+        gds read build/gds/$cell.gds
+        load $cell
+        select top cell
+        set bbox [box values]
+        set ports [dict create]
+        set number [port first]
+        while {$number ne "" && $number >= 0} {
+            set name [port $number name]
+            findlabel $name
+            dict set ports $name [box values]
+            set number [port $number next]
+        }
+        select clear
+        flatten ${cell}_flat
+        dict set leaves $instance [dict create cell $cell bbox $bbox ports $ports flat ${cell}_flat]
+    }
+}
+
+# layer shapes of a leaf inside a window given in the leaf's coordinates
+proc draw::leaf_has {instance layer x0 y0 x1 y1} {
+    variable leaves
+    load [dict get $leaves $instance flat]
+    select clear
+    box values ${x0}i ${y0}i ${x1}i ${y1}i
+    select area $layer
+    set found [lindex [what -list] 0]
+    set extent [select bbox]
+    select clear
+    return [expr {[llength $found] ? $extent : ""}]
+}
+
+#------------------------------------------------------------------------------
+# Floorplan
+#------------------------------------------------------------------------------
+# A plan is a leaf instance, or {row GAP {plans}} placed left to right with
+# their bottoms aligned, or {column GAP {plans}} placed bottom to top with
+# their left edges aligned. Sizes come from the leaves' bounding boxes only.
+
+proc draw::plan_size {plan} {
+    variable leaves
+    if {[llength $plan] == 1} {
+        lassign [dict get $leaves $plan bbox] x0 y0 x1 y1
+        return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+    }
+    lassign $plan kind gap children
+    set gap [um $gap]
+    set width 0
+    set height 0
+    set count 0
+    foreach child $children {
+        lassign [plan_size $child] w h
+        if {$kind eq "row"} {
+            set width [expr {$width + $w}]
+            set height [expr {max($height, $h)}]
+        } else {
+            set width [expr {max($width, $w)}]
+            set height [expr {$height + $h}]
+        }
+        incr count
+    }
+    if {$kind eq "row"} {
+        set width [expr {$width + ($count - 1) * $gap}]
+    } else {
+        set height [expr {$height + ($count - 1) * $gap}]
+    }
+    return [list $width $height]
+}
+
+proc draw::plan_place {plan x y} {
+    variable leaves
+    variable placed
+    if {[llength $plan] == 1} {
+        lassign [dict get $leaves $plan bbox] x0 y0 x1 y1
+        set origin_x [expr {$x - $x0}]
+        set origin_y [expr {$y - $y0}]
+        box values 0 0 0 0
+        getcell [dict get $leaves $plan cell] child 0 0 parent ${origin_x}i ${origin_y}i
+        identify $plan
+        dict set placed $plan [list $origin_x $origin_y]
+        return
+    }
+    lassign $plan kind gap children
+    set gap [um $gap]
+    foreach child $children {
+        plan_place $child $x $y
+        lassign [plan_size $child] w h
+        if {$kind eq "row"} {
+            set x [expr {$x + $w + $gap}]
+        } else {
+            set y [expr {$y + $h + $gap}]
+        }
+    }
+}
+
+# bounding box of a placed leaf in the top cell
+proc draw::placed_box {instance} {
+    variable leaves
+    variable placed
+    lassign [dict get $leaves $instance bbox] x0 y0 x1 y1
+    lassign [dict get $placed $instance] ox oy
+    return [list [expr {$ox + $x0}] [expr {$oy + $y0}] [expr {$ox + $x1}] [expr {$oy + $y1}]]
+}
+
+# The outline leaves a margin on each side: the supply spines on the left,
+# the pins' straps elsewhere.
+proc draw::floorplan {cell plan margins} {
+    variable top $cell
+    variable outline
+    lassign $margins left bottom right top_margin
+    cellname create $cell
+    load $cell
+    plan_place $plan [um $left] [um $bottom]
+    lassign [plan_size $plan] width height
+    set outline [list 0 0 [expr {[um $left] + $width + [um $right]}] \
+                          [expr {[um $bottom] + $height + [um $top_margin]}]]
+}
+
+#------------------------------------------------------------------------------
+# Ports and tracks
+#------------------------------------------------------------------------------
+
+# riser of a port in the top cell: x, label top, and the riser's extent
+proc draw::port_riser {ref} {
+    variable leaves
+    variable placed
+    lassign [split $ref .] instance name
+    if {![dict exists $leaves $instance ports $name]} {
+        error "draw: $instance has no port $name"
+    }
+    lassign [dict get $leaves $instance ports $name] lx0 ly0 lx1 ly1
+    set x [expr {($lx0 + $lx1) / 2}]
+    lassign [dict get $leaves $instance bbox] bx0 by0 bx1 by1
+    set span [leaf_has $instance metal3 [expr {$x - [um 0.05]}] $by0 [expr {$x + [um 0.05]}] $by1]
+    if {$span eq ""} {
+        error "draw: port $ref has no metal 3 riser"
+    }
+    lassign $span sx0 sy0 sx1 sy1
+    lassign [dict get $placed $instance] ox oy
+    return [list [expr {$ox + $x}] [expr {$oy + $sy0}] [expr {$oy + $sy1}] \
+                 [expr {$oy + ($ly0 + $ly1) / 2}]]
+}
+
+# A track is {port INSTANCE.PORT ?k?}, {above INSTANCE ?k?},
+# {below INSTANCE ?k?}, {top ?k?} or {bottom ?k?}, k counting tracks away
+# from the reference.
+proc draw::track_y {spec} {
+    variable outline
+    lassign $spec kind ref k
+    if {$kind in {top bottom}} {set k $ref}
+    if {$k eq ""} {set k 0}
+    set pitch [expr {$k * [rule track]}]
+    set edge [rule edge]
+    switch -- $kind {
+        port {
+            return [expr {[lindex [port_riser $ref] 3] + $pitch}]
+        }
+        above {
+            return [expr {[lindex [placed_box $ref] 3] + $edge + $pitch}]
+        }
+        below {
+            return [expr {[lindex [placed_box $ref] 1] - $edge - $pitch}]
+        }
+        top {
+            return [expr {[lindex $outline 3] - $edge - $pitch}]
+        }
+        bottom {
+            return [expr {[lindex $outline 1] + $edge + $pitch}]
+        }
+    }
+    error "draw: unknown track $spec"
+}
+
+#------------------------------------------------------------------------------
+# Checked shapes
+#------------------------------------------------------------------------------
+# Every shape drawn here is kept with its net. A shape may not come within
+# its layer's spacing of another net's shape, and a metal 3 or metal 4 shape
+# may not touch a leaf's own metal unless it lies on the port's own riser.
+
+proc draw::overlaps {a b space} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    return [expr {$ax0 < $bx1 + $space && $bx0 < $ax1 + $space &&
+                  $ay0 < $by1 + $space && $by0 < $ay1 + $space}]
+}
+
+proc draw::check_leaves {net layer box own} {
+    variable leaves
+    variable placed
+    set space [rule [dict get {metal3 m3_space metal4 m4_space} $layer]]
+    dict for {instance data} $leaves {
+        # a riser's own column holds no other metal 3 of its leaf
+        if {$instance eq $own && $layer eq "metal3"} continue
+        set bbox [placed_box $instance]
+        if {![overlaps $box $bbox $space]} continue
+        lassign [dict get $placed $instance] ox oy
+        lassign $box x0 y0 x1 y1
+        set window [list [expr {$x0 - $space - $ox}] [expr {$y0 - $space - $oy}] \
+                         [expr {$x1 + $space - $ox}] [expr {$y1 + $space - $oy}]]
+        if {[leaf_has $instance $layer {*}$window] ne ""} {
+            lappend ::draw::conflicts "$net's $layer at [microns $box] meets metal of $instance"
+        }
+    }
+}
+
+proc draw::microns {box} {
+    variable scale
+    return [lmap v $box {expr {$v / double($scale)}}]
+}
+
+proc draw::shape {net layer x0 y0 x1 y1 {own ""}} {
+    variable shapes
+    variable top
+    set box [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
+                  [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
+    set space [rule [dict get {metal3 m3_space metal4 m4_space metal5 m5_space} $layer]]
+    foreach {other other_layer other_box} $shapes {
+        if {$other ne $net && $other_layer eq $layer && [overlaps $box $other_box $space]} {
+            lappend ::draw::conflicts "$net's $layer at [microns $box] meets $other"
+        }
+    }
+    if {$layer ne "metal5"} {
+        check_leaves $net $layer $box $own
+    }
+    lappend shapes $net $layer $box
+}
+
+#------------------------------------------------------------------------------
+# Joins
+#------------------------------------------------------------------------------
+
+# Metal 3 runs from a riser to y, where a via 3 column and a via 4 pad
+# stack up to metal 5. A taller pad holds more cuts, for the supplies.
+proc draw::landing {net ref y {height ""}} {
+    variable vias
+    lassign [port_riser $ref] x r0 r1
+    set instance [lindex [split $ref .] 0]
+    if {$height eq ""} {set height [rule via4_pad]}
+    set half [expr {[rule riser] / 2}]
+    set pad  [expr {[rule via4_pad] / 2}]
+    set low  [expr {$y - $height / 2}]
+    set high [expr {$y + $height / 2}]
+    if {$high > $r1} {
+        shape $net metal3 [expr {$x - $half}] [expr {$r1 - $half}] [expr {$x + $half}] $high $instance
+    }
+    if {$low < $r0} {
+        shape $net metal3 [expr {$x - $half}] $low [expr {$x + $half}] [expr {$r0 + $half}] $instance
+    }
+    shape $net metal4 [expr {$x - $pad}] $low [expr {$x + $pad}] $high $instance
+    set cut [expr {[rule via3_pad] / 2}]
+    lappend vias via3 [list [expr {$x - $cut}] [expr {$low + [um 0.1]}] \
+                            [expr {$x + $cut}] [expr {$high - [um 0.1]}]]
+    lappend vias via4 [list [expr {$x - $pad}] $low [expr {$x + $pad}] $high]
+    return $x
+}
+
+# A strap is one or two segments, each a track and the ports that it joins.
+proc draw::strap {net segments} {
+    variable straps
+    set width [rule m5_width]
+    set reach [expr {[rule via4_pad] / 2 + [um 0.31]}]
+    if {[llength $segments] > 4} {
+        error "draw: $net has more than two segments"
+    }
+    foreach {track refs} $segments {
+        set y [track_y $track]
+        set xs [lmap ref $refs {landing $net $ref $y}]
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - $reach}]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs] + $reach}]
+        shape $net metal5 $x0 [expr {$y - $width / 2}] $x1 [expr {$y + $width / 2}]
+        lappend straps $net [microns [list $x0 $y $x1 $y]] $refs
+    }
+}
+
+#------------------------------------------------------------------------------
+# Supplies
+#------------------------------------------------------------------------------
+# Each supply has a metal 4 spine in the left margin, VDD at the edge and VSS
+# inside it, and metal 5 straps from its spine to the leaves' supply risers.
+# VDD's first strap runs along the top edge and VSS's along the bottom edge.
+
+proc draw::supply {net width segments} {
+    variable outline
+    variable vias
+    variable spine
+    variable straps
+    set width [um $width]
+    set space [rule m5_space]
+    if {$net eq "VDD"} {
+        set sx0 0
+    } else {
+        set sx0 [expr {$width + $space}]
+    }
+    set sx1 [expr {$sx0 + $width}]
+    set ys {}
+    foreach {track refs} $segments {
+        switch -- $track {
+            top     {set y [expr {[lindex $outline 3] - $width / 2}]}
+            bottom  {set y [expr {[lindex $outline 1] + $width / 2}]}
+            default {set y [track_y $track]}
+        }
+        set xs [lmap ref $refs {landing $net $ref $y $width}]
+        if {$track in {top bottom}} {
+            set x1 [lindex $outline 2]
+        } else {
+            set x1 [expr {[tcl::mathfunc::max {*}$xs] + [rule via4_pad] / 2 + [um 0.31]}]
+        }
+        shape $net metal5 $sx0 [expr {$y - $width / 2}] $x1 [expr {$y + $width / 2}]
+        lappend vias via4 [list [expr {$sx0 + [um 0.12]}] [expr {$y - $width / 2 + [um 0.12]}] \
+                                [expr {$sx1 - [um 0.12]}] [expr {$y + $width / 2 - [um 0.12]}]]
+        lappend straps $net [microns [list $sx0 $y $x1 $y]] $refs
+        lappend ys $y
+    }
+    set y0 [expr {max([lindex $outline 1], [tcl::mathfunc::min {*}$ys] - $width / 2)}]
+    set y1 [expr {min([lindex $outline 3], [tcl::mathfunc::max {*}$ys] + $width / 2)}]
+    shape $net metal4 $sx0 $y0 $sx1 $y1
+    dict set spine $net [list $sx0 $y0 $sx1 $y1]
+}
+
+#------------------------------------------------------------------------------
+# Pins
+#------------------------------------------------------------------------------
+# A pin on the bottom edge extends its riser in metal 3 to the edge. A pin
+# on the left or right edge lands on its riser and runs in metal 5 to the
+# edge. A supply's pin is its edge strap.
+
+proc draw::pin {net edge {ref ""} {track ""}} {
+    variable outline
+    variable pins_drawn
+    lassign $outline ox0 oy0 ox1 oy1
+    set width [rule m5_width]
+    set tag [um 1.0]
+    if {$ref eq ""} {
+        lappend pins_drawn $net metal5 [supply_pin_box $net $edge] $edge
+        return
+    }
+    if {$edge eq "bottom"} {
+        lassign [port_riser $ref] x r0 r1
+        set half [expr {[rule riser] / 2}]
+        set instance [lindex [split $ref .] 0]
+        shape $net metal3 [expr {$x - $half}] $oy0 [expr {$x + $half}] [expr {$r0 + $half}] $instance
+        lappend pins_drawn $net metal3 \
+            [list [expr {$x - $half}] $oy0 [expr {$x + $half}] [expr {$oy0 + $tag}]] $edge
+        return
+    }
+    set y [track_y $track]
+    set x [landing $net $ref $y]
+    set reach [expr {[rule via4_pad] / 2 + [um 0.31]}]
+    set low  [expr {$y - $width / 2}]
+    set high [expr {$y + $width / 2}]
+    if {$edge eq "left"} {
+        shape $net metal5 $ox0 $low [expr {$x + $reach}] $high
+        set box [list $ox0 $low [expr {$ox0 + $width}] $high]
+    } else {
+        shape $net metal5 [expr {$x - $reach}] $low $ox1 $high
+        set box [list [expr {$ox1 - $width}] $low $ox1 $high]
+    }
+    lappend pins_drawn $net metal5 $box $edge
+}
+
+# a square of a supply's edge strap at the spine
+proc draw::supply_pin_box {net edge} {
+    variable outline
+    variable spine
+    lassign [dict get $spine $net] sx0 sy0 sx1 sy1
+    if {$edge eq "top"} {
+        set y1 [lindex $outline 3]
+        return [list $sx0 [expr {$y1 - ($sx1 - $sx0)}] $sx1 $y1]
+    }
+    set y0 [lindex $outline 1]
+    return [list $sx0 $y0 $sx1 [expr {$y0 + ($sx1 - $sx0)}]]
+}
+
+#------------------------------------------------------------------------------
+# Output
+#------------------------------------------------------------------------------
+
+proc draw::top_finish {} {
+    variable shapes
+    variable vias
+    variable top
+    variable pins_drawn
+    variable outline
+    variable conflicts
+    if {[llength $conflicts]} {
+        error "draw: the floorplan does not fit its straps:\n[join $conflicts \n]"
+    }
+    load $top
+    foreach {net layer box} $shapes {
+        rect $layer {*}$box
+    }
+    foreach {kind box} $vias {
+        lassign $box x0 y0 x1 y1
+        if {$kind eq "via3"} {
+            rect metal3 [expr {$x0 - [um 0.05]}] $y0 [expr {$x1 + [um 0.05]}] $y1
+        }
+        rect $kind {*}$box
+    }
+
+    # pins in the order of the subcircuit line
+    set number 0
+    foreach {net layer box edge} $pins_drawn {
+        box values {*}[lmap v $box {set v ${v}i}]
+        label $net c $layer
+        port make [incr number]
+    }
+
+    # the outline as the cell's bounding box, for the LEF's size
+    box values {*}[lmap v $outline {set v ${v}i}]
+    property FIXED_BBOX [join $outline]
+
+    file mkdir build/gds build/lef
+    gds write build/gds/$top.gds
+    lef write build/lef/$top.lef -hide
+    quit -noprompt
+}
+
+# report lines for the floorplan, the straps and the pins
+proc draw::report {} {
+    variable placed
+    variable straps
+    variable pins_drawn
+    variable outline
+    dict for {instance origin} $placed {
+        puts "floorplan $instance origin [microns $origin] box [microns [placed_box $instance]]"
+    }
+    foreach {net line refs} $straps {
+        puts "strap $net [lindex $line 1] from [lindex $line 0] to [lindex $line 2]: $refs"
+    }
+    foreach {net layer box edge} $pins_drawn {
+        puts "pin $net $edge $layer [microns $box]"
+    }
+    lassign [microns $outline] x0 y0 x1 y1
+    puts "outline $x1 x $y1 um, [expr {$x1 * $y1}] um2"
+}
