@@ -22,7 +22,7 @@ build/gen/pippin_trim.spice: tools/trim_netlist.py
 # ---------------------------------------------------------------- layout
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-BLOCKS  := pippin_inp pippin_bias pippin_sum pippin_trim pippin_out pippin_range
+BLOCKS  := pippin_inp pippin_bias pippin_sum pippin_trim pippin_out pippin_range pippin_sampler
 
 layout: $(BLOCKS:%=build/gds/%.gds)
 

@@ -89,10 +89,4 @@ XCH2  HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 W=27.1 L=27.1
 XCH3  HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 W=27.1 L=27.1
 XCH4  HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 W=27.1 L=27.1
 
-* ---------------------------------------------------------------- wire loads
-Ccw_top    TOP    VSS 10f
-Ccw_gate   GATE   VSS 5f
-Ccw_bottom BOTTOM VSS 5f
-Ccw_hold   HOLD   VSS 5f
-
 .ends pippin_sampler
