@@ -512,32 +512,163 @@ proc draw::thick_rows {rows} {
     }
 }
 
-# Four equal capacitors in a 2 by 2 square at the bottom of the stack, listed
-# lower left, lower right, upper left, upper right. The left column is
-# mirrored, so that the via 3 strips of the bottom plates lie outside and the
-# top plates meet in one metal 4 bar between the columns. The bottom plates
-# are joined in metal 3 across the gaps and reach their riser on a metal 2
-# track. The top plate leaves on a strap along the gap between the rows,
-# whose right end and height are returned.
+# One row of thin devices at the bottom of the stack, one a line as in
+# draw::rows. The pin on the hold net gets no channel track: it goes
+# straight up to metal 4, where the hold square's strap lands on it.
+proc draw::switch_row {name rail hold devices} {
+    variable pins
+    variable tracks
+    variable rings
+    variable cursor
+    variable hold_pin
+
+    set pitch      [um 0.8]
+    set stub       [um 0.23]
+    set landing    [um 0.13]
+    set clearance  [um 1.0]
+    set ring_gap   [um 1.0]
+    set ring_side  [um 1.5]
+    set device_gap [um 1.0]
+    set region_gap [um 3.0]
+    set pad        [um 0.28]
+
+    # channel nets in order of first use
+    set entries {}
+    set gate_nets {}
+    set side_nets {}
+    foreach line [split $devices \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        lappend entries $line
+        set kind [lindex $line 1]
+        foreach pin [dict get $pins $kind order] net [lrange $line 2 end] {
+            if {$net eq $hold} continue
+            check_net $net "$name [lindex $line 0]"
+            if {$pin in [dict get $pins $kind up]} {
+                if {$net ni $gate_nets} {lappend gate_nets $net}
+            } elseif {$net ni $side_nets} {
+                lappend side_nets $net
+            }
+        }
+    }
+    if {$rail ni $gate_nets} {lappend gate_nets $rail}
+    if {$rail ni $side_nets} {lappend side_nets $rail}
+
+    set ring_bottom $cursor
+    set row_y [expr {$ring_bottom + $ring_gap + ([llength $side_nets] - 1) * $pitch + $clearance}]
+    set side_y [dict create]
+    foreach net $side_nets {
+        dict set side_y $net [expr {$row_y - $clearance - [lsearch $side_nets $net] * $pitch}]
+    }
+
+    # devices
+    set x $ring_side
+    set row_top $row_y
+    set up_stubs {}
+    set hold_pin {}
+    foreach entry $entries {
+        set instance [lindex $entry 0]
+        set kind     [lindex $entry 1]
+        lassign [dict get $pins $kind box] bx0 by0 bx1 by1
+        set origin_x [expr {$x - $bx0}]
+        set origin_y [expr {$row_y - [lindex [dict get $pins $kind anchor] 1]}]
+        box values 0 0 0 0
+        getcell [dict get $pins $kind cell] child 0 0 parent ${origin_x}i ${origin_y}i
+        identify $instance
+        set row_top [expr {max($row_top, $origin_y + $by1)}]
+        set x [expr {$origin_x + $bx1 + $device_gap}]
+
+        foreach pin [dict get $pins $kind order] net [lrange $entry 2 end] {
+            lassign [dict get $pins $kind $pin] cx0 cy0 cx1 cy1
+            set center [expr {$origin_x + ($cx0 + $cx1) / 2}]
+            if {$pin in [dict get $pins $kind up]} {
+                lappend up_stubs $net $center [expr {$origin_y + $cy0}]
+                continue
+            }
+            set via_x [expr {$center + [dict get $pins $kind shift $pin]}]
+            if {$net eq $hold} {
+                set y [expr {$origin_y + ($cy0 + $cy1) / 2}]
+                rect m1 [expr {min($center, $via_x) - $stub / 2}] [expr {$y - $landing}] \
+                        [expr {max($center, $via_x) + $stub / 2}] [expr {$y + $landing}]
+                foreach level {via1 via2 via3} {
+                    via $level $via_x $y
+                }
+                rect m3 [expr {$via_x - $pad}] [expr {$y - $pad}] [expr {$via_x + $pad}] [expr {$y + $pad}]
+                set hold_pin [list $via_x $y]
+                continue
+            }
+            set y [dict get $side_y $net]
+            rect m1 [expr {$center - $stub / 2}] [expr {$y - $landing}] \
+                    [expr {$center + $stub / 2}] [expr {$origin_y + $cy1}]
+            rect m1 [expr {min($center, $via_x) - $stub / 2}] [expr {$y - $landing}] \
+                    [expr {max($center, $via_x) + $stub / 2}] [expr {$y + $landing}]
+            via via1 $via_x $y
+            add_stub "$name side" $net $via_x
+        }
+    }
+    if {$hold_pin eq ""} {error "draw: row $name has no pin on $hold"}
+    set ring_right [expr {$x - $device_gap + $ring_side}]
+
+    # upper channel
+    set gate_y [dict create]
+    foreach net $gate_nets {
+        dict set gate_y $net [expr {$row_top + $clearance + [lsearch $gate_nets $net] * $pitch}]
+    }
+    foreach {net center bottom} $up_stubs {
+        set y [dict get $gate_y $net]
+        rect m1 [expr {$center - $stub / 2}] $bottom \
+                [expr {$center + $stub / 2}] [expr {$y + $landing}]
+        via via1 $center $y
+        add_stub "$name gate" $net $center
+    }
+    set ring_top [expr {$row_top + $clearance + ([llength $gate_nets] - 1) * $pitch + $ring_gap}]
+
+    foreach {channel table} [list "$name side" $side_y "$name gate" $gate_y] {
+        dict for {net y} $table {
+            lappend tracks $channel $net $y
+        }
+    }
+    lappend rings $name $rail 0 0 $ring_bottom $ring_right $ring_top
+    ring $name $rail 0 0 $ring_bottom $ring_right $ring_top
+    set cursor [expr {$ring_top + $region_gap}]
+}
+
+# Four equal capacitors in a 2 by 2 square left of the riser bus, listed
+# lower left, lower right, upper left, upper right, with the gap between its
+# rows level with the switch row's hold pin. The left column is mirrored, so
+# that the via 3 strips of the bottom plates lie outside and the top plates
+# meet in one metal 4 bar between the columns. The bottom plates are joined
+# in metal 3 across the gaps and reach their riser on a metal 2 track. The
+# top plate leaves on one metal 4 strap along the gap between the rows,
+# which crosses the bus, lands on the hold pin and ends on the hold riser at
+# the right edge. The capacitor column continues above the square.
 proc draw::hold_square {instances kind top bottom} {
     variable pins
-    variable cursor
     variable tracks
-    set gap        [um 2.0]
-    set overlap    [um 1.0]
-    set strap      [um 0.6]
-    set fill       [um 0.1]
-    set region_gap [um 3.0]
+    variable rings
+    variable riser_x
+    variable bus_left
+    variable extra
+    variable hold_pin
+    variable cap_cursor
+    set gap     [um 2.0]
+    set overlap [um 1.0]
+    set strap   [um 0.6]
+    set fill    [um 0.1]
+    set riser   [um 0.4]
+    set margin  [um 2.0]
+    set edge    [um 1.5]
 
     check_net $top "hold square"
     check_net $bottom "hold square"
     lassign [dict get $pins $kind box] bx0 by0 bx1 by1
     lassign [dict get $pins $kind plate] px0 py0 px1 py1
+    lassign $hold_pin pin_x strap_y
     set width  [expr {$bx1 - $bx0}]
     set height [expr {$by1 - $by0}]
-    set x0 0
-    set y0 $cursor
-    set x1 [expr {$x0 + 2 * $width + $gap}]
+    set x1 [expr {$bus_left - $riser / 2 - $margin}]
+    set x0 [expr {$x1 - 2 * $width - $gap}]
+    set y0 [expr {$strap_y - $height - $gap / 2}]
     set y1 [expr {$y0 + 2 * $height + $gap}]
     set left_x  [expr {$x0 - $bx0}]
     set right_x [expr {$x0 + $width + $gap - $bx0}]
@@ -563,148 +694,19 @@ proc draw::hold_square {instances kind top bottom} {
     add_stub "$top plate" $bottom $plate_x
     via via2 $plate_x $plate_y
 
-    # top plates and their strap
+    # top plates, strap and riser
     rect m4 [expr {$left_x - $px0 - $overlap}] [expr {$low_y + $py0}] \
             [expr {$right_x + $px0 + $overlap}] [expr {$high_y + $py1}]
-    set strap_y [expr {$middle_y + $gap / 2}]
-    rect m4 [expr {$middle_x + $gap / 2}] [expr {$strap_y - $strap / 2}] \
-            $x1 [expr {$strap_y + $strap / 2}]
-
-    set cursor [expr {$y1 + $region_gap}]
-    return [list $x1 $strap_y]
-}
-
-# One row of thin devices, one a line as in draw::rows, right of the hold
-# square. The pin on the hold net goes straight up to the square's strap in
-# metal 4, which runs on over the row to the hold riser at the right edge.
-# Every other pin reaches its channel as in draw::rows.
-proc draw::switch_row {name rail hold start strap_y devices} {
-    variable pins
-    variable tracks
-    variable rings
-    variable riser_x
-    variable extra
-
-    set pitch      [um 0.8]
-    set stub       [um 0.23]
-    set landing    [um 0.13]
-    set clearance  [um 1.0]
-    set ring_gap   [um 1.0]
-    set ring_side  [um 1.5]
-    set device_gap [um 1.0]
-    set region_gap [um 3.0]
-    set strap      [um 0.6]
-    set pad        [um 0.28]
-
-    # channel nets, and the height that puts the hold pin on the strap
-    set entries {}
-    set gate_nets {}
-    set side_nets {}
-    set row_y ""
-    foreach line [split $devices \n] {
-        set line [string trim $line]
-        if {$line eq ""} continue
-        lappend entries $line
-        set kind [lindex $line 1]
-        foreach pin [dict get $pins $kind order] net [lrange $line 2 end] {
-            if {$net eq $hold} {
-                lassign [dict get $pins $kind $pin] cx0 cy0 cx1 cy1
-                set anchor [lindex [dict get $pins $kind anchor] 1]
-                set row_y [expr {$strap_y - ($cy0 + $cy1) / 2 + $anchor}]
-                continue
-            }
-            check_net $net "$name [lindex $line 0]"
-            if {$pin in [dict get $pins $kind up]} {
-                if {$net ni $gate_nets} {lappend gate_nets $net}
-            } elseif {$net ni $side_nets} {
-                lappend side_nets $net
-            }
-        }
+    set right 0
+    foreach {name rail p_row rx0 ry0 rx1 ry1} $rings {
+        set right [expr {max($right, $rx1)}]
     }
-    if {$row_y eq ""} {error "draw: row $name has no pin on $hold"}
-    if {$rail ni $gate_nets} {lappend gate_nets $rail}
-    if {$rail ni $side_nets} {lappend side_nets $rail}
+    set hold_x [expr {$right + $edge}]
+    rect m4 $plate_x [expr {$strap_y - $strap / 2}] \
+            [expr {$hold_x + $strap / 2}] [expr {$strap_y + $strap / 2}]
+    via via3 $hold_x $strap_y
+    dict set riser_x $top $hold_x
+    dict lappend extra $top $strap_y
 
-    set side_y [dict create]
-    foreach net $side_nets {
-        dict set side_y $net [expr {$row_y - $clearance - [lsearch $side_nets $net] * $pitch}]
-    }
-
-    # devices
-    set x [expr {$start + $region_gap + $ring_side}]
-    set row_top $row_y
-    set up_stubs {}
-    set hold_x {}
-    foreach entry $entries {
-        set instance [lindex $entry 0]
-        set kind     [lindex $entry 1]
-        lassign [dict get $pins $kind box] bx0 by0 bx1 by1
-        set origin_x [expr {$x - $bx0}]
-        set origin_y [expr {$row_y - [lindex [dict get $pins $kind anchor] 1]}]
-        box values 0 0 0 0
-        getcell [dict get $pins $kind cell] child 0 0 parent ${origin_x}i ${origin_y}i
-        identify $instance
-        set row_top [expr {max($row_top, $origin_y + $by1)}]
-        set x [expr {$origin_x + $bx1 + $device_gap}]
-
-        foreach pin [dict get $pins $kind order] net [lrange $entry 2 end] {
-            lassign [dict get $pins $kind $pin] cx0 cy0 cx1 cy1
-            set center [expr {$origin_x + ($cx0 + $cx1) / 2}]
-            if {$pin in [dict get $pins $kind up]} {
-                lappend up_stubs $net $center [expr {$origin_y + $cy0}]
-                continue
-            }
-            set via_x [expr {$center + [dict get $pins $kind shift $pin]}]
-            if {$net eq $hold} {
-                rect m1 [expr {min($center, $via_x) - $stub / 2}] [expr {$strap_y - $landing}] \
-                        [expr {max($center, $via_x) + $stub / 2}] [expr {$strap_y + $landing}]
-                foreach kind_of_via {via1 via2 via3} {
-                    via $kind_of_via $via_x $strap_y
-                }
-                rect m3 [expr {$via_x - $pad}] [expr {$strap_y - $pad}] \
-                        [expr {$via_x + $pad}] [expr {$strap_y + $pad}]
-                lappend hold_x $via_x
-                continue
-            }
-            set y [dict get $side_y $net]
-            rect m1 [expr {$center - $stub / 2}] [expr {$y - $landing}] \
-                    [expr {$center + $stub / 2}] [expr {$origin_y + $cy1}]
-            rect m1 [expr {min($center, $via_x) - $stub / 2}] [expr {$y - $landing}] \
-                    [expr {max($center, $via_x) + $stub / 2}] [expr {$y + $landing}]
-            via via1 $via_x $y
-            add_stub "$name side" $net $via_x
-        }
-    }
-    set ring_left  [expr {$start + $region_gap}]
-    set ring_right [expr {$x - $device_gap + $ring_side}]
-
-    set gate_y [dict create]
-    foreach net $gate_nets {
-        dict set gate_y $net [expr {$row_top + $clearance + [lsearch $gate_nets $net] * $pitch}]
-    }
-    foreach {net center bottom} $up_stubs {
-        set y [dict get $gate_y $net]
-        rect m1 [expr {$center - $stub / 2}] $bottom \
-                [expr {$center + $stub / 2}] [expr {$y + $landing}]
-        via via1 $center $y
-        add_stub "$name gate" $net $center
-    }
-    foreach {channel table} [list "$name side" $side_y "$name gate" $gate_y] {
-        dict for {net y} $table {
-            lappend tracks $channel $net $y
-        }
-    }
-
-    set ring_bottom [expr {$row_y - $clearance - ([llength $side_nets] - 1) * $pitch - $ring_gap}]
-    set ring_top [expr {$row_top + $clearance + ([llength $gate_nets] - 1) * $pitch + $ring_gap}]
-    lappend rings $name $rail 0 $ring_left $ring_bottom $ring_right $ring_top
-    ring $name $rail 0 $ring_left $ring_bottom $ring_right $ring_top
-
-    # hold strap and riser
-    set hold_riser [expr {$ring_right + $region_gap}]
-    dict set riser_x $hold $hold_riser
-    dict lappend extra $hold $strap_y
-    rect m4 $start [expr {$strap_y - $strap / 2}] \
-            [expr {$hold_riser + $strap / 2}] [expr {$strap_y + $strap / 2}]
-    via via3 $hold_riser $strap_y
+    set cap_cursor [expr {$y1 + [um 3.0]}]
 }

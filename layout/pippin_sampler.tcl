@@ -29,32 +29,35 @@ draw::kinds pippin_sampler {
 #------------------------------------------------------------------------------
 # Rows
 #------------------------------------------------------------------------------
-# The thick-oxide devices fill three rows: the N devices, the P devices whose
-# well is on VDD, and the plate devices whose well is on TOP. The switch and
-# MIN stand alone in a thin row beside the hold square.
+# The switch and MIN stand alone in a thin row at the bottom, beside the hold
+# square. The thick-oxide devices fill the three rows above it: the N
+# devices, the plate devices whose well is on TOP, and the P devices whose
+# well is on VDD. GATE and CHARGE are charged from the bootstrap capacitor
+# each track phase, and every picofarad on them lowers the boost, so their
+# devices stand nearest the bus and their risers next to the rows.
 
 set rows {
     thick_n VSS {
-        XMI1N  n_wide   CLK    CKB    VSS
-        XMI2N  n_small  CKB    CK     VSS
-        XMI3N  n_long   CK     CKD    VSS
+        XMZN   n_long   GATE   LINK   BOTTOM
         XMGE   n_wide   CKB    GATE   VSS
         XMGL   n_wide   CKD    VSS    GATE
-        XMBOT  n_unit   CKD    BOTTOM VSS
-        XMHOF  n_small  CKD    VSS    CHARGE
-        XMZN   n_long   GATE   LINK   BOTTOM
+        XMHOF  n_small  CKD    CHARGE VSS
         XMZK   n_unit   CK     BOTTOM LINK
-    }
-    thick_p VDD {
-        XMI1P  p_wide   CLK    CKB    VDD
-        XMI2P  p_unit   CKB    VDD    CK
-        XMI3P  p_long   CK     CKD    VDD
+        XMBOT  n_unit   CKD    BOTTOM VSS
+        XMI3N  n_long   CK     CKD    VSS
+        XMI2N  n_small  CKB    CK     VSS
+        XMI1N  n_wide   CLK    CKB    VSS
     }
     plate_p TOP {
-        XMCHG  p_unit   CHARGE VDD    TOP
-        XMZP   p_min    GATE   TOP    LINK
+        XMZP   p_min    GATE   LINK   TOP
         XMTG   p_weak   LINK   GATE   TOP
         XMTH   p_weak   LINK   TOP    CHARGE
+        XMCHG  p_unit   CHARGE TOP    VDD
+    }
+    thick_p VDD {
+        XMI3P  p_long   CK     CKD    VDD
+        XMI2P  p_unit   CKB    VDD    CK
+        XMI1P  p_wide   CLK    CKB    VDD
     }
 }
 
@@ -63,20 +66,20 @@ set rows {
 #------------------------------------------------------------------------------
 
 draw::begin pippin_sampler \
-    {VDD VSS CLK VIN CKB CK CKD CHARGE LINK TOP BOTTOM GATE HOLD} \
+    {HOLD VDD VSS CLK CKB CK CKD VIN BOTTOM LINK TOP CHARGE GATE} \
     {VDD VSS CLK VIN HOLD}
 
-lassign [draw::hold_square {XCH1 XCH2 XCH3 XCH4} hold HOLD VSS] square_right strap_y
-draw::switch_row switch VSS HOLD $square_right $strap_y {
+draw::switch_row switch VSS HOLD {
     XMIN   replica  GATE   BOTTOM VIN
     XMSW   switch   GATE   VIN    HOLD
 }
 draw::thick_rows $rows
+draw::hold_square {XCH1 XCH2 XCH3 XCH4} hold HOLD VSS
 
-# bootstrap and delay capacitors beside the rows
+# bootstrap and delay capacitors above the square
 draw::caps thick_n {
-    XCBG   anchor   BOTTOM VSS
     XCB    boost    TOP    BOTTOM
+    XCBG   anchor   BOTTOM VSS
     XCD    delay    CKD    VSS
 }
 
