@@ -20,6 +20,7 @@ namespace eval draw {
     variable extra  [dict create]
     variable cursor 0
     variable cap_cursor ""
+    variable thick  0
 }
 
 proc draw::um {microns} {
@@ -96,6 +97,7 @@ proc draw::kinds {prefix kinds} {
         dict set pins $kind model $model
         if {[string match *fet* $model]} {
             set contact [expr {[string match p* $model] ? "pdiffc" : "ndiffc"}]
+            if {[string match *g5v0d10v5 $model]} {set contact mv$contact}
             set left [probe $contact $x0 $y0 0 $y1]
             dict set pins $kind order  {gate left right}
             dict set pins $kind up     {gate}
@@ -306,11 +308,13 @@ proc draw::ring_bottom {name} {
 # on both sides.
 
 proc draw::ring {name rail p_row x0 y0 x1 y1} {
+    variable thick
     box values ${x0}i ${y0}i ${x1}i ${y1}i
+    set voltage [expr {$thick ? "mv" : ""}]
     if {$p_row} {
-        sky130::nwell_draw
+        sky130::${voltage}nwell_draw
     } else {
-        sky130::subconn_guard_draw
+        sky130::${voltage}subconn_guard_draw
     }
     set half  [um 0.085]
     set metal [um 0.115]
@@ -943,4 +947,252 @@ proc draw::report {} {
     }
     lassign [microns $outline] x0 y0 x1 y1
     puts "outline $x1 x $y1 um, [expr {$x1 * $y1}] um2"
+}
+
+#------------------------------------------------------------------------------
+# Sampler
+#------------------------------------------------------------------------------
+# Thick-oxide rows get medium-voltage guard rings and wells, and Magic grows
+# the thick-oxide marker over them when it writes the GDS. The hold square
+# and the switch row stand below the rows, and the hold net never enters the
+# riser bus: it runs in metal 4 from the square over the switch row to a
+# short riser of its own at the right edge.
+
+proc draw::is_thick {kind} {
+    variable pins
+    return [string match *g5v0d10v5 [dict get $pins $kind model]]
+}
+
+# A thin device in a thick row would put the marker's edge across it. The
+# marker is grown from the medium-voltage diffusion, and around a bare tap
+# ring it would come out 0.54 um wide against the 0.6 um rule, so each
+# substrate ring's tap is widened on its outer side.
+proc draw::thick_rows {rows} {
+    variable pins
+    variable thick
+    variable rings
+    set first [llength $rings]
+    set half  [um 0.085]
+    set extra [um 0.12]
+    foreach {name rail devices} $rows {
+        foreach line [split $devices \n] {
+            set line [string trim $line]
+            if {$line eq ""} continue
+            set kind [lindex $line 1]
+            if {[dict exists $pins $kind] && ![is_thick $kind]} {
+                error "draw: row $name holds thin device [lindex $line 0]"
+            }
+        }
+    }
+    set thick 1
+    rows $rows
+    set thick 0
+
+    foreach {name rail p_row x0 y0 x1 y1} [lrange $rings $first end] {
+        if {$p_row} continue
+        set outer [expr {$half + $extra}]
+        rect mvpsd [expr {$x0 - $outer}] [expr {$y0 - $outer}] [expr {$x1 + $outer}] [expr {$y0 - $half}]
+        rect mvpsd [expr {$x0 - $outer}] [expr {$y1 + $half}] [expr {$x1 + $outer}] [expr {$y1 + $outer}]
+        rect mvpsd [expr {$x0 - $outer}] [expr {$y0 - $outer}] [expr {$x0 - $half}] [expr {$y1 + $outer}]
+        rect mvpsd [expr {$x1 + $half}] [expr {$y0 - $outer}] [expr {$x1 + $outer}] [expr {$y1 + $outer}]
+    }
+}
+
+# One row of thin devices at the bottom of the stack, one a line as in
+# draw::rows. The pin on the hold net gets no channel track: it goes
+# straight up to metal 4, where the hold square's strap lands on it.
+proc draw::switch_row {name rail hold devices} {
+    variable pins
+    variable tracks
+    variable rings
+    variable cursor
+    variable hold_pin
+
+    set pitch      [um 0.8]
+    set stub       [um 0.23]
+    set landing    [um 0.13]
+    set clearance  [um 1.0]
+    set ring_gap   [um 1.0]
+    set ring_side  [um 1.5]
+    set device_gap [um 1.0]
+    set region_gap [um 3.0]
+    set pad        [um 0.28]
+
+    # channel nets in order of first use
+    set entries {}
+    set gate_nets {}
+    set side_nets {}
+    foreach line [split $devices \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        lappend entries $line
+        set kind [lindex $line 1]
+        foreach pin [dict get $pins $kind order] net [lrange $line 2 end] {
+            if {$net eq $hold} continue
+            check_net $net "$name [lindex $line 0]"
+            if {$pin in [dict get $pins $kind up]} {
+                if {$net ni $gate_nets} {lappend gate_nets $net}
+            } elseif {$net ni $side_nets} {
+                lappend side_nets $net
+            }
+        }
+    }
+    if {$rail ni $gate_nets} {lappend gate_nets $rail}
+    if {$rail ni $side_nets} {lappend side_nets $rail}
+
+    set ring_bottom $cursor
+    set row_y [expr {$ring_bottom + $ring_gap + ([llength $side_nets] - 1) * $pitch + $clearance}]
+    set side_y [dict create]
+    foreach net $side_nets {
+        dict set side_y $net [expr {$row_y - $clearance - [lsearch $side_nets $net] * $pitch}]
+    }
+
+    # devices
+    set x $ring_side
+    set row_top $row_y
+    set up_stubs {}
+    set hold_pin {}
+    foreach entry $entries {
+        set instance [lindex $entry 0]
+        set kind     [lindex $entry 1]
+        lassign [dict get $pins $kind box] bx0 by0 bx1 by1
+        set origin_x [expr {$x - $bx0}]
+        set origin_y [expr {$row_y - [lindex [dict get $pins $kind anchor] 1]}]
+        box values 0 0 0 0
+        getcell [dict get $pins $kind cell] child 0 0 parent ${origin_x}i ${origin_y}i
+        identify $instance
+        set row_top [expr {max($row_top, $origin_y + $by1)}]
+        set x [expr {$origin_x + $bx1 + $device_gap}]
+
+        foreach pin [dict get $pins $kind order] net [lrange $entry 2 end] {
+            lassign [dict get $pins $kind $pin] cx0 cy0 cx1 cy1
+            set center [expr {$origin_x + ($cx0 + $cx1) / 2}]
+            if {$pin in [dict get $pins $kind up]} {
+                lappend up_stubs $net $center [expr {$origin_y + $cy0}]
+                continue
+            }
+            set via_x [expr {$center + [dict get $pins $kind shift $pin]}]
+            if {$net eq $hold} {
+                set y [expr {$origin_y + ($cy0 + $cy1) / 2}]
+                rect m1 [expr {min($center, $via_x) - $stub / 2}] [expr {$y - $landing}] \
+                        [expr {max($center, $via_x) + $stub / 2}] [expr {$y + $landing}]
+                foreach level {via1 via2 via3} {
+                    via $level $via_x $y
+                }
+                rect m3 [expr {$via_x - $pad}] [expr {$y - $pad}] [expr {$via_x + $pad}] [expr {$y + $pad}]
+                set hold_pin [list $via_x $y]
+                continue
+            }
+            set y [dict get $side_y $net]
+            rect m1 [expr {$center - $stub / 2}] [expr {$y - $landing}] \
+                    [expr {$center + $stub / 2}] [expr {$origin_y + $cy1}]
+            rect m1 [expr {min($center, $via_x) - $stub / 2}] [expr {$y - $landing}] \
+                    [expr {max($center, $via_x) + $stub / 2}] [expr {$y + $landing}]
+            via via1 $via_x $y
+            add_stub "$name side" $net $via_x
+        }
+    }
+    if {$hold_pin eq ""} {error "draw: row $name has no pin on $hold"}
+    set ring_right [expr {$x - $device_gap + $ring_side}]
+
+    # upper channel
+    set gate_y [dict create]
+    foreach net $gate_nets {
+        dict set gate_y $net [expr {$row_top + $clearance + [lsearch $gate_nets $net] * $pitch}]
+    }
+    foreach {net center bottom} $up_stubs {
+        set y [dict get $gate_y $net]
+        rect m1 [expr {$center - $stub / 2}] $bottom \
+                [expr {$center + $stub / 2}] [expr {$y + $landing}]
+        via via1 $center $y
+        add_stub "$name gate" $net $center
+    }
+    set ring_top [expr {$row_top + $clearance + ([llength $gate_nets] - 1) * $pitch + $ring_gap}]
+
+    foreach {channel table} [list "$name side" $side_y "$name gate" $gate_y] {
+        dict for {net y} $table {
+            lappend tracks $channel $net $y
+        }
+    }
+    lappend rings $name $rail 0 0 $ring_bottom $ring_right $ring_top
+    ring $name $rail 0 0 $ring_bottom $ring_right $ring_top
+    set cursor [expr {$ring_top + $region_gap}]
+}
+
+# Four equal capacitors in a 2 by 2 square left of the riser bus, listed
+# lower left, lower right, upper left, upper right, with the gap between its
+# rows level with the switch row's hold pin. The left column is mirrored, so
+# that the via 3 strips of the bottom plates lie outside and the top plates
+# meet in one metal 4 bar between the columns. The bottom plates are joined
+# in metal 3 across the gaps and reach their riser on a metal 2 track. The
+# top plate leaves on one metal 4 strap along the gap between the rows,
+# which crosses the bus, lands on the hold pin and ends on the hold riser at
+# the right edge. The capacitor column continues above the square.
+proc draw::hold_square {instances kind top bottom} {
+    variable pins
+    variable tracks
+    variable rings
+    variable riser_x
+    variable bus_left
+    variable extra
+    variable hold_pin
+    variable cap_cursor
+    set gap     [um 2.0]
+    set overlap [um 1.0]
+    set strap   [um 0.6]
+    set fill    [um 0.1]
+    set riser   [um 0.4]
+    set margin  [um 2.0]
+    set edge    [um 1.5]
+
+    check_net $top "hold square"
+    check_net $bottom "hold square"
+    lassign [dict get $pins $kind box] bx0 by0 bx1 by1
+    lassign [dict get $pins $kind plate] px0 py0 px1 py1
+    lassign $hold_pin pin_x strap_y
+    set width  [expr {$bx1 - $bx0}]
+    set height [expr {$by1 - $by0}]
+    set x1 [expr {$bus_left - $riser / 2 - $margin}]
+    set x0 [expr {$x1 - 2 * $width - $gap}]
+    set y0 [expr {$strap_y - $height - $gap / 2}]
+    set y1 [expr {$y0 + 2 * $height + $gap}]
+    set left_x  [expr {$x0 - $bx0}]
+    set right_x [expr {$x0 + $width + $gap - $bx0}]
+    set low_y   [expr {$y0 - $by0}]
+    set high_y  [expr {$y0 + $height + $gap - $by0}]
+
+    set places [list $left_x $low_y 1  $right_x $low_y 0  $left_x $high_y 1  $right_x $high_y 0]
+    foreach instance $instances {origin_x origin_y mirrored} $places {
+        box values 0 0 0 0
+        getcell [dict get $pins $kind cell] child 0 0 parent ${origin_x}i ${origin_y}i
+        identify $instance
+        if {$mirrored} {sideways}
+    }
+
+    # bottom plates
+    set middle_x [expr {$x0 + $width}]
+    set middle_y [expr {$y0 + $height}]
+    rect m3 [expr {$middle_x - $fill}] $y0 [expr {$middle_x + $gap + $fill}] $y1
+    rect m3 $x0 [expr {$middle_y - $fill}] $x1 [expr {$middle_y + $gap + $fill}]
+    set plate_x [expr {$middle_x + $gap / 2}]
+    set plate_y [expr {$y0 + $height / 2}]
+    lappend tracks "$top plate" $bottom $plate_y
+    add_stub "$top plate" $bottom $plate_x
+    via via2 $plate_x $plate_y
+
+    # top plates, strap and riser
+    rect m4 [expr {$left_x - $px0 - $overlap}] [expr {$low_y + $py0}] \
+            [expr {$right_x + $px0 + $overlap}] [expr {$high_y + $py1}]
+    set right 0
+    foreach {name rail p_row rx0 ry0 rx1 ry1} $rings {
+        set right [expr {max($right, $rx1)}]
+    }
+    set hold_x [expr {$right + $edge}]
+    rect m4 $plate_x [expr {$strap_y - $strap / 2}] \
+            [expr {$hold_x + $strap / 2}] [expr {$strap_y + $strap / 2}]
+    via via3 $hold_x $strap_y
+    dict set riser_x $top $hold_x
+    dict lappend extra $top $strap_y
+
+    set cap_cursor [expr {$y1 + [um 3.0]}]
 }
