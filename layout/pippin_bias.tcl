@@ -60,22 +60,24 @@ draw::begin pippin_bias \
     {VDD VSS IBIAS INP_P INP_N SUM_N CAS_P CAS_N AB_P AB_N TRIM_N}
 draw::rows $rows
 
-# line filters beside the rows
-draw::caps unit_n {
-    XCF_INP_P   tail_cf INP_P VDD
-    XCF_INP_N   tail_cf INP_N VSS
+# Line filters above the rows, each filter's units together. The 3 pF
+# filters take two columns of two units each, and the tail filters share the
+# last column.
+draw::grid 7 {
     XCF_AB_P_1  line_cf AB_P  VDD
     XCF_AB_P_2  line_cf AB_P  VDD
-    XCF_AB_P_3  line_cf AB_P  VDD
-    XCF_AB_P_4  line_cf AB_P  VDD
     XCF_AB_N_1  line_cf AB_N  VSS
     XCF_AB_N_2  line_cf AB_N  VSS
-    XCF_AB_N_3  line_cf AB_N  VSS
-    XCF_AB_N_4  line_cf AB_N  VSS
     XCF_CAS_N_1 line_cf CAS_N VSS
     XCF_CAS_N_2 line_cf CAS_N VSS
+    XCF_INP_N   tail_cf INP_N VSS
+    XCF_AB_P_3  line_cf AB_P  VDD
+    XCF_AB_P_4  line_cf AB_P  VDD
+    XCF_AB_N_3  line_cf AB_N  VSS
+    XCF_AB_N_4  line_cf AB_N  VSS
     XCF_CAS_N_3 line_cf CAS_N VSS
     XCF_CAS_N_4 line_cf CAS_N VSS
+    XCF_INP_P   tail_cf INP_P VDD
 }
 
 draw::finish

@@ -389,6 +389,121 @@ proc draw::caps {row column} {
 }
 
 #------------------------------------------------------------------------------
+# Capacitor grid
+#------------------------------------------------------------------------------
+# Capacitors are placed above the last row in a grid of the given number of
+# columns, filled row by row from the bottom left, one a line as instance,
+# kind, top plate net and bottom plate net. Every grid row has a channel
+# of metal 2 tracks below it that reaches the bus. Both plates drop into it
+# in metal 4, the top plate from its middle and the bottom plate from the
+# generator's via 3 column, and land on their tracks through a via 3 and
+# via 2 stack. The drops cross the other tracks one layer apart, so a grid
+# row may mix nets freely.
+
+# via 3 over via 2, on a metal 3 pad large enough for its minimum area
+proc draw::stack {x y half} {
+    via via3 $x $y
+    via via2 $x $y
+    rect m3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc draw::grid {columns units} {
+    variable pins
+    variable tracks
+    variable cursor
+    set pitch  [um 0.8]
+    set drop   [um 0.4]
+    set pad    [um 0.25]
+    set margin [um 2.0]
+    set gap    [um 2.0]
+
+    set placed {}
+    foreach line [split $units \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        lassign $line instance kind top bottom
+        check_net $top "capacitor $instance"
+        check_net $bottom "capacitor $instance"
+        lappend placed $line
+    }
+
+    # column widths and row heights from the largest unit in each
+    set widths  [lrepeat $columns 0]
+    set heights {}
+    set index 0
+    foreach line $placed {
+        set column [expr {$index % $columns}]
+        set row    [expr {$index / $columns}]
+        lassign [dict get $pins [lindex $line 1] box] cx0 cy0 cx1 cy1
+        lset widths $column [expr {max([lindex $widths $column], $cx1 - $cx0)}]
+        if {$row >= [llength $heights]} {lappend heights 0}
+        lset heights $row [expr {max([lindex $heights $row], $cy1 - $cy0)}]
+        incr index
+    }
+    set column_x {}
+    set x 0
+    foreach width $widths {
+        lappend column_x $x
+        set x [expr {$x + $width + $gap}]
+    }
+
+    for {set row 0} {$row < [llength $heights]} {incr row} {
+        set members [lrange $placed [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]]
+
+        # channel below the grid row, one track a net
+        set channel_nets {}
+        foreach line $members {
+            foreach net [lrange $line 2 3] {
+                if {$net ni $channel_nets} {lappend channel_nets $net}
+            }
+        }
+        set track_y [dict create]
+        foreach net $channel_nets {
+            dict set track_y $net [expr {$cursor + $margin + [lsearch $channel_nets $net] * $pitch}]
+        }
+        set base [expr {$cursor + 2 * $margin + ([llength $channel_nets] - 1) * $pitch}]
+
+        # The via stacks keep 2 um from every plate, because metal 3 must
+        # clear a MIM's bottom plate by 1.2 um and its top plate by 1.34 um.
+
+        set column 0
+        foreach line $members {
+            lassign $line instance kind top bottom
+            lassign [dict get $pins $kind box] cx0 cy0 cx1 cy1
+            set cap_x [expr {[lindex $column_x $column] - $cx0}]
+            set cap_y [expr {$base - $cy0}]
+            box values 0 0 0 0
+            getcell [dict get $pins $kind cell] child 0 0 parent ${cap_x}i ${cap_y}i
+            identify $instance
+
+            # top plate drop
+            lassign [dict get $pins $kind plate] px0 py0 px1 py1
+            set drop_x [expr {$cap_x + ($px0 + $px1) / 2}]
+            set y [dict get $track_y $top]
+            rect m4 [expr {$drop_x - $drop / 2}] [expr {$y - $drop / 2}] \
+                    [expr {$drop_x + $drop / 2}] [expr {$cap_y + $py0 + $margin}]
+            stack $drop_x $y $pad
+            add_stub "grid $row" $top $drop_x
+
+            # bottom plate drop
+            lassign [dict get $pins $kind strip] sx0 sy0 sx1 sy1
+            set drop_x [expr {$cap_x + ($sx0 + $sx1) / 2}]
+            set y [dict get $track_y $bottom]
+            rect m4 [expr {$cap_x + $sx0 - [um 0.03]}] [expr {$y - $drop / 2}] \
+                    [expr {$cap_x + $sx1 + [um 0.03]}] [expr {$cap_y + $sy0 + $margin}]
+            stack $drop_x $y $pad
+            add_stub "grid $row" $bottom $drop_x
+            incr column
+        }
+
+        dict for {net y} $track_y {
+            lappend tracks "grid $row" $net $y
+        }
+        set cursor [expr {$base + [lindex $heights $row]}]
+    }
+}
+
+#------------------------------------------------------------------------------
 # Tracks, risers, labels and output
 #------------------------------------------------------------------------------
 

@@ -22,7 +22,19 @@ XCCN CN VOUT sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6
 * The input stage's gm is 1.4 times higher at -20 C than at 85 C, so a
 * larger resistor speeds the hot corners and costs margin at the cold ones
 * through the pairs' crossover: 320 kOhm left 47.7 deg at ss_cold there.
-XRCP GP CP VSS sky130_fd_pr__res_high_po_0p35 L=288
-XRCN GN CN VSS sky130_fd_pr__res_high_po_0p35 L=288
+* Each is six equal segments of L 48 in series, so that the layout can fold
+* it, with the body length of the single unit and five more end resistances.
+XRCPa GP     RCPM1  VSS sky130_fd_pr__res_high_po_0p35 L=48
+XRCPb RCPM1  RCPM2  VSS sky130_fd_pr__res_high_po_0p35 L=48
+XRCPc RCPM2  RCPM3  VSS sky130_fd_pr__res_high_po_0p35 L=48
+XRCPd RCPM3  RCPM4  VSS sky130_fd_pr__res_high_po_0p35 L=48
+XRCPe RCPM4  RCPM5  VSS sky130_fd_pr__res_high_po_0p35 L=48
+XRCPf RCPM5  CP     VSS sky130_fd_pr__res_high_po_0p35 L=48
+XRCNa GN     RCNM1  VSS sky130_fd_pr__res_high_po_0p35 L=48
+XRCNb RCNM1  RCNM2  VSS sky130_fd_pr__res_high_po_0p35 L=48
+XRCNc RCNM2  RCNM3  VSS sky130_fd_pr__res_high_po_0p35 L=48
+XRCNd RCNM3  RCNM4  VSS sky130_fd_pr__res_high_po_0p35 L=48
+XRCNe RCNM4  RCNM5  VSS sky130_fd_pr__res_high_po_0p35 L=48
+XRCNf RCNM5  CN     VSS sky130_fd_pr__res_high_po_0p35 L=48
 
 .ends pippin_out

@@ -24,10 +24,33 @@ XMIP RANGEB RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 
 * Three equal units near 200 kOhm, 0.6 MOhm in all. The total holds the
 * Thevenin time constant at VOUT under 0.42 us with 2 pF at res and cap
 * high, -20 C, in either range. W 0.69 halves the body mismatch of the ratio
-* against W 0.35.
-XRD1 BUF  VOUT VSS sky130_fd_pr__res_high_po_0p69 L=424
-XRD2 VOUT DMID VSS sky130_fd_pr__res_high_po_0p69 L=424
-XRD3 DMID DBOT VSS sky130_fd_pr__res_high_po_0p69 L=424
+* against W 0.35. Each unit is written as eight equal segments of L 53 in
+* series, so that the layout can fold it. The segments keep the unit's
+* body length and add seven end resistances, the same in every unit.
+XRD1a BUF    RD1M1  VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD1b RD1M1  RD1M2  VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD1c RD1M2  RD1M3  VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD1d RD1M3  RD1M4  VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD1e RD1M4  RD1M5  VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD1f RD1M5  RD1M6  VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD1g RD1M6  RD1M7  VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD1h RD1M7  VOUT   VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD2a VOUT   RD2M1  VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD2b RD2M1  RD2M2  VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD2c RD2M2  RD2M3  VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD2d RD2M3  RD2M4  VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD2e RD2M4  RD2M5  VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD2f RD2M5  RD2M6  VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD2g RD2M6  RD2M7  VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD2h RD2M7  DMID   VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD3a DMID   RD3M1  VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD3b RD3M1  RD3M2  VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD3c RD3M2  RD3M3  VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD3d RD3M3  RD3M4  VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD3e RD3M4  RD3M5  VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD3f RD3M5  RD3M6  VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD3g RD3M6  RD3M7  VSS sky130_fd_pr__res_high_po_0p69 L=53
+XRD3h RD3M7  DBOT   VSS sky130_fd_pr__res_high_po_0p69 L=53
 
 *---------------------------------------------------------------- 1.8 V range
 * Gate from BUF to the divider's foot, on while RANGE is low. It sits in
