@@ -28,6 +28,7 @@ VSRC SRC 0 PWL(0 {lo} 30u {lo} 30.001u {hi} 60u {hi} 60.001u {lo}
 * 1.8 V range
 .param range_v = 0
 .include benches/macro_fixture.sp
+.include benches/macro_levels.sp
 
 * held values move by about 0.5 mV at the default tolerance
 .options reltol=1e-4

@@ -9,6 +9,7 @@ VSRC SRC 0 0.9
 * 1.8 V range
 .param range_v = 0
 .include benches/macro_fixture.sp
+.include benches/macro_levels.sp
 
 .control
 option numdgt=9

@@ -8,6 +8,7 @@
 * VOUT carries no load but the DAC while it is joined.
 
 .include benches/macro_core.sp
+.include benches/macro_levels.sp
 
 *---------------------------------------------------------------- source
 * Periods: warm-up low, hi kicked from dac_lo, lo kicked from dac_hi.

@@ -2,7 +2,8 @@
 * macro_core.sp  supplies, clock, source resistor and macro, no load
 *------------------------------------------------------------------------------
 * The including deck drives SRC and sets range_v, 0 for the 1.8 V range or
-* {vdd} for the 1.2 V range.
+* {vdd} for the 1.2 V range. A deck that simulates the macro from its levels
+* also includes macro_levels.sp, and one on the extracted top cell does not.
 
 *---------------------------------------------------------------- supplies
 VDD  VDD 0 {vdd}
@@ -24,6 +25,3 @@ VT1 TRIM1 0 0
 VT0 TRIM0 0 0
 RSRC SRC VIN 10k
 XDUT VDD 0 VIN VOUT CLK IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE pippin_sh
-
-.include spice/pippin_buf.spice
-.include spice/pippin_sh.spice

@@ -9,6 +9,7 @@ VSRC SRC 0 0.9
 * 1.2 V range
 .param range_v = {vdd}
 .include benches/macro_fixture.sp
+.include benches/macro_levels.sp
 
 .control
 option numdgt=9

@@ -16,6 +16,7 @@ VSRC SRC 0 PWL(0 {lo} 20u {lo} 20.001u {lo+rise}
 * 1.2 V range
 .param range_v = {vdd}
 .include benches/macro_fixture.sp
+.include benches/macro_levels.sp
 
 * held values move by about 0.5 mV at the default tolerance
 .options reltol=1e-4

@@ -11,6 +11,7 @@ VSRC SRC 0 PWL(0 0.15 10u 0.15 10.001u 1.45 30u 1.45 30.001u 0.15)
 * 1.2 V range
 .param range_v = {vdd}
 .include benches/macro_fixture.sp
+.include benches/macro_levels.sp
 
 * held values move by about 0.5 mV at the default tolerance
 .options reltol=1e-4
