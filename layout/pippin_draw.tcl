@@ -584,9 +584,8 @@ proc draw::finish {} {
 # The macro's top cell places the leaves' layouts, read from their GDS, and
 # joins their ports. Every port is a metal 3 riser in the leaf's bus, so a
 # join extends each riser along its own x to a track, steps up through via 3
-# and via 4, and runs in metal 5, which no leaf uses. Supplies run in metal 5
-# along the top and bottom edges and in the channels, fed from metal 4 spines
-# in the left margin. The checks below refuse any shape that would touch a
+# and via 4, and runs in metal 5, which no leaf uses. Supplies run on wider
+# metal 5 straps fed from metal 4 spines in the left margin. The checks below refuse any shape that would touch a
 # leaf's own metal or another net's.
 
 namespace eval draw {
@@ -664,10 +663,14 @@ proc draw::leaf_has {instance layer x0 y0 x1 y1} {
 #------------------------------------------------------------------------------
 # A plan is a leaf instance, or {row GAP {plans}} placed left to right with
 # their bottoms aligned, or {column GAP {plans}} placed bottom to top with
-# their left edges aligned. Sizes come from the leaves' bounding boxes only.
+# their left edges aligned, where {right PLAN} stands against the right
+# edge instead. Sizes come from the leaves' bounding boxes only.
 
 proc draw::plan_size {plan} {
     variable leaves
+    if {[llength $plan] == 2} {
+        return [plan_size [lindex $plan 1]]
+    }
     if {[llength $plan] == 1} {
         lassign [dict get $leaves $plan bbox] x0 y0 x1 y1
         return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
@@ -711,9 +714,15 @@ proc draw::plan_place {plan x y} {
     }
     lassign $plan kind gap children
     set gap [um $gap]
+    lassign [plan_size $plan] width height
     foreach child $children {
-        plan_place $child $x $y
         lassign [plan_size $child] w h
+        if {[llength $child] == 2} {
+            # {right PLAN} in a column stands against the column's right edge
+            plan_place [lindex $child 1] [expr {$x + $width - $w}] $y
+        } else {
+            plan_place $child $x $y
+        }
         if {$kind eq "row"} {
             set x [expr {$x + $w + $gap}]
         } else {
@@ -880,7 +889,10 @@ proc draw::landing {net ref y {height ""}} {
     set cut [expr {[rule via3_pad] / 2}]
     lappend vias via3 [list [expr {$x - $cut}] [expr {$low + [um 0.1]}] \
                             [expr {$x + $cut}] [expr {$high - [um 0.1]}]]
-    lappend vias via4 [list [expr {$x - $pad}] $low [expr {$x + $pad}] $high]
+    # a pad as tall as its strap keeps its cuts inside the metal 5 enclosure
+    set inset [expr {$height > [rule via4_pad] ? [um 0.12] : 0}]
+    lappend vias via4 [list [expr {$x - $pad}] [expr {$low + $inset}] \
+                            [expr {$x + $pad}] [expr {$high - $inset}]]
     return $x
 }
 
@@ -906,8 +918,9 @@ proc draw::strap {net segments} {
 # Supplies
 #------------------------------------------------------------------------------
 # Each supply has a metal 4 spine in the left margin, VDD at the edge and VSS
-# inside it, and metal 5 straps from its spine to the leaves' supply risers.
-# VDD's first strap runs along the top edge and VSS's along the bottom edge.
+# inside it, and metal 5 straps from its spine to the leaves' supply risers,
+# each landing on a column of cuts as tall as the strap is wide. The VSS
+# spine runs down to the bottom edge for its pin.
 
 proc draw::supply {net width segments} {
     variable outline
@@ -924,25 +937,18 @@ proc draw::supply {net width segments} {
     set sx1 [expr {$sx0 + $width}]
     set ys {}
     foreach {track refs} $segments {
-        switch -- $track {
-            top     {set y [expr {[lindex $outline 3] - $width / 2}]}
-            bottom  {set y [expr {[lindex $outline 1] + $width / 2}]}
-            default {set y [track_y $track]}
-        }
+        set y [track_y $track]
         set xs [lmap ref $refs {landing $net $ref $y $width}]
-        if {$track in {top bottom}} {
-            set x1 [lindex $outline 2]
-        } else {
-            set x1 [expr {[tcl::mathfunc::max {*}$xs] + [rule via4_pad] / 2 + [um 0.31]}]
-        }
+        set x1 [expr {[tcl::mathfunc::max {*}$xs] + [rule via4_pad] / 2 + [um 0.31]}]
         shape $net metal5 $sx0 [expr {$y - $width / 2}] $x1 [expr {$y + $width / 2}]
         lappend vias via4 [list [expr {$sx0 + [um 0.12]}] [expr {$y - $width / 2 + [um 0.12]}] \
                                 [expr {$sx1 - [um 0.12]}] [expr {$y + $width / 2 - [um 0.12]}]]
         lappend straps $net [microns [list $sx0 $y $x1 $y]] $refs
         lappend ys $y
     }
-    set y0 [expr {max([lindex $outline 1], [tcl::mathfunc::min {*}$ys] - $width / 2)}]
-    set y1 [expr {min([lindex $outline 3], [tcl::mathfunc::max {*}$ys] + $width / 2)}]
+    set y0 [expr {[tcl::mathfunc::min {*}$ys] - $width / 2}]
+    if {$net eq "VSS"} {set y0 [lindex $outline 1]}
+    set y1 [expr {[tcl::mathfunc::max {*}$ys] + $width / 2}]
     shape $net metal4 $sx0 $y0 $sx1 $y1
     dict set spine $net [list $sx0 $y0 $sx1 $y1]
 }
@@ -952,7 +958,7 @@ proc draw::supply {net width segments} {
 #------------------------------------------------------------------------------
 # A pin on the bottom edge extends its riser in metal 3 to the edge. A pin
 # on the left or right edge lands on its riser and runs in metal 5 to the
-# edge. A supply's pin is its edge strap.
+# edge. A supply's pin is the foot of its spine.
 
 proc draw::pin {net edge {ref ""} {track ""}} {
     variable outline
@@ -961,7 +967,7 @@ proc draw::pin {net edge {ref ""} {track ""}} {
     set width [rule m5_width]
     set tag [um 1.0]
     if {$ref eq ""} {
-        lappend pins_drawn $net metal5 [supply_pin_box $net $edge] $edge
+        lappend pins_drawn $net metal4 [supply_pin_box $net $edge] $edge
         return
     }
     if {$edge eq "bottom"} {
@@ -988,17 +994,11 @@ proc draw::pin {net edge {ref ""} {track ""}} {
     lappend pins_drawn $net metal5 $box $edge
 }
 
-# a square of a supply's edge strap at the spine
+# a square of a supply's spine, VDD's at the left edge, VSS's at the bottom
 proc draw::supply_pin_box {net edge} {
-    variable outline
     variable spine
     lassign [dict get $spine $net] sx0 sy0 sx1 sy1
-    if {$edge eq "top"} {
-        set y1 [lindex $outline 3]
-        return [list $sx0 [expr {$y1 - ($sx1 - $sx0)}] $sx1 $y1]
-    }
-    set y0 [lindex $outline 1]
-    return [list $sx0 $y0 $sx1 [expr {$y0 + ($sx1 - $sx0)}]]
+    return [list $sx0 $sy0 $sx1 [expr {$sy0 + ($sx1 - $sx0)}]]
 }
 
 #------------------------------------------------------------------------------
