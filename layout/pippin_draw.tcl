@@ -918,9 +918,9 @@ proc draw::strap {net segments} {
 # Supplies
 #------------------------------------------------------------------------------
 # Each supply has a metal 4 spine in the left margin, VDD at the edge and VSS
-# inside it, and metal 5 straps from its spine to the leaves' supply risers,
-# each landing on a column of cuts as tall as the strap is wide. The VSS
-# spine runs down to the bottom edge for its pin.
+# inside it, and metal 5 straps from the left edge across its spine to the
+# leaves' supply risers, each landing on a column of cuts as tall as the
+# strap is wide. The first strap of each carries its pin at the left edge.
 
 proc draw::supply {net width segments} {
     variable outline
@@ -940,17 +940,17 @@ proc draw::supply {net width segments} {
         set y [track_y $track]
         set xs [lmap ref $refs {landing $net $ref $y $width}]
         set x1 [expr {[tcl::mathfunc::max {*}$xs] + [rule via4_pad] / 2 + [um 0.31]}]
-        shape $net metal5 $sx0 [expr {$y - $width / 2}] $x1 [expr {$y + $width / 2}]
+        shape $net metal5 0 [expr {$y - $width / 2}] $x1 [expr {$y + $width / 2}]
         lappend vias via4 [list [expr {$sx0 + [um 0.12]}] [expr {$y - $width / 2 + [um 0.12]}] \
                                 [expr {$sx1 - [um 0.12]}] [expr {$y + $width / 2 - [um 0.12]}]]
-        lappend straps $net [microns [list $sx0 $y $x1 $y]] $refs
+        lappend straps $net [microns [list 0 $y $x1 $y]] $refs
         lappend ys $y
     }
     set y0 [expr {[tcl::mathfunc::min {*}$ys] - $width / 2}]
-    if {$net eq "VSS"} {set y0 [lindex $outline 1]}
     set y1 [expr {[tcl::mathfunc::max {*}$ys] + $width / 2}]
     shape $net metal4 $sx0 $y0 $sx1 $y1
-    dict set spine $net [list $sx0 $y0 $sx1 $y1]
+    set first [lindex $ys 0]
+    dict set spine $net [list 0 [expr {$first - $width / 2}] $width [expr {$first + $width / 2}]]
 }
 
 #------------------------------------------------------------------------------
@@ -958,7 +958,7 @@ proc draw::supply {net width segments} {
 #------------------------------------------------------------------------------
 # A pin on the bottom edge extends its riser in metal 3 to the edge. A pin
 # on the left or right edge lands on its riser and runs in metal 5 to the
-# edge. A supply's pin is the foot of its spine.
+# edge. A supply's pin is the end of its first strap.
 
 proc draw::pin {net edge {ref ""} {track ""}} {
     variable outline
@@ -967,7 +967,7 @@ proc draw::pin {net edge {ref ""} {track ""}} {
     set width [rule m5_width]
     set tag [um 1.0]
     if {$ref eq ""} {
-        lappend pins_drawn $net metal4 [supply_pin_box $net $edge] $edge
+        lappend pins_drawn $net metal5 [supply_pin_box $net] $edge
         return
     }
     if {$edge eq "bottom"} {
@@ -994,11 +994,10 @@ proc draw::pin {net edge {ref ""} {track ""}} {
     lappend pins_drawn $net metal5 $box $edge
 }
 
-# a square of a supply's spine, VDD's at the left edge, VSS's at the bottom
-proc draw::supply_pin_box {net edge} {
+# a square of a supply's first strap at the left edge
+proc draw::supply_pin_box {net} {
     variable spine
-    lassign [dict get $spine $net] sx0 sy0 sx1 sy1
-    return [list $sx0 $sy0 $sx1 [expr {$sy0 + ($sx1 - $sx0)}]]
+    return [dict get $spine $net]
 }
 
 #------------------------------------------------------------------------------

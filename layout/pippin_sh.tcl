@@ -34,13 +34,13 @@ set plan {
         {column 4 {XRANGE XOUT}}
     }
 }
-draw::floorplan pippin_sh $plan {10 4 4 4}
+draw::floorplan pippin_sh $plan {14 4 4 4}
 
 #------------------------------------------------------------------------------
 # Supplies
 #------------------------------------------------------------------------------
 
-set supply_width 3.0
+set supply_width 5.0
 
 draw::supply VDD $supply_width {
     {port XINP.VDD -2}     {XSAMP.VDD XINP.VDD XSUM.VDD XOUT.VDD}
@@ -93,7 +93,7 @@ foreach {net segments} $straps {
 # square and CLK above it, so that neither runs over HOLD.
 
 draw::pin VDD   left
-draw::pin VSS   bottom
+draw::pin VSS   left
 draw::pin VIN   left   XSAMP.VIN    {below XSAMP 0}
 draw::pin VOUT  right  XRANGE.VOUT  {port XRANGE.VOUT}
 draw::pin CLK   left   XSAMP.CLK    {above XSAMP 0}
