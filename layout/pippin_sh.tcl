@@ -66,9 +66,9 @@ set straps {
     BUF    {{port XINP.PDP -4}      {XINP.INN XOUT.VOUT}
             {port XRANGE.BUF -3}    {XOUT.VOUT XRANGE.BUF}}
     PDP    {{port XINP.PDP}         {XINP.PDP XSUM.PDP}
-            {port XTRIM.TRA}        {XSUM.PDP XTRIM.TRA}}
+            {port XTRIM.TRB 1}      {XSUM.PDP XTRIM.TRA}}
     PDN    {{port XINP.PDP -1}      {XINP.PDN XSUM.PDN}
-            {port XTRIM.TRA -1.6}   {XSUM.PDN XTRIM.TRB}}
+            {port XTRIM.TRB}        {XSUM.PDN XTRIM.TRB}}
     NDN    {{port XINP.PDP -2}      {XINP.NDN XSUM.NDN}}
     NDP    {{port XINP.PDP -3}      {XINP.NDP XSUM.NDP}}
     GP     {{port XINP.PDP 1}       {XSUM.GP XOUT.GP}}
