@@ -467,10 +467,10 @@ proc draw::finish {} {
 # Sampler
 #------------------------------------------------------------------------------
 # Thick-oxide rows get medium-voltage guard rings and wells, and Magic grows
-# the thick-oxide marker over them when it writes the GDS. The hold square
-# and the switch row stand below the rows, and the hold net never enters the
-# riser bus: it runs in metal 4 from the square over the switch row to a
-# short riser of its own at the right edge.
+# the thick-oxide marker over them when it writes the GDS. The switch row
+# stands at the bottom of the stack and the hold square left of the bus. The
+# hold net never runs in the bus: it crosses it once in metal 4, from the
+# square over the switch row to a short riser of its own at the right edge.
 
 proc draw::is_thick {kind} {
     variable pins
