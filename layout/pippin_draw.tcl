@@ -4,7 +4,8 @@
 # A block is drawn as rows of single-device cells, each row in its own guard
 # ring, with one metal 2 channel above the row and one below it. Every
 # channel reaches a bus of metal 3 risers on the left, one riser a net. MIM
-# capacitors stand in a column left of the bus, strapped in metal 4.
+# capacitors stand in a column left of the bus, strapped in metal 4, or in
+# a grid above the rows.
 
 namespace eval draw {
     variable scale  1
@@ -413,9 +414,10 @@ proc draw::grid {columns units} {
     variable cursor
     set pitch  [um 0.8]
     set drop   [um 0.4]
-    set pad    [um 0.25]
-    set margin [um 2.0]
-    set gap    [um 2.0]
+    set pad     [um 0.25]
+    set margin  [um 2.0]
+    set overlap [um 1.0]
+    set gap     [um 2.0]
 
     set placed {}
     foreach line [split $units \n] {
@@ -450,7 +452,9 @@ proc draw::grid {columns units} {
     for {set row 0} {$row < [llength $heights]} {incr row} {
         set members [lrange $placed [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]]
 
-        # channel below the grid row, one track a net
+        # Channel below the grid row, one track a net. The via stacks keep
+        # 2 um from every plate, because metal 3 must clear a MIM's bottom
+        # plate by 1.2 um and its top plate by 1.34 um.
         set channel_nets {}
         foreach line $members {
             foreach net [lrange $line 2 3] {
@@ -462,9 +466,6 @@ proc draw::grid {columns units} {
             dict set track_y $net [expr {$cursor + $margin + [lsearch $channel_nets $net] * $pitch}]
         }
         set base [expr {$cursor + 2 * $margin + ([llength $channel_nets] - 1) * $pitch}]
-
-        # The via stacks keep 2 um from every plate, because metal 3 must
-        # clear a MIM's bottom plate by 1.2 um and its top plate by 1.34 um.
 
         set column 0
         foreach line $members {
@@ -481,7 +482,7 @@ proc draw::grid {columns units} {
             set drop_x [expr {$cap_x + ($px0 + $px1) / 2}]
             set y [dict get $track_y $top]
             rect m4 [expr {$drop_x - $drop / 2}] [expr {$y - $drop / 2}] \
-                    [expr {$drop_x + $drop / 2}] [expr {$cap_y + $py0 + $margin}]
+                    [expr {$drop_x + $drop / 2}] [expr {$cap_y + $py0 + $overlap}]
             stack $drop_x $y $pad
             add_stub "grid $row" $top $drop_x
 
@@ -490,7 +491,7 @@ proc draw::grid {columns units} {
             set drop_x [expr {$cap_x + ($sx0 + $sx1) / 2}]
             set y [dict get $track_y $bottom]
             rect m4 [expr {$cap_x + $sx0 - [um 0.03]}] [expr {$y - $drop / 2}] \
-                    [expr {$cap_x + $sx1 + [um 0.03]}] [expr {$cap_y + $sy0 + $margin}]
+                    [expr {$cap_x + $sx1 + [um 0.03]}] [expr {$cap_y + $sy0 + $overlap}]
             stack $drop_x $y $pad
             add_stub "grid $row" $bottom $drop_x
             incr column
