@@ -23,7 +23,8 @@ XCCN CN VOUT sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6
 * larger resistor speeds the hot corners and costs margin at the cold ones
 * through the pairs' crossover: 320 kOhm left 47.7 deg at ss_cold there.
 * Each is six equal segments of L 48 in series, so that the layout can fold
-* it, with the body length of the single unit and five more end resistances.
+* it. They keep the single unit's body length, and their five extra ends
+* raise it from 287.5 to 292.3 kOhm (operating point of the schematic, tt).
 XRCPa GP     RCPM1  VSS sky130_fd_pr__res_high_po_0p35 L=48
 XRCPb RCPM1  RCPM2  VSS sky130_fd_pr__res_high_po_0p35 L=48
 XRCPc RCPM2  RCPM3  VSS sky130_fd_pr__res_high_po_0p35 L=48

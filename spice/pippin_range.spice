@@ -26,7 +26,8 @@ XMIP RANGEB RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 
 * high, -20 C, in either range. W 0.69 halves the body mismatch of the ratio
 * against W 0.35. Each unit is written as eight equal segments of L 53 in
 * series, so that the layout can fold it. The segments keep the unit's
-* body length and add seven end resistances, the same in every unit.
+* body length, and their seven extra ends, the same in every unit, raise it
+* from 200.2 to 203.9 kOhm (operating point of the schematic, tt).
 XRD1a BUF    RD1M1  VSS sky130_fd_pr__res_high_po_0p69 L=53
 XRD1b RD1M1  RD1M2  VSS sky130_fd_pr__res_high_po_0p69 L=53
 XRD1c RD1M2  RD1M3  VSS sky130_fd_pr__res_high_po_0p69 L=53
