@@ -43,7 +43,7 @@ build/gds/%.gds: layout/%.tcl layout/pippin_draw.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/log/$*.magic.log 2>&1
 	test -s $@ || { tail -20 build/log/$*.magic.log; exit 1; }
 
-layout-png: $(BLOCKS:%=doc/img/%.png)
+layout-png: $(BLOCKS:%=doc/img/%.png) doc/img/pippin_sh.png
 
 doc/img/%.png: build/gds/%.gds tools/layout_png.py
 	$(PYTHON) tools/layout_png.py $< $@
