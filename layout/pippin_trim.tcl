@@ -125,9 +125,11 @@ lappend rows inverter_p VDD {
 # Drawing
 #------------------------------------------------------------------------------
 
+# The supply risers stand between the DAC's outputs and the trim pins, whose
+# risers run on to the macro's bottom edge.
 draw::begin pippin_trim \
     {D0 D1 D2 D3 D4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIM_N TRA TRB
-     TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS} \
+     VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4} \
     {VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRA TRB TRIM_N}
 draw::rows $rows
 draw::finish
