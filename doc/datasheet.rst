@@ -87,6 +87,69 @@ The macro's pins are listed below.
        high for a 1.2 V converter (VOUT is two thirds of it), static while
        converting (section 9)
 
+The macro is one cell, pippin_sh, of 546.955 by 347.120 um (189,859 um2),
+with its pins on the edges listed below. Positions are measured from the
+cell's lower left corner, along the edge, and give the pin's extent. The
+LEF (build/lef/pippin_sh.lef, written by ``make layout``) is of class BLOCK,
+with each pin on its own metal and an obstruction over the rest of the
+cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Position (um)
+     - Metal
+   * - VDD
+     - left
+     - y 315.73 to 320.73
+     - metal 5
+   * - VSS
+     - left
+     - y 296.995 to 301.995
+     - metal 5
+   * - VIN
+     - left
+     - y 240.495 to 242.095
+     - metal 5
+   * - VOUT
+     - right
+     - y 74.745 to 76.345
+     - metal 5
+   * - CLK
+     - left
+     - y 342.095 to 343.695
+     - metal 5
+   * - IBIAS
+     - bottom
+     - x 20.0 to 20.4
+     - metal 3
+   * - TRIM4
+     - bottom
+     - x 135.31 to 135.71
+     - metal 3
+   * - TRIM3
+     - bottom
+     - x 134.31 to 134.71
+     - metal 3
+   * - TRIM2
+     - bottom
+     - x 133.31 to 133.71
+     - metal 3
+   * - TRIM1
+     - bottom
+     - x 132.31 to 132.71
+     - metal 3
+   * - TRIM0
+     - bottom
+     - x 131.31 to 131.71
+     - metal 3
+   * - RANGE
+     - right
+     - y 111.315 to 112.915
+     - metal 5
+
 3. Timing
 =========
 

@@ -744,3 +744,74 @@ margin (56.2 deg at ff_hot) but oscillated on its schematic at sf_cold,
 No design that holds the offset, the crossover margin and the schematic's
 stability at once was found, and both offset figures stand in
 signoff/pending.
+
+10. Whole macro
+===============
+
+10.1 Boost lost to the sampler's wiring
+---------------------------------------
+
+The first drawing of the sampler put the switch row right of the hold
+square, 60 um from the thick-oxide rows. The tracks left 37 fF on GATE and
+17 fF on CHARGE, both charged from the 10 um bootstrap capacitor, and the
+boost fell to 2.51 V at tt and 2.64 V at ff_hot. The sampler_stress bench
+then printed no figure at four corners, because the gate never reached the
+input plus half the supply. The hold square now stands left of the riser
+bus and the switch row under the thick N row, with the GATE and CHARGE
+devices and risers next to the rows. GATE and CHARGE carry 13.4 and
+12.7 fF, and the boost is 2.89 V at tt and 3.07 V at ff_hot on the
+extracted sampler (3.48 V at ff_hot on its schematic).
+
+10.2 Thick-oxide marker and hold plates in DRC
+----------------------------------------------
+
+Three rules failed on the first sampler. The thick-oxide marker came out
+0.54 um wide around the N row's tap ring (hvi.1), so each thick substrate
+ring's tap is 0.12 um wider on its outer side. A VSS via 2 sat under a hold
+plate (capm.8, via2.4) and now stands in the metal 3 gap between the plate
+columns. The metal 3 at the hold pin's via stack was under the minimum area
+(met3.6) and has a 0.56 um pad.
+
+10.3 Capacitor grid in DRC
+--------------------------
+
+The first grid of the bias mirror's filter capacitors left the metal 3
+between each stacked via 2 and via 3 under the minimum area (met3.6), and
+put the channel tracks 1 um from the plates, where a bottom plate needs
+1.2 um and a top plate 1.34 um (capm.2b_a, capm.11). Each via stack has a
+0.5 um metal 3 pad, and the tracks stand 2 um from the plates.
+
+10.4 Outline set by the upright resistors
+-----------------------------------------
+
+The first floorplan of the top cell, on the leaves as they stood, came to
+336,800 um2 against the 200,000 um2 row, because the range select stood
+465 um tall beside the summing stage. The divider's units are now eight
+series segments of L 53 each and the zero resistors six of L 48, and the
+bias mirror's filter capacitors stand in a grid of two rows of seven. The
+three leaves went from 113,900 to 36,800 um2, and the macro's outline is
+189,859 um2.
+
+10.5 Straps and supply landings
+-------------------------------
+
+The top cell's script checks every strap it draws against the leaves' metal
+3 and 4 and against the other nets' shapes, and stops on a clash. Its first
+track list clashed BUF with HOLD, AB_N with GN, the two bias mirror supply
+straps with each other, and the CLK pad with the sampler's metal 4 at the
+top of its bus. Tracks were moved, and CLK enters above the sampler. The
+via 4 cuts of the supply landings first sat flush with the strap's edge
+(met5.3 in Magic and KLayout) and are now inset 0.12 um from a full-height
+pad.
+
+10.6 A crossed-gate slip that the function bench cannot see
+-----------------------------------------------------------
+
+The first planted fault for the top cell crossed the GP and GN straps
+between the summing stage and the output stage, in the netlist and the
+layout alike. The whole macro still settled, and function_typical read
+0.308 mV against 0.118 mV clean, far inside its 10 mV limit. Why the loop
+survives the crossing was not examined. The planted fault crosses the
+input stage's NDP and NDN lines at the summing stage instead, which turns
+the N pair's share of the loop gain positive, and the same row reads
+1,650 mV.
