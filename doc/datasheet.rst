@@ -1451,33 +1451,52 @@ degrees at ff, 1.62 V and 85 C, and the held-error spread to 1.23 mV there.
 11. Layout
 ==========
 
-Every block of the buffer and the bias mirror is drawn by a short Magic Tcl
-script, layout/pippin_BLOCK.tcl, from the kit's device generators. The
-scripts share one file of drawing procedures, layout/pippin_draw.tcl, which
-places single-device cells in rows with dummies, each row in its own guard
-ring, and runs every net in the channel of its row and a metal 3 riser. The
-rows and matching of each block are described in layout/README.md. The
-sampler is not drawn.
+11.1 Leaves
+-----------
 
-Each drawn block has its own configuration of kind analog, with the five
-corners of the macro and its own rows on a bench that holds that block
-alone. DRC in Magic and in the kit's KLayout deck, netgen LVS and the
-capacitance extraction pass in each, and every one ends in SIGNOFF PASS. The
-areas and block rows are given below, from ``signoff run
-signoff/pippin_BLOCK.toml`` on each configuration. The area is the bounding
-box of the block's top cell, and the block rows are simulated on the
-extracted layout.
+Every leaf of the macro is drawn by a short Magic Tcl script,
+layout/CELL.tcl, from the kit's device generators. The scripts share one
+file of drawing procedures, layout/pippin_draw.tcl, which places
+single-device cells in rows with dummies, each row in its own guard ring,
+and runs every net in the channel of its row and a metal 3 riser. The rows
+and matching of each leaf are described in Pippin-hold layout, section 2.
+The divider's units are drawn as eight series segments each and the zero
+resistors as six, so that the range select and the output stage are no
+taller than their neighbours. The bias mirror's 14 filter capacitors stand
+in a grid of two rows of seven above its transistor rows.
+
+Each leaf has its own configuration of kind analog, with the five corners
+of the macro and its own rows on a bench that holds that leaf alone. DRC in
+Magic and in the kit's KLayout deck, netgen LVS and the capacitance
+extraction pass in each, and every one ends in SIGNOFF PASS. The areas and
+block rows are given below, from ``signoff run signoff/CELL.toml`` in the
+CI run on a fresh clone. The area is the bounding box of the leaf's cell,
+and the block rows are simulated on the extracted layout.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
+   * - Leaf
      - Area (um2)
      - Wiring (fF)
      - Block row
      - Limit
      - Worst
      - Corner
+   * - pippin_sampler
+     - 9,805
+     - 477
+     - largest Vgs, Vgd or Vds of a 1.8 V device
+     - 1.98 V max
+     - 1.852 V
+     - fs_hot
+   * -
+     -
+     -
+     - largest terminal voltage of a thick-oxide device
+     - 5.5 V max
+     - 3.131 V
+     - ff_hot
    * - pippin_inp
      - 14,025
      - 926
@@ -1486,8 +1505,8 @@ extracted layout.
      - 8.56 %
      - ff_hot
    * - pippin_bias
-     - 87,521
-     - 1,228
+     - 22,351
+     - 1,282
      - line current against its design ratio
      - 5 % max
      - 4.14 %
@@ -1501,24 +1520,24 @@ extracted layout.
      - sf_cold
    * - pippin_trim
      - 19,962
-     - 743
+     - 746
      - mean DAC step from a 62.5 nA line
      - 1.837 to 2.225 nA
      - 1.912 nA
      - ss_cold
    * - pippin_out
-     - 16,788
-     - 205
+     - 6,104
+     - 210
      - quiescent current from the class-AB loop
      - 1.6 to 6.4 uA
      - 2.58 uA
      - sf_cold
    * - pippin_range
-     - 9,587
-     - 173
+     - 8,351
+     - 199
      - divider gain against 2/3
      - 0.1 % max
-     - 0.032 %
+     - 0.031 %
      - fs_hot
    * -
      -
@@ -1532,22 +1551,177 @@ extracted layout.
      -
      - filter resistance from BUF to VOUT in the 1.8 V range
      - 133 to 160 kOhm
-     - 134.2 kOhm
+     - 136.6 kOhm
      - tt
 
-The drawn blocks take 207,286 um2 in all. With the sampler still undrawn
-the macro has no outline yet, and its area is at least that sum. The bias
-mirror's area is mostly its 14 filter MIM units, stacked in one column
-beside two rows of transistors.
+Folding and the grid changed three outlines, as listed below (bounding
+boxes from signoff's area figure before and after).
 
-The figures that drawing the buffer moves are compared below with the same
-benches on the schematics, every block from its netlist without wire loads
-(``signoff sim --schematic signoff/pippin.toml loop settle function trim``),
-against the sign-off run with the drawn buffer. The phase margin is the
-lowest of the three input levels in the 1.8 V range and the crossover margin
-the lowest of the 13 levels through the pairs' crossover. The settling and
-spread are those of the specification's settling row and the function_spread
-row.
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - One-piece resistors, capacitor column (um)
+     - Folded, capacitor grid (um)
+   * - pippin_range
+     - 20.6 by 465.2 (9,587 um2)
+     - 76.4 by 109.4 (8,351 um2)
+   * - pippin_out
+     - 50.8 by 330.8 (16,788 um2)
+     - 61.8 by 98.8 (6,104 um2)
+   * - pippin_bias
+     - 260.5 by 336.0 (87,521 um2)
+     - 234.2 by 95.4 (22,351 um2)
+
+The segments' heads raise the folded resistors. From an operating point of
+the schematics at tt, a divider unit is 203.9 kOhm against 200.2 kOhm in
+one piece, and a zero resistor 292.3 kOhm against 287.5 kOhm. The 1.8 V
+range's filter resistance rose from 134.2 to 136.6 kOhm (range select's
+configuration, tt).
+
+11.2 Sampler
+------------
+
+The sampler's four hold plates stand in a 2 by 2 square whose top plates
+(HOLD) are joined in metal 4 inside the square, with the bottom plates on
+VSS, so that the bottom plate screens HOLD from the substrate. HOLD leaves
+the square once, on one metal 4 strap across the riser bus to the switch's
+drain and a short riser at the leaf's right edge, which faces the input
+stage. No clock-phase net (CLK, CKB, CK, CKD, GATE, TOP, BOTTOM, LINK,
+CHARGE) runs beside it. The sixteen thick-oxide devices stand in three rows
+inside the thick-oxide marker and medium-voltage guard rings, and the
+switch and MIN in a row of their own outside the marker.
+
+The hold node's extracted capacitance and the pedestal are given below.
+The capacitances are from ``signoff extract signoff/pippin_sampler.toml
+pippin_sampler`` and from the whole macro's extraction in the CI run. The
+pedestal is the hold node 0.5 us after the falling edge less the input,
+over the model's table levels in the 1.8 V range, from the sndr bench of
+the CI run on the drawn macro, and at ff_hot also from the same bench with
+the sampler on its schematic (no wire loads), run alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - HOLD to GATE, wiring (sampler extracted)
+     - 0.083 fF, beside the switch's own gate overlap
+   * - HOLD to VSS, wiring (sampler extracted)
+     - 285 fF, beside the four 27.1 um plates
+   * - HOLD to VIN, wiring (whole macro extracted)
+     - 2.07 fF
+   * - HOLD to BUF, wiring (whole macro extracted)
+     - 19.2 fF, most of it in the input stage
+   * - Pedestal at tt (drawn macro)
+     - -0.266 to -0.229 mV
+   * - Pedestal at ff_hot (drawn macro)
+     - -0.344 to -0.281 mV
+   * - Pedestal at ff_hot (sampler on its schematic)
+     - -0.352 to -0.300 mV
+   * - Pedestal over the five corners (drawn macro)
+     - -0.344 to -0.170 mV
+
+Note that Magic's extraction counts the metal 4 over metal 3 under every
+MIM top plate as wiring capacitance beside the MIM device's own value, so
+the 285 fF to VSS (4.8 % of the hold capacitance) may count part of the
+plates twice. The wiring on GATE and CHARGE lowers the boost, which is
+3.07 V at ff_hot extracted against 3.48 V on the schematic (sampler's
+configuration, sampler_stress bench), and the aperture delay at tt is
+57 ns extracted against 46 ns on the schematic (sndr bench). The held
+figures that the sampler moves are within 0.05 mV of those with the
+sampler on its schematic (function and settle at tt, droop at ff_hot, kick
+at sf_cold and startup at fs_hot, one run each).
+
+11.3 Top cell
+-------------
+
+The top cell, pippin_sh, is drawn by layout/pippin_sh.tcl, which reads the
+leaves' GDS and places them from their bounding boxes. The summing stage,
+the tallest leaf, stands full height in the middle. Left of it the sampler
+and the input stage sit side by side over the bias mirror, which sits over
+the trim DAC, and right of it the output stage sits over the range select.
+The sampler stands at the left edge with VIN and CLK, the range select at
+the right edge with VOUT and RANGE, and IBIAS and TRIM4 to TRIM0 reach the
+bottom edge. The outline is 546.955 by 347.120 um, 189,859 um2 against the
+200,000 um2 row, and the extracted wiring of the whole macro is 6,095 fF.
+
+Every net between leaves is one strap of one or two metal 5 segments on a
+track that the script lists, landed on the leaves' metal 3 risers through
+via stacks. HOLD is 21 um long. CLK runs only along the top edge above the
+sampler, away from HOLD, GP, GN and the input stage's outputs, and TRIM_N
+runs at the bottom away from every clocked net. VDD and VSS each run on
+three 5 um metal 5 straps from the left edge, joined by 5 um metal 4 spines
+in the left margin. The macro's peak supply current, 127.7 uA at ff_hot
+(from a transient of the extracted leaves outside CI), drops at most
+0.46 mV along them. The strap list and the supply landings are given in
+Pippin-hold layout, section 4.
+
+The whole macro has its own configuration, signoff/pippin_sh.toml, which
+extracts pippin_sh flat from its GDS with the wiring between the leaves and
+checks DRC, LVS against every level of the netlist, and the LEF. Its benches
+hold pippin_sh alone and include no level of the hierarchy. The figures
+below are from ``signoff run signoff/pippin_sh.toml`` in the CI run, next
+to the same rows of ``signoff run signoff/pippin.toml``, in which each leaf
+is extracted alone and the levels above are netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling, whole macro extracted (mV)
+     - Settling, leaves extracted (mV)
+     - Function, whole macro extracted (mV)
+     - Function, leaves extracted (mV)
+   * - tt
+     - 0.047
+     - 0.048
+     - 0.116
+     - 0.127
+   * - ss_cold
+     - 0.023
+     - 0.024
+     -
+     - 0.022
+   * - sf_cold
+     - 0.028
+     - 0.028
+     -
+     - 0.049
+   * - ff_hot
+     - 0.063
+     - 0.063
+     -
+     - 0.433
+   * - fs_hot
+     - 0.067
+     - 0.067
+     -
+     - 0.828
+
+The settling row's limit is 1 mV at every corner and the function row's
+10 mV, judged at tt alone in the macro's configuration. The wiring between
+the leaves moves the settling by under 0.002 mV. The macro's configuration
+ends in SIGNOFF PASS, and its planted fault, the input stage's NDP and NDN
+lines crossed at the summing stage in the netlist and the strap list alike,
+passes LVS and fails function_typical with 1,650 mV.
+
+.. figure:: img/pippin_sh.png
+
+   The drawn macro, pippin_sh, 546.955 by 347.120 um.
+
+11.4 Drawn buffer against the schematics
+----------------------------------------
+
+When the buffer's six leaves were first drawn, with the sampler still on its
+schematic and wire loads, the figures that drawing moves were compared with
+the same benches on the schematics, every block from its netlist without
+wire loads (``signoff sim --schematic signoff/pippin.toml loop settle
+function trim``), against the sign-off run of that design. The phase margin
+is the lowest of the three input levels in the 1.8 V range and the
+crossover margin the lowest of the 13 levels through the pairs' crossover.
+The settling and spread are those of the specification's settling row and
+the function_spread row.
 
 .. list-table::
    :header-rows: 1
@@ -1603,8 +1777,8 @@ spreads by about 16 %, so that difference says little.
 =========
 
 The plots below are drawn by ``make plots`` from the sign-off run that the
-tables of sections 3 to 9 come from. The drawn blocks are rendered from
-their built GDS.
+tables of sections 3 to 9 come from. The drawn leaves are rendered from
+their built GDS, and the whole macro is shown in section 11.3.
 
 .. figure:: img/gm_vs_cm.png
 
@@ -1627,6 +1801,10 @@ their built GDS.
 
    Spectrum of the model's held samples for the 1.1 kHz sine at tt (sndr
    bench).
+
+.. figure:: img/pippin_sampler.png
+
+   The drawn sampler.
 
 .. figure:: img/pippin_inp.png
 

@@ -586,8 +586,9 @@ proc draw::finish {} {
 # joins their ports. Every port is a metal 3 riser in the leaf's bus, so a
 # join extends each riser along its own x to a track, steps up through via 3
 # and via 4, and runs in metal 5, which no leaf uses. Supplies run on wider
-# metal 5 straps fed from metal 4 spines in the left margin. The checks below refuse any shape that would touch a
-# leaf's own metal or another net's.
+# metal 5 straps fed from metal 4 spines in the left margin. The checks
+# below refuse any shape that would touch a leaf's own metal or another
+# net's.
 
 namespace eval draw {
     variable leaves  [dict create]

@@ -1,6 +1,6 @@
 # Pippin-hold
 
-Pippin-hold is a sample-and-hold hard macro for the 10-bit SAR ADC of a wearable ECG and PPG chip on SKY130. It tracks a rail-to-rail input from 0.15 V to VDD - 0.15 V at 1.62 to 1.98 V and -20 to 85 C, and hands the converter's 2 pF DAC a sample settled to 1 mV within 3 us, drawing 11.6 uA at typical, with an SNDR of at least 65 dB for a 1.1 kHz sine on its model. The RANGE pin selects a second output range for a 1.2 V converter, in which VOUT is two thirds of the held input. In the 1.8 V range the same resistor divider, with its foot joined to the buffer's output, is a 134 kOhm low-pass filter in front of the 2 pF load. The hold buffer has a constant-gm rail-to-rail input stage in which an electronic Zener between the tails of the complementary pairs holds the sum of their gate-source voltages, and so the total gm, fixed across the common-mode range.
+Pippin-hold is a sample-and-hold hard macro for the 10-bit SAR ADC of a wearable ECG and PPG chip on SKY130. It tracks a rail-to-rail input from 0.15 V to VDD - 0.15 V at 1.62 to 1.98 V and -20 to 85 C, and hands the converter's 2 pF DAC a sample settled to 1 mV within 3 us, drawing 11.6 uA at typical, with an SNDR of at least 65 dB for a 1.1 kHz sine on its model. The RANGE pin selects a second output range for a 1.2 V converter, in which VOUT is two thirds of the held input. In the 1.8 V range the same resistor divider, with its foot joined to the buffer's output, is a 137 kOhm low-pass filter in front of the 2 pF load. The hold buffer has a constant-gm rail-to-rail input stage in which an electronic Zener between the tails of the complementary pairs holds the sum of their gate-source voltages, and so the total gm, fixed across the common-mode range. The macro is one placeable cell, pippin_sh, of 546.955 by 347.120 um (0.19 mm²), drawn in Magic with its pins on metal at the edge, and `make layout` writes its GDS and its LEF.
 
 ```
  CLK ──► clock buffer ──► bootstrap ──┐ gate
@@ -17,7 +17,7 @@ Pippin-hold is a sample-and-hold hard macro for the 10-bit SAR ADC of a wearable
 
 ## Results
 
-The figures below come from `signoff run signoff/pippin.toml` on the committed netlists, with the worst corner of each row. Every transistor bench simulates the drawn buffer: the input stage, bias mirror, summing stage, trim DAC, output stage and range select, each extracted from its Magic layout (capacitance only). The sampler, which is not drawn, is simulated from its schematic. The Source column says "drawn buffer" for those runs. SNDR is judged on the real-number model, whose parameters the sndr bench takes from block simulations at the same corner. Mismatch rows use 20 fixed seeds. The datasheet, Pippin-hold sample & hold, gives the figures at every corner.
+The figures below come from `signoff run signoff/pippin.toml` on the committed netlists, with the worst corner of each row. Every transistor bench simulates the drawn macro: the sampler, input stage, bias mirror, summing stage, trim DAC, output stage and range select, each extracted from its Magic layout (capacitance only), with the levels above them from their netlists. The Source column says "drawn macro" for those runs. signoff reports these rows as met on the schematic, because each bench's clock inverter, a kit standard cell, is simulated from the kit's netlist. SNDR is judged on the real-number model, whose parameters the sndr bench takes from block simulations at the same corner. Mismatch rows use 20 fixed seeds. The datasheet, Pippin-hold sample & hold, gives the figures at every corner.
 
 | Row | Limit | Worst | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -89,7 +89,17 @@ The 1.2 V range (RANGE high, VOUT two thirds of the held input) has the rows bel
 | range12_model_match_hot | at most 0.67 mV | 0.042 mV | fs_hot | model_match | model and drawn buffer |
 | range12_model_table_hot | at least 1.5 | 1.99 | fs_hot | model_match | model and drawn buffer |
 
-`signoff run signoff/pippin.toml` ends in SIGNOFF OPEN. Every locked row is met, and only the design row acquisition_margin fails, with 1.75 us against 1.5 us at ss_cold, sf_cold and fs_hot, which stands in signoff/pending. Five planted faults are caught. In the macro's configuration buffer_inputs_swapped fails function_typical, bootstrap_bottom_to_vss (the bootstrap's bottom plate on VSS during track) fails sndr with 7.1 to 9.6 dB, and range_divider_legs_swapped (the divider's legs swapped for a gain of one third) fails range12_function_typical. In the input stage's configuration layout_pair_gate_swapped (one P-pair finger's gate on the INN track) fails LVS, and zener_diode_narrowed (the Zener's diode PMOS at a quarter of the pair's W/L) fails the gm row with 22 to 34 %. Each drawn block has its own configuration in signoff/ (pippin_inp, pippin_bias, pippin_sum, pippin_trim, pippin_out and pippin_range), in which Magic and KLayout DRC, netgen LVS and the extraction pass and the block's own rows are met at five corners, and each ends in SIGNOFF PASS (layout/README.md). The input stage's gm row there is at most 8.56 % (ff_hot) with the drawn bias mirror. Outside CI the trim bench with 20 seeds on the drawn buffer (`make trim-corners`) holds 0.90 mV at fs_hot, but at sf_cold two seeds of 20 miss 1.5 mV with 1.98 and 1.69 mV. The untrimmed offset's sigma of 2.74 mV at tt also puts three sigma (8.2 mV) beyond the trim range of 7.05 to 7.31 mV. `make crossings` holds every row at the five crossing corners but the 1.8 V range's kick at ff, 1.98 V and 85 C with passives high, 2.41 mV against 1 mV. These items, the missed 8 % gm stretch goal and the sndr bench's 64 to 81 s a corner against its minute stand in signoff/pending with their figures.
+The drawn macro and the sampler have configurations of their own, whose rows are given below from the same CI run. signoff/pippin_sh.toml extracts the top cell pippin_sh flat from its GDS, with the wiring between the leaves, and its benches include no level of the netlist's hierarchy. signoff/pippin_sampler.toml holds the sampler alone.
+
+| Row | Limit | Worst | Corner | Bench | Source |
+|---|---|---|---|---|---|
+| settling (pippin_sh) | at most 1 mV | 0.067 mV | fs_hot | macro_settle | whole macro extracted |
+| function_typical (pippin_sh) | at most 10 mV | 0.116 mV | tt | macro_function | whole macro extracted |
+| macro_area (pippin_sh) | at most 200,000 um² | 189,859 um² | | | layout |
+| bootstrap_stress (pippin_sampler) | at most 1.98 V | 1.852 V | fs_hot | sampler_stress | sampler extracted |
+| bootstrap_stress_thick (pippin_sampler) | at most 5.5 V | 3.131 V | ff_hot | sampler_stress | sampler extracted |
+
+`signoff run signoff/pippin.toml` ends in SIGNOFF OPEN. Every locked row is met, and only the design row acquisition_margin fails, with 1.75 us against 1.5 us at ss_cold, sf_cold and fs_hot, which stands in signoff/pending. Six planted faults are caught. In the macro's configuration buffer_inputs_swapped fails function_typical, bootstrap_bottom_to_vss (the bootstrap's bottom plate on VSS during track, in the sampler's netlist and layout alike) fails sndr with 6.8 to 9.6 dB, and range_divider_legs_swapped (VOUT and DMID exchanged at the divider units' end segments, for a gain of one third) fails range12_function_typical. In the input stage's configuration layout_pair_gate_swapped (one P-pair finger's gate on the INN track) fails LVS, and zener_diode_narrowed (the Zener's diode PMOS at a quarter of the pair's W/L) fails the gm row. In the drawn macro's configuration top_n_outputs_crossed (the input stage's NDP and NDN lines crossed at the summing stage, in the netlist and the strap list alike) fails function_typical with 1,650 mV. The drawn macro, the sampler and each leaf of the buffer have their own configuration in signoff/, in which Magic and KLayout DRC, netgen LVS, the extraction, the LEF where there is one, and the cell's own rows at five corners pass, and each ends in SIGNOFF PASS (layout/README.md). Outside CI the trim bench with 20 seeds on the drawn buffer with the sampler on its schematic (`make trim-corners`) held 0.90 mV at fs_hot, but at sf_cold two seeds of 20 missed 1.5 mV with 1.98 and 1.69 mV. The untrimmed offset's sigma of 2.74 mV at tt also puts three sigma (8.2 mV) beyond the trim range of 7.05 to 7.31 mV. `make crossings` on that design held every row at the five crossing corners but the 1.8 V range's kick at ff, 1.98 V and 85 C with passives high, 2.41 mV against 1 mV. These items, the missed 8 % gm stretch goal, and the time of CI and of its longest decks on this machine stand in signoff/pending with their figures.
 
 ## Use
 
@@ -99,8 +109,8 @@ The sign-off tool `signoff` must be on PATH, with ngspice and the sky130A PDK un
 |---|---|
 | `make` | builds the netlists and the layout, then runs the function bench at tt and prints its figures |
 | `make test` | builds everything, runs the project's own tests (pytest), then `signoff run` on every configuration in signoff/ |
-| `make layout` | draws every block of the buffer and the bias mirror in Magic into build/gds/BLOCK.gds |
-| `make layout-png` | renders each drawn block to doc/img/BLOCK.png |
+| `make layout` | draws every leaf in Magic into build/gds/CELL.gds, then the macro's top cell into build/gds/pippin_sh.gds and its LEF into build/lef/pippin_sh.lef |
+| `make layout-png` | renders each drawn cell to doc/img/CELL.png |
 | `make crossings` | runs the shortest benches at the crossings of the corner ranges (outside CI) |
 | `make trim-corners` | runs the trim bench with 20 seeds at sf_cold and fs_hot (outside CI) |
 | `make noise CORNER=tt` | prints the buffer's integrated output noise from .noise at 0.15 V, VDD/2 and the top of each range (runs/noise.toml) |
@@ -116,13 +126,13 @@ The sign-off tool `signoff` must be on PATH, with ngspice and the sky130A PDK un
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a leaf block, the levels pippin_buf and pippin_sh, and pippin_trim.spice, typed out by tools/trim_netlist.py |
-| layout/ | one Magic script a drawn block, the drawing procedures that they share, and their description |
+| layout/ | one Magic script a leaf and one for the macro's top cell, the drawing procedures that they share, and their description |
 | benches/ | ngspice testbenches |
 | model/ | the real-number SystemVerilog model, its testbench, and the sndr and model_match command benches |
 | sim/ | the ngspice session and the macro fixture that the command benches share |
 | measure/ | figure extraction of the benches, the model's parameters, SNDR and model match, and the one table reader |
 | trim/ | the production trim procedure, its tester command and its command bench |
-| signoff/ | the macro's configuration, one configuration a drawn block, the copy of the locked limits, and the pending list |
+| signoff/ | the macro's configuration, the drawn macro's configuration (pippin_sh), one configuration a drawn leaf, the copy of the locked limits, and the pending list |
 | runs/ | the configurations run outside CI: the crossing corners, the offset split and the noise bench |
 | tools/ | netlist, layout picture, plot and Zener loop scripts |
 | tests/ | unit tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
