@@ -174,16 +174,16 @@ bench and the model use it.
    * - Load
      - 2 pF on VOUT (cap_mim_m3_1)
    * - Aperture delay, falling CLK edge to the switch opening
-     - 38 to 53 ns (model parameter, sndr bench)
+     - 53 to 74 ns (model parameter, sndr bench)
 
 The acquisition time is the shortest lead of a full-scale input step
 (0.15 V to VDD - 0.15 V or back) before the falling CLK edge for which the
 held sample is within 1 mV of a sample of the same level taken without the
 step, at that lead and every longer one. The acquisition bench tries leads
 from 3 us down to 0.25 us in 0.25 us steps. Its figures, from the
-acquisition bench of ``signoff run signoff/pippin.toml`` (drawn buffer, with
-the sampler on its schematic), are given below with the held error of the
-step 1.0 us before the edge.
+acquisition bench of ``signoff run signoff/pippin.toml`` on the drawn macro,
+every leaf extracted from its layout, are given below with the held error of
+the step 1.0 us before the edge.
 
 .. list-table::
    :header-rows: 1
@@ -197,41 +197,41 @@ step 1.0 us before the edge.
    * - tt
      - 1.50
      - 1.50
-     - 1.25
-     - +12.5
-     - -3.7
+     - 1.50
+     - +12.1
+     - -3.6
    * - ss_cold
      - 1.75
      - 1.50
      - 1.75
-     - +5.5
-     - -6.6
+     - +5.9
+     - -6.5
    * - sf_cold
      - 1.75
      - 1.50
      - 1.75
-     - +5.8
-     - -6.8
+     - +5.5
+     - -6.5
    * - ff_hot
      - 1.50
      - 1.50
      - 1.50
-     - +42.8
-     - +0.4
+     - +38.8
+     - +0.0
    * - fs_hot
      - 1.75
      - 1.75
      - 1.50
-     - +50.4
-     - +0.7
+     - +47.4
+     - +0.3
 
 The project row acquisition_time holds these figures to the 3 us track,
 which every corner meets with 1.25 us to spare. The row acquisition_margin
 holds them to 1.5 us, half the track, so that a sample is right whatever
 the buffer does at the edge. It is missed at ss_cold, sf_cold and fs_hot
 with 1.75 us, and stands in signoff/pending. At a 1.5 us lead a falling
-step is 1.54 mV off at ss_cold and 1.44 mV at sf_cold, and a rising step
-1.17 mV at fs_hot.
+step is 1.54 mV off at ss_cold and 1.46 mV at sf_cold, and a rising step
+1.32 mV at fs_hot.
 
 At short leads the buffer is still moving when the switch opens. The input
 pairs' tails then move on after the edge, and the hold node follows them by
@@ -243,7 +243,7 @@ three corners with the longest acquisition time.
 .. figure:: img/held_error_lead.png
 
    Held error against the lead of a full-scale step, both directions, at tt
-   and ss_cold (acquisition bench, drawn buffer).
+   and ss_cold (acquisition bench, drawn macro).
 
 4. Operation
 ============
@@ -251,17 +251,18 @@ three corners with the longest acquisition time.
 While CLK is high the switch is on and HOLD follows VIN through the source's
 10 kOhm. The hold capacitor is four cap_mim_m3_1 plates of 27.1 um a side,
 5.94 pF at tt, 5.26 pF with the capacitors low and 6.67 pF with them high.
-With the switch's on-resistance the time constant (10 kOhm + Ron) C_h is
-59 to 84 ns, and the staircase of the whole macro in the sndr bench measures
-85 to 124 ns on a full-scale step (section 6.2). The kT/C noise of the hold
-capacitor is 26 uV RMS at tt and 31 uV at 85 C with the capacitors low. The
-switch opens 38 to 53 ns after CLK falls, as the model's block runs measure
-it at VDD/2, and VOUT is settled to its final value 3 us later. The
-bootstrap drives the switch gate to about VIN + 0.8 VDD during track, so its
-on-resistance stays between 1.1 and 2.9 kOhm over the range. Every device of
-the bootstrap that sees the boosted node is a g5v0d10v5 thick-oxide device.
-The switch and its input device are nfet_01v8 and keep their gate-source,
-gate-drain and drain-source voltages under 1.98 V.
+The extracted layout adds 0.28 pF of wiring from HOLD to VSS. With the
+switch's on-resistance the time constant (10 kOhm + Ron) C_h of the plates
+alone is 59 to 84 ns, and the staircase of the drawn macro in the sndr bench
+measures 97 to 155 ns on a full-scale step (section 6.2). The kT/C noise of
+the hold node in that bench is 26 uV RMS at tt and 30 uV at 85 C with the
+capacitors low. The switch opens 53 to 74 ns after CLK falls, as the model's
+block runs measure it at VDD/2, and VOUT is settled to its final value 3 us
+later. The bootstrap drives the switch gate to about VIN + 0.8 VDD during
+track, so its on-resistance stays between 1.1 and 2.9 kOhm over the range.
+Every device of the bootstrap that sees the boosted node is a g5v0d10v5
+thick-oxide device. The switch and its input device are nfet_01v8 and keep
+their gate-source, gate-drain and drain-source voltages under 1.98 V.
 
 The trim code is set once in production at 1.8 V and 27 C. Code n corrects
 by (2n - 31) half steps, so no code gives zero and codes 15 and 16 give half
@@ -277,7 +278,7 @@ formats are given in Pippin-hold offset trim, section 2.
 The first hold after power-up is not valid. The operating point of a
 simulation leaves the bootstrap capacitor uncharged, and the first hold of
 the acquisition bench is off by 96 mV at tt. The third hold after a 10 us
-supply ramp is within 0.27 mV of its input at every corner (startup row).
+supply ramp is within 0.31 mV of its input at every corner (startup row).
 
 5. Characteristics
 ==================
@@ -286,14 +287,15 @@ Every figure in this section comes from ``signoff run signoff/pippin.toml``
 on the committed netlists, at the worst of the corners tt (1.8 V, 27 C),
 ss_cold and sf_cold (1.62 V, -20 C, passives high), ff_hot and fs_hot
 (1.98 V, 85 C, passives low), with RANGE low. The transistor benches
-simulate the drawn buffer: the input stage, bias mirror, summing stage, trim
-DAC, output stage and range select, each extracted from its layout
-(capacitance only). The sampler is not drawn and is simulated from its
-schematic, which signoff reports as met on the schematic. Mismatch rows use
-20 fixed seeds at tt. SNDR is judged on the model, whose parameters come
-from block simulations on the same netlists at the same corner. The rows of
-the 1.2 V range are given in section 9, and the figures that drawing the
-buffer moves are compared with the schematic in section 11.
+simulate the drawn macro, in which every leaf (sampler, input stage, bias
+mirror, summing stage, trim DAC, output stage and range select) is extracted
+from its layout (capacitance only). The kit's sky130_fd_sc_hd__inv_1 that
+drives CLK in the benches has no layout and runs from its SPICE netlist, so
+signoff reports the rows of the clocked benches as met on the schematic.
+Mismatch rows use 20 fixed seeds at tt. SNDR is judged on the model, whose
+parameters come from block simulations on the same netlists at the same
+corner. The rows of the 1.2 V range are given in section 9, and the figures
+that drawing moves are compared with the schematic in section 11.
 
 5.1 Specification rows
 ----------------------
@@ -315,72 +317,72 @@ measures each. Every row is met.
      - 8.56 %
      - ff_hot
      - gm
-     - drawn buffer
+     - drawn macro
    * - Settling, 3 us into hold against the final value
      - 1 mV max
      - 0.067 mV
      - fs_hot
      - settle
-     - drawn buffer
+     - drawn macro
    * - Phase margin, unity gain, 2 pF behind the filter
      - 55 deg min
-     - 66.7 deg
+     - 67.9 deg
      - ff_hot
      - loop
-     - drawn buffer
+     - drawn macro
    * - Offset at 0.9 V after trim, 1.62 to 1.98 V, -20 to 85 C
      - 1.5 mV max
-     - 1.12 mV
+     - 1.10 mV
      - tt, 20 seeds
      - trim
-     - drawn buffer
+     - drawn macro
    * - Hold droop in 5 us
      - 0.5 mV max
-     - 0.0074 mV
+     - 0.0088 mV
      - ff_hot
      - droop
-     - drawn buffer
+     - drawn macro
    * - Supply current, bias included, reference excluded
      - 20 uA max
-     - 11.59 uA
+     - 11.61 uA
      - tt
      - current
-     - drawn buffer
+     - drawn macro
    * - SNDR, 1.1 kHz 1.2 Vpp sine at 100 kS/s
      - 58 dB min
-     - 65.28 dB
+     - 65.25 dB
      - fs_hot
      - sndr
-     - model, drawn buffer
+     - model, drawn macro
    * - Model against transistors, 50-sample ramp, RMS
      - 1 mV max
-     - 0.125 mV
+     - 0.122 mV
      - tt
      - model_match
-     - model and drawn buffer
+     - model and drawn macro
    * - Held sample against input, six levels, typical
      - 10 mV max
-     - 0.124 mV
+     - 0.127 mV
      - tt
      - function
-     - drawn buffer
+     - drawn macro
    * - Held sample against input, six levels
      - 10 mV max
-     - 0.823 mV
+     - 0.828 mV
      - fs_hot
      - function
-     - drawn buffer
+     - drawn macro
    * - Held sample against input, third hold after a 10 us supply ramp
      - 10 mV max
-     - 0.265 mV
+     - 0.305 mV
      - fs_hot
      - startup
-     - drawn buffer
+     - drawn macro
 
-"Drawn buffer" means every block but the sampler extracted from its layout.
-The phase margin is the lowest of three input levels (0.15 V, VDD/2 and
-VDD - 0.15 V), one more than the row's description names, and it is lowest
-at 0.15 V at every corner. The settle bench steps between 0.15 V and
+"Drawn macro" means every leaf, the sampler included, extracted from its
+layout. The phase margin is the lowest of three input levels (0.15 V, VDD/2
+and VDD - 0.15 V), one more than the row's description names, and it is
+lowest at 0.15 V at every corner. The settle bench steps between 0.15 V and
 1.45 V, as the row defines, and the acquisition bench covers full-scale
 steps to VDD - 0.15 V.
 
@@ -405,7 +407,7 @@ run. They gate nothing.
      - gm
    * - Supply current
      - 12 uA max
-     - 11.59 uA, met
+     - 11.61 uA, met
      - tt
      - current
    * - Untrimmed offset at 0.9 V, sigma
@@ -415,7 +417,7 @@ run. They gate nothing.
      - trim
    * - Change of the trimmed offset from 0.15 V to VDD - 0.15 V
      - reported
-     - 0.16 to 4.10 mV
+     - 0.21 to 4.17 mV
      - tt, 20 seeds
      - trim
 
@@ -445,136 +447,136 @@ SIGNOFF OPEN.
      - Source
    * - Stepped sample against the same level held without a step
      - 1 mV max
-     - 0.189 mV
+     - 0.188 mV
      - fs_hot
      - settle
-     - drawn buffer
+     - drawn macro
    * - Acquisition time, full-scale step
      - 3 us max
      - 1.75 us
      - ss_cold, sf_cold, fs_hot
      - acquisition
-     - drawn buffer
+     - drawn macro
    * - Acquisition time with half the track to spare
      - 1.5 us max
      - 1.75 us, missed
      - ss_cold, sf_cold, fs_hot
      - acquisition
-     - drawn buffer
+     - drawn macro
    * - Held error of a rising full-scale step 1.0 us before the edge
      - reported
-     - +50.4 mV
+     - +47.4 mV
      - fs_hot
      - acquisition
-     - drawn buffer
+     - drawn macro
    * - Held error of a falling full-scale step 1.0 us before the edge
      - reported
-     - -6.80 mV
+     - -6.53 mV
      - sf_cold
      - acquisition
-     - drawn buffer
+     - drawn macro
    * - Model against transistors at the largest held error, RMS
      - 1 mV max
-     - 0.090 mV
+     - 0.092 mV
      - fs_hot
      - model_match
-     - model and drawn buffer
+     - model and drawn macro
    * - Model error with its table flattened over that of the full model
      - 1.5 min
-     - 2.01
+     - 1.74
      - fs_hot
      - model_match
-     - model and drawn buffer
+     - model and drawn macro
    * - SNDR, design target
      - 64 dB min
-     - 65.28 dB
+     - 65.25 dB
      - fs_hot
      - sndr
-     - model, drawn buffer
+     - model, drawn macro
    * - Phase margin at 0.15 V, VDD/2 and VDD - 0.15 V, design target
      - 60 deg min
-     - 66.7 deg
+     - 67.9 deg
      - ff_hot
      - loop
-     - drawn buffer
+     - drawn macro
    * - Phase margin through the pairs' crossover, 13 levels from 0.4 V to 0.64 V
      - 55 deg min
-     - 58.4 deg
+     - 59.7 deg
      - ff_hot
      - loop
-     - drawn buffer
+     - drawn macro
    * - Held error, largest minus smallest over the six levels
      - 1.76 mV max
-     - 0.532 mV
+     - 0.505 mV
      - fs_hot
      - function
-     - drawn buffer
+     - drawn macro
    * - Top mirror, source-drain above saturation voltage at VDD - 0.15 V
      - 0.05 V min
      - 0.097 V
      - ff_hot
      - loop
-     - drawn buffer
+     - drawn macro
    * - PMOS cascode, source-drain above saturation voltage at VDD - 0.15 V
      - 0.05 V min
      - 0.137 V
      - ff_hot
      - loop
-     - drawn buffer
+     - drawn macro
    * - Summing-stage sinks, drain-source above saturation voltage, both range ends, codes 0 and 31
      - 0.05 V min
      - 0.063 V
      - sf_cold
      - loop
-     - drawn buffer
+     - drawn macro
    * - gm deviation under mismatch
      - 15 % max
-     - 10.91 %
+     - 11.70 %
      - tt, 20 seeds
      - gm
-     - drawn buffer
+     - drawn macro
    * - Trim range, 15.5 mean steps, nominal devices
      - 6.4 mV min
      - 7.05 mV
      - ss_cold
      - trim
-     - drawn buffer
+     - drawn macro
    * - Mean trim step, nominal devices
      - 0.5 mV max
      - 0.472 mV
      - fs_hot
      - trim
-     - drawn buffer
+     - drawn macro
    * - Largest trim step, in mean steps
      - 1.75 max
-     - 1.21
+     - 1.35
      - tt, 20 seeds
      - trim
-     - drawn buffer
+     - drawn macro
    * - Smallest trim step, in mean steps
      - 0 min
-     - 0.72
+     - 0.73
      - tt, 20 seeds
      - trim
-     - drawn buffer
+     - drawn macro
    * - Largest terminal voltage of a 1.8 V sampler device
      - 1.98 V max
-     - 1.865 V
-     - ff_hot
+     - 1.852 V
+     - fs_hot
      - sampler_stress
-     - drawn buffer
+     - drawn macro
    * - Largest terminal voltage of a 5 V sampler device
      - 5.5 V max
-     - 3.63 V
+     - 3.13 V
      - ff_hot
      - sampler_stress
-     - drawn buffer
+     - drawn macro
    * - Held output 3 us after a 2 pF DAC from the far end of the range is joined
      - 1 mV max
-     - 0.447 mV
+     - 0.475 mV
      - sf_cold
      - kick
-     - drawn buffer
+     - drawn macro
 
 The two held-error rows are reported and gate nothing. The trim figures are
 taken at 1.8 V and 27 C with the corner's process, where the production trim
@@ -660,7 +662,7 @@ failure log, section 9.2).
 --------------
 
 The model's parameters at each corner, from the sndr bench of the sign-off
-run (drawn buffer), are given below.
+run (drawn macro), are given below.
 
 .. list-table::
    :header-rows: 1
@@ -672,61 +674,61 @@ run (drawn buffer), are given below.
      - ff_hot
      - fs_hot
    * - Track time constant (ns)
-     - 98.7
-     - 124.2
-     - 114.1
-     - 84.9
-     - 92.5
+     - 115.8
+     - 155.4
+     - 140.8
+     - 97.1
+     - 107.4
    * - Aperture delay at VDD/2 (ns)
-     - 45.9
-     - 50.2
-     - 37.5
-     - 47.4
-     - 53.4
+     - 56.7
+     - 74.5
+     - 59.1
+     - 53.3
+     - 61.1
    * - Unity-gain frequency at VDD/2 (MHz)
-     - 1.111
-     - 1.756
-     - 1.217
-     - 0.918
-     - 0.849
+     - 1.159
+     - 1.898
+     - 1.296
+     - 0.944
+     - 0.868
    * - Settling time constant, 1.8 V range (ns)
-     - 143
-     - 91
-     - 131
-     - 173
-     - 188
+     - 137
+     - 84
+     - 123
+     - 169
+     - 183
    * - Filter time constant, 1.8 V range (ns)
-     - 282
-     - 349
-     - 352
-     - 223
-     - 220
+     - 283
+     - 351
+     - 355
+     - 224
+     - 221
    * - Slew rate up / down, 1.8 V range (V/us)
      - 1.25 / 1.49
-     - 1.00 / 1.03
-     - 0.99 / 1.01
-     - 1.54 / 2.05
-     - 1.52 / 2.02
+     - 1.00 / 1.04
+     - 0.99 / 1.02
+     - 1.55 / 2.06
+     - 1.53 / 2.03
    * - Slew rate up / down, 1.2 V range (V/us)
      - 0.82 / 0.98
-     - 0.66 / 0.68
-     - 0.65 / 0.66
-     - 1.01 / 1.28
-     - 1.01 / 1.26
+     - 0.66 / 0.69
+     - 0.65 / 0.67
+     - 1.02 / 1.28
+     - 1.02 / 1.27
    * - Settling time constant, 1.2 V range (ns)
-     - 322
+     - 325
      - 372
-     - 365
-     - 218
-     - 199
+     - 367
+     - 229
+     - 204
    * - Gain, 1.2 V range
      - 0.66680
-     - 0.66679
+     - 0.66678
      - 0.66677
-     - 0.66695
-     - 0.66708
+     - 0.66694
+     - 0.66707
    * - Untrimmed offset at VDD/2, 1.8 V / 1.2 V range (mV)
-     - -0.031 / -0.010
+     - -0.031 / -0.011
      - -0.018 / -0.002
      - 0.016 / 0.008
      - -0.069 / -0.160
@@ -738,23 +740,23 @@ run (drawn buffer), are given below.
      - 0.514
      - 0.515
    * - Hold capacitance (pF)
-     - 5.95
-     - 6.67
-     - 6.67
-     - 5.26
-     - 5.26
+     - 6.23
+     - 6.95
+     - 6.95
+     - 5.54
+     - 5.54
    * - Load capacitance (pF)
      - 2.00
      - 2.24
      - 2.24
      - 1.77
      - 1.77
-   * - kT/C noise of the hold capacitor (uV RMS)
-     - 26.4
-     - 22.9
-     - 22.9
-     - 30.7
-     - 30.7
+   * - kT/C noise of the hold node (uV RMS)
+     - 25.8
+     - 22.4
+     - 22.4
+     - 29.9
+     - 29.9
    * - Pairs' crossover (V)
      - 0.510
      - 0.570
@@ -775,9 +777,10 @@ run (drawn buffer), are given below.
      - 21
 
 The settling time constant of the 1.8 V range is 1/(2 pi f_u). The step's
-own settling tail in that range, 179 to 359 ns, is written to the bench's
+own settling tail in that range, 182 to 360 ns, is written to the bench's
 log and not used, because it holds the filter's pole, which the model adds
-by itself.
+by itself. The hold capacitance is that of the four MIM plates and the
+extracted wiring from HOLD to VSS, 0.28 pF at every corner.
 
 6.3 SNDR and noise
 ------------------
@@ -788,7 +791,7 @@ the FFT without a window. Signal is the bin at 11 cycles, and every other
 bin but DC is noise and distortion. The buffer's integrated output noise at
 VOUT is given at 0.15 V, VDD/2 and the top of the range, as estimated by
 .noise with the resistors' own noise in it. The figures at each corner are
-given below. Each corner's bench took 65 to 81 s in the sign-off run, over
+given below. Each corner's bench took 222 to 307 s in the sign-off run, over
 its budget of a minute (section 13).
 
 .. list-table::
@@ -802,49 +805,51 @@ its budget of a minute (section 13).
      - SNDR, 1.2 V range (dB)
      - Largest spur, 1.2 V range (dBc at kHz)
    * - tt
-     - 151 / 165 / 127
-     - 109 / 117 / 83
-     - 68.39
-     - -88.7 at 2.2
-     - 67.84
-     - -85.6 at 2.2
+     - 154 / 168 / 127
+     - 111 / 120 / 83
+     - 68.27
+     - -88.7 at 47.1
+     - 67.66
+     - -85.7 at 2.2
    * - ss_cold
-     - 123 / 130 / 105
-     - 90 / 103 / 73
-     - 70.44
-     - -90.9 at 47.1
-     - 68.99
-     - -89.3 at 47.1
+     - 127 / 136 / 105
+     - 95 / 120 / 74
+     - 70.06
+     - -90.5 at 47.1
+     - 67.75
+     - -88.0 at 47.1
    * - sf_cold
-     - 115 / 114 / 103
-     - 89 / 88 / 72
-     - 71.38
-     - -91.8 at 34.3
-     - 70.05
-     - -89.4 at 3.3
+     - 119 / 116 / 103
+     - 93 / 92 / 72
+     - 71.15
+     - -91.1 at 2.2
+     - 69.76
+     - -87.7 at 2.2
    * - ff_hot
-     - 203 / 219 / 162
-     - 141 / 151 / 129
-     - 65.84
-     - -82.2 at 2.2
-     - 65.53
-     - -81.3 at 2.2
+     - 204 / 220 / 162
+     - 143 / 154 / 130
+     - 65.77
+     - -82.6 at 3.3
+     - 65.42
+     - -81.9 at 2.2
    * - fs_hot
-     - 208 / 235 / 158
-     - 145 / 160 / 130
-     - 65.28
-     - -80.9 at 2.2
-     - 65.09
-     - -80.5 at 2.2
+     - 210 / 237 / 158
+     - 146 / 162 / 131
+     - 65.25
+     - -82.2 at 2.2
+     - 65.00
+     - -81.7 at 2.2
 
-The noise sets the SNDR at every corner, and no spur rises above -80.5 dBc.
+The noise sets the SNDR at every corner, and no spur rises above -81.7 dBc.
 The divider filters the buffer's noise in both ranges, so the noise at VDD/2
-in the 1.8 V range is 165 uV at tt and 235 uV at fs_hot, where the buffer
+in the 1.8 V range is 168 uV at tt and 237 uV at fs_hot, where the buffer
 without a filter gave 316 uV at tt (Pippin-hold design review, section 9,
-D2). The 1.2 V range's noise is about 0.7 of the 1.8 V range's, close to its
-gain of 2/3, so its SNDR lies 0.2 to 1.5 dB lower. The planted fault
+D2). The 1.2 V range's largest noise is 0.69 to 0.78 of the 1.8 V range's at
+four corners, close to its gain of 2/3, and its SNDR lies 0.2 to 1.4 dB
+lower there. At ss_cold its noise at VDD/2 rises to 0.88 of the 1.8 V
+range's, and its SNDR lies 2.3 dB lower. The planted fault
 bootstrap_bottom_to_vss, which ties the bootstrap's bottom plate to VSS
-during track, gives 7.1 to 9.6 dB over the five corners in the sign-off
+during track, gives 6.8 to 9.6 dB over the five corners in the sign-off
 run's fault check and fails the row.
 
 The output noise density at VDD/2 in both ranges is plotted below at tt and
@@ -853,7 +858,7 @@ at fs_hot, the corner with the lowest SNDR.
 .. figure:: img/noise_density.png
 
    Output noise density at VOUT at VDD/2, buffer in unity gain, 1.8 V and
-   1.2 V range, tt and fs_hot (.noise in the sndr bench, drawn buffer).
+   1.2 V range, tt and fs_hot (.noise in the sndr bench, drawn macro).
 
 6.4 Agreement with the transistors
 ----------------------------------
@@ -865,7 +870,7 @@ It runs the model a second time with its tables flattened (the middle
 level's pedestal at every level and no nonlinearity) to show how much of the
 held error's bend the tables carry. The project repeats the bench at
 fs_hot, where the held error is largest. The figures from the sign-off run
-(model and drawn buffer) are given below, in mV.
+(model and drawn macro) are given below, in mV.
 
 .. list-table::
    :header-rows: 1
@@ -880,37 +885,37 @@ fs_hot, where the held error is largest. The figures from the sign-off run
      - Largest held error
      - RMS difference, tables flattened
    * - tt
-     - 0.125
-     - 0.76
-     - 0.98
-     - 0.140
-     - 0.083
-     - 0.51
-     - 0.58
-     - 0.098
+     - 0.122
+     - 0.74
+     - 0.99
+     - 0.136
+     - 0.081
+     - 0.49
+     - 0.59
+     - 0.097
    * - fs_hot
-     - 0.090
-     - 0.45
-     - 1.13
-     - 0.181
-     - 0.042
-     - 0.18
+     - 0.092
+     - 0.43
+     - 1.12
+     - 0.161
+     - 0.041
+     - 0.17
      - 0.53
-     - 0.083
+     - 0.094
 
 The largest differences and the largest held errors fall just below the
 pairs' crossover, at 0.487 V at tt and near 0.46 V at fs_hot. With the table's
 extra levels about the crossover and the P pair's edge, the flattened
-tables' error at fs_hot is 2.01 times that of the full ones in the 1.8 V
-range and 1.99 times in the 1.2 V range, against the project's 1.5. At tt
-the bend is milder, and the ratios are 1.12 and 1.18, which no row holds.
-The bench took 111 and 96 s at the two corners in the sign-off run.
+tables' error at fs_hot is 1.74 times that of the full ones in the 1.8 V
+range and 2.29 times in the 1.2 V range, against the project's 1.5. At tt
+the bend is milder, and the ratios are 1.12 and 1.20, which no row holds.
+The bench took 465 and 455 s at the two corners in the sign-off run.
 
 7. Input stage and loop
 =======================
 
 The input stage and the loop are described further by the figures below,
-from the gm and loop benches of the sign-off run (drawn buffer), in the
+from the gm and loop benches of the sign-off run (drawn macro), in the
 1.8 V range.
 
 .. list-table::
@@ -927,22 +932,22 @@ from the gm and loop benches of the sign-off run (drawn buffer), in the
      - 8.59
      - 1.25
      - 0.51
-     - 0.71
+     - 0.73
      - 66.3
      - 0.068
    * - ss_cold
      - 9.61
      - 0.92
      - 0.55
-     - 1.36
+     - 1.48
      - 73.1
      - 0.069
    * - sf_cold
      - 9.80
      - 0.86
      - 0.50
-     - 1.22
-     - 77.1
+     - 1.29
+     - 77.0
      - 0.063
    * - ff_hot
      - 7.65
@@ -985,49 +990,50 @@ with the input level at which it is lowest.
      - 1.2 V range, ends and VDD/2 (deg)
      - 1.2 V range, crossover (deg at V)
    * - tt
-     - 78.3
-     - 72.4 at 0.56
-     - 79.6
-     - 75.2 at 0.56
+     - 79.4
+     - 73.9 at 0.56
+     - 80.6
+     - 76.1 at 0.46
    * - ss_cold
-     - 76.7
-     - 63.2 at 0.52
-     - 76.8
-     - 60.6 at 0.52
+     - 77.3
+     - 62.7 at 0.52
+     - 77.4
+     - 60.0 at 0.52
    * - sf_cold
-     - 75.0
-     - 69.9 at 0.48
-     - 72.3
-     - 60.3 at 0.48
-   * - ff_hot
-     - 66.7
-     - 58.4 at 0.48
-     - 69.3
-     - 61.5 at 0.48
-   * - fs_hot
-     - 69.1
-     - 59.8 at 0.58
+     - 74.6
+     - 68.5 at 0.48
      - 71.6
-     - 63.8 at 0.58
+     - 58.5 at 0.48
+   * - ff_hot
+     - 67.9
+     - 59.7 at 0.48
+     - 70.4
+     - 62.6 at 0.48
+   * - fs_hot
+     - 70.3
+     - 60.9 at 0.58
+     - 72.7
+     - 64.8 at 0.58
 
-The margin through the crossover is 4 to 16 degrees below that at the ends.
-The Miller capacitors are 0.7 pF with 288 kOhm zero resistors, which place
-the zero near 0.8 MHz. The input stage's gm is 1.4 times higher at -20 C
-than at 85 C at a fixed tail current, so a larger resistor speeds the hot
-corners and costs margin at the cold ones through the crossover. The
-0.1 pF capacitor on the summing stage's node Y adds 3 to 5 degrees through
-the crossover, and keeps the left branch from ringing near 9 MHz on the
-schematic at ss and sf, 1.98 V and -20 C (Pippin-hold failure log, sections
-9.4 and 9.7). The Zener's own regulation
-loop, broken on a copy of the input stage by ``make zener-loop`` on the
-schematic, has 69.8 to 72.5 degrees of margin at 1.7 to 2.4 MHz over the
-five corners.
+The margin through the crossover is 5 to 17 degrees below that at the ends,
+and lies closest to the 55 degree limit in the 1.2 V range at sf_cold. The
+Miller capacitors are 0.7 pF with zero resistors of six res_high_po_0p35
+L 48 segments in series, 292 kOhm at tt on the schematic's operating point,
+which place the zero near 0.8 MHz. The input stage's gm is 1.4 times higher
+at -20 C than at 85 C at a fixed tail current, so a larger resistor speeds
+the hot corners and costs margin at the cold ones through the crossover.
+The 0.1 pF capacitor on the summing stage's node Y adds 3 to 5 degrees
+through the crossover, and keeps the left branch from ringing near 9 MHz on
+the schematic at ss and sf, 1.98 V and -20 C (Pippin-hold failure log,
+sections 9.4 and 9.7). The Zener's own regulation loop, broken on a copy of
+the input stage by ``make zener-loop`` on the schematic, has 69.8 to 72.5
+degrees of margin at 1.7 to 2.4 MHz over the five corners.
 
 8. Trim
 =======
 
 The trim step with nominal devices is given below, from the trim bench of
-the sign-off run (drawn buffer). The sweep always runs at 1.8 V and 27 C,
+the sign-off run (drawn macro). The sweep always runs at 1.8 V and 27 C,
 and the corner sets the process. The unit current is the trim DAC's mean
 step from its own configuration (signoff/pippin_trim.toml), with a 62.5 nA
 line at the corner's supply and temperature, because the macro's bench
@@ -1046,31 +1052,31 @@ cannot probe a device of the drawn DAC.
      - 0.461
      - 7.14
      - 1.931
-     - 0.004
+     - 0.005
      - 0.42
    * - ss_cold
      - 0.455
      - 7.05
      - 1.912
-     - 0.261
+     - 0.003
      - 0.29
    * - sf_cold
-     - 0.458
+     - 0.457
      - 7.09
      - 1.922
-     - 0.041
+     - 0.009
      - 0.17
    * - ff_hot
      - 0.471
      - 7.30
      - 1.949
-     - 0.168
+     - 0.169
      - 0.45
    * - fs_hot
      - 0.472
      - 7.31
      - 1.941
-     - 0.009
+     - 0.021
      - 0.48
 
 The untrimmed offset sigma over the 20 seeds of the sign-off run is 2.74 mV
@@ -1079,7 +1085,7 @@ halving that area to free the falling step doubled the mirror's share
 (Pippin-hold failure log, sections 9.4 and 9.14). Three times the sigma, 8.2
 mV, lies above the trim range of 7.05 to 7.31 mV, which the trim_range row
 holds only to its fixed 6.4 mV. The largest untrimmed offset of the 20
-seeds, -7.08 mV, takes code 29, and that seed's offset after trim, 1.12 mV,
+seeds, -6.85 mV, takes code 30, and that seed's offset after trim, 1.10 mV,
 is the worst of the offset_trimmed row. The split of the sigma between the
 input pairs, the sinks and the top mirror (``make offset-split``) has not
 been rerun since the mirror was halved.
@@ -1090,7 +1096,10 @@ offset by the drop of that share times the difference of the pairs'
 offsets. The input pairs are therefore drawn at 289 um2 (P) and 64 um2 (N)
 a device, which holds that difference. The trim bench was run with 20 seeds
 at sf_cold and fs_hot outside CI, by ``make trim-sf_cold`` and ``make
-trim-fs_hot``, on the drawn buffer, with the figures below.
+trim-fs_hot``, on the drawn buffer with the sampler on its schematic, before
+the sampler was drawn and the divider and zero resistors were folded into
+segments. Those runs have not been repeated on the drawn macro, and their
+figures are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1142,7 +1151,7 @@ The leaf pippin_range holds the parts below.
      - Devices
      - Job
    * - Divider
-     - three res_high_po_0p69 L 424, about 200 kOhm each
+     - three units, each eight res_high_po_0p69 L 53 in series, 204 kOhm at tt
      - one unit from BUF to VOUT, two from VOUT to the foot DBOT
    * - Transmission gate
      - nfet_01v8_lvt W 0.84 L 0.5, pfet_01v8_lvt W 1.75 L 0.5
@@ -1157,22 +1166,23 @@ The leaf pippin_range holds the parts below.
 Equal units set the ratio by matching alone, and the bottom switch has its
 full gate drive, so its on-resistance adds about 0.03 % to the gain. Nothing
 sits in the upper leg, where a device above VOUT would lack gate drive at
-1.62 V and bend the gain at the top of the range. The Thevenin resistance at
-VOUT is 2/9 of the 0.60 MOhm total, 133 kOhm. A converter's DAC joined at the
-falling edge recovers through it alone, with a time constant of 0.27 us at
-tt and 2 pF. The divider draws the voltage of BUF over its total, 1.5 uA at
-0.9 V in and 2.75 uA at the top of the range at tt.
+1.62 V and bend the gain at the top of the range. On the schematic's
+operating point at tt the Thevenin resistance at VOUT is 2/9 of the
+0.61 MOhm total, 136 kOhm. A converter's DAC joined at the falling edge
+recovers through it alone, with a time constant of 0.27 us at tt and 2 pF.
+The divider draws the voltage of BUF over its total, 1.5 uA at 0.9 V in and
+2.70 uA at the top of the range at tt.
 
 With RANGE low the same divider is the 1.8 V range's output filter. The
 bottom switch is off and the gate ties DBOT to BUF, so VOUT sees the upper
-leg in parallel with the lower leg and the gate. That is 134 kOhm at tt
+leg in parallel with the lower leg and the gate. That is 137 kOhm at tt
 (filter_resistance, ``signoff run signoff/pippin_range.toml`` on the drawn
 block), and with the 2 pF load it makes a pole near 0.6 MHz. The filter's
 time constant at the corners is given in section 6.2. No DC current flows in
 either leg, so VOUT equals BUF at DC. The bottom switch's leakage at 85 C is
 drawn through the gate, not through the resistors, and moves VOUT by 2.8e-5
 mV at most (filter_leakage, ff_hot), against the row's 0.1 mV. The gate sits
-in series with the 0.4 MOhm lower leg, so its own resistance adds only a
+in series with the 0.41 MOhm lower leg, so its own resistance adds only a
 ninth of itself to the filter.
 
 The trim code chosen in the 1.8 V range serves both ranges, because the
@@ -1195,12 +1205,11 @@ first held sample with that of a twin macro held in the new range.
 -------------------
 
 The rows of the range are given below, from ``signoff run
-signoff/pippin.toml`` (drawn buffer with the sampler on its schematic, and
-the model with parameters from block simulations on the same netlists, for
-SNDR and the match). The kick rows join a 2 pF DAC, precharged to the far
-end of the range, to VOUT through a kit transmission gate at the falling
-edge, and the 1.8 V range has its own kick row. None of these rows is
-locked, and every one is met.
+signoff/pippin.toml`` (drawn macro, and the model with parameters from block
+simulations on the same netlists, for SNDR and the match). The kick rows
+join a 2 pF DAC, precharged to the far end of the range, to VOUT through a
+kit transmission gate at the falling edge, and the 1.8 V range has its own
+kick row. None of these rows is locked, and every one is met.
 
 .. list-table::
    :header-rows: 1
@@ -1213,112 +1222,112 @@ locked, and every one is met.
      - Source
    * - Held sample against 2/3 of the input, staircase, typical
      - 6.7 mV max
-     - 0.179 mV
+     - 0.146 mV
      - tt
      - range12_function
-     - drawn buffer
+     - drawn macro
    * - Held sample against 2/3 of the input, staircase
      - 6.7 mV max
-     - 0.518 mV
+     - 0.522 mV
      - fs_hot
      - range12_function
-     - drawn buffer
+     - drawn macro
    * - Gain against 2/3, from the end levels
      - 0.5 % max
-     - 0.064 %
+     - 0.060 %
      - fs_hot
      - range12_function
-     - drawn buffer
+     - drawn macro
    * - Gain against 2/3 under mismatch
      - 0.5 % max
-     - 0.207 %
+     - 0.258 %
      - tt, 20 seeds
      - range12_function
-     - drawn buffer
+     - drawn macro
    * - Held-error spread about the gain line
      - 1.17 mV max
-     - 0.215 mV
+     - 0.219 mV
      - fs_hot
      - range12_function
-     - drawn buffer
+     - drawn macro
    * - Settling, 3 us into hold, 0.15 V to 1.45 V steps
      - 0.67 mV max
      - 0.044 mV
      - fs_hot
      - range12_settle
-     - drawn buffer
+     - drawn macro
    * - Held output 3 us after a 2 pF DAC from the far end of the range is joined
      - 0.67 mV max
-     - 0.188 mV
+     - 0.196 mV
      - tt
      - range12_kick
-     - drawn buffer
+     - drawn macro
    * - Phase margin with the divider and 2 pF, both ends of the range
      - 55 deg min
-     - 69.3 deg
+     - 70.4 deg
      - ff_hot
      - loop
-     - drawn buffer
+     - drawn macro
    * - The same, design target
      - 60 deg min
-     - 69.3 deg
+     - 70.4 deg
      - ff_hot
      - loop
-     - drawn buffer
+     - drawn macro
    * - Phase margin through the pairs' crossover, 13 levels from 0.4 V to 0.64 V
      - 55 deg min
-     - 60.3 deg
+     - 58.5 deg
      - sf_cold
      - loop
-     - drawn buffer
+     - drawn macro
    * - First held sample after RANGE changes, against the new range held steady
      - 0.67 mV max
      - 0.001 mV
      - tt
      - range_change
-     - drawn buffer
+     - drawn macro
    * - Supply current, VIN 0.9 V
      - 20 uA max
      - 12.72 uA
      - tt
      - range12_current
-     - drawn buffer
+     - drawn macro
    * - Supply current, stretch goal
      - 14 uA max
      - 12.72 uA, met
      - tt
      - range12_current
-     - drawn buffer
+     - drawn macro
    * - SNDR, 1.1 kHz 1.2 Vpp sine
      - 58 dB min
-     - 65.09 dB
+     - 65.00 dB
      - fs_hot
      - sndr
-     - model, drawn buffer
+     - model, drawn macro
    * - SNDR, design target
      - 64 dB min
-     - 65.09 dB
+     - 65.00 dB
      - fs_hot
      - sndr
-     - model, drawn buffer
+     - model, drawn macro
    * - Model against transistors, 50-sample ramp, RMS
      - 0.67 mV max
-     - 0.083 mV
+     - 0.081 mV
      - tt
      - model_match
-     - model and drawn buffer
+     - model and drawn macro
    * - The same where the held error is largest
      - 0.67 mV max
-     - 0.042 mV
+     - 0.041 mV
      - fs_hot
      - model_match
-     - model and drawn buffer
+     - model and drawn macro
    * - Model error with its table flattened over that of the full model
      - 1.5 min
-     - 1.99
+     - 2.29
      - fs_hot
      - model_match
-     - model and drawn buffer
+     - model and drawn macro
 
 The held error in the 1.2 V range is VOUT minus two thirds of the input.
 The gain is taken from the staircase's end levels, and the spread is the
@@ -1326,7 +1335,7 @@ largest minus the smallest held error about the line through them. The
 mismatch row takes the same gain over 20 seeds at tt, because the divider's
 units match by area and layout. The phase margin rows read 0.15 V, VDD/2
 and the top of the range, and the crossover row the 13 levels of section 7.
-The supply current at 0.9 V in is 1.13 uA above that of the 1.8 V range,
+The supply current at 0.9 V in is 1.10 uA above that of the 1.8 V range,
 where the divider carries no current, while the divider alone carries about
 1.5 uA here. The buffer's noise at VOUT in this range is given with the
 SNDR in section 6.3. The worst kick is at tt.
@@ -1347,7 +1356,9 @@ transistors and on the model.
 ==================================
 
 The shortest benches were also run once outside CI, by ``make crossings``,
-with the drawn buffer and the sampler on its schematic, at five corners
+with the drawn buffer and the sampler on its schematic, before the sampler
+was drawn and the divider and zero resistors were folded into segments.
+That run has not been repeated on the drawn macro. It covers five corners
 that cross the ranges in ways the signed-off corners do not. They are ff and
 fs at 1.62 V and 85 C with passives low, ss at 1.98 V and -20 C with
 passives high, ss at 1.62 V and -20 C with passives low, and ff at 1.98 V
@@ -1444,9 +1455,10 @@ VOUT 2.41 mV high 3 us into hold. VOUT falls to 0.26 V, and the output
 stage, 0.15 V from VDD, sources the DAC's charge through the 1.8 V range's
 filter while BUF overshoots by 28 mV (Pippin-hold failure log, section
 9.12). Before the filter the charge came through the gate alone and the
-crossing held. Every locked corner holds 0.45 mV. The margin through the
-pairs' crossover, which no row of the crossings holds, comes to 55.3
-degrees at ff, 1.62 V and 85 C, and the held-error spread to 1.23 mV there.
+crossing held. Every signed-off corner holds 0.47 mV on the drawn macro in
+the sign-off run. The margin through the pairs' crossover, which no row of
+the crossings holds, comes to 55.3 degrees at ff, 1.62 V and 85 C, and the
+held-error spread to 1.23 mV there.
 
 11. Layout
 ==========
