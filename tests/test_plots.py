@@ -98,6 +98,17 @@ def test_drawn_buffer_found_in_the_run(tmp_path):
     assert values.source("phase_margin", "tt") == "drawn buffer, sampler on its schematic"
 
 
+def test_drawn_macro_found_in_the_run(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "netlists").mkdir()
+    shutil.copy(CASES / "values_worst_first.csv", tmp_path / "spec" / "values.csv")
+    for block in ("pippin_inp", "pippin_bias", "pippin_sum", "pippin_trim", "pippin_out", "pippin_range",
+                  "pippin_sampler"):
+        (tmp_path / "netlists" / f"{block}.spice").write_text("* extracted\n")
+    values = Values(tmp_path / "spec" / "values.csv")
+    assert values.source("phase_margin", "tt") == "drawn macro"
+
+
 @pytest.mark.parametrize("row, where", [("sndr", "ff_hot"), ("settling", "tt")])
 def test_missing_figure_fails(row, where):
     with pytest.raises(PlotError, match=f"values_worst_last.csv: no figure of row {row}"):

@@ -67,8 +67,10 @@ NETLISTS = {
     "configured": "schematic with extracted input stage",
     "layout":     "schematic with extracted input stage",
 }
-DRAWN_BLOCKS  = ("pippin_inp", "pippin_bias", "pippin_sum", "pippin_trim", "pippin_out", "pippin_range")
+BUFFER_BLOCKS = ("pippin_inp", "pippin_bias", "pippin_sum", "pippin_trim", "pippin_out", "pippin_range")
+DRAWN_BLOCKS  = BUFFER_BLOCKS + ("pippin_sampler",)
 DRAWN_BUFFER  = "drawn buffer, sampler on its schematic"
+DRAWN_MACRO   = "drawn macro"
 
 # ------------------------------------------------------------------------------
 # drawing
@@ -142,6 +144,8 @@ class Values:
         folder = self.path.parent.parent / "netlists"
         extracted = [block for block in DRAWN_BLOCKS if (folder / f"{block}.spice").is_file()]
         if len(extracted) == len(DRAWN_BLOCKS):
+            return DRAWN_MACRO
+        if all(block in extracted for block in BUFFER_BLOCKS):
             return DRAWN_BUFFER
         if extracted == ["pippin_inp"]:
             return NETLISTS["layout"]
