@@ -23,7 +23,7 @@ A folded-cascode stage sums both pairs and drives a class-AB push-pull output
 through a floating class-AB control. The summing stage's NMOS sinks have
 poly source resistors and the bias lines of the tails, the class-AB control
 and the NMOS cascodes have MIM filter capacitors, which together halve the
-buffer's output noise. Miller capacitors of 0.7 pF with 288 kOhm poly zero
+buffer's output noise. Miller capacitors of 0.7 pF with 292 kOhm poly zero
 resistors compensate the loop, and a 0.1 pF MIM capacitor on the summing
 stage's node Y damps its left branch. A 5-bit steered current DAC in the
 summing stage trims the offset, and one mirror from a 1 uA reference biases
@@ -33,9 +33,13 @@ The buffer's loop closes on the output stage's own node BUF, and a divider
 of three equal poly resistors stands between BUF and VOUT in both ranges.
 For a 1.8 V converter (RANGE low) a transmission gate joins BUF to the foot
 of the divider. No DC current then flows, and the divider is a low-pass
-filter of 134 kOhm at tt whose pole with the 2 pF load lies near 0.6 MHz.
+filter of 137 kOhm at tt whose pole with the 2 pF load lies near 0.6 MHz.
 For a 1.2 V converter (RANGE high) the foot is switched to VSS, and VOUT is
 two thirds of the held input (section 9).
+
+The macro is one placeable cell, pippin_sh, of 546.955 by 347.120 um, with
+its pins on metal at the edge and a LEF for the chip's place-and-route
+(sections 2 and 11). Every block in it is drawn.
 
 The blocks are shown below.
 
@@ -1860,16 +1864,21 @@ They are the following.
   1.5 us at every corner left under 55 degrees of phase margin through the
   pairs' crossover. The specification's 3 us track holds with 1.25 us to
   spare.
-- The kick row misses 1 mV at the crossing ff, 1.98 V, 85 C with passives
-  high, with 2.41 mV (section 10). No repair has been tried yet.
-- The sndr bench takes 64 to 81 s a corner in the parallel sign-off run,
-  against a minute, because the table's edge levels lengthen both
-  staircases by about a quarter.
-- The trimmed offset at sf_cold misses 1.5 mV on two of 20 seeds, with
-  1.98 and 1.69 mV (section 8).
+- The kick row missed 1 mV at the crossing ff, 1.98 V, 85 C with passives
+  high, with 2.41 mV (section 10), on the drawn buffer with the sampler on
+  its schematic. No repair has been tried yet.
+- The trimmed offset at sf_cold missed 1.5 mV on two of 20 seeds, with
+  1.98 and 1.69 mV (section 8), on the same design.
 - The trim range, 7.05 to 7.31 mV over the corners, no longer spans three
   sigma of the untrimmed offset, 8.2 mV at tt (section 8). The row
   trim_range holds its fixed 6.4 mV and is met.
-
-The sampler is not drawn, so the macro's rows are judged with it on its
-schematic, and the macro has no outline yet.
+- CI and its longest decks are over their time budgets on the machine that
+  ran them. The CI run on a fresh clone took 33.3 minutes on 8 cores
+  against 25, where the same run of the design before the macro was drawn
+  took 24.9 minutes. The sndr bench takes 223 to 308 s a corner in that run
+  and 142 s at ff_hot on its own, against a minute, and the acquisition,
+  droop, loop, range_change, model_match and trim benches also run over a
+  minute at one corner there. The whole macro's and the sampler's own decks
+  take 8 to 18 s.
+- The offset yield's rows and the power-down pin of the plan are not built
+  yet.

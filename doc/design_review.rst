@@ -523,3 +523,108 @@ its figure.
        at least 69.3 deg (ff_hot). The crossover rows at least 58.4 deg
        (ff_hot) and 60.3 deg (sf_cold, 1.2 V range). range12_gain_mismatch
        at most 0.21 % (tt, 20 seeds).
+
+10. Review of the whole macro, the offset yield and power-down
+==============================================================
+
+The plan for the drawn macro, the offset's yield and a power-down pin was
+reviewed against the landed netlists, benches, failure log and drawing
+procedures, with its arithmetic checked by hand and no circuit run. R22 to
+R24 belong to the offset yield and power-down, which are not built yet.
+Their rows stand in signoff/pending as not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R21
+     - The leaves' shapes set the outline. The range select stood 21 by
+       465 um and the output stage 51 by 331 um on one-piece resistors, so
+       in signal order the macro was at least 0.27 mm2 against 0.2 mm2.
+     - serious
+     - The divider's units are eight series segments of L 53 and the zero
+       resistors six of L 48, and the bias mirror's filter capacitors
+       stand in a grid of two rows of seven. The floorplan is set from the
+       leaves' outlines (failure log, 10.4).
+     - macro_area in the macro's configuration: 189,859 um2, a bounding
+       box of 546.955 by 347.120 um. Leaf outlines in the datasheet,
+       section 11.
+   * - R22
+     - Waking up takes 16 to 20 us: AB_N and AB_P charge 3 pF from
+       0.25 uA, and a late TRIM_N hides at code 16.
+     - serious
+     - wake_up judged 30 us after PD falls, at codes 0 and 31, with the
+       lines' C dV/I budgeted and nothing drawn in power-down.
+     - Open: power-down is not built (signoff/pending, wake_up).
+   * - R23
+     - The offset levers run into the sinks' current and the headroom:
+       degeneration of the top mirror drops 60 to 100 mV against 47 mV
+       free at ff_hot.
+     - serious
+     - Degeneration takes the mirror's and the PMOS cascode's spare
+       headroom with CAS_P re-biased, and the offset split counts it.
+     - Open: the degenerated mirror is not built
+       (signoff/pending, offset_untrimmed_3sigma).
+   * - R24
+     - A three-sigma row over 20 seeds is decided by the draw (16 %
+       standard error of a sigma).
+     - serious
+     - The computed sigma of the offset split and a 200-sample run outside
+       CI judge the design, and the 20-seed row stays as the production
+       check.
+     - Open: not built (signoff/pending, offset_untrimmed_3sigma).
+   * - R25
+     - The plan's CI arithmetic left out the whole-macro and sampler
+       configurations, an extracted sampler in every macro bench, and the
+       later rows.
+     - serious
+     - CI time measured on a fresh clone with every configuration built.
+     - Missed: 33.3 minutes on a fresh clone against 25, where the design
+       before the macro was drawn took 24.9 minutes on the same machine.
+       Listed in signoff/pending (ci_time).
+
+11. Review after the drawn buffer and the dynamic margins landed
+================================================================
+
+The changed netlists, the six layout scripts and the procedures file,
+signoff/, .ci/run and signoff/pending were read, and the layouts were
+looked at in doc/img. The two findings below concern the macro as a
+placeable cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - E1
+     - No macro exists. The sampler was simulated from its schematic with
+       estimated wire loads in every row, and nothing joined the leaves.
+     - serious
+     - The sampler is drawn (layout/pippin_sampler.tcl) and simulated
+       extracted in every bench of the macro's configuration. The top cell
+       places the seven leaves and joins them on listed straps, and Magic
+       writes its LEF.
+     - signoff/pippin_sampler.toml ends in SIGNOFF PASS, with
+       bootstrap_stress at most 1.852 V (fs_hot) and 3.131 V on the thick
+       devices (ff_hot). signoff/pippin.toml on the drawn macro meets 47 of
+       48 rows as before (acquisition_margin pending) and catches its three
+       faults. signoff/pippin_sh.toml ends in SIGNOFF PASS with DRC, LVS and
+       the LEF clean, settling at most 0.067 mV (fs_hot) and
+       function_typical 0.116 mV.
+   * - E2
+     - The leaves' outlines wasted most of their area: 0.207 mm2 of
+       bounding boxes, with the bias mirror an L of one capacitor column
+       beside two short rows.
+     - serious
+     - R21.
+     - The six buffer leaves take 130,196 um2 and the sampler 9,805 um2.
+       macro_area 189,859 um2.

@@ -15,6 +15,24 @@ Pippin-hold is a sample-and-hold hard macro for the 10-bit SAR ADC of a wearable
  RANGE ──► pippin_range: low filters BUF into VOUT, high sets VOUT to 2/3 of BUF
 ```
 
+The leaves stand in the top cell pippin_sh as sketched below (546.955 by 347.120 um), joined on metal 5 straps, with every pin on metal at the edge (layout/README.md).
+
+```
+        ┌───────────────────────────────────┬──────────────┬────────────┐
+  CLK ──┤  sampler        input stage       │              │            │
+  VDD ──┤                                   │              │            │
+  VSS ──┤                                   │   summing    │            │
+  VIN ──┤                                   │    stage     │            │
+        ├───────────────────────────────────┤              ├────────────┤
+        │  bias mirror                      │              │ output     │
+        │                                   │              │ stage      │
+        ├───────────────────────────────────┤              ├────────────┤
+        │              trim DAC             │              │ range      ├── RANGE
+        │                                   │              │ select     ├── VOUT
+        └──┬─────────────┬┬┬┬┬──────────────┴──────────────┴────────────┘
+         IBIAS        TRIM4..TRIM0
+```
+
 ## Results
 
 The figures below come from `signoff run signoff/pippin.toml` on the committed netlists, with the worst corner of each row. Every transistor bench simulates the drawn macro: the sampler, input stage, bias mirror, summing stage, trim DAC, output stage and range select, each extracted from its Magic layout (capacitance only), with the levels above them from their netlists. The Source column says "drawn macro" for those runs. signoff reports these rows as met on the schematic, because each bench's clock inverter, a kit standard cell, is simulated from the kit's netlist. SNDR is judged on the real-number model, whose parameters the sndr bench takes from block simulations at the same corner. Mismatch rows use 20 fixed seeds. The datasheet, Pippin-hold sample & hold, gives the figures at every corner.
