@@ -175,11 +175,12 @@ proc draw::check_net {net where} {
 # row of P devices gets an n-well ring at its rail, any other row a
 # substrate ring at its rail.
 
-proc draw::rows {rows} {
+proc draw::rows {rows {hold ""}} {
     variable pins
     variable tracks
     variable rings
     variable cursor
+    variable hold_pin
 
     set pitch      [um 0.8]
     set stub       [um 0.23]
@@ -189,6 +190,7 @@ proc draw::rows {rows} {
     set ring_side  [um 1.5]
     set region_gap [um 3.0]
     set device_gap [um 1.0]
+    if {$hold ne ""} {set hold_pin {}}
 
     foreach {name rail devices} $rows {
         set entries {}
@@ -212,6 +214,7 @@ proc draw::rows {rows} {
             set kind [lindex $entry 1]
             foreach pin [dict get $pins $kind order] net [lrange $entry 2 end] {
                 check_net $net "$name [lindex $entry 0]"
+                if {$net eq $hold} continue
                 if {$pin in [dict get $pins $kind up]} {
                     if {$net ni $gate_nets} {lappend gate_nets $net}
                 } elseif {$net ni $side_nets} {
@@ -256,8 +259,13 @@ proc draw::rows {rows} {
                     lappend up_stubs $net $center [expr {$origin_y + $cy0}]
                     continue
                 }
-                set y [dict get $side_y $net]
                 set via_x [expr {$center + [dict get $pins $kind shift $pin]}]
+                if {$net eq $hold} {
+                    set y [expr {$origin_y + ($cy0 + $cy1) / 2}]
+                    hold_landing $center $via_x $y
+                    continue
+                }
+                set y [dict get $side_y $net]
                 rect m1 [expr {$center - $stub / 2}] [expr {$y - $landing}] \
                         [expr {$center + $stub / 2}] [expr {$origin_y + $cy1}]
                 rect m1 [expr {min($center, $via_x) - $stub / 2}] [expr {$y - $landing}] \
@@ -290,6 +298,9 @@ proc draw::rows {rows} {
         lappend rings $name $rail $p_row 0 $ring_bottom $ring_right $ring_top
         ring $name $rail $p_row 0 $ring_bottom $ring_right $ring_top
         set cursor [expr {$ring_top + $region_gap}]
+    }
+    if {$hold ne "" && $hold_pin eq ""} {
+        error "draw: no pin on $hold in the rows"
     }
 }
 
@@ -1115,124 +1126,25 @@ proc draw::thick_rows {rows} {
 }
 
 # One row of thin devices at the bottom of the stack, one a line as in
-# draw::rows. The pin on the hold net gets no channel track: it goes
-# straight up to metal 4, where the hold square's strap lands on it.
+# draw::rows, whose pin on the hold net lands on a pad for the hold square.
 proc draw::switch_row {name rail hold devices} {
-    variable pins
-    variable tracks
-    variable rings
-    variable cursor
+    rows [list $name $rail $devices] $hold
+}
+
+# A pin on the hold net gets no channel track. It goes straight up to a
+# metal 3 pad, where the hold square's metal 4 strap lands on it.
+proc draw::hold_landing {center via_x y} {
     variable hold_pin
-
-    set pitch      [um 0.8]
-    set stub       [um 0.23]
-    set landing    [um 0.13]
-    set clearance  [um 1.0]
-    set ring_gap   [um 1.0]
-    set ring_side  [um 1.5]
-    set device_gap [um 1.0]
-    set region_gap [um 3.0]
-    set pad        [um 0.28]
-
-    # channel nets in order of first use
-    set entries {}
-    set gate_nets {}
-    set side_nets {}
-    foreach line [split $devices \n] {
-        set line [string trim $line]
-        if {$line eq ""} continue
-        lappend entries $line
-        set kind [lindex $line 1]
-        foreach pin [dict get $pins $kind order] net [lrange $line 2 end] {
-            if {$net eq $hold} continue
-            check_net $net "$name [lindex $line 0]"
-            if {$pin in [dict get $pins $kind up]} {
-                if {$net ni $gate_nets} {lappend gate_nets $net}
-            } elseif {$net ni $side_nets} {
-                lappend side_nets $net
-            }
-        }
+    set stub    [um 0.23]
+    set landing [um 0.13]
+    set pad     [um 0.28]
+    rect m1 [expr {min($center, $via_x) - $stub / 2}] [expr {$y - $landing}] \
+            [expr {max($center, $via_x) + $stub / 2}] [expr {$y + $landing}]
+    foreach level {via1 via2 via3} {
+        via $level $via_x $y
     }
-    if {$rail ni $gate_nets} {lappend gate_nets $rail}
-    if {$rail ni $side_nets} {lappend side_nets $rail}
-
-    set ring_bottom $cursor
-    set row_y [expr {$ring_bottom + $ring_gap + ([llength $side_nets] - 1) * $pitch + $clearance}]
-    set side_y [dict create]
-    foreach net $side_nets {
-        dict set side_y $net [expr {$row_y - $clearance - [lsearch $side_nets $net] * $pitch}]
-    }
-
-    # devices
-    set x $ring_side
-    set row_top $row_y
-    set up_stubs {}
-    set hold_pin {}
-    foreach entry $entries {
-        set instance [lindex $entry 0]
-        set kind     [lindex $entry 1]
-        lassign [dict get $pins $kind box] bx0 by0 bx1 by1
-        set origin_x [expr {$x - $bx0}]
-        set origin_y [expr {$row_y - [lindex [dict get $pins $kind anchor] 1]}]
-        box values 0 0 0 0
-        getcell [dict get $pins $kind cell] child 0 0 parent ${origin_x}i ${origin_y}i
-        identify $instance
-        set row_top [expr {max($row_top, $origin_y + $by1)}]
-        set x [expr {$origin_x + $bx1 + $device_gap}]
-
-        foreach pin [dict get $pins $kind order] net [lrange $entry 2 end] {
-            lassign [dict get $pins $kind $pin] cx0 cy0 cx1 cy1
-            set center [expr {$origin_x + ($cx0 + $cx1) / 2}]
-            if {$pin in [dict get $pins $kind up]} {
-                lappend up_stubs $net $center [expr {$origin_y + $cy0}]
-                continue
-            }
-            set via_x [expr {$center + [dict get $pins $kind shift $pin]}]
-            if {$net eq $hold} {
-                set y [expr {$origin_y + ($cy0 + $cy1) / 2}]
-                rect m1 [expr {min($center, $via_x) - $stub / 2}] [expr {$y - $landing}] \
-                        [expr {max($center, $via_x) + $stub / 2}] [expr {$y + $landing}]
-                foreach level {via1 via2 via3} {
-                    via $level $via_x $y
-                }
-                rect m3 [expr {$via_x - $pad}] [expr {$y - $pad}] [expr {$via_x + $pad}] [expr {$y + $pad}]
-                set hold_pin [list $via_x $y]
-                continue
-            }
-            set y [dict get $side_y $net]
-            rect m1 [expr {$center - $stub / 2}] [expr {$y - $landing}] \
-                    [expr {$center + $stub / 2}] [expr {$origin_y + $cy1}]
-            rect m1 [expr {min($center, $via_x) - $stub / 2}] [expr {$y - $landing}] \
-                    [expr {max($center, $via_x) + $stub / 2}] [expr {$y + $landing}]
-            via via1 $via_x $y
-            add_stub "$name side" $net $via_x
-        }
-    }
-    if {$hold_pin eq ""} {error "draw: row $name has no pin on $hold"}
-    set ring_right [expr {$x - $device_gap + $ring_side}]
-
-    # upper channel
-    set gate_y [dict create]
-    foreach net $gate_nets {
-        dict set gate_y $net [expr {$row_top + $clearance + [lsearch $gate_nets $net] * $pitch}]
-    }
-    foreach {net center bottom} $up_stubs {
-        set y [dict get $gate_y $net]
-        rect m1 [expr {$center - $stub / 2}] $bottom \
-                [expr {$center + $stub / 2}] [expr {$y + $landing}]
-        via via1 $center $y
-        add_stub "$name gate" $net $center
-    }
-    set ring_top [expr {$row_top + $clearance + ([llength $gate_nets] - 1) * $pitch + $ring_gap}]
-
-    foreach {channel table} [list "$name side" $side_y "$name gate" $gate_y] {
-        dict for {net y} $table {
-            lappend tracks $channel $net $y
-        }
-    }
-    lappend rings $name $rail 0 0 $ring_bottom $ring_right $ring_top
-    ring $name $rail 0 0 $ring_bottom $ring_right $ring_top
-    set cursor [expr {$ring_top + $region_gap}]
+    rect m3 [expr {$via_x - $pad}] [expr {$y - $pad}] [expr {$via_x + $pad}] [expr {$y + $pad}]
+    set hold_pin [list $via_x $y]
 }
 
 # Four equal capacitors in a 2 by 2 square left of the riser bus, listed
