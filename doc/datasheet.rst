@@ -1669,8 +1669,8 @@ sampler, away from HOLD, GP, GN and the input stage's outputs, and TRIM_N
 runs at the bottom away from every clocked net. VDD and VSS each run on
 three 5 um metal 5 straps from the left edge, joined by 5 um metal 4 spines
 in the left margin. The macro's peak supply current, 127.7 uA at ff_hot
-(from a transient of the extracted leaves outside CI), drops at most
-0.46 mV along them. The strap list and the supply landings are given in
+(from a transient of the extracted leaves, run once and not kept in the
+project), drops at most 0.46 mV along them, by hand at 36 mOhm a square. The strap list and the supply landings are given in
 Pippin-hold layout, section 4.
 
 The whole macro has its own configuration, signoff/pippin_sh.toml, which

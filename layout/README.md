@@ -79,7 +79,7 @@ CLK runs only along the top edge above the sampler, so no strap of HOLD, GP, GN,
 
 ### 4.3 Supplies
 
-VDD and VSS each have three metal 5 straps, 5 um wide, from the left edge: one along the top row of leaves (sampler, input stage, summing stage, output stage), one to the bias mirror and one along the bottom (trim DAC, range select). Two metal 4 spines, 5 um wide, join them in the left margin, and the VDD and VSS pins sit on the top straps. Each landing has 12 via 3 and 3 via 4 cuts. The macro's peak supply current, 127.7 uA at ff_hot, is almost all the sampler's clock buffer (117 uA from VDD at the edge), in a transient of the extracted leaves outside CI. Along 100 squares of metal 5 at 36 mOhm a square (3.6 Ohm), the whole peak taken to the far end drops 0.46 mV, under the 1 mV that the straps are sized for.
+VDD and VSS each have three metal 5 straps, 5 um wide, from the left edge: one along the top row of leaves (sampler, input stage, summing stage, output stage), one to the bias mirror and one along the bottom (trim DAC, range select). Two metal 4 spines, 5 um wide, join them in the left margin, and the VDD and VSS pins sit on the top straps. Each landing has 12 via 3 and 3 via 4 cuts. The macro's peak supply current, 127.7 uA at ff_hot, is almost all the sampler's clock buffer (117 uA from VDD at the edge), in a transient of the extracted leaves at ff_hot from 0 to 24 us, with ammeters in a copy of the levels, which is not kept in the project. Along 100 squares of metal 5 at 36 mOhm a square (3.6 Ohm), the whole peak taken to the far end drops 0.46 mV, under the 1 mV that the straps are sized for.
 
 ### 4.4 Pins
 
