@@ -1873,9 +1873,9 @@ They are the following.
   sigma of the untrimmed offset, 8.2 mV at tt (section 8). The row
   trim_range holds its fixed 6.4 mV and is met.
 - CI and its longest decks are over their time budgets on the machine that
-  ran them. The CI run on a fresh clone took 33.3 minutes on 8 cores
-  against 25, where the same run of the design before the macro was drawn
-  took 24.9 minutes. The sndr bench takes 223 to 308 s a corner in that run
+  ran them. Two CI runs on fresh clones took 33.3 and 25.3 minutes on
+  8 cores against 25, with identical figures, where the same run of the
+  design before the macro was drawn took 24.9 minutes. The sndr bench takes 223 to 308 s a corner in that run
   and 142 s at ff_hot on its own, against a minute, and the acquisition,
   droop, loop, range_change, model_match and trim benches also run over a
   minute at one corner there. The whole macro's and the sampler's own decks

@@ -584,8 +584,9 @@ Their rows stand in signoff/pending as not built.
        later rows.
      - serious
      - CI time measured on a fresh clone with every configuration built.
-     - Missed: 33.3 minutes on a fresh clone against 25, where the design
-       before the macro was drawn took 24.9 minutes on the same machine.
+     - Missed: 33.3 and 25.3 minutes in two runs on fresh clones against
+       25, where the design before the macro was drawn took 24.9 minutes on
+       the same machine.
        Listed in signoff/pending (ci_time).
 
 11. Review after the drawn buffer and the dynamic margins landed
