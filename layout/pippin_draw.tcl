@@ -350,6 +350,21 @@ proc draw::ring {name rail p_row x0 y0 x1 y1} {
 #------------------------------------------------------------------------------
 # Capacitor column
 #------------------------------------------------------------------------------
+
+# capacitor lines of a column or grid, each as instance, kind, top, bottom
+proc draw::capacitor_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        lassign $line instance kind top bottom
+        check_net $top "capacitor $instance"
+        check_net $bottom "capacitor $instance"
+        lappend lines $line
+    }
+    return $lines
+}
+
 # Capacitors are stacked upward from the bottom of a row's ring, one a line
 # as instance, kind, top plate net and bottom plate net. The bottom plate's
 # strap leaves the generator's via 3 column level with the capacitor's
@@ -366,12 +381,8 @@ proc draw::caps {row column} {
     set gap   [um 3.0]
 
     if {$cap_cursor eq ""} {set cap_cursor [ring_bottom $row]}
-    foreach line [split $column \n] {
-        set line [string trim $line]
-        if {$line eq ""} continue
+    foreach line [capacitor_lines $column] {
         lassign $line instance kind top bottom
-        check_net $top "capacitor $instance"
-        check_net $bottom "capacitor $instance"
         lassign [dict get $pins $kind box] cx0 cy0 cx1 cy1
         set cap_x [expr {$bus_left - $riser / 2 - [um 2.0] - $cx1}]
         set cap_y [expr {$cap_cursor - $cy0}]
@@ -434,15 +445,7 @@ proc draw::grid {columns units} {
     set overlap [um 1.0]
     set gap     [um 2.0]
 
-    set placed {}
-    foreach line [split $units \n] {
-        set line [string trim $line]
-        if {$line eq ""} continue
-        lassign $line instance kind top bottom
-        check_net $top "capacitor $instance"
-        check_net $bottom "capacitor $instance"
-        lappend placed $line
-    }
+    set placed [capacitor_lines $units]
 
     # column widths and row heights from the largest unit in each
     set widths  [lrepeat $columns 0]
