@@ -18,14 +18,16 @@ the spread is that of the held errors about the line through those two.
 The kick benches judge each sample against its own final value, with the
 DAC joined from above or below it. The range_change bench judges the first
 sample after each change of RANGE against the macro held steady in the new
-range.
+range. The crossover_step bench judges each sample stepped into the pairs'
+crossover against the same level converted after a period without a step.
 
-    python3 -m measure.held function|settle|startup|range12_function|kick|range_change
+    python3 -m measure.held function|settle|startup|range12_function|kick|range_change|crossover_step
 
 prints the bench's figures in mV, and the gain error in %. A missing, short
 or garbled file, a sample that falls outside the record, a staircase that
-does not span the range, or a kick or change missing in either direction
-exits non-zero without a figure.
+does not span the range, a kick or change missing in either direction, or
+a crossover step that is missing or lands in a track exits non-zero without
+a figure.
 """
 
 import os
@@ -52,6 +54,12 @@ LEVEL_TOLERANCE = 0.01
 
 # kick, least distance of the DAC from the held value
 KICK_SWING = 0.5
+
+# crossover steps, each level reached from each start
+CROSSOVER_STARTS = (0.15, 0.30)
+CROSSOVER_LEVELS = tuple(round(0.40 + 0.02 * step, 2) for step in range(13))
+TRACK_TIME = 3e-6
+SOURCE_TOLERANCE = 1e-3
 
 
 # ------------------------------------------------------------------------------
@@ -247,6 +255,62 @@ def range_change_figures(record):
     return worst_each_way(errors, "range_change", "RANGE never changes {direction}")
 
 
+def crossover_figures(record):
+    """Samples stepped into the crossover against the level held without a step.
+
+    A sample is stepped when its input differs from that of the sample
+    before it, and is a reference when the two agree; the first reference of
+    a level is used. The source must stay at a judged sample's input through
+    its whole track, so that the step lands in the hold before it. Every
+    level of CROSSOVER_LEVELS must be reached from every start of
+    CROSSOVER_STARTS and have a reference.
+    """
+    time, source = record["time"], record["vsrc"]
+    edges = falling_edges(time, record["clk"])
+    samples = held_samples(record, edges)
+
+    references, stepped = {}, {}
+    for index in range(1, len(samples)):
+        level = grid_value(CROSSOVER_LEVELS, samples[index][0])
+        if level is None:
+            continue
+        track = (time >= edges[index] - TRACK_TIME) & (time <= edges[index] - INPUT_LEAD)
+        if np.max(np.abs(source[track] - samples[index][0])) > SOURCE_TOLERANCE:
+            raise MeasureError(f"the source moves during the track before {edges[index]:.4g} s")
+        previous = samples[index - 1][0]
+        if abs(previous - samples[index][0]) < SOURCE_TOLERANCE:
+            references.setdefault(level, samples[index][1])
+            continue
+        start = grid_value(CROSSOVER_STARTS, previous)
+        if start is not None:
+            stepped[(start, level)] = samples[index][1]
+
+    errors = {}
+    for level in CROSSOVER_LEVELS:
+        if level not in references:
+            raise MeasureError(f"no sample at {level:.3g} V without a step")
+        for start in CROSSOVER_STARTS:
+            if (start, level) not in stepped:
+                raise MeasureError(f"no step from {start:.3g} V to {level:.3g} V")
+            errors[(start, level)] = stepped[(start, level)] - references[level]
+
+    start, level = max(errors, key=lambda key: abs(errors[key]))
+    return {
+        "crossover_err_mv": abs(errors[(start, level)]) * 1e3,
+        "crossover_signed_mv": errors[(start, level)] * 1e3,
+        "crossover_start_v": start,
+        "crossover_level_v": level,
+    }
+
+
+def grid_value(grid, value):
+    """The value of grid within SOURCE_TOLERANCE of value, or None."""
+    for point in grid:
+        if abs(value - point) < SOURCE_TOLERANCE:
+            return point
+    return None
+
+
 def worst_each_way(errors, name, missing):
     """Worst error in mV of each direction, up and down, and of both.
 
@@ -272,6 +336,7 @@ BENCHES = {
     "kick": (("time", "clk", "vsrc", "vout", "vdac"), kick_figures),
     "range_change": (("time", "clk", "vsrc", "range", "vout_change", "vout_high", "vout_low"),
                      range_change_figures),
+    "crossover_step": (("time", "clk", "vsrc", "vout"), crossover_figures),
 }
 
 

@@ -61,6 +61,26 @@ def test_startup_takes_third_hold_after_ramp():
     assert figures["startup_err_mv"] == pytest.approx(2.0, abs=1e-3)
 
 
+# Every stepped sample is 0.1 mV off its reference but for the two named.
+# The references sit 0.2 mV above their input, so a sample judged against
+# its input shows.
+@pytest.mark.parametrize("name, signed, start, level", [("crossover_negative", -1.5, 0.15, 0.50),
+                                                        ("crossover_positive", 1.5, 0.30, 0.62)])
+def test_crossover_picks_worst_step_either_order(name, signed, start, level):
+    figures = held.crossover_figures(record(name, "crossover_step"))
+    assert figures["crossover_err_mv"] == pytest.approx(abs(signed), abs=1e-4)
+    assert figures["crossover_signed_mv"] == pytest.approx(signed, abs=1e-4)
+    assert figures["crossover_start_v"] == start
+    assert figures["crossover_level_v"] == level
+
+
+@pytest.mark.parametrize("name", ["crossover_in_track", "crossover_no_reference",
+                                  "crossover_missing_start", "garbled", "function_negative"])
+def test_crossover_bad_record_fails(name):
+    with pytest.raises(held.MeasureError):
+        held.crossover_figures(record(name, "crossover_step"))
+
+
 # A clock from 1.0 V to 1.8 V falls once, linearly from 1 us to 2 us.
 def test_falling_edge_at_given_threshold():
     import numpy as np

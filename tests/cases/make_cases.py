@@ -6,7 +6,8 @@
 
 Every file there except the deliberately garbled ones is written by this
 script; run it from the project root after changing a case. The held records
-include those of the 1.2 V range, kick and range change benches. It also
+include those of the 1.2 V range, kick, range change and crossover step
+benches. It also
 writes the repeated and falling time-point variants of one trim conversion
 record, and the tester logs tests/cases/trim/log_*.csv, header
 code,offset_mv,range.
@@ -34,10 +35,10 @@ def write(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def grid(stop):
-    """A 0.1 us grid with points 1 ns either side of every clock edge."""
-    base = np.arange(0, stop + 1e-12, 0.1e-6)
-    edges = np.concatenate([np.arange(0, stop, PERIOD), np.arange(FALL, stop, PERIOD)])
+def grid(stop, spacing=0.1e-6, steps=()):
+    """A regular grid with points 1 ns either side of every clock edge and step."""
+    base = np.arange(0, stop + 1e-12, spacing)
+    edges = np.concatenate([np.arange(0, stop, PERIOD), np.arange(FALL, stop, PERIOD), steps])
     near = np.concatenate([edges - 1e-9, edges + 1e-9])
     return np.unique(np.concatenate([base, near[(near > 0) & (near < stop)]]))
 
@@ -189,6 +190,63 @@ def change_cases():
     # RANGE changing in track, and rising without falling again
     write(folder / "change_in_track.txt", change_record([0.0] * 5, rise=20.5e-6))
     write(folder / "change_one_way.txt", change_record([0.0] * 5, fall=60e-6))
+
+
+# ------------------------------------------------------------------------------
+# crossover step records
+# ------------------------------------------------------------------------------
+
+CROSSOVER_LEVELS = [round(0.40 + 0.02 * step, 2) for step in range(13)]
+
+
+def crossover_plan(skip=()):
+    """Period levels of the crossover bench: warm-up, then five a level.
+
+    skip holds (level, period within its five) pairs left out.
+    """
+    plan = [0.15]
+    for level in CROSSOVER_LEVELS:
+        block = [0.15, level, level, 0.30, level]
+        plan += [value for index, value in enumerate(block) if (level, index) not in skip]
+    return plan
+
+
+def crossover_record(plan, errors, step_at=7e-6):
+    """Source stepped step_at into the period before each level changes.
+
+    A held sample is its level plus 0.2 mV, plus errors[(start, level)] for
+    a sample stepped from start.
+    """
+    stop = len(plan) * PERIOD
+    changes = [index for index in range(1, len(plan)) if plan[index] != plan[index - 1]]
+    steps = np.array([(index - 1) * PERIOD + step_at for index in changes])
+    time = grid(stop, 1e-6, steps)
+    period = np.minimum((time // PERIOD).astype(int), len(plan) - 1)
+    source = np.array(plan)[np.clip(((time - step_at) // PERIOD).astype(int) + 1, 0, len(plan) - 1)]
+    held = np.array([level + 0.2e-3 + errors.get((plan[index - 1], level), 0.0) if index else level
+                     for index, level in enumerate(plan)])
+    in_hold = np.mod(time, PERIOD) >= FALL
+    vout = np.where(in_hold, held[period], source)
+    return {"time": time, "clk": clock(time), "vsrc": source, "vout": vout}
+
+
+def crossover_cases():
+    folder = HERE / "held"
+    small = {(start, level): 0.1e-3 for start in (0.15, 0.30) for level in CROSSOVER_LEVELS}
+
+    # worst stepped sample first and -1.5 mV, then last and +1.5 mV
+    first = {**small, (0.15, 0.50): -1.5e-3, (0.30, 0.60): 0.9e-3}
+    last = {**small, (0.15, 0.44): -0.9e-3, (0.30, 0.62): 1.5e-3}
+    write(folder / "crossover_negative.txt", crossover_record(crossover_plan(), first))
+    write(folder / "crossover_positive.txt", crossover_record(crossover_plan(), last))
+
+    # steps that land 1 us into the track, a level with no reference, a
+    # level never reached from 0.30 V
+    write(folder / "crossover_in_track.txt", crossover_record(crossover_plan(), small, 11e-6))
+    write(folder / "crossover_no_reference.txt",
+          crossover_record(crossover_plan(skip={(0.52, 2)}), small))
+    write(folder / "crossover_missing_start.txt",
+          crossover_record(crossover_plan(skip={(0.64, 3), (0.64, 4)}), small))
 
 
 # ------------------------------------------------------------------------------
@@ -452,6 +510,7 @@ if __name__ == "__main__":
     range12_cases()
     kick_cases()
     change_cases()
+    crossover_cases()
     acquisition_cases()
     loop_cases()
     headroom_cases()
