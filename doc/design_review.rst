@@ -629,3 +629,24 @@ placeable cell.
      - R21.
      - The six buffer leaves take 130,196 um2 and the sampler 9,805 um2.
        macro_area 189,859 um2.
+
+12. Review of the drawn macro
+=============================
+
+The finding below was shown on the drawn macro by the crossover step bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - M1
+     - Step from 0.15 V onto the N pair's edge before the track: held
+       sample 1.91 mV off at tt.
+     - serious
+     - Zener gate clamped near INN + \|Vtp\|, not SP + \|Vtp\|.
+     - crossover_settling at every corner, at most 0.76 mV (fs_hot).

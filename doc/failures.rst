@@ -179,6 +179,50 @@ capacitor is halved to 0.1 pF. The Zener loop keeps at least 83 deg of
 phase margin (make zener-loop, schematic), and the spread over the
 staircase is at most 0.79 mV at every corner.
 
+2.8 Hold node moved by the Zener gate at the N pair's edge
+----------------------------------------------------------
+
+A step from 0.15 V to 0.50 V that lands in the hold before the track left
+the held sample 1.91 mV low at tt against the same level converted without
+a step, and 1.69 mV at ss_cold (0.56 V), 1.31 mV at sf_cold (0.52 V) and
+1.16 mV at ff_hot (0.42 V), against 1 mV (crossover_step bench, drawn
+macro, one ``signoff sim`` a corner). The clamp of 2.7 held ZG at
+SP + \|Vtp\| while the N pair was off, 0.65 V above the level that ZG needs
+at the N pair's edge, where the sense current exceeds IREF only a little.
+ZG slewed at about 0.35 V/us through the whole track, was still 50 mV high
+when CLK fell, and the shunt then pulled SP down by 11 mV in the first
+microsecond of hold, which moved the floating hold node by -2 mV through
+the P pair's gates. The settle, acquisition and function benches step
+between the range ends or land no level at the edge. A scratch run of the
+same step with the input stage on its schematic gave 0.03 mV, because the
+extracted stage adds 66 fF of wiring to ZG and ZG then slews more slowly.
+
+The attempts below were made on copies of the drawn macro with the
+crossover_step bench at every corner, the Zener loop on the schematic as
+``make zener-loop`` breaks it, and the gm bench on the drawn input stage.
+
+- The clamp's gate on INN and its body on the SP well: 0.28 to 0.72 mV over
+  the corners, but the clamp then leaks in the plateau at 85 C. The Zener
+  loop's DC gain at 0.7 V fell from 27.6 to 3.1 at fs_hot and the gm
+  deviation there rose to 9.85 %.
+- The same clamp at W 2 L 0.5: 0.35 mV worst, but at fs_hot the Zener
+  loop's gain no longer reached one at any level.
+- The Zener capacitor halved to 5 by 5 um, for a faster ZG: the Zener loop
+  kept only 43.4 deg at ff_hot.
+- The clamp's gate on INN and its body on VDD, at W 16 L 2: 0.69 mV against
+  0.73 mV at W 8 at sf_cold, with less Zener loop gain near the edge at
+  fs_hot.
+
+The clamp now has its gate on INN and its body on VDD, at W 8 L 2 in the
+tail row as before. ZG rests near INN + \|Vtp\| while the N pair is off,
+0.08 V above its level at the edge at tt and 0.27 V at sf_cold, and the
+body effect keeps the clamp off in the plateau at 85 C. The gm deviation
+is 4.4 to 8.3 % over the corners, the Zener loop keeps 70.2 deg or more,
+and the crossover_settling row holds at every corner. What is left at
+ss_cold and sf_cold (0.56 and 0.73 mV) is ZG still 70 and 30 mV from its
+level when CLK falls. At fs_hot the worst sample (+0.76 mV at 0.62 V) comes from
+a slow tail of the buffer's own settling, with HOLD within 0.2 mV.
+
 3. Sampler
 ==========
 

@@ -83,7 +83,7 @@ set rows {
         XMTP7  tail_p  INP_P VDD   SP
         XMTP8  tail_p  INP_P SP    VDD
         DTP2   tail_p  VDD   VDD   VDD
-        XMCL   tail_p  SP    ZG    VSS
+        XMCL   tail_p  INN   ZG    VSS
     }
 }
 

@@ -59,12 +59,12 @@ XMTP7 SP    INP_P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd
 XMTP8 SP    INP_P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Zener reference IREF, one unit
 XMRP  ZG    INP_P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Clamps ZG near SP + |Vtp| while the N pair is off. Left to rise to VDD,
-* ZG was still slewing down into hold after a step that turns the N pair
-* on, and SP kicked the hold node by 3 mV. It is off in the plateau, and it
-* returns IREF to VSS, so the P pair's current is unchanged. A tail unit, so
-* it sits in the tail row.
-XMCL  VSS   SP    ZG  VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Clamps ZG near INN + |Vtp| while the N pair is off, within about 0.3 V of
+* the level that it needs at the N pair's edge, where it slews only on the
+* small excess of sense current. The body on VDD keeps it off in the
+* plateau at 85 C. It returns IREF to VSS, so the P pair's current is
+* unchanged. A tail unit, so it sits in the tail row.
+XMCL  VSS   INN   ZG  VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 *------------------------------------------------------------------------------
 * N tail
