@@ -202,40 +202,40 @@ the step 1.0 us before the edge.
      - 1.50
      - 1.50
      - 1.50
-     - +12.1
-     - -3.6
+     - +14.2
+     - -3.9
    * - ss_cold
      - 1.75
      - 1.50
      - 1.75
-     - +5.9
-     - -6.5
+     - +5.4
+     - -6.6
    * - sf_cold
      - 1.75
      - 1.50
      - 1.75
-     - +5.5
-     - -6.5
+     - +5.0
+     - -6.6
    * - ff_hot
      - 1.50
      - 1.50
      - 1.50
-     - +38.8
-     - +0.0
+     - +42.8
+     - -0.1
    * - fs_hot
      - 1.75
      - 1.75
      - 1.50
-     - +47.4
-     - +0.3
+     - +47.8
+     - +0.4
 
 The project row acquisition_time holds these figures to the 3 us track,
 which every corner meets with 1.25 us to spare. The row acquisition_margin
 holds them to 1.5 us, half the track, so that a sample is right whatever
 the buffer does at the edge. It is missed at ss_cold, sf_cold and fs_hot
 with 1.75 us, and stands in signoff/pending. At a 1.5 us lead a falling
-step is 1.54 mV off at ss_cold and 1.46 mV at sf_cold, and a rising step
-1.32 mV at fs_hot.
+step is 1.66 mV off at ss_cold and 1.59 mV at sf_cold, and a rising step
+1.35 mV at fs_hot.
 
 At short leads the buffer is still moving when the switch opens. The input
 pairs' tails then move on after the edge, and the hold node follows them by
@@ -248,6 +248,42 @@ three corners with the longest acquisition time.
 
    Held error against the lead of a full-scale step, both directions, at tt
    and ss_cold (acquisition bench, drawn macro).
+
+A step that lands near the N pair's edge settles more slowly than its size
+suggests, because the Zener's control node ZG moves there on a small excess
+of sense current (section 7). The crossover_step bench steps the input from
+0.15 V and from 0.30 V to each level from 0.40 V to 0.64 V in 20 mV steps,
+4 us into the hold before the track, and compares each held sample with the
+same level converted after a period without a step. The worst of its 26
+steps at each corner is given below, from the same run. The project row
+crossover_settling holds it to 1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst held error (mV)
+     - Step
+   * - tt
+     - +0.29
+     - 0.15 V to 0.58 V
+   * - ss_cold
+     - -0.56
+     - 0.15 V to 0.54 V
+   * - sf_cold
+     - -0.73
+     - 0.15 V to 0.50 V
+   * - ff_hot
+     - +0.28
+     - 0.15 V to 0.50 V
+   * - fs_hot
+     - +0.76
+     - 0.15 V to 0.62 V
+
+The negative errors at the cold corners are ZG still moving when CLK falls,
+which pulls the P tail and, through the P pair's gates, the floating hold
+node. The positive ones come from a slow tail of the buffer's own settling
+in the crossover, with the hold node within 0.2 mV.
 
 4. Operation
 ============
@@ -318,8 +354,8 @@ measures each. Every row is met.
      - Source
    * - gm deviation from its mean, 0.15 V to VDD - 0.15 V
      - 15 % max
-     - 8.56 %
-     - ff_hot
+     - 8.33 %
+     - tt
      - gm
      - drawn macro
    * - Settling, 3 us into hold against the final value
@@ -330,19 +366,19 @@ measures each. Every row is met.
      - drawn macro
    * - Phase margin, unity gain, 2 pF behind the filter
      - 55 deg min
-     - 67.9 deg
+     - 68.2 deg
      - ff_hot
      - loop
      - drawn macro
    * - Offset at 0.9 V after trim, 1.62 to 1.98 V, -20 to 85 C
      - 1.5 mV max
-     - 1.10 mV
+     - 1.13 mV
      - tt, 20 seeds
      - trim
      - drawn macro
    * - Hold droop in 5 us
      - 0.5 mV max
-     - 0.0088 mV
+     - 0.0087 mV
      - ff_hot
      - droop
      - drawn macro
@@ -354,31 +390,31 @@ measures each. Every row is met.
      - drawn macro
    * - SNDR, 1.1 kHz 1.2 Vpp sine at 100 kS/s
      - 58 dB min
-     - 65.25 dB
+     - 65.22 dB
      - fs_hot
      - sndr
      - model, drawn macro
    * - Model against transistors, 50-sample ramp, RMS
      - 1 mV max
-     - 0.122 mV
+     - 0.075 mV
      - tt
      - model_match
      - model and drawn macro
    * - Held sample against input, six levels, typical
      - 10 mV max
-     - 0.127 mV
+     - 0.118 mV
      - tt
      - function
      - drawn macro
    * - Held sample against input, six levels
      - 10 mV max
-     - 0.828 mV
+     - 0.827 mV
      - fs_hot
      - function
      - drawn macro
    * - Held sample against input, third hold after a 10 us supply ramp
      - 10 mV max
-     - 0.305 mV
+     - 0.306 mV
      - fs_hot
      - startup
      - drawn macro
@@ -406,8 +442,8 @@ run. They gate nothing.
      - Bench
    * - gm deviation
      - 8 % max
-     - 8.56 %, missed
-     - ff_hot
+     - 8.33 %, missed
+     - tt
      - gm
    * - Supply current
      - 12 uA max
@@ -421,12 +457,12 @@ run. They gate nothing.
      - trim
    * - Change of the trimmed offset from 0.15 V to VDD - 0.15 V
      - reported
-     - 0.21 to 4.17 mV
+     - 0.20 to 4.17 mV
      - tt, 20 seeds
      - trim
 
-The gm deviation lies between 7.48 % (fs_hot) and 8.56 % (ff_hot), so the
-8 % goal is missed at four corners of five.
+The gm deviation lies between 4.37 % (fs_hot) and 8.33 % (tt), so the 8 %
+goal is missed at tt, ss_cold and sf_cold.
 
 5.3 Project rows
 ----------------
@@ -451,9 +487,15 @@ SIGNOFF OPEN.
      - Source
    * - Stepped sample against the same level held without a step
      - 1 mV max
-     - 0.188 mV
+     - 0.184 mV
      - fs_hot
      - settle
+     - drawn macro
+   * - Sample stepped into the pairs' crossover before the track, against the level held without a step
+     - 1 mV max
+     - 0.756 mV
+     - fs_hot
+     - crossover_step
      - drawn macro
    * - Acquisition time, full-scale step
      - 3 us max
@@ -469,49 +511,49 @@ SIGNOFF OPEN.
      - drawn macro
    * - Held error of a rising full-scale step 1.0 us before the edge
      - reported
-     - +47.4 mV
+     - +47.8 mV
      - fs_hot
      - acquisition
      - drawn macro
    * - Held error of a falling full-scale step 1.0 us before the edge
      - reported
-     - -6.53 mV
-     - sf_cold
+     - -6.63 mV
+     - ss_cold
      - acquisition
      - drawn macro
    * - Model against transistors at the largest held error, RMS
      - 1 mV max
-     - 0.092 mV
+     - 0.071 mV
      - fs_hot
      - model_match
      - model and drawn macro
    * - Model error with its table flattened over that of the full model
      - 1.5 min
-     - 1.74
+     - 2.02
      - fs_hot
      - model_match
      - model and drawn macro
    * - SNDR, design target
      - 64 dB min
-     - 65.25 dB
+     - 65.22 dB
      - fs_hot
      - sndr
      - model, drawn macro
    * - Phase margin at 0.15 V, VDD/2 and VDD - 0.15 V, design target
      - 60 deg min
-     - 67.9 deg
+     - 68.2 deg
      - ff_hot
      - loop
      - drawn macro
    * - Phase margin through the pairs' crossover, 13 levels from 0.4 V to 0.64 V
      - 55 deg min
-     - 59.7 deg
+     - 59.4 deg
      - ff_hot
      - loop
      - drawn macro
    * - Held error, largest minus smallest over the six levels
      - 1.76 mV max
-     - 0.505 mV
+     - 0.501 mV
      - fs_hot
      - function
      - drawn macro
@@ -535,7 +577,7 @@ SIGNOFF OPEN.
      - drawn macro
    * - gm deviation under mismatch
      - 15 % max
-     - 11.70 %
+     - 11.71 %
      - tt, 20 seeds
      - gm
      - drawn macro
@@ -553,7 +595,7 @@ SIGNOFF OPEN.
      - drawn macro
    * - Largest trim step, in mean steps
      - 1.75 max
-     - 1.35
+     - 1.40
      - tt, 20 seeds
      - trim
      - drawn macro
@@ -577,7 +619,7 @@ SIGNOFF OPEN.
      - drawn macro
    * - Held output 3 us after a 2 pF DAC from the far end of the range is joined
      - 1 mV max
-     - 0.475 mV
+     - 0.476 mV
      - sf_cold
      - kick
      - drawn macro
@@ -585,7 +627,7 @@ SIGNOFF OPEN.
 The two held-error rows are reported and gate nothing. The trim figures are
 taken at 1.8 V and 27 C with the corner's process, where the production trim
 runs. At 85 C and 1.98 V the model's block runs measure a larger step
-(0.514 mV at ff_hot and 0.515 mV at fs_hot), because gm falls with
+(0.514 mV at ff_hot and 0.516 mV at fs_hot), because gm falls with
 temperature at a fixed tail current.
 
 6. Model
@@ -679,28 +721,28 @@ run (drawn macro), are given below.
      - fs_hot
    * - Track time constant (ns)
      - 115.8
-     - 155.4
+     - 155.3
      - 140.8
      - 97.1
-     - 107.4
+     - 107.3
    * - Aperture delay at VDD/2 (ns)
-     - 56.7
-     - 74.5
-     - 59.1
-     - 53.3
-     - 61.1
+     - 56.4
+     - 74.2
+     - 58.9
+     - 53.0
+     - 60.7
    * - Unity-gain frequency at VDD/2 (MHz)
-     - 1.159
-     - 1.898
-     - 1.296
-     - 0.944
-     - 0.868
+     - 1.155
+     - 1.891
+     - 1.293
+     - 0.941
+     - 0.865
    * - Settling time constant, 1.8 V range (ns)
-     - 137
+     - 138
      - 84
      - 123
      - 169
-     - 183
+     - 184
    * - Filter time constant, 1.8 V range (ns)
      - 283
      - 351
@@ -708,23 +750,23 @@ run (drawn macro), are given below.
      - 224
      - 221
    * - Slew rate up / down, 1.8 V range (V/us)
-     - 1.25 / 1.49
+     - 1.26 / 1.48
      - 1.00 / 1.04
      - 0.99 / 1.02
      - 1.55 / 2.06
-     - 1.53 / 2.03
+     - 1.51 / 2.04
    * - Slew rate up / down, 1.2 V range (V/us)
-     - 0.82 / 0.98
+     - 0.83 / 0.97
      - 0.66 / 0.69
      - 0.65 / 0.67
-     - 1.02 / 1.28
-     - 1.02 / 1.27
+     - 1.02 / 1.29
+     - 1.01 / 1.27
    * - Settling time constant, 1.2 V range (ns)
-     - 325
+     - 326
      - 372
      - 367
-     - 229
-     - 204
+     - 224
+     - 205
    * - Gain, 1.2 V range
      - 0.66680
      - 0.66678
@@ -736,13 +778,13 @@ run (drawn macro), are given below.
      - -0.018 / -0.002
      - 0.016 / 0.008
      - -0.069 / -0.160
-     - -0.341 / -0.427
+     - -0.342 / -0.427
    * - Mean trim step at the corner's supply and temperature, 1.8 V range (mV)
      - 0.462
      - 0.410
      - 0.412
      - 0.514
-     - 0.515
+     - 0.516
    * - Hold capacitance (pF)
      - 6.23
      - 6.95
@@ -762,11 +804,11 @@ run (drawn macro), are given below.
      - 29.9
      - 29.9
    * - Pairs' crossover (V)
-     - 0.510
-     - 0.570
+     - 0.500
+     - 0.565
+     - 0.515
+     - 0.450
      - 0.520
-     - 0.445
-     - 0.495
    * - P pair's edge (V)
      - 1.233
      - 0.889
@@ -809,49 +851,49 @@ its budget of a minute (section 13).
      - SNDR, 1.2 V range (dB)
      - Largest spur, 1.2 V range (dBc at kHz)
    * - tt
-     - 154 / 168 / 127
+     - 154 / 167 / 127
      - 111 / 120 / 83
-     - 68.27
+     - 68.29
      - -88.7 at 47.1
-     - 67.66
-     - -85.7 at 2.2
+     - 67.68
+     - -85.5 at 2.2
    * - ss_cold
      - 127 / 136 / 105
-     - 95 / 120 / 74
-     - 70.06
+     - 94 / 118 / 74
+     - 70.09
      - -90.5 at 47.1
-     - 67.75
-     - -88.0 at 47.1
+     - 67.89
+     - -88.2 at 47.1
    * - sf_cold
-     - 119 / 116 / 103
-     - 93 / 92 / 72
-     - 71.15
-     - -91.1 at 2.2
-     - 69.76
-     - -87.7 at 2.2
+     - 118 / 115 / 103
+     - 92 / 91 / 72
+     - 71.23
+     - -90.7 at 2.2
+     - 69.75
+     - -87.5 at 4.4
    * - ff_hot
-     - 204 / 220 / 162
+     - 204 / 221 / 162
      - 143 / 154 / 130
-     - 65.77
-     - -82.6 at 3.3
-     - 65.42
-     - -81.9 at 2.2
+     - 65.81
+     - -83.8 at 3.3
+     - 65.46
+     - -83.1 at 2.2
    * - fs_hot
-     - 210 / 237 / 158
-     - 146 / 162 / 131
-     - 65.25
-     - -82.2 at 2.2
-     - 65.00
-     - -81.7 at 2.2
+     - 209 / 237 / 158
+     - 146 / 162 / 132
+     - 65.22
+     - -82.5 at 2.2
+     - 65.01
+     - -82.6 at 2.2
 
-The noise sets the SNDR at every corner, and no spur rises above -81.7 dBc.
+The noise sets the SNDR at every corner, and no spur rises above -82.5 dBc.
 The divider filters the buffer's noise in both ranges, so the noise at VDD/2
-in the 1.8 V range is 168 uV at tt and 237 uV at fs_hot, where the buffer
+in the 1.8 V range is 167 uV at tt and 237 uV at fs_hot, where the buffer
 without a filter gave 316 uV at tt (Pippin-hold design review, section 9,
 D2). The 1.2 V range's largest noise is 0.69 to 0.78 of the 1.8 V range's at
-four corners, close to its gain of 2/3, and its SNDR lies 0.2 to 1.4 dB
-lower there. At ss_cold its noise at VDD/2 rises to 0.88 of the 1.8 V
-range's, and its SNDR lies 2.3 dB lower. The planted fault
+four corners, close to its gain of 2/3, and its SNDR lies 0.2 to 1.5 dB
+lower there. At ss_cold its noise at VDD/2 rises to 0.87 of the 1.8 V
+range's, and its SNDR lies 2.2 dB lower. The planted fault
 bootstrap_bottom_to_vss, which ties the bootstrap's bottom plate to VSS
 during track, gives 6.8 to 9.6 dB over the five corners in the sign-off
 run's fault check and fails the row.
@@ -889,30 +931,31 @@ fs_hot, where the held error is largest. The figures from the sign-off run
      - Largest held error
      - RMS difference, tables flattened
    * - tt
-     - 0.122
-     - 0.74
-     - 0.99
-     - 0.136
-     - 0.081
-     - 0.49
-     - 0.59
-     - 0.097
-   * - fs_hot
-     - 0.092
-     - 0.43
-     - 1.12
-     - 0.161
-     - 0.041
-     - 0.17
-     - 0.53
+     - 0.075
+     - 0.27
+     - 0.56
      - 0.094
+     - 0.049
+     - 0.18
+     - 0.30
+     - 0.071
+   * - fs_hot
+     - 0.071
+     - 0.15
+     - 0.83
+     - 0.143
+     - 0.033
+     - 0.09
+     - 0.52
+     - 0.090
 
-The largest differences and the largest held errors fall just below the
-pairs' crossover, at 0.487 V at tt and near 0.46 V at fs_hot. With the table's
-extra levels about the crossover and the P pair's edge, the flattened
-tables' error at fs_hot is 1.74 times that of the full ones in the 1.8 V
-range and 2.29 times in the 1.2 V range, against the project's 1.5. At tt
-the bend is milder, and the ratios are 1.12 and 1.20, which no row holds.
+The largest differences fall just below the pairs' crossover, at 0.487 V
+at tt and near 0.49 V at fs_hot. The largest held error lies there too at
+tt, and at 0.15 V at fs_hot. With the table's extra levels about the
+crossover and the P pair's edge, the flattened tables' error at fs_hot is
+2.02 times that of the full ones in the 1.8 V range and 2.74 times in the
+1.2 V range, against the project's 1.5. At tt the bend is milder, and the
+ratios are 1.26 and 1.45, which no row holds.
 The bench took 465 and 455 s at the two corners in the sign-off run.
 
 7. Input stage and loop
@@ -954,14 +997,14 @@ from the gm and loop benches of the sign-off run (drawn macro), in the
      - 77.0
      - 0.063
    * - ff_hot
-     - 7.65
+     - 7.64
      - 1.60
      - 0.46
      - 0.59
      - 58.0
      - 0.065
    * - fs_hot
-     - 7.53
+     - 7.48
      - 1.66
      - 0.51
      - 0.39
@@ -979,6 +1022,13 @@ with the trim code at 0 and at 31. The NMOS cascode's gate diode stands on
 a copy of the sinks' source resistors, so the folding nodes follow the
 sinks' source across corners.
 
+While the N pair is off, the Zener's control node ZG rests on a clamp near
+INN + \|Vtp\|, whose gate is on the inverting input and whose body is on
+VDD. That is 0.08 V above the level that ZG needs at the N pair's edge at
+tt and 0.27 V at sf_cold, so a step that lands on the edge leaves ZG little
+to slew (section 3), and the body effect keeps the clamp off in the plateau
+at 85 C.
+
 The loop bench reads the phase margin at 0.15 V, VDD/2 and the top of each
 range, and at 13 input levels from 0.4 V to 0.64 V in 20 mV steps through
 the pairs' crossover, where the Zener hands the tail current from one pair
@@ -994,33 +1044,33 @@ with the input level at which it is lowest.
      - 1.2 V range, ends and VDD/2 (deg)
      - 1.2 V range, crossover (deg at V)
    * - tt
-     - 79.4
-     - 73.9 at 0.56
-     - 80.6
-     - 76.1 at 0.46
+     - 79.9
+     - 73.8 at 0.56
+     - 81.1
+     - 76.4 at 0.56
    * - ss_cold
-     - 77.3
-     - 62.7 at 0.52
-     - 77.4
-     - 60.0 at 0.52
+     - 78.6
+     - 63.6 at 0.52
+     - 78.7
+     - 61.0 at 0.52
    * - sf_cold
-     - 74.6
-     - 68.5 at 0.48
-     - 71.6
-     - 58.5 at 0.48
+     - 76.1
+     - 69.3 at 0.48
+     - 73.2
+     - 59.5 at 0.48
    * - ff_hot
-     - 67.9
-     - 59.7 at 0.48
-     - 70.4
-     - 62.6 at 0.48
+     - 68.2
+     - 59.4 at 0.48
+     - 70.7
+     - 62.4 at 0.48
    * - fs_hot
-     - 70.3
-     - 60.9 at 0.58
-     - 72.7
-     - 64.8 at 0.58
+     - 70.6
+     - 60.8 at 0.58
+     - 73.1
+     - 64.7 at 0.58
 
-The margin through the crossover is 5 to 17 degrees below that at the ends,
-and lies closest to the 55 degree limit in the 1.2 V range at sf_cold. The
+The margin through the crossover is 5 to 18 degrees below that at the ends,
+and lies closest to the 55 degree limit in the 1.8 V range at ff_hot. The
 Miller capacitors are 0.7 pF with zero resistors of six res_high_po_0p35
 L 48 segments in series, 292 kOhm at tt on the schematic's operating point,
 which place the zero near 0.8 MHz. The input stage's gm is 1.4 times higher
@@ -1030,7 +1080,7 @@ The 0.1 pF capacitor on the summing stage's node Y adds 3 to 5 degrees
 through the crossover, and keeps the left branch from ringing near 9 MHz on
 the schematic at ss and sf, 1.98 V and -20 C (Pippin-hold failure log,
 sections 9.4 and 9.7). The Zener's own regulation loop, broken on a copy of
-the input stage by ``make zener-loop`` on the schematic, has 69.8 to 72.5
+the input stage by ``make zener-loop`` on the schematic, has 70.2 to 72.5
 degrees of margin at 1.7 to 2.4 MHz over the five corners.
 
 8. Trim
@@ -1056,32 +1106,39 @@ cannot probe a device of the drawn DAC.
      - 0.461
      - 7.14
      - 1.931
-     - 0.005
+     - 0.006
      - 0.42
    * - ss_cold
      - 0.455
      - 7.05
      - 1.912
-     - 0.003
+     - 0.261
      - 0.29
    * - sf_cold
-     - 0.457
+     - 0.458
      - 7.09
      - 1.922
-     - 0.009
+     - 0.004
      - 0.17
    * - ff_hot
      - 0.471
      - 7.30
      - 1.949
-     - 0.169
+     - 0.178
      - 0.45
    * - fs_hot
      - 0.472
      - 7.31
      - 1.941
-     - 0.021
+     - 0.002
      - 0.48
+
+The larger DNL at ss_cold (codes 13 and 30) and ff_hot (codes 0 and 1) comes
+from the bench, not the DAC. Each code's run starts from an operating point
+in which the switch is off and the hold node floats, and at those codes the
+operating point leaves the hold node at 0.72 V (ss_cold) or 0.88 V (ff_hot)
+instead of 0.20 V or 0.02 V. The second conversion, which the bench holds,
+keeps about 0.1 mV of that start.
 
 The untrimmed offset sigma over the 20 seeds of the sign-off run is 2.74 mV
 at tt. It was 1.36 mV with the top mirror at twice its present area, and
@@ -1089,7 +1146,7 @@ halving that area to free the falling step doubled the mirror's share
 (Pippin-hold failure log, sections 9.4 and 9.14). Three times the sigma, 8.2
 mV, lies above the trim range of 7.05 to 7.31 mV, which the trim_range row
 holds only to its fixed 6.4 mV. The largest untrimmed offset of the 20
-seeds, -6.85 mV, takes code 30, and that seed's offset after trim, 1.10 mV,
+seeds, -6.84 mV, takes code 30, and that seed's offset after trim, 1.13 mV,
 is the worst of the offset_trimmed row. The split of the sigma between the
 input pairs, the sinks and the top mirror (``make offset-split``) has not
 been rerun since the mirror was halved.
@@ -1232,7 +1289,7 @@ kick row. None of these rows is locked, and every one is met.
      - drawn macro
    * - Held sample against 2/3 of the input, staircase
      - 6.7 mV max
-     - 0.522 mV
+     - 0.521 mV
      - fs_hot
      - range12_function
      - drawn macro
@@ -1244,13 +1301,13 @@ kick row. None of these rows is locked, and every one is met.
      - drawn macro
    * - Gain against 2/3 under mismatch
      - 0.5 % max
-     - 0.258 %
+     - 0.257 %
      - tt, 20 seeds
      - range12_function
      - drawn macro
    * - Held-error spread about the gain line
      - 1.17 mV max
-     - 0.219 mV
+     - 0.213 mV
      - fs_hot
      - range12_function
      - drawn macro
@@ -1268,19 +1325,19 @@ kick row. None of these rows is locked, and every one is met.
      - drawn macro
    * - Phase margin with the divider and 2 pF, both ends of the range
      - 55 deg min
-     - 70.4 deg
+     - 70.7 deg
      - ff_hot
      - loop
      - drawn macro
    * - The same, design target
      - 60 deg min
-     - 70.4 deg
+     - 70.7 deg
      - ff_hot
      - loop
      - drawn macro
    * - Phase margin through the pairs' crossover, 13 levels from 0.4 V to 0.64 V
      - 55 deg min
-     - 58.5 deg
+     - 59.5 deg
      - sf_cold
      - loop
      - drawn macro
@@ -1292,43 +1349,43 @@ kick row. None of these rows is locked, and every one is met.
      - drawn macro
    * - Supply current, VIN 0.9 V
      - 20 uA max
-     - 12.72 uA
+     - 12.71 uA
      - tt
      - range12_current
      - drawn macro
    * - Supply current, stretch goal
      - 14 uA max
-     - 12.72 uA, met
+     - 12.71 uA, met
      - tt
      - range12_current
      - drawn macro
    * - SNDR, 1.1 kHz 1.2 Vpp sine
      - 58 dB min
-     - 65.00 dB
+     - 65.01 dB
      - fs_hot
      - sndr
      - model, drawn macro
    * - SNDR, design target
      - 64 dB min
-     - 65.00 dB
+     - 65.01 dB
      - fs_hot
      - sndr
      - model, drawn macro
    * - Model against transistors, 50-sample ramp, RMS
      - 0.67 mV max
-     - 0.081 mV
+     - 0.049 mV
      - tt
      - model_match
      - model and drawn macro
    * - The same where the held error is largest
      - 0.67 mV max
-     - 0.041 mV
+     - 0.033 mV
      - fs_hot
      - model_match
      - model and drawn macro
    * - Model error with its table flattened over that of the full model
      - 1.5 min
-     - 2.29
+     - 2.74
      - fs_hot
      - model_match
      - model and drawn macro
@@ -1360,14 +1417,12 @@ transistors and on the model.
 ==================================
 
 The shortest benches were also run once outside CI, by ``make crossings``,
-with the drawn buffer and the sampler on its schematic, before the sampler
-was drawn and the divider and zero resistors were folded into segments.
-That run has not been repeated on the drawn macro. It covers five corners
-that cross the ranges in ways the signed-off corners do not. They are ff and
-fs at 1.62 V and 85 C with passives low, ss at 1.98 V and -20 C with
-passives high, ss at 1.62 V and -20 C with passives low, and ff at 1.98 V
-and 85 C with passives high. The trim, acquisition and model benches were
-not run at these corners. The worst figures are given below.
+on the drawn macro, every leaf extracted from its layout. The run covers
+five corners that cross the ranges in ways the signed-off corners do not.
+They are ff and fs at 1.62 V and 85 C with passives low, ss at 1.98 V and
+-20 C with passives high, ss at 1.62 V and -20 C with passives low, and ff
+at 1.98 V and 85 C with passives high. The trim, acquisition, crossover
+step and model benches were not run at these corners. The worst figures are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1378,75 +1433,75 @@ not run at these corners. The worst figures are given below.
      - Corner
    * - gm deviation
      - 15 % max
-     - 10.70 %
+     - 10.69 %
      - ss, 1.98 V, -20 C
    * - Settling
      - 1 mV max
-     - 0.088 mV
+     - 0.086 mV
      - fs, 1.62 V, 85 C
    * - Stepped against repeated sample
      - 1 mV max
-     - 0.125 mV
+     - 0.140 mV
      - ff, 1.98 V, 85 C, passives high
    * - Phase margin
      - 55 deg min
-     - 66.2 deg
+     - 67.8 deg
      - ff, 1.62 V, 85 C
    * - Phase margin through the pairs' crossover
      - none
-     - 55.3 deg
+     - 56.4 deg
      - ff, 1.62 V, 85 C
    * - Droop
      - 0.5 mV max
-     - 0.0072 mV
+     - 0.0076 mV
      - ff, 1.98 V, 85 C, passives high
    * - Held sample against input
      - 10 mV max
-     - 1.17 mV
-     - ff, 1.62 V, 85 C
+     - 0.57 mV
+     - fs, 1.62 V, 85 C
    * - Held-error spread
      - 1.76 mV max
-     - 1.23 mV
-     - ff, 1.62 V, 85 C
+     - 0.39 mV
+     - ff, 1.98 V, 85 C, passives high
    * - Third hold after the supply ramp
      - 10 mV max
-     - 0.84 mV
+     - 0.86 mV
      - ss, 1.98 V, -20 C
    * - Largest 1.8 V sampler terminal voltage
      - 1.98 V max
-     - 1.865 V
+     - 1.851 V
      - ff, 1.98 V, 85 C, passives high
    * - Kick, 1.8 V range
      - 1 mV max
-     - 2.41 mV, missed
+     - 2.51 mV, missed
      - ff, 1.98 V, 85 C, passives high
    * - 1.2 V range, held sample against 2/3 of the input
      - 6.7 mV max
-     - 0.71 mV
-     - ff, 1.62 V, 85 C
+     - 0.34 mV
+     - fs, 1.62 V, 85 C
    * - 1.2 V range, gain error
      - 0.5 % max
-     - 0.055 %
+     - 0.049 %
      - fs, 1.62 V, 85 C
    * - 1.2 V range, held-error spread about the gain line
      - 1.17 mV max
-     - 0.78 mV
-     - ff, 1.62 V, 85 C
+     - 0.17 mV
+     - fs, 1.62 V, 85 C
    * - 1.2 V range, settling
      - 0.67 mV max
-     - 0.057 mV
+     - 0.056 mV
      - fs, 1.62 V, 85 C
    * - 1.2 V range, kick
      - 0.67 mV max
-     - 0.138 mV
+     - 0.158 mV
      - ff, 1.62 V, 85 C
    * - 1.2 V range, phase margin
      - 55 deg min
-     - 68.9 deg
+     - 70.4 deg
      - ff, 1.62 V, 85 C
    * - 1.2 V range, phase margin through the crossover
      - none
-     - 58.1 deg
+     - 59.1 deg
      - ff, 1.62 V, 85 C
    * - First sample after a range change
      - 0.67 mV max
@@ -1455,14 +1510,13 @@ not run at these corners. The worst figures are given below.
 
 Every row holds but the 1.8 V range's kick at ff, 1.98 V and 85 C with
 passives high, where a DAC at 0.15 V joined to a sample at 1.83 V leaves
-VOUT 2.41 mV high 3 us into hold. VOUT falls to 0.26 V, and the output
-stage, 0.15 V from VDD, sources the DAC's charge through the 1.8 V range's
-filter while BUF overshoots by 28 mV (Pippin-hold failure log, section
-9.12). Before the filter the charge came through the gate alone and the
-crossing held. Every signed-off corner holds 0.47 mV on the drawn macro in
-the sign-off run. The margin through the pairs' crossover, which no row of
-the crossings holds, comes to 55.3 degrees at ff, 1.62 V and 85 C, and the
-held-error spread to 1.23 mV there.
+VOUT 2.51 mV high 3 us into hold. The output stage, 0.15 V from VDD,
+sources the DAC's charge through the 1.8 V range's filter, and BUF
+overshoots (Pippin-hold failure log, section 9.12). Before the filter the
+charge came through the gate alone and the crossing held. Every
+signed-off corner holds 0.48 mV on the drawn macro in the sign-off run. The
+margin through the pairs' crossover, which no row of the crossings holds,
+comes to 56.4 degrees at ff, 1.62 V and 85 C.
 
 11. Layout
 ==========
@@ -1515,11 +1569,11 @@ and the block rows are simulated on the extracted layout.
      - ff_hot
    * - pippin_inp
      - 14,025
-     - 926
+     - 927
      - gm deviation from its mean, with the drawn bias mirror
      - 15 % max
-     - 8.56 %
-     - ff_hot
+     - 8.33 %
+     - tt
    * - pippin_bias
      - 22,351
      - 1,282
@@ -1690,13 +1744,13 @@ is extracted alone and the levels above are netlists.
      - Function, whole macro extracted (mV)
      - Function, leaves extracted (mV)
    * - tt
-     - 0.047
      - 0.048
+     - 0.049
      - 0.116
-     - 0.127
+     - 0.118
    * - ss_cold
-     - 0.023
      - 0.024
+     - 0.025
      -
      - 0.022
    * - sf_cold
@@ -1706,14 +1760,14 @@ is extracted alone and the levels above are netlists.
      - 0.049
    * - ff_hot
      - 0.063
-     - 0.063
+     - 0.064
      -
      - 0.433
    * - fs_hot
      - 0.067
      - 0.067
      -
-     - 0.828
+     - 0.827
 
 The settling row's limit is 1 mV at every corner and the function row's
 10 mV, judged at tt alone in the macro's configuration. The wiring between
@@ -1855,7 +1909,7 @@ density in section 6.3 and the held error in both ranges in section 9.4.
 Every open item is listed in signoff/pending, which CI prints on every run.
 They are the following.
 
-- The 8 % gm stretch goal is missed (8.56 % at ff_hot, 7.48 to 8.56 % over
+- The 8 % gm stretch goal is missed (8.33 % at tt, 4.37 to 8.33 % over
   the corners), because the N pair's devices, drawn as two fingers of half
   their width, lose gm to the narrow-width shift.
 - The design row acquisition_margin is missed with 1.75 us at ss_cold,
@@ -1865,8 +1919,8 @@ They are the following.
   pairs' crossover. The specification's 3 us track holds with 1.25 us to
   spare.
 - The kick row missed 1 mV at the crossing ff, 1.98 V, 85 C with passives
-  high, with 2.41 mV (section 10), on the drawn buffer with the sampler on
-  its schematic. No repair has been tried yet.
+  high, with 2.51 mV (section 10), on the drawn macro. No repair has been
+  tried yet.
 - The trimmed offset at sf_cold missed 1.5 mV on two of 20 seeds, with
   1.98 and 1.69 mV (section 8), on the same design.
 - The trim range, 7.05 to 7.31 mV over the corners, no longer spans three

@@ -379,6 +379,22 @@ The kept sizes cost phase margin (62.9 deg at ff_hot, from 72 deg), SNDR
 (0.16 mV RMS at tt, from 0.066 mV), and grow the input stage's layout from
 10,129 to 15,463 um2. Every specification row still holds.
 
+4.9 Trim steps that follow the operating point
+----------------------------------------------
+
+With the Zener clamp of 2.8 the nominal code sweep at ss_cold gave a largest
+DNL of 0.26 step, at codes 13 and 30 (trim bench of ``signoff run
+signoff/pippin.toml --only spec``). Each code's run starts from an
+operating point in which the switch is off and the hold node floats, and
+gmin stepping left the hold node at 0.72 V at those two codes and at 0.20 V
+at the others. The second conversion, which the bench holds, keeps 0.10 to
+0.12 mV of that start. The same happens at ff_hot at codes 0 and 1, where
+the hold node starts at 0.88 V instead of 0.02 V, with 0.17 step before the
+clamp moved and 0.18 step after. A rerun of the ss_cold sweep with a 20 ns
+largest time step gave the same figures, so the time step is not the
+cause. The DAC is not the cause either, and every trim row holds with it,
+so the bench is left as it is.
+
 5. Trim DAC
 ===========
 

@@ -133,7 +133,7 @@ The figures below come from `signoff run` on each cell's configuration in a CI r
 | Cell | Area (um²) | Wiring capacitance (fF) | Own row, worst | Corner |
 |---|---|---|---|---|
 | pippin_sampler | 9,805 | 477 | 1.852 V (1.8 V devices), 3.131 V (thick oxide) | fs_hot, ff_hot |
-| pippin_inp | 14,025 | 926 | 8.56 % | ff_hot |
+| pippin_inp | 14,025 | 927 | 8.33 % | tt |
 | pippin_bias | 22,351 | 1,282 | 4.14 % | fs_hot |
 | pippin_sum | 59,403 | 1,395 | 0.078 V | sf_cold |
 | pippin_trim | 19,962 | 746 | 1.912 nA | ss_cold |
