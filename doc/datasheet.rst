@@ -837,7 +837,7 @@ the FFT without a window. Signal is the bin at 11 cycles, and every other
 bin but DC is noise and distortion. The buffer's integrated output noise at
 VOUT is given at 0.15 V, VDD/2 and the top of the range, as estimated by
 .noise with the resistors' own noise in it. The figures at each corner are
-given below. Each corner's bench took 222 to 307 s in the sign-off run, over
+given below. Each corner's bench took 71 to 79 s in the sign-off run, over
 its budget of a minute (section 13).
 
 .. list-table::
@@ -956,7 +956,7 @@ crossover and the P pair's edge, the flattened tables' error at fs_hot is
 2.02 times that of the full ones in the 1.8 V range and 2.74 times in the
 1.2 V range, against the project's 1.5. At tt the bend is milder, and the
 ratios are 1.26 and 1.45, which no row holds.
-The bench took 465 and 455 s at the two corners in the sign-off run.
+The bench took 133 and 127 s at the two corners in the sign-off run.
 
 7. Input stage and loop
 =======================
@@ -1922,17 +1922,13 @@ They are the following.
   high, with 2.51 mV (section 10), on the drawn macro. No repair has been
   tried yet.
 - The trimmed offset at sf_cold missed 1.5 mV on two of 20 seeds, with
-  1.98 and 1.69 mV (section 8), on the same design.
+  1.98 and 1.69 mV (section 8), on the drawn buffer with the sampler on its
+  schematic.
 - The trim range, 7.05 to 7.31 mV over the corners, no longer spans three
   sigma of the untrimmed offset, 8.2 mV at tt (section 8). The row
   trim_range holds its fixed 6.4 mV and is met.
-- CI and its longest decks are over their time budgets on the machine that
-  ran them. Two CI runs on fresh clones took 33.3 and 25.3 minutes on
-  8 cores against 25, with identical figures, where the same run of the
-  design before the macro was drawn took 24.9 minutes. The sndr bench takes 223 to 308 s a corner in that run
-  and 142 s at ff_hot on its own, against a minute, and the acquisition,
-  droop, loop, range_change, model_match and trim benches also run over a
-  minute at one corner there. The whole macro's and the sampler's own decks
-  take 8 to 18 s.
+- The sndr bench takes 71 to 79 s a corner in the CI run on a fresh clone,
+  against a minute. That run took 14.2 minutes on 8 cores against 25, and
+  every other bench kept its budget there.
 - The offset yield's rows and the power-down pin of the plan are not built
   yet.

@@ -584,10 +584,7 @@ Their rows stand in signoff/pending as not built.
        later rows.
      - serious
      - CI time measured on a fresh clone with every configuration built.
-     - Missed: 33.3 and 25.3 minutes in two runs on fresh clones against
-       25, where the design before the macro was drawn took 24.9 minutes on
-       the same machine.
-       Listed in signoff/pending (ci_time).
+     - Met: 14.2 minutes on a fresh clone on 8 cores, against 25.
 
 11. Review after the drawn buffer and the dynamic margins landed
 ================================================================
