@@ -271,19 +271,20 @@ def crossover_figures(record):
 
     references, stepped = {}, {}
     for index in range(1, len(samples)):
-        level = grid_value(CROSSOVER_LEVELS, samples[index][0])
+        held_input, sample, _ = samples[index]
+        previous = samples[index - 1][0]
+        level = grid_value(CROSSOVER_LEVELS, held_input)
         if level is None:
             continue
         track = (time >= edges[index] - TRACK_TIME) & (time <= edges[index] - INPUT_LEAD)
-        if np.max(np.abs(source[track] - samples[index][0])) > SOURCE_TOLERANCE:
+        if np.max(np.abs(source[track] - held_input)) > SOURCE_TOLERANCE:
             raise MeasureError(f"the source moves during the track before {edges[index]:.4g} s")
-        previous = samples[index - 1][0]
-        if abs(previous - samples[index][0]) < SOURCE_TOLERANCE:
-            references.setdefault(level, samples[index][1])
+        if abs(previous - held_input) < SOURCE_TOLERANCE:
+            references.setdefault(level, sample)
             continue
         start = grid_value(CROSSOVER_STARTS, previous)
         if start is not None:
-            stepped[(start, level)] = samples[index][1]
+            stepped[(start, level)] = sample
 
     errors = {}
     for level in CROSSOVER_LEVELS:

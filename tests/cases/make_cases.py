@@ -7,10 +7,9 @@
 Every file there except the deliberately garbled ones is written by this
 script; run it from the project root after changing a case. The held records
 include those of the 1.2 V range, kick, range change and crossover step
-benches. It also
-writes the repeated and falling time-point variants of one trim conversion
-record, and the tester logs tests/cases/trim/log_*.csv, header
-code,offset_mv,range.
+benches. It also writes the repeated and falling time-point variants of one
+trim conversion record, and the tester logs tests/cases/trim/log_*.csv,
+header code,offset_mv,range.
 """
 
 from pathlib import Path
