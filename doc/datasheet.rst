@@ -837,7 +837,7 @@ the FFT without a window. Signal is the bin at 11 cycles, and every other
 bin but DC is noise and distortion. The buffer's integrated output noise at
 VOUT is given at 0.15 V, VDD/2 and the top of the range, as estimated by
 .noise with the resistors' own noise in it. The figures at each corner are
-given below. Each corner's bench took 71 to 79 s in the sign-off run, over
+given below. Each corner's bench took 71 to 99 s in two sign-off runs, over
 its budget of a minute (section 13).
 
 .. list-table::
@@ -956,7 +956,7 @@ crossover and the P pair's edge, the flattened tables' error at fs_hot is
 2.02 times that of the full ones in the 1.8 V range and 2.74 times in the
 1.2 V range, against the project's 1.5. At tt the bend is milder, and the
 ratios are 1.26 and 1.45, which no row holds.
-The bench took 133 and 127 s at the two corners in the sign-off run.
+The bench took 127 to 151 s at the two corners in two sign-off runs.
 
 7. Input stage and loop
 =======================
@@ -1927,8 +1927,9 @@ They are the following.
 - The trim range, 7.05 to 7.31 mV over the corners, no longer spans three
   sigma of the untrimmed offset, 8.2 mV at tt (section 8). The row
   trim_range holds its fixed 6.4 mV and is met.
-- The sndr bench takes 71 to 79 s a corner in the CI run on a fresh clone,
-  against a minute. That run took 14.2 minutes on 8 cores against 25, and
-  every other bench kept its budget there.
+- The sndr bench takes 71 to 99 s a corner and the crossover_step deck 47
+  to 92 s a corner in two CI runs on fresh clones, against a minute. The
+  runs took 14.2 and 15.1 minutes on 8 cores against 25, and every other
+  bench kept its budget in both.
 - The offset yield's rows and the power-down pin of the plan are not built
   yet.

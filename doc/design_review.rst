@@ -584,7 +584,8 @@ Their rows stand in signoff/pending as not built.
        later rows.
      - serious
      - CI time measured on a fresh clone with every configuration built.
-     - Met: 14.2 minutes on a fresh clone on 8 cores, against 25.
+     - Met: 14.2 and 15.1 minutes in two runs on fresh clones on 8 cores,
+       against 25.
 
 11. Review after the drawn buffer and the dynamic margins landed
 ================================================================

@@ -118,7 +118,7 @@ The drawn macro and the sampler have configurations of their own, whose rows are
 | bootstrap_stress (pippin_sampler) | at most 1.98 V | 1.852 V | fs_hot | sampler_stress | sampler extracted |
 | bootstrap_stress_thick (pippin_sampler) | at most 5.5 V | 3.131 V | ff_hot | sampler_stress | sampler extracted |
 
-`signoff run signoff/pippin.toml` ends in SIGNOFF OPEN. Every locked row is met, and only the design row acquisition_margin fails, with 1.75 us against 1.5 us at ss_cold, sf_cold and fs_hot, which stands in signoff/pending. Six planted faults are caught. In the macro's configuration buffer_inputs_swapped fails function_typical, bootstrap_bottom_to_vss (the bootstrap's bottom plate on VSS during track, in the sampler's netlist and layout alike) fails sndr with 6.8 to 9.6 dB, and range_divider_legs_swapped (VOUT and DMID exchanged at the divider units' end segments, for a gain of one third) fails range12_function_typical. In the input stage's configuration layout_pair_gate_swapped (one P-pair finger's gate on the INN track) fails LVS, and zener_diode_narrowed (the Zener's diode PMOS at a quarter of the pair's W/L) fails the gm row. In the drawn macro's configuration top_n_outputs_crossed (the input stage's NDP and NDN lines crossed at the summing stage, in the netlist and the strap list alike) fails function_typical with 1,650 mV. The drawn macro, the sampler and each leaf of the buffer have their own configuration in signoff/, in which Magic and KLayout DRC, netgen LVS, the extraction, the LEF where there is one, and the cell's own rows at five corners pass, and each ends in SIGNOFF PASS (layout/README.md). Outside CI the trim bench with 20 seeds on the drawn buffer with the sampler on its schematic (`make trim-corners`) held 0.90 mV at fs_hot, but at sf_cold two seeds of 20 missed 1.5 mV with 1.98 and 1.69 mV. The untrimmed offset's sigma of 2.74 mV at tt also puts three sigma (8.2 mV) beyond the trim range of 7.05 to 7.31 mV. `make crossings` on the drawn macro held every row at the five crossing corners but the 1.8 V range's kick at ff, 1.98 V and 85 C with passives high, 2.51 mV against 1 mV. These items, the missed 8 % gm stretch goal, and the sndr bench's time of 71 to 79 s a corner against a minute stand in signoff/pending with their figures.
+`signoff run signoff/pippin.toml` ends in SIGNOFF OPEN. Every locked row is met, and only the design row acquisition_margin fails, with 1.75 us against 1.5 us at ss_cold, sf_cold and fs_hot, which stands in signoff/pending. Six planted faults are caught. In the macro's configuration buffer_inputs_swapped fails function_typical, bootstrap_bottom_to_vss (the bootstrap's bottom plate on VSS during track, in the sampler's netlist and layout alike) fails sndr with 6.8 to 9.6 dB, and range_divider_legs_swapped (VOUT and DMID exchanged at the divider units' end segments, for a gain of one third) fails range12_function_typical. In the input stage's configuration layout_pair_gate_swapped (one P-pair finger's gate on the INN track) fails LVS, and zener_diode_narrowed (the Zener's diode PMOS at a quarter of the pair's W/L) fails the gm row. In the drawn macro's configuration top_n_outputs_crossed (the input stage's NDP and NDN lines crossed at the summing stage, in the netlist and the strap list alike) fails function_typical with 1,650 mV. The drawn macro, the sampler and each leaf of the buffer have their own configuration in signoff/, in which Magic and KLayout DRC, netgen LVS, the extraction, the LEF where there is one, and the cell's own rows at five corners pass, and each ends in SIGNOFF PASS (layout/README.md). Outside CI the trim bench with 20 seeds on the drawn buffer with the sampler on its schematic (`make trim-corners`) held 0.90 mV at fs_hot, but at sf_cold two seeds of 20 missed 1.5 mV with 1.98 and 1.69 mV. The untrimmed offset's sigma of 2.74 mV at tt also puts three sigma (8.2 mV) beyond the trim range of 7.05 to 7.31 mV. `make crossings` on the drawn macro held every row at the five crossing corners but the 1.8 V range's kick at ff, 1.98 V and 85 C with passives high, 2.51 mV against 1 mV. These items, the missed 8 % gm stretch goal, and the time of the sndr bench and the crossover_step deck, over a minute a corner, stand in signoff/pending with their figures.
 
 ## Use
 
