@@ -15,6 +15,11 @@ Pippin-hold kick bench
 .param range_v = 0
 .include benches/kick_fixture.sp
 
+*---------------------------------------------------------------- source
+* Periods: warm-up low, hi kicked from dac_lo, lo kicked from dac_hi.
+VSRC SRC 0 PWL(0 {lo} 10u {lo} 10.001u {hi} 20u {hi} 20.001u {lo})
+VPRE PRE 0 PWL(0 {dac_hi} 10u {dac_hi} 10.001u {dac_lo} 20u {dac_lo} 20.001u {dac_hi})
+
 * held values move by about 0.5 mV at the default tolerance
 .options reltol=1e-4
 

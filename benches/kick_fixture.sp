@@ -3,17 +3,14 @@
 *------------------------------------------------------------------------------
 * The DAC stands for the converter's capacitive DAC. At the start of hold the
 * converter joins it to VOUT still charged to its previous conversion, which
-* can sit at the far end of the range. The including deck sets the input
-* levels lo and hi, the DAC precharge levels dac_lo and dac_hi, and range_v.
-* VOUT carries no load but the DAC while it is joined.
+* can sit at the far end of the range. The including deck drives the input
+* SRC and the precharge level PRE, and sets range_v. VOUT carries no load but
+* the DAC while it is joined.
 
 .include benches/macro_core.sp
 .include benches/macro_levels.sp
 
-*---------------------------------------------------------------- source
-* Periods: warm-up low, hi kicked from dac_lo, lo kicked from dac_hi.
-VSRC SRC 0 PWL(0 {lo} 10u {lo} 10.001u {hi} 20u {hi} 20.001u {lo})
-VPRE PRE 0 PWL(0 {dac_hi} 10u {dac_hi} 10.001u {dac_lo} 20u {dac_lo} 20.001u {dac_hi})
+*---------------------------------------------------------------- precharge source resistor
 RPRE PRE PREIN 10k
 
 *---------------------------------------------------------------- switch drive

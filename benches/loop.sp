@@ -2,8 +2,11 @@ Pippin-hold loop bench
 *------------------------------------------------------------------------------
 * loop.sp  buffer loop gain and stack headroom in unity gain with 2 pF
 *------------------------------------------------------------------------------
-* The loop is broken at the inverting input: a 1 GH choke closes it for the
-* operating point and a 1 F capacitor injects the test signal.
+* The loop is broken at the inverting pair's gates, which BUF still drives,
+* and read by voltage and by current injection (Middlebrook). HOLD floats on
+* the sampler's capacitors with the clock in hold, as in use, because the
+* pairs' gates couple it to the moving tails. A 1 GH choke sets only its
+* operating point.
 * The loop closes at the output stage's own node BUF, and the load sits on
 * VOUT behind pippin_range, in each range in turn.
 * The operating point at each level also gives the source-drain and
@@ -22,7 +25,9 @@ IREF REF IBIAS 1u
 
 *---------------------------------------------------------------- buffer leaves
 XBIAS VDD 0 IBIAS INP_P INP_N SUM_N CAS_P CAS_N AB_P AB_N TRIM_N pippin_bias
-XINP  VDD 0 VIN INN PDP PDN NDP NDN INP_P INP_N pippin_inp
+* sampler in hold, CLK low
+XSAMP VDD 0 0 VIN HOLD pippin_sampler
+XINP  VDD 0 HOLD INN PDP PDN NDP NDN INP_P INP_N pippin_inp
 XSUM  VDD 0 PDP PDN NDP NDN GP GN SUM_N CAS_P CAS_N AB_P AB_N pippin_sum
 XTRIM VDD 0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PDP PDN TRIM_N pippin_trim
 XOUT  VDD 0 GP GN BUF pippin_out
@@ -38,12 +43,15 @@ VT1 TRIM1 0 0
 VT0 TRIM0 0 0
 
 *---------------------------------------------------------------- loop break
-LBRK BUF INN 1e9
-CINJ INN ACIN 1
-VAC  ACIN 0 dc 0 ac 1
+* T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v(brk) / v(inn) from the
+* voltage run and Ti = i(vmbuf) / -i(vinj) from the current run
+VMBUF BRK BUF 0
+VINJ  INN BRK dc 0 ac 0
+IINJ  0   BRK dc 0 ac 0
 
-*---------------------------------------------------------------- input common mode
-VIN VIN 0 0.9
+*---------------------------------------------------------------- input level
+VIN  VIN 0 0.9
+LHLD VIN HOLD 1e9
 
 *---------------------------------------------------------------- stack replicas
 VRKG RKG 0 0
@@ -121,11 +129,21 @@ foreach level 0.15 $&vmid $&vtop
 + $&@m.xrtop.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + $&@m.xrcas.msky130_fd_pr__pfet_01v8_lvt[vds]
 + $&@m.xrcas.msky130_fd_pr__pfet_01v8_lvt[vdsat] $sinks >> headroom.txt
+  alter @vinj[acmag] = 1
+  alter @iinj[acmag] = 0
   ac dec 40 10 100meg
-  let t = -v(buf) / v(inn)
-  let t_re = real(t)
-  let t_im = imag(t)
-  wrdata loop_{$&point}.txt t_re t_im
+  let tv = -v(brk) / v(inn)
+  set vplot = $curplot
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 40 10 100meg
+  let ti = i(vmbuf) / (-i(vinj))
+  let tv = {$vplot}.tv
+  let tv_re = real(tv)
+  let tv_im = imag(tv)
+  let ti_re = real(ti)
+  let ti_im = imag(ti)
+  wrdata loop_{$&point}.txt tv_re tv_im ti_re ti_im
   let point = point + 1
 end
 
@@ -135,11 +153,21 @@ end
 foreach level 0.4 0.42 0.44 0.46 0.48 0.5 0.52 0.54 0.56 0.58 0.6 0.62 0.64
   alter VIN dc = $level
   op
+  alter @vinj[acmag] = 1
+  alter @iinj[acmag] = 0
   ac dec 40 10 100meg
-  let t = -v(buf) / v(inn)
-  let t_re = real(t)
-  let t_im = imag(t)
-  wrdata cross_{$level}.txt t_re t_im
+  let tv = -v(brk) / v(inn)
+  set vplot = $curplot
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 40 10 100meg
+  let ti = i(vmbuf) / (-i(vinj))
+  let tv = {$vplot}.tv
+  let tv_re = real(tv)
+  let tv_im = imag(tv)
+  let ti_re = real(ti)
+  let ti_im = imag(ti)
+  wrdata cross_{$level}.txt tv_re tv_im ti_re ti_im
 end
 
 * 1.2 V range, the divider on BUF and the load behind it
@@ -148,21 +176,41 @@ let point = 0
 foreach level 0.15 $&vmid $&vtop12
   alter VIN dc = $level
   op
+  alter @vinj[acmag] = 1
+  alter @iinj[acmag] = 0
   ac dec 40 10 100meg
-  let t = -v(buf) / v(inn)
-  let t_re = real(t)
-  let t_im = imag(t)
-  wrdata loop12_{$&point}.txt t_re t_im
+  let tv = -v(brk) / v(inn)
+  set vplot = $curplot
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 40 10 100meg
+  let ti = i(vmbuf) / (-i(vinj))
+  let tv = {$vplot}.tv
+  let tv_re = real(tv)
+  let tv_im = imag(tv)
+  let ti_re = real(ti)
+  let ti_im = imag(ti)
+  wrdata loop12_{$&point}.txt tv_re tv_im ti_re ti_im
   let point = point + 1
 end
 foreach level 0.4 0.42 0.44 0.46 0.48 0.5 0.52 0.54 0.56 0.58 0.6 0.62 0.64
   alter VIN dc = $level
   op
+  alter @vinj[acmag] = 1
+  alter @iinj[acmag] = 0
   ac dec 40 10 100meg
-  let t = -v(buf) / v(inn)
-  let t_re = real(t)
-  let t_im = imag(t)
-  wrdata cross12_{$level}.txt t_re t_im
+  let tv = -v(brk) / v(inn)
+  set vplot = $curplot
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 40 10 100meg
+  let ti = i(vmbuf) / (-i(vinj))
+  let tv = {$vplot}.tv
+  let tv_re = real(tv)
+  let tv_im = imag(tv)
+  let ti_re = real(ti)
+  let ti_im = imag(ti)
+  wrdata cross12_{$level}.txt tv_re tv_im ti_re ti_im
 end
 .endc
 .end

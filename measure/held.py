@@ -5,29 +5,34 @@
 
 Each bench writes held.txt in $SIGNOFF_DIR with wrdata (one time scale, named
 columns time, clk, vsrc, vout and the bench's own: vdd for startup, vdac for
-kick, range and the three outputs for range_change). Hold starts where CLK
-falls through half of its top level, and a sample is VOUT 3 us later. The
-input of a sample is the source voltage just before the edge, since the
-source is still during that period. The function bench also gives the spread
-of the held error (largest minus smallest) over its samples. A time point
-that ngspice wrote twice is read once.
+kick, vdac and vdd for kick_crossover, range and the three outputs for
+range_change). Hold starts where CLK falls through half of its top level,
+and a sample is VOUT 3 us later. The input of a sample is the source voltage
+just before the edge, since the source is still during that period. The
+function bench also gives the spread of the held error (largest minus
+smallest) over its samples. A time point that ngspice wrote twice is read
+once.
 
 In the 1.2 V range (range12_function) the held error is taken against two
 thirds of the input, the gain comes from the lowest and highest level, and
 the spread is that of the held errors about the line through those two.
 The kick benches judge each sample against its own final value, with the
-DAC joined from above or below it. The range_change bench judges the first
-sample after each change of RANGE against the macro held steady in the new
-range. The crossover_step bench judges each sample stepped into the pairs'
-crossover against the same level converted after a period without a step.
+DAC joined from above or below it. The kick_crossover bench does the same at
+every level of the crossover grid, with the DAC precharged to the far end of
+the range (VDD - 0.15 V) and to mid-range (VDD / 2). The range_change bench
+judges the first sample after each change of RANGE against the macro held
+steady in the new range. The crossover_step bench judges each sample stepped
+into the pairs' crossover against the same level converted after a period
+without a step.
 
-    python3 -m measure.held function|settle|startup|range12_function|kick|range_change|crossover_step
+    python3 -m measure.held function|settle|startup|range12_function|kick|kick_crossover|range_change|crossover_step
 
 prints the bench's figures in mV, and the gain error in %. A missing, short
 or garbled file, a sample that falls outside the record, a staircase that
-does not span the range, a kick or change missing in either direction, or
-a crossover step that is missing or lands in a track exits non-zero without
-a figure.
+does not span the range, a kick or change missing in either direction, a
+crossover level missing either precharge, a DAC precharged to neither, or a
+crossover step that is missing or lands in a track exits non-zero without a
+figure.
 """
 
 import os
@@ -223,6 +228,48 @@ def kick_figures(record):
     return worst_each_way(kicks, "kick", "no hold is kicked {direction}")
 
 
+def kick_crossover_figures(record):
+    """Crossover samples against their own final value, with the DAC far or mid-range.
+
+    After the first period every input must lie on CROSSOVER_LEVELS, and the
+    DAC must sit at the far end of the range (VDD - TOP_MARGIN) or at VDD / 2
+    just before the edge. Every level must occur with each precharge.
+    """
+    time = record["time"]
+    edges = falling_edges(time, record["clk"])[1:]
+    kicks = []
+    for edge, (held_input, sample, final) in zip(edges, held_samples(record, edges)):
+        level = grid_value(CROSSOVER_LEVELS, held_input)
+        if level is None:
+            raise MeasureError(f"the input {held_input:.4g} V before {edge:.4g} s is off the grid")
+        supply = value_at(time, record["vdd"], edge - INPUT_LEAD)
+        dac = value_at(time, record["vdac"], edge - INPUT_LEAD)
+        targets = {"far": supply - TOP_MARGIN, "mid": supply / 2}
+        precharge = next((name for name, target in targets.items()
+                          if abs(dac - target) < LEVEL_TOLERANCE), None)
+        if precharge is None:
+            raise MeasureError(f"the DAC sits at {dac:.4g} V before {edge:.4g} s, neither "
+                               f"{targets['far']:.4g} V nor {targets['mid']:.4g} V")
+        kicks.append((precharge, level, dac, sample - final))
+
+    worst = {}
+    for precharge in ("far", "mid"):
+        for level in CROSSOVER_LEVELS:
+            if not any(kick[:2] == (precharge, level) for kick in kicks):
+                raise MeasureError(f"no sample at {level:.3g} V with the {precharge} precharge")
+        worst[precharge] = max(abs(error) for name, _, _, error in kicks if name == precharge)
+
+    _, level, dac, error = max(kicks, key=lambda kick: abs(kick[3]))
+    return {
+        "kick_cross_mv": abs(error) * 1e3,
+        "kick_cross_signed_mv": error * 1e3,
+        "kick_cross_level_v": level,
+        "kick_cross_dac_v": dac,
+        "kick_cross_far_mv": worst["far"] * 1e3,
+        "kick_cross_mid_mv": worst["mid"] * 1e3,
+    }
+
+
 def range_change_figures(record):
     """First sample after each change of RANGE against its steady twin.
 
@@ -335,6 +382,7 @@ BENCHES = {
     "startup": (("time", "clk", "vsrc", "vout", "vdd"), startup_figures),
     "range12_function": (("time", "clk", "vsrc", "vout"), range12_function_figures),
     "kick": (("time", "clk", "vsrc", "vout", "vdac"), kick_figures),
+    "kick_crossover": (("time", "clk", "vsrc", "vout", "vdac", "vdd"), kick_crossover_figures),
     "range_change": (("time", "clk", "vsrc", "range", "vout_change", "vout_high", "vout_low"),
                      range_change_figures),
     "crossover_step": (("time", "clk", "vsrc", "vout"), crossover_figures),

@@ -5,10 +5,13 @@
 
 The bench writes loop_K.txt in $SIGNOFF_DIR for each of three common-mode
 points K in the 1.8 V range, and loop12_K.txt in the 1.2 V range, with wrdata
-columns frequency, t_re and t_im of the loop gain T (positive at
-low frequency for negative feedback). The phase is unwrapped from the lowest
-frequency, the unity-gain frequency is interpolated in log frequency, and the
-margin is 180 degrees plus the phase there.
+columns frequency, tv_re, tv_im, ti_re and ti_im. Tv and Ti are the loop
+gains read by voltage and by current injection where the loop is broken at
+the inverting pair's gates, and the loop gain is
+T = (Tv Ti - 1) / (Tv + Ti + 2), positive at low frequency for negative
+feedback. The phase is unwrapped from the lowest frequency, the unity-gain
+frequency is interpolated in log frequency, and the margin is 180 degrees
+plus the phase there.
 
 It also writes headroom.txt, one row for each common-mode point (columns vcm,
 top_vsd, top_vdsat, cas_vsd, cas_vdsat), from the operating point of the top
@@ -29,12 +32,13 @@ tail current from one pair to the other.
 prints pm_deg (the lowest margin), ugf_mhz (the lowest unity-gain frequency),
 gain_db (the lowest gain at the first frequency), the same with the prefix
 range12_ for the 1.2 V range, the lowest margin through the crossover with
-its input level (pm_cross_deg, pm_cross_vin, and the same with range12_),
-the source-drain and saturation voltages of
-both devices with their margins in volts, and the sinks' worst margin as
-sink_margin_v. A missing or garbled file, a gain that never crosses unity, a
-loop that is positive at low frequency or a voltage that is not positive
-exits non-zero without a figure.
+its input level (pm_cross_deg, pm_cross_vin), the lowest unity-gain
+frequency there with its level (ugf_cross_mhz, ugf_cross_vin), the same with
+range12_, the source-drain and saturation voltages of both devices with
+their margins in volts, and the sinks' worst margin as sink_margin_v. A
+missing or garbled file, a gain that never crosses unity, a loop that is
+positive at low frequency or a voltage that is not positive exits non-zero
+without a figure.
 """
 
 import glob
@@ -47,13 +51,26 @@ import numpy as np
 from measure.table import MeasureError, read_table
 
 
-def read_loop(path):
-    table = read_table(path, ("frequency", "t_re", "t_im"))
-    frequency = table["frequency"]
-    gain = table["t_re"] + 1j * table["t_im"]
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+def read_frequency(path, names):
+    table = read_table(path, ("frequency",) + names)
+    if np.any(np.diff(table["frequency"]) <= 0) or table["frequency"][0] <= 0:
         raise MeasureError(f"{path}: frequency does not rise")
-    return frequency, gain
+    return table
+
+
+def read_gain(path):
+    """Frequency and loop gain of a record with the gain alone (t_re, t_im)."""
+    table = read_frequency(path, ("t_re", "t_im"))
+    return table["frequency"], table["t_re"] + 1j * table["t_im"]
+
+
+def read_loop(path):
+    """Frequency and loop gain from the two injections of one record."""
+    table = read_frequency(path, ("tv_re", "tv_im", "ti_re", "ti_im"))
+    frequency = table["frequency"]
+    voltage = table["tv_re"] + 1j * table["tv_im"]
+    current = table["ti_re"] + 1j * table["ti_im"]
+    return frequency, (voltage * current - 1) / (voltage + current + 2)
 
 
 def margin(frequency, gain):
@@ -149,17 +166,20 @@ CROSS_LEVELS = 13
 
 
 def crossover_figures(folder, stem, prefix):
-    """Lowest margin over the levels through the pairs' crossover, and its level."""
+    """Lowest margin and unity-gain frequency through the pairs' crossover, with their levels."""
     results = []
     for path in glob.glob(os.path.join(folder, f"{stem}_*.txt")):
         match = re.fullmatch(rf"{stem}_(\d+\.\d+)\.txt", os.path.basename(path))
         if not match:
             raise MeasureError(f"{path}: no input level in the file name")
-        results.append((margin(*read_loop(path))[1], float(match[1])))
+        ugf, pm, _ = margin(*read_loop(path))
+        results.append((pm, ugf, float(match[1])))
     if len(results) != CROSS_LEVELS:
         raise MeasureError(f"{len(results)} {stem}_*.txt in {folder}, {CROSS_LEVELS} expected")
-    pm, level = min(results)
-    return {f"{prefix}pm_cross_deg": pm, f"{prefix}pm_cross_vin": level}
+    pm, _, pm_level = min(results)
+    _, ugf, ugf_level = min(results, key=lambda result: result[1])
+    return {f"{prefix}pm_cross_deg": pm, f"{prefix}pm_cross_vin": pm_level,
+            f"{prefix}ugf_cross_mhz": ugf / 1e6, f"{prefix}ugf_cross_vin": ugf_level}
 
 
 def main():

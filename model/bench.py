@@ -13,7 +13,7 @@ import numpy as np
 
 from measure import blocks
 from measure.held import falling_edges, held_samples, read_record
-from measure.loop import margin, read_loop
+from measure.loop import margin, read_gain
 from measure.spectrum import read_samples, rms_difference, sndr, spectrum_dbc
 from measure.table import MeasureError, read_table
 from sim.fixture import (EDGE, PERIOD, TRACK, BenchError, corner_value, environment,
@@ -294,7 +294,7 @@ def buffer_runs(session, folder, temp):
         "destroy all",
     ])
     confirm_temperature(reply, temp, "buffer", analyses=2)
-    ugf, _, _ = margin(*read_loop(folder / "loop.txt"))
+    ugf, _, _ = margin(*read_gain(folder / "loop.txt"))
     response = read_table(folder / "filter.txt", ("frequency", "passed"))
     return ugf, blocks.filter_tau_ns(response["frequency"], response["passed"])
 

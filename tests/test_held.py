@@ -81,6 +81,57 @@ def test_crossover_bad_record_fails(name):
         held.crossover_figures(record(name, "crossover_step"))
 
 
+# A tail decays linearly to zero at the end of hold, so a sample sits 0.9875
+# times its tail off its own final value. The warm-up tail of 5 mV would
+# exceed every figure if it were judged.
+def test_kick_crossover_known_tail():
+    figures = held.kick_crossover_figures(record("kick_cross_known", "kick_crossover"))
+    assert figures["kick_cross_mv"] == pytest.approx(0.79, abs=1e-4)
+    assert figures["kick_cross_signed_mv"] == pytest.approx(-0.79, abs=1e-4)
+    assert figures["kick_cross_level_v"] == 0.52
+    assert figures["kick_cross_dac_v"] == pytest.approx(0.9, abs=1e-6)
+    assert figures["kick_cross_far_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["kick_cross_mid_mv"] == pytest.approx(0.79, abs=1e-4)
+
+
+# Every tail is 0.1 mV but for one far and one mid-range sample. The second
+# record runs at 1.98 V, so its precharges are 1.83 V and 0.99 V.
+@pytest.mark.parametrize("name, signed, level, dac, far, mid", [
+    ("kick_cross_far_worse", 1.185, 0.58, 1.65, 1.185, 0.79),
+    ("kick_cross_mid_worse", -1.3825, 0.62, 0.99, 0.69125, 1.3825)])
+def test_kick_crossover_picks_worst_either_order(name, signed, level, dac, far, mid):
+    figures = held.kick_crossover_figures(record(name, "kick_crossover"))
+    assert figures["kick_cross_mv"] == pytest.approx(abs(signed), abs=1e-4)
+    assert figures["kick_cross_signed_mv"] == pytest.approx(signed, abs=1e-4)
+    assert figures["kick_cross_level_v"] == level
+    assert figures["kick_cross_dac_v"] == pytest.approx(dac, abs=1e-6)
+    assert figures["kick_cross_far_mv"] == pytest.approx(far, abs=1e-4)
+    assert figures["kick_cross_mid_mv"] == pytest.approx(mid, abs=1e-4)
+
+
+def test_kick_crossover_missing_level_named():
+    with pytest.raises(held.MeasureError, match="0.56 V with the mid precharge"):
+        held.kick_crossover_figures(record("kick_cross_missing_level", "kick_crossover"))
+
+
+@pytest.mark.parametrize("name", ["kick_cross_dac_neither", "kick_cross_off_grid", "kick_down_worse",
+                                  "garbled", "absent"])
+def test_kick_crossover_bad_record_fails(name):
+    with pytest.raises(held.MeasureError):
+        held.kick_crossover_figures(record(name, "kick_crossover"))
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", None])
+def test_kick_crossover_command_fails_without_figure(tmp_path, name):
+    if name:
+        shutil.copy(CASES / "held" / name, tmp_path / held.FILE_NAME)
+    result = subprocess.run([sys.executable, "-m", "measure.held", "kick_crossover"], cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
 # A clock from 1.0 V to 1.8 V falls once, linearly from 1 us to 2 us.
 def test_falling_edge_at_given_threshold():
     import numpy as np

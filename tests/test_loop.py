@@ -102,6 +102,30 @@ def test_command_prints_crossover(tmp_path, cross):
     assert figures["range12_pm_cross_vin"] == pytest.approx(float(cross[1]))
 
 
+# The slow one-pole case has the lowest unity-gain frequency and the two-pole
+# case the lowest margin, each at its own level, in either order of levels.
+@pytest.mark.parametrize("slow, low_margin", [("0.46", "0.58"), ("0.58", "0.46")])
+def test_crossover_unity_gain_frequency(tmp_path, slow, low_margin):
+    write_crossover(tmp_path, "cross", low_margin)
+    shutil.copy(CASES / "one_pole_100k.txt", tmp_path / f"cross_{slow}.txt")
+    figures = loop.crossover_figures(str(tmp_path), "cross", "")
+    assert figures["ugf_cross_mhz"] == pytest.approx(0.1, rel=0.01)
+    assert figures["ugf_cross_vin"] == pytest.approx(float(slow))
+    assert figures["pm_cross_deg"] == pytest.approx(case_margin("two_pole_2meg"), abs=0.01)
+    assert figures["pm_cross_vin"] == pytest.approx(float(low_margin))
+
+
+# A record of the gain alone is read by read_gain and refused by read_loop.
+def test_loop_without_current_injection_fails():
+    ugf, pm, gain = loop.margin(*loop.read_gain(CASES / "choke_break.txt"))
+    assert ugf == pytest.approx(1e5, rel=0.01)
+    assert gain == pytest.approx(60, abs=0.1)
+    with pytest.raises(loop.MeasureError):
+        loop.read_loop(CASES / "choke_break.txt")
+    with pytest.raises(loop.MeasureError):
+        loop.read_gain(CASES / "two_pole_2meg.txt")
+
+
 def test_crossover_level_missing_fails(tmp_path):
     write_crossover(tmp_path, "cross", "0.5", CROSS_VIN[:-1])
     with pytest.raises(loop.MeasureError, match="12 cross"):

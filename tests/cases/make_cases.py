@@ -6,10 +6,10 @@
 
 Every file there except the deliberately garbled ones is written by this
 script; run it from the project root after changing a case. The held records
-include those of the 1.2 V range, kick, range change and crossover step
-benches. It also writes the repeated and falling time-point variants of one
-trim conversion record, and the tester logs tests/cases/trim/log_*.csv,
-header code,offset_mv,range.
+include those of the 1.2 V range, kick, crossover kick, range change and
+crossover step benches. It also writes the repeated and falling time-point
+variants of one trim conversion record, and the tester logs
+tests/cases/trim/log_*.csv, header code,offset_mv,range.
 """
 
 from pathlib import Path
@@ -42,13 +42,13 @@ def grid(stop, spacing=0.1e-6, steps=()):
     return np.unique(np.concatenate([base, near[(near > 0) & (near < stop)]]))
 
 
-def held_record(levels, errors, stop, settle_tail=None):
+def held_record(levels, errors, stop, settle_tail=None, spacing=0.1e-6):
     """Source one level a period, output equal to it plus a held error.
 
     The error is present from the falling edge on; settle_tail, in volts,
     is added at the sample instant and decays to zero by the end of hold.
     """
-    time = grid(stop)
+    time = grid(stop, spacing)
     period = np.minimum((time // PERIOD).astype(int), len(levels) - 1)
     vsrc = np.array(levels)[period]
     in_hold = np.mod(time, PERIOD) >= FALL
@@ -131,14 +131,14 @@ def range12_cases():
     write(folder / "range12_past_top.txt", range12_record(staircase(1.83), [0.0] * 7, vdd=1.98))
 
 
-def kick_record(levels, precharge, tails):
+def kick_record(levels, precharge, tails, spacing=0.1e-6):
     """Held record with the DAC precharged in track and joined to VOUT in hold.
 
     The output settles as in held_record, so a sample is the tail times
     0.9875 off its own final value.
     """
     stop = len(levels) * PERIOD
-    time, vsrc, vout = held_record(levels, [0.0] * len(levels), stop, tails)
+    time, vsrc, vout = held_record(levels, [0.0] * len(levels), stop, tails, spacing)
     period = np.minimum((time // PERIOD).astype(int), len(levels) - 1)
     in_hold = np.mod(time, PERIOD) >= FALL
     vdac = np.where(in_hold, vout, np.array(precharge)[period])
@@ -249,6 +249,58 @@ def crossover_cases():
 
 
 # ------------------------------------------------------------------------------
+# crossover kick records
+# ------------------------------------------------------------------------------
+
+def kick_crossover_plan(skip=()):
+    """Periods as (level, precharge): warm-up, then each level far and mid-range."""
+    return [(0.40, "far")] + [(level, precharge) for level in CROSSOVER_LEVELS
+                              for precharge in ("far", "mid") if (level, precharge) not in skip]
+
+
+def kick_crossover_record(plan, tails, vdd=VDD):
+    """Kick record of a plan, with a vdd column.
+
+    A precharge is "far" (VDD - 0.15 V), "mid" (VDD / 2) or a voltage.
+    tails maps (level, precharge) to a tail in volts, and the warm-up has a
+    tail of 5 mV. The 1 us grid is exact, since the tail is linear in hold.
+    """
+    targets = {"far": vdd - 0.15, "mid": vdd / 2}
+    levels = [level for level, _ in plan]
+    precharge = [targets.get(name, name) for _, name in plan]
+    settle = [5e-3] + [tails.get(period, 0.0) for period in plan[1:]]
+    record = kick_record(levels, precharge, settle, spacing=1e-6)
+    record["clk"] = clock(record["time"], vdd)
+    record["vdd"] = np.full(record["time"].shape, vdd)
+    return record
+
+
+def kick_crossover_cases():
+    folder = HERE / "held"
+
+    # one mid-range sample 0.8 mV low, every other one on its final value
+    write(folder / "kick_cross_known.txt",
+          kick_crossover_record(kick_crossover_plan(), {(0.52, "mid"): -0.8e-3}))
+
+    # far worse than mid-range at 1.8 V, then mid-range worse than far at 1.98 V
+    small = {(level, precharge): 0.1e-3 for level in CROSSOVER_LEVELS for precharge in ("far", "mid")}
+    write(folder / "kick_cross_far_worse.txt", kick_crossover_record(
+        kick_crossover_plan(), {**small, (0.58, "far"): 1.2e-3, (0.50, "mid"): -0.8e-3}))
+    write(folder / "kick_cross_mid_worse.txt", kick_crossover_record(
+        kick_crossover_plan(), {**small, (0.44, "far"): 0.7e-3, (0.62, "mid"): -1.4e-3}, vdd=1.98))
+
+    # no mid-range sample at 0.56 V, a DAC at 1.2 V, an input at 0.41 V
+    write(folder / "kick_cross_missing_level.txt",
+          kick_crossover_record(kick_crossover_plan(skip={(0.56, "mid")}), small))
+    plan = kick_crossover_plan()
+    plan[plan.index((0.52, "mid"))] = (0.52, 1.2)
+    write(folder / "kick_cross_dac_neither.txt", kick_crossover_record(plan, small))
+    plan = kick_crossover_plan()
+    plan[plan.index((0.42, "far"))] = (0.41, "far")
+    write(folder / "kick_cross_off_grid.txt", kick_crossover_record(plan, small))
+
+
+# ------------------------------------------------------------------------------
 # acquisition records
 # ------------------------------------------------------------------------------
 
@@ -343,15 +395,30 @@ def acquisition_cases():
     write(folder / "no_1us_lead.txt", acquisition_record(acquisition_plan(rise, fall, leads=leads)))
 
 
+# The driver's output impedance is a tenth of the gates' load, so the loop
+# gain T needs an amplifier gain of 1.1 T, and the two injections read
+# Tv = A + 0.1 and Ti = 10 (1 + A).
+LOAD_RATIO = 0.1
+
+
+def injections(gain):
+    amplifier = gain * (1 + LOAD_RATIO)
+    voltage = amplifier + LOAD_RATIO
+    current = (1 + amplifier) / LOAD_RATIO
+    return {"tv_re": voltage.real, "tv_im": voltage.imag, "ti_re": current.real, "ti_im": current.imag}
+
+
 def loop_cases():
     folder = HERE / "loop"
     frequency = np.logspace(1, 8, 281)
     for name, second_pole in (("two_pole_2meg", 2e6), ("two_pole_5meg", 5e6)):
         gain = 1e4 / ((1 + 1j * frequency / 100.0) * (1 + 1j * frequency / second_pole))
-        write(folder / f"{name}.txt", {"frequency": frequency, "t_re": gain.real, "t_im": gain.imag})
+        write(folder / f"{name}.txt", {"frequency": frequency, **injections(gain)})
+    slow = 1e3 / (1 + 1j * frequency / 100.0)
+    write(folder / "one_pole_100k.txt", {"frequency": frequency, **injections(slow)})
     positive = -1e4 / (1 + 1j * frequency / 100.0)
-    write(folder / "positive_feedback.txt",
-          {"frequency": frequency, "t_re": positive.real, "t_im": positive.imag})
+    write(folder / "positive_feedback.txt", {"frequency": frequency, **injections(positive)})
+    write(folder / "choke_break.txt", {"frequency": frequency, "t_re": slow.real, "t_im": slow.imag})
 
 
 def headroom_cases():
@@ -510,6 +577,7 @@ if __name__ == "__main__":
     kick_cases()
     change_cases()
     crossover_cases()
+    kick_crossover_cases()
     acquisition_cases()
     loop_cases()
     headroom_cases()
