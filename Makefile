@@ -70,7 +70,7 @@ signoff:
 # ---------------------------------------------------------------- outside CI
 crossings: layout
 	$(SIGNOFF) sim runs/crossings.toml gm loop settle droop function startup sampler_stress \
-	  range12_function range12_settle kick range12_kick range_change
+	  range12_function range12_settle kick range12_kick range_change kick_crossover
 
 # trimmed offset and trim steps under mismatch at the skewed corners
 trim-corners: trim-sf_cold trim-fs_hot

@@ -631,7 +631,7 @@ placeable cell.
 12. Review of the drawn macro
 =============================
 
-The finding below was shown on the drawn macro by the crossover step bench.
+The findings below were shown on the drawn macro by the crossover step and crossover kick benches.
 
 .. list-table::
    :header-rows: 1
@@ -647,4 +647,10 @@ The finding below was shown on the drawn macro by the crossover step bench.
        sample 1.91 mV off at tt.
      - serious
      - Zener gate clamped near INN + \|Vtp\|, not SP + \|Vtp\|.
-     - crossover_settling at every corner, at most 0.76 mV (fs_hot).
+     - crossover_settling at every corner, at most 0.72 mV (sf_cold).
+   * - M2
+     - DAC joined to a 0.50 V sample, ff_hot: VOUT 3.52 mV off at 3 us.
+       Loop read without the gates on BUF.
+     - serious
+     - Left branch keeps only the control's NMOS; zero resistors 249 kOhm.
+     - kick_crossover and loaded-loop rows, every corner.

@@ -805,6 +805,56 @@ No design that holds the offset, the crossover margin and the schematic's
 stability at once was found, and both offset figures stand in
 signoff/pending.
 
+9.15 Kick in the crossover and a loop read without its load
+-----------------------------------------------------------
+
+A 2 pF DAC precharged to VDD - 0.15 V and joined to a sample at 0.50 V left
+VOUT 3.52 mV off its final value 3 us into hold at ff_hot, 2.86 mV at
+fs_hot (0.62 V) and 1.03 mV at tt (0.58 V), against 1 mV (kick_crossover
+bench, drawn macro, one corner at a time). The kick bench held only the
+range ends. BUF recovered from the DAC's charge through a low-frequency
+pole-zero doublet of the loop, which the loop bench hid. That bench broke
+the loop with a choke from BUF to INN, drove INN through 1 F and held INP on
+an ideal source, so BUF carried none of the inverting pair's gates (about
+2.5 pF). Broken at those gates by voltage and current injection, with HOLD
+floating on the sampler's capacitors, the drawn buffer kept 40.7 deg
+through the crossover at ss_cold (0.52 V), 49.6 deg at ff_hot (0.48 V) and
+22.5 deg in the 1.2 V range at ss_cold, and the unity-gain frequency fell to
+0.35 MHz at ff_hot.
+
+The doublet came from the summing stage's left branch. Below the crossover
+the top mirror carries least, so X sits highest, and there the floating
+control's PMOS took the whole branch current and cut its NMOS off. At ff_hot
+and 0.50 V the NMOS carried 47 pA and Y sat at 1.14 V, against 0.58 V at
+0.9 V. Y then hung on two drains, and the P pair's inverting share of the
+signal crossed it through a pole near 0.3 MHz. The left branch now holds
+the NMOS alone, and a dummy takes the PMOS's place in its row. On the
+schematic at ff_hot the crossover margin rose from 53.0 to 62.7 deg.
+
+With Y fast, the cold corners lost the lag that it had given them, and the
+loaded loop crossed unity on the flat stretch that the Miller zero makes
+above 1 MHz, with 24.7 deg through the crossover at ss_cold and -1.1 deg in
+the 1.2 V range. These compensations were tried with the NMOS alone (loop
+bench, drawn buffer):
+
+- Miller capacitors of 1.2 times the area: 26.1 and -1.8 deg at ss_cold.
+- Zero resistors at half their length (L 24): 73.5 deg through the
+  crossover at ss_cold, but 50.7 deg at 0.15 V and 46.8 deg through the
+  crossover at ff_hot.
+- At 0.7 of their length (L 33.6): 56.9 and 53.5 deg at ff_hot.
+- At 0.8 (L 38.4): 59.5 deg at ff_hot at 0.15 V, under the 60 deg design
+  row.
+
+The zero resistors are now six segments of L 40.8, about 249 kOhm. The
+sign-off run gives 60.7 deg at the range ends (ff_hot), 57.4 deg through
+the crossover (fs_hot) and 56.9 deg in the 1.2 V range's crossover
+(ss_cold), and the crossover kick is at most 0.26 mV (sf_cold). The
+capacitor on Y now adds only 0.7 deg at ss_cold and was kept. The same run
+lowered the untrimmed offset's sigma from 2.74 to 2.04 mV at tt over the 20
+seeds. The model's table no longer follows the held error's 0.2 mV dip at
+the crossover, and model_table_hot and range12_model_table_hot fall to 1.00
+and 1.21 against 1.5 (section 9.13).
+
 10. Whole macro
 ===============
 

@@ -11,7 +11,7 @@ source [file join [file dirname [info script]] pippin_draw.tcl]
 draw::kinds pippin_out {
     out_p   pfet_01v8_lvt        {w 6.3 l 4}
     out_n   nfet_01v8            {w 6.7 l 1}
-    zero    res_high_po_0p35     {l 48}
+    zero    res_high_po_0p35     {l 40.8}
     miller  cap_mim_m3_1         {w 18.6 l 18.6}
 }
 

@@ -139,7 +139,7 @@ set rows {
         DCP1   casc_p   VDD   VDD   VDD
         XMPC1  casc_p   CAS_P X     NDN
         XMPC2  casc_p   CAS_P GP    NDP
-        XMAB1  ab_p     AB_P  Y     X
+        DAB1   ab_p     VDD   VDD   VDD
         XMAB3  ab_p     AB_P  GN    GP
         DCP2   ab_p     VDD   VDD   VDD
     }

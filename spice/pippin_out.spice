@@ -18,24 +18,24 @@ XMNO VOUT GN VSS VSS sky130_fd_pr__nfet_01v8     W=6.7 L=1 ad=1.94 as=1.94 pd=13
 XCCP CP VOUT sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6
 XCCN CN VOUT sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6
 
-* Zero resistors, about 288 kOhm, for a left-half-plane zero near 0.8 MHz.
+* Zero resistors, about 249 kOhm, for a left-half-plane zero near 0.9 MHz.
 * The input stage's gm is 1.4 times higher at -20 C than at 85 C, so a
-* larger resistor speeds the hot corners and costs margin at the cold ones
-* through the pairs' crossover: 320 kOhm left 47.7 deg at ss_cold there.
-* Each is six equal segments of L 48 in series, so that the layout can fold
-* it. They keep the single unit's body length, and their five extra ends
-* raise it from 287.5 to 292.3 kOhm (operating point of the schematic, tt).
-XRCPa GP     RCPM1  VSS sky130_fd_pr__res_high_po_0p35 L=48
-XRCPb RCPM1  RCPM2  VSS sky130_fd_pr__res_high_po_0p35 L=48
-XRCPc RCPM2  RCPM3  VSS sky130_fd_pr__res_high_po_0p35 L=48
-XRCPd RCPM3  RCPM4  VSS sky130_fd_pr__res_high_po_0p35 L=48
-XRCPe RCPM4  RCPM5  VSS sky130_fd_pr__res_high_po_0p35 L=48
-XRCPf RCPM5  CP     VSS sky130_fd_pr__res_high_po_0p35 L=48
-XRCNa GN     RCNM1  VSS sky130_fd_pr__res_high_po_0p35 L=48
-XRCNb RCNM1  RCNM2  VSS sky130_fd_pr__res_high_po_0p35 L=48
-XRCNc RCNM2  RCNM3  VSS sky130_fd_pr__res_high_po_0p35 L=48
-XRCNd RCNM3  RCNM4  VSS sky130_fd_pr__res_high_po_0p35 L=48
-XRCNe RCNM4  RCNM5  VSS sky130_fd_pr__res_high_po_0p35 L=48
-XRCNf RCNM5  CN     VSS sky130_fd_pr__res_high_po_0p35 L=48
+* larger resistor speeds the hot corners and costs margin at the cold ones.
+* With the loop loaded by the inverting pair's gates, 292 kOhm left 24.7 deg
+* through the pairs' crossover at ss_cold and 205 kOhm 53.5 deg at ff_hot.
+* Each is six equal segments of L 40.8 in series, so that the layout can
+* fold it.
+XRCPa GP     RCPM1  VSS sky130_fd_pr__res_high_po_0p35 L=40.8
+XRCPb RCPM1  RCPM2  VSS sky130_fd_pr__res_high_po_0p35 L=40.8
+XRCPc RCPM2  RCPM3  VSS sky130_fd_pr__res_high_po_0p35 L=40.8
+XRCPd RCPM3  RCPM4  VSS sky130_fd_pr__res_high_po_0p35 L=40.8
+XRCPe RCPM4  RCPM5  VSS sky130_fd_pr__res_high_po_0p35 L=40.8
+XRCPf RCPM5  CP     VSS sky130_fd_pr__res_high_po_0p35 L=40.8
+XRCNa GN     RCNM1  VSS sky130_fd_pr__res_high_po_0p35 L=40.8
+XRCNb RCNM1  RCNM2  VSS sky130_fd_pr__res_high_po_0p35 L=40.8
+XRCNc RCNM2  RCNM3  VSS sky130_fd_pr__res_high_po_0p35 L=40.8
+XRCNd RCNM3  RCNM4  VSS sky130_fd_pr__res_high_po_0p35 L=40.8
+XRCNe RCNM4  RCNM5  VSS sky130_fd_pr__res_high_po_0p35 L=40.8
+XRCNf RCNM5  CN     VSS sky130_fd_pr__res_high_po_0p35 L=40.8
 
 .ends pippin_out

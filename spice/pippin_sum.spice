@@ -1,8 +1,8 @@
 *------------------------------------------------------------------------------
 * pippin_sum.spice  folded-cascode summing stage, class-AB control
 *------------------------------------------------------------------------------
-* The left branch carries a replica of the floating control, so both
-* branches of the PMOS mirror sit at the same drain voltage.
+* The left branch carries the NMOS half of the floating control, which takes
+* the whole branch current, so Y stays a low-impedance node at every level.
 
 .subckt pippin_sum VDD VSS PDP PDN NDP NDN GP GN SUM_N CAS_P CAS_N AB_P AB_N
 
@@ -79,12 +79,11 @@ XMAN1 ABN1 ABN1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.12 as=0.12 pd=
 XMP1  NDN X     VDD VDD sky130_fd_pr__pfet_01v8_lvt W=17 L=8.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
 * cascodes, W/L 16 for a Vdsat near 0.1 V at the top of the range
 XMPC1 X   CAS_P NDN VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* floating replica, weak inversion so the stack fits at 1.62 V
-XMAB1 Y   AB_P  X   VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* NMOS of the floating control alone, weak inversion so the stack fits at
+* 1.62 V. A PMOS of the control beside it took the whole branch below the
+* pairs' crossover, where X sits highest, and cut this device off. Y then
+* floated on the drains, a slow pole in the inverting side's signal.
 XMAB2 X   AB_N  Y   VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Y's own capacitance damps the left branch. Without it the schematic rang
-* near 9 MHz at ss and sf, 1.98 V, -20 C, which only the drawn block's
-* wiring held off, and it adds 3 to 5 deg through the pairs' crossover.
 XCY   Y   VSS   sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 XMNC1 Y   CAS_N PDN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Sink, eight units of the diode, 2 uA. A single W 8 device gave 11:1
