@@ -23,9 +23,8 @@ A folded-cascode stage sums both pairs and drives a class-AB push-pull output
 through a floating class-AB control. The summing stage's NMOS sinks have
 poly source resistors and the bias lines of the tails, the class-AB control
 and the NMOS cascodes have MIM filter capacitors, which together halve the
-buffer's output noise. Miller capacitors of 0.7 pF with 292 kOhm poly zero
-resistors compensate the loop, and a 0.1 pF MIM capacitor on the summing
-stage's node Y damps its left branch. A 5-bit steered current DAC in the
+buffer's output noise. Miller capacitors of 0.7 pF with 249 kOhm poly zero
+resistors compensate the loop. A 5-bit steered current DAC in the
 summing stage trims the offset, and one mirror from a 1 uA reference biases
 the macro.
 
@@ -37,7 +36,7 @@ filter of 137 kOhm at tt whose pole with the 2 pF load lies near 0.6 MHz.
 For a 1.2 V converter (RANGE high) the foot is switched to VSS, and VOUT is
 two thirds of the held input (section 9).
 
-The macro is one placeable cell, pippin_sh, of 546.955 by 347.120 um, with
+The macro is one placeable cell, pippin_sh, of 546.955 by 346.320 um, with
 its pins on metal at the edge and a LEF for the chip's place-and-route
 (sections 2 and 11). Every block in it is drawn.
 
@@ -91,7 +90,7 @@ The macro's pins are listed below.
        high for a 1.2 V converter (VOUT is two thirds of it), static while
        converting (section 9)
 
-The macro is one cell, pippin_sh, of 546.955 by 347.120 um (189,859 um2),
+The macro is one cell, pippin_sh, of 546.955 by 346.320 um (189,420 um2),
 with its pins on the edges listed below. Positions are measured from the
 cell's lower left corner, along the edge, and give the pin's extent. The
 LEF (build/lef/pippin_sh.lef, written by ``make layout``) is of class BLOCK,
@@ -178,7 +177,7 @@ bench and the model use it.
    * - Load
      - 2 pF on VOUT (cap_mim_m3_1)
    * - Aperture delay, falling CLK edge to the switch opening
-     - 53 to 74 ns (model parameter, sndr bench)
+     - 54 to 75 ns (model parameter, sndr bench)
 
 The acquisition time is the shortest lead of a full-scale input step
 (0.15 V to VDD - 0.15 V or back) before the falling CLK edge for which the
@@ -202,40 +201,40 @@ the step 1.0 us before the edge.
      - 1.50
      - 1.50
      - 1.50
-     - +14.2
-     - -3.9
+     - +16.6
+     - -4.8
    * - ss_cold
      - 1.75
      - 1.50
      - 1.75
-     - +5.4
-     - -6.6
+     - +7.3
+     - -6.4
    * - sf_cold
      - 1.75
      - 1.50
      - 1.75
-     - +5.0
-     - -6.6
+     - +6.9
+     - -6.5
    * - ff_hot
      - 1.50
      - 1.50
      - 1.50
-     - +42.8
-     - -0.1
+     - +45.1
+     - -3.3
    * - fs_hot
      - 1.75
      - 1.75
-     - 1.50
-     - +47.8
-     - +0.4
+     - 1.25
+     - +50.6
+     - -2.1
 
 The project row acquisition_time holds these figures to the 3 us track,
 which every corner meets with 1.25 us to spare. The row acquisition_margin
 holds them to 1.5 us, half the track, so that a sample is right whatever
 the buffer does at the edge. It is missed at ss_cold, sf_cold and fs_hot
 with 1.75 us, and stands in signoff/pending. At a 1.5 us lead a falling
-step is 1.66 mV off at ss_cold and 1.59 mV at sf_cold, and a rising step
-1.35 mV at fs_hot.
+step is 1.24 mV off at ss_cold and 1.05 mV at sf_cold, and a rising step
+1.48 mV at fs_hot.
 
 At short leads the buffer is still moving when the switch opens. The input
 pairs' tails then move on after the edge, and the hold node follows them by
@@ -265,25 +264,24 @@ crossover_settling holds it to 1 mV.
      - Worst held error (mV)
      - Step
    * - tt
-     - +0.29
-     - 0.15 V to 0.58 V
+     - -0.26
+     - 0.15 V to 0.48 V
    * - ss_cold
      - -0.56
      - 0.15 V to 0.54 V
    * - sf_cold
-     - -0.73
+     - -0.72
      - 0.15 V to 0.50 V
    * - ff_hot
-     - +0.28
-     - 0.15 V to 0.50 V
+     - +0.05
+     - 0.15 V to 0.58 V
    * - fs_hot
-     - +0.76
-     - 0.15 V to 0.62 V
+     - +0.05
+     - 0.15 V to 0.64 V
 
-The negative errors at the cold corners are ZG still moving when CLK falls,
-which pulls the P tail and, through the P pair's gates, the floating hold
-node. The positive ones come from a slow tail of the buffer's own settling
-in the crossover, with the hold node within 0.2 mV.
+The negative errors are ZG still moving when CLK falls, which pulls the P
+tail and, through the P pair's gates, the floating hold node. The step's
+own settling in the crossover leaves at most 0.05 mV at the hot corners.
 
 4. Operation
 ============
@@ -296,7 +294,7 @@ switch's on-resistance the time constant (10 kOhm + Ron) C_h of the plates
 alone is 59 to 84 ns, and the staircase of the drawn macro in the sndr bench
 measures 97 to 155 ns on a full-scale step (section 6.2). The kT/C noise of
 the hold node in that bench is 26 uV RMS at tt and 30 uV at 85 C with the
-capacitors low. The switch opens 53 to 74 ns after CLK falls, as the model's
+capacitors low. The switch opens 54 to 75 ns after CLK falls, as the model's
 block runs measure it at VDD/2, and VOUT is settled to its final value 3 us
 later. The bootstrap drives the switch gate to about VIN + 0.8 VDD during
 track, so its on-resistance stays between 1.1 and 2.9 kOhm over the range.
@@ -360,25 +358,25 @@ measures each. Every row is met.
      - drawn macro
    * - Settling, 3 us into hold against the final value
      - 1 mV max
-     - 0.067 mV
+     - 0.058 mV
      - fs_hot
      - settle
      - drawn macro
    * - Phase margin, unity gain, 2 pF behind the filter
      - 55 deg min
-     - 68.2 deg
+     - 60.7 deg
      - ff_hot
      - loop
      - drawn macro
    * - Offset at 0.9 V after trim, 1.62 to 1.98 V, -20 to 85 C
      - 1.5 mV max
-     - 1.13 mV
+     - 0.88 mV
      - tt, 20 seeds
      - trim
      - drawn macro
    * - Hold droop in 5 us
      - 0.5 mV max
-     - 0.0087 mV
+     - 0.0081 mV
      - ff_hot
      - droop
      - drawn macro
@@ -390,31 +388,31 @@ measures each. Every row is met.
      - drawn macro
    * - SNDR, 1.1 kHz 1.2 Vpp sine at 100 kS/s
      - 58 dB min
-     - 65.22 dB
+     - 65.99 dB
      - fs_hot
      - sndr
      - model, drawn macro
    * - Model against transistors, 50-sample ramp, RMS
      - 1 mV max
-     - 0.075 mV
+     - 0.073 mV
      - tt
      - model_match
      - model and drawn macro
    * - Held sample against input, six levels, typical
      - 10 mV max
-     - 0.118 mV
+     - 0.085 mV
      - tt
      - function
      - drawn macro
    * - Held sample against input, six levels
      - 10 mV max
-     - 0.827 mV
+     - 0.410 mV
      - fs_hot
      - function
      - drawn macro
    * - Held sample against input, third hold after a 10 us supply ramp
      - 10 mV max
-     - 0.306 mV
+     - 0.313 mV
      - fs_hot
      - startup
      - drawn macro
@@ -422,7 +420,8 @@ measures each. Every row is met.
 "Drawn macro" means every leaf, the sampler included, extracted from its
 layout. The phase margin is the lowest of three input levels (0.15 V, VDD/2
 and VDD - 0.15 V), one more than the row's description names, and it is
-lowest at 0.15 V at every corner. The settle bench steps between 0.15 V and
+lowest at 0.15 V at every corner. The loop is broken at the inverting pair's
+gates with BUF still driving them (section 7). The settle bench steps between 0.15 V and
 1.45 V, as the row defines, and the acquisition bench covers full-scale
 steps to VDD - 0.15 V.
 
@@ -452,12 +451,12 @@ run. They gate nothing.
      - current
    * - Untrimmed offset at 0.9 V, sigma
      - reported
-     - 2.74 mV
+     - 2.04 mV
      - tt, 20 seeds
      - trim
    * - Change of the trimmed offset from 0.15 V to VDD - 0.15 V
      - reported
-     - 0.20 to 4.17 mV
+     - 0.04 to 2.96 mV
      - tt, 20 seeds
      - trim
 
@@ -472,9 +471,9 @@ rows leave open. Their limits follow from the timing, the 10-bit LSB and the
 device ratings. The design rows (acquisition_margin, sndr_design,
 phase_margin_design and phase_margin_crossover) hold margins that the
 specification's rows do not ask for, and their 1.2 V counterparts are given
-in section 9.3. Every row but acquisition_margin is met, and that row stands
-in signoff/pending with its figure (section 3), so the run ends in
-SIGNOFF OPEN.
+in section 9.3. Every row but acquisition_margin and model_table_hot is met.
+Those two stand in signoff/pending with their figures (sections 3 and 6.4),
+so the run ends in SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -487,14 +486,14 @@ SIGNOFF OPEN.
      - Source
    * - Stepped sample against the same level held without a step
      - 1 mV max
-     - 0.184 mV
+     - 0.144 mV
      - fs_hot
      - settle
      - drawn macro
    * - Sample stepped into the pairs' crossover before the track, against the level held without a step
      - 1 mV max
-     - 0.756 mV
-     - fs_hot
+     - 0.722 mV
+     - sf_cold
      - crossover_step
      - drawn macro
    * - Acquisition time, full-scale step
@@ -511,50 +510,56 @@ SIGNOFF OPEN.
      - drawn macro
    * - Held error of a rising full-scale step 1.0 us before the edge
      - reported
-     - +47.8 mV
+     - +50.6 mV
      - fs_hot
      - acquisition
      - drawn macro
    * - Held error of a falling full-scale step 1.0 us before the edge
      - reported
-     - -6.63 mV
-     - ss_cold
+     - -6.49 mV
+     - sf_cold
      - acquisition
      - drawn macro
    * - Model against transistors at the largest held error, RMS
      - 1 mV max
-     - 0.071 mV
+     - 0.065 mV
      - fs_hot
      - model_match
      - model and drawn macro
    * - Model error with its table flattened over that of the full model
      - 1.5 min
-     - 2.02
+     - 1.00, missed
      - fs_hot
      - model_match
      - model and drawn macro
    * - SNDR, design target
      - 64 dB min
-     - 65.22 dB
+     - 65.99 dB
      - fs_hot
      - sndr
      - model, drawn macro
    * - Phase margin at 0.15 V, VDD/2 and VDD - 0.15 V, design target
      - 60 deg min
-     - 68.2 deg
+     - 60.7 deg
      - ff_hot
      - loop
      - drawn macro
    * - Phase margin through the pairs' crossover, 13 levels from 0.4 V to 0.64 V
      - 55 deg min
-     - 59.4 deg
-     - ff_hot
+     - 57.4 deg
+     - fs_hot
+     - loop
+     - drawn macro
+   * - Lowest unity-gain frequency through the pairs' crossover
+     - reported
+     - 0.70 MHz
+     - fs_hot
      - loop
      - drawn macro
    * - Held error, largest minus smallest over the six levels
      - 1.76 mV max
-     - 0.501 mV
-     - fs_hot
+     - 0.111 mV
+     - ff_hot
      - function
      - drawn macro
    * - Top mirror, source-drain above saturation voltage at VDD - 0.15 V
@@ -583,7 +588,7 @@ SIGNOFF OPEN.
      - drawn macro
    * - Trim range, 15.5 mean steps, nominal devices
      - 6.4 mV min
-     - 7.05 mV
+     - 7.06 mV
      - ss_cold
      - trim
      - drawn macro
@@ -595,7 +600,7 @@ SIGNOFF OPEN.
      - drawn macro
    * - Largest trim step, in mean steps
      - 1.75 max
-     - 1.40
+     - 1.22
      - tt, 20 seeds
      - trim
      - drawn macro
@@ -619,12 +624,20 @@ SIGNOFF OPEN.
      - drawn macro
    * - Held output 3 us after a 2 pF DAC from the far end of the range is joined
      - 1 mV max
-     - 0.476 mV
+     - 0.336 mV
      - sf_cold
      - kick
      - drawn macro
+   * - Held output 3 us after a 2 pF DAC at the far end or mid-range is joined, 13 levels from 0.4 V to 0.64 V
+     - 1 mV max
+     - 0.258 mV
+     - sf_cold
+     - kick_crossover
+     - drawn macro
 
-The two held-error rows are reported and gate nothing. The trim figures are
+The two held-error rows and the unity-gain frequency are reported and gate
+nothing. The phase margins are read with the loop broken at the inverting
+pair's gates, which BUF still drives (section 7). The trim figures are
 taken at 1.8 V and 27 C with the corner's process, where the production trim
 runs. At 85 C and 1.98 V the model's block runs measure a larger step
 (0.514 mV at ff_hot and 0.516 mV at fs_hot), because gm falls with
@@ -720,29 +733,29 @@ run (drawn macro), are given below.
      - ff_hot
      - fs_hot
    * - Track time constant (ns)
-     - 115.8
-     - 155.3
+     - 115.7
+     - 155.4
      - 140.8
-     - 97.1
+     - 97.0
      - 107.3
    * - Aperture delay at VDD/2 (ns)
-     - 56.4
-     - 74.2
-     - 58.9
-     - 53.0
-     - 60.7
+     - 56.9
+     - 74.9
+     - 59.4
+     - 53.6
+     - 61.2
    * - Unity-gain frequency at VDD/2 (MHz)
-     - 1.155
-     - 1.891
-     - 1.293
-     - 0.941
-     - 0.865
+     - 1.061
+     - 1.352
+     - 0.998
+     - 0.895
+     - 0.869
    * - Settling time constant, 1.8 V range (ns)
-     - 138
-     - 84
-     - 123
-     - 169
-     - 184
+     - 150
+     - 118
+     - 159
+     - 178
+     - 183
    * - Filter time constant, 1.8 V range (ns)
      - 283
      - 351
@@ -750,35 +763,35 @@ run (drawn macro), are given below.
      - 224
      - 221
    * - Slew rate up / down, 1.8 V range (V/us)
-     - 1.26 / 1.48
+     - 1.25 / 1.49
      - 1.00 / 1.04
-     - 0.99 / 1.02
-     - 1.55 / 2.06
-     - 1.51 / 2.04
+     - 0.99 / 1.01
+     - 1.53 / 2.07
+     - 1.49 / 2.04
    * - Slew rate up / down, 1.2 V range (V/us)
-     - 0.83 / 0.97
+     - 0.82 / 0.98
      - 0.66 / 0.69
      - 0.65 / 0.67
-     - 1.02 / 1.29
-     - 1.01 / 1.27
+     - 0.99 / 1.29
+     - 0.98 / 1.27
    * - Settling time constant, 1.2 V range (ns)
-     - 326
-     - 372
-     - 367
-     - 224
-     - 205
+     - 315
+     - 360
+     - 353
+     - 255
+     - 247
    * - Gain, 1.2 V range
-     - 0.66680
+     - 0.66677
      - 0.66678
      - 0.66677
-     - 0.66694
-     - 0.66707
+     - 0.66684
+     - 0.66689
    * - Untrimmed offset at VDD/2, 1.8 V / 1.2 V range (mV)
-     - -0.031 / -0.011
-     - -0.018 / -0.002
+     - -0.021 / 0.026
+     - -0.017 / -0.000
      - 0.016 / 0.008
-     - -0.069 / -0.160
-     - -0.342 / -0.427
+     - -0.058 / -0.058
+     - -0.327 / -0.250
    * - Mean trim step at the corner's supply and temperature, 1.8 V range (mV)
      - 0.462
      - 0.410
@@ -823,7 +836,7 @@ run (drawn macro), are given below.
      - 21
 
 The settling time constant of the 1.8 V range is 1/(2 pi f_u). The step's
-own settling tail in that range, 182 to 360 ns, is written to the bench's
+own settling tail in that range, 207 to 346 ns, is written to the bench's
 log and not used, because it holds the filter's pole, which the model adds
 by itself. The hold capacitance is that of the four MIM plates and the
 extracted wiring from HOLD to VSS, 0.28 pF at every corner.
@@ -851,49 +864,47 @@ its budget of a minute (section 13).
      - SNDR, 1.2 V range (dB)
      - Largest spur, 1.2 V range (dBc at kHz)
    * - tt
-     - 154 / 167 / 127
-     - 111 / 120 / 83
+     - 144 / 157 / 126
+     - 103 / 112 / 82
+     - 68.88
+     - -89.3 at 47.1
      - 68.29
-     - -88.7 at 47.1
-     - 67.68
-     - -85.5 at 2.2
+     - -88.6 at 47.1
    * - ss_cold
-     - 127 / 136 / 105
-     - 94 / 118 / 74
-     - 70.09
-     - -90.5 at 47.1
-     - 67.89
-     - -88.2 at 47.1
+     - 118 / 122 / 103
+     - 88 / 93 / 73
+     - 71.02
+     - -91.5 at 47.1
+     - 69.86
+     - -90.2 at 47.1
    * - sf_cold
-     - 118 / 115 / 103
-     - 92 / 91 / 72
-     - 71.23
-     - -90.7 at 2.2
-     - 69.75
-     - -87.5 at 4.4
+     - 105 / 111 / 101
+     - 79 / 84 / 71
+     - 71.73
+     - -90.8 at 2.2
+     - 70.70
+     - -89.1 at 2.2
    * - ff_hot
-     - 204 / 221 / 162
-     - 143 / 154 / 130
-     - 65.81
-     - -83.8 at 3.3
-     - 65.46
-     - -83.1 at 2.2
+     - 196 / 209 / 162
+     - 137 / 145 / 127
+     - 66.40
+     - -86.7 at 47.1
+     - 66.07
+     - -86.4 at 47.1
    * - fs_hot
-     - 209 / 237 / 158
-     - 146 / 162 / 132
-     - 65.22
-     - -82.5 at 2.2
-     - 65.01
-     - -82.6 at 2.2
+     - 203 / 220 / 158
+     - 141 / 151 / 129
+     - 65.99
+     - -86.3 at 47.1
+     - 65.73
+     - -86.0 at 47.1
 
-The noise sets the SNDR at every corner, and no spur rises above -82.5 dBc.
+The noise sets the SNDR at every corner, and no spur rises above -86.0 dBc.
 The divider filters the buffer's noise in both ranges, so the noise at VDD/2
-in the 1.8 V range is 167 uV at tt and 237 uV at fs_hot, where the buffer
+in the 1.8 V range is 157 uV at tt and 220 uV at fs_hot, where the buffer
 without a filter gave 316 uV at tt (Pippin-hold design review, section 9,
-D2). The 1.2 V range's largest noise is 0.69 to 0.78 of the 1.8 V range's at
-four corners, close to its gain of 2/3, and its SNDR lies 0.2 to 1.5 dB
-lower there. At ss_cold its noise at VDD/2 rises to 0.87 of the 1.8 V
-range's, and its SNDR lies 2.2 dB lower. The planted fault
+D2). The 1.2 V range's largest noise is 0.69 to 0.77 of the 1.8 V range's,
+close to its gain of 2/3, and its SNDR lies 0.3 to 1.2 dB lower. The planted fault
 bootstrap_bottom_to_vss, which ties the bootstrap's bottom plate to VSS
 during track, gives 6.8 to 9.6 dB over the five corners in the sign-off
 run's fault check and fails the row.
@@ -931,31 +942,34 @@ fs_hot, where the held error is largest. The figures from the sign-off run
      - Largest held error
      - RMS difference, tables flattened
    * - tt
-     - 0.075
+     - 0.073
      - 0.27
-     - 0.56
-     - 0.094
-     - 0.049
+     - 0.48
+     - 0.080
+     - 0.048
      - 0.18
-     - 0.30
-     - 0.071
+     - 0.25
+     - 0.057
    * - fs_hot
-     - 0.071
+     - 0.065
      - 0.15
-     - 0.83
-     - 0.143
-     - 0.033
+     - 0.68
+     - 0.065
+     - 0.029
      - 0.09
-     - 0.52
-     - 0.090
+     - 0.32
+     - 0.036
 
-The largest differences fall just below the pairs' crossover, at 0.487 V
-at tt and near 0.49 V at fs_hot. The largest held error lies there too at
-tt, and at 0.15 V at fs_hot. With the table's extra levels about the
-crossover and the P pair's edge, the flattened tables' error at fs_hot is
-2.02 times that of the full ones in the 1.8 V range and 2.74 times in the
-1.2 V range, against the project's 1.5. At tt the bend is milder, and the
-ratios are 1.26 and 1.45, which no row holds.
+The largest differences fall at the pairs' crossover, where the
+transistors' held error dips by about 0.2 mV near 0.49 V at fs_hot and the
+model's table, with its extra levels about the crossover, dips by only
+0.03 mV. The largest held error lies at the crossover too at tt, and at
+1.83 V at fs_hot. With the
+tables flattened the error is 1.00 times that of the full ones at fs_hot in
+the 1.8 V range and 1.21 times in the 1.2 V range, against the project's
+1.5, so the rows model_table_hot and range12_model_table_hot are missed and
+stand in signoff/pending. The tables no longer carry a bend that the
+transistors show. At tt the ratios are 1.09 and 1.20.
 The bench took 127 to 151 s at the two corners in two sign-off runs.
 
 7. Input stage and loop
@@ -979,43 +993,43 @@ from the gm and loop benches of the sign-off run (drawn macro), in the
      - 8.59
      - 1.25
      - 0.51
-     - 0.73
-     - 66.3
+     - 0.65
+     - 66.0
      - 0.068
    * - ss_cold
      - 9.61
      - 0.92
      - 0.55
-     - 1.48
-     - 73.1
+     - 1.00
+     - 72.8
      - 0.069
    * - sf_cold
      - 9.80
      - 0.86
      - 0.50
-     - 1.29
-     - 77.0
+     - 0.91
+     - 76.8
      - 0.063
    * - ff_hot
      - 7.64
      - 1.60
      - 0.46
-     - 0.59
-     - 58.0
+     - 0.55
+     - 57.7
      - 0.065
    * - fs_hot
      - 7.48
      - 1.66
      - 0.51
-     - 0.39
-     - 57.0
+     - 0.38
+     - 56.7
      - 0.072
 
 The P edge is the common-mode voltage above the crossover of the pairs at
 which the P pair's gm has fallen to half of its value there, and the N edge
 is the same below it for the N pair. The loop's unity-gain frequency is
-lowest at VDD - 0.15 V at fs_hot, 0.39 MHz, below the 0.7 MHz that the
-settling budget assumed. The settle bench still settles to 0.067 mV there.
+lowest at VDD - 0.15 V at fs_hot, 0.38 MHz, below the 0.7 MHz that the
+settling budget assumed. The settle bench still settles to 0.058 mV there.
 The sink margin is the smallest drain-source voltage above saturation of
 the summing stage's NMOS sinks, on both sides, at 0.15 V and VDD - 0.15 V,
 with the trim code at 0 and at 31. The NMOS cascode's gate diode stands on
@@ -1029,11 +1043,16 @@ tt and 0.27 V at sf_cold, so a step that lands on the edge leaves ZG little
 to slew (section 3), and the body effect keeps the clamp off in the plateau
 at 85 C.
 
-The loop bench reads the phase margin at 0.15 V, VDD/2 and the top of each
-range, and at 13 input levels from 0.4 V to 0.64 V in 20 mV steps through
-the pairs' crossover, where the Zener hands the tail current from one pair
-to the other. The margins of both ranges are given below, the crossover's
-with the input level at which it is lowest.
+The loop bench breaks the loop at the inverting pair's gates, which BUF
+still drives in use, and reads it by voltage and by current injection
+(Middlebrook). HOLD floats on the sampler's capacitors with CLK low, as in
+hold, because the pairs' gates couple it to the moving tails, and a 1 GH
+choke sets only its operating point. The bench reads the phase margin at
+0.15 V, VDD/2 and the top of each range, and at 13 input levels from 0.4 V
+to 0.64 V in 20 mV steps through the pairs' crossover, where the Zener
+hands the tail current from one pair to the other. The margins of both
+ranges are given below, the crossover's with the input level at which it is
+lowest, and with the lowest unity-gain frequency through the crossover.
 
 .. list-table::
    :header-rows: 1
@@ -1043,45 +1062,59 @@ with the input level at which it is lowest.
      - 1.8 V range, crossover (deg at V)
      - 1.2 V range, ends and VDD/2 (deg)
      - 1.2 V range, crossover (deg at V)
+     - Lowest unity-gain frequency in the crossover, 1.8 V / 1.2 V range (MHz)
    * - tt
-     - 79.9
-     - 73.8 at 0.56
-     - 81.1
-     - 76.4 at 0.56
+     - 74.6
+     - 69.8 at 0.46
+     - 75.5
+     - 70.0 at 0.46
+     - 0.90 / 0.95
    * - ss_cold
-     - 78.6
-     - 63.6 at 0.52
-     - 78.7
-     - 61.0 at 0.52
+     - 75.1
+     - 64.8 at 0.52
+     - 72.9
+     - 56.9 at 0.52
+     - 1.33 / 1.67
    * - sf_cold
-     - 76.1
-     - 69.3 at 0.48
-     - 73.2
-     - 59.5 at 0.48
+     - 77.1
+     - 72.4 at 0.48
+     - 73.8
+     - 62.2 at 0.48
+     - 0.97 / 1.34
    * - ff_hot
-     - 68.2
-     - 59.4 at 0.48
-     - 70.7
-     - 62.4 at 0.48
+     - 60.7
+     - 57.4 at 0.40
+     - 62.8
+     - 59.1 at 0.40
+     - 0.74 / 0.76
    * - fs_hot
-     - 70.6
-     - 60.8 at 0.58
-     - 73.1
-     - 64.7 at 0.58
+     - 64.1
+     - 57.4 at 0.52
+     - 66.4
+     - 60.8 at 0.52
+     - 0.70 / 0.73
 
-The margin through the crossover is 5 to 18 degrees below that at the ends,
-and lies closest to the 55 degree limit in the 1.8 V range at ff_hot. The
-Miller capacitors are 0.7 pF with zero resistors of six res_high_po_0p35
-L 48 segments in series, 292 kOhm at tt on the schematic's operating point,
-which place the zero near 0.8 MHz. The input stage's gm is 1.4 times higher
-at -20 C than at 85 C at a fixed tail current, so a larger resistor speeds
-the hot corners and costs margin at the cold ones through the crossover.
-The 0.1 pF capacitor on the summing stage's node Y adds 3 to 5 degrees
-through the crossover, and keeps the left branch from ringing near 9 MHz on
-the schematic at ss and sf, 1.98 V and -20 C (Pippin-hold failure log,
-sections 9.4 and 9.7). The Zener's own regulation loop, broken on a copy of
-the input stage by ``make zener-loop`` on the schematic, has 70.2 to 72.5
-degrees of margin at 1.7 to 2.4 MHz over the five corners.
+Every margin is lowest at 0.15 V at the range ends. The Miller capacitors
+are 0.7 pF with zero resistors of six res_high_po_0p35 L 40.8 segments in
+series, 249 kOhm at tt on a DC operating point, which place the zero near
+0.9 MHz. The input stage's gm is 1.4 times higher at -20 C than at 85 C at
+a fixed tail current, so a larger resistor speeds the hot corners and costs
+margin at the cold ones, where the loop would cross unity on the flat
+stretch that the zero makes above 1 MHz. The resistor is set where ff_hot
+keeps 60 degrees at the range ends and ss_cold 55 degrees through the
+1.2 V range's crossover (Pippin-hold failure log, section 9.15).
+
+The summing stage's left branch carries only the NMOS of the floating
+class-AB control, which takes the whole branch current, so the node Y stays
+at a low impedance at every input level. With the PMOS of the control
+beside it, that PMOS took the whole branch below the crossover and Y
+floated, which put a slow pole in the inverting side's signal and left the
+loop slow through the crossover at the hot corners. On the schematic at ss
+and sf, 1.98 V and -20 C, the loaded loop keeps at least 63.0 degrees
+(``signoff sim --schematic`` of the loop bench). The Zener's own
+regulation loop, broken on a copy of the input stage by ``make zener-loop``
+on the schematic, has 70.2 to 72.5 degrees of margin at 1.7 to 2.4 MHz
+over the five corners.
 
 8. Trim
 =======
@@ -1106,25 +1139,25 @@ cannot probe a device of the drawn DAC.
      - 0.461
      - 7.14
      - 1.931
-     - 0.006
+     - 0.003
      - 0.42
    * - ss_cold
      - 0.455
-     - 7.05
+     - 7.06
      - 1.912
-     - 0.261
+     - 0.055
      - 0.29
    * - sf_cold
      - 0.458
      - 7.09
      - 1.922
-     - 0.004
+     - 0.081
      - 0.17
    * - ff_hot
      - 0.471
      - 7.30
      - 1.949
-     - 0.178
+     - 0.154
      - 0.45
    * - fs_hot
      - 0.472
@@ -1133,23 +1166,23 @@ cannot probe a device of the drawn DAC.
      - 0.002
      - 0.48
 
-The larger DNL at ss_cold (codes 13 and 30) and ff_hot (codes 0 and 1) comes
-from the bench, not the DAC. Each code's run starts from an operating point
-in which the switch is off and the hold node floats, and at those codes the
-operating point leaves the hold node at 0.72 V (ss_cold) or 0.88 V (ff_hot)
-instead of 0.20 V or 0.02 V. The second conversion, which the bench holds,
-keeps about 0.1 mV of that start.
+On the previous design the larger DNL at ss_cold and ff_hot was traced to
+the bench, not the DAC. Each code's run starts from an operating point in
+which the switch is off and the hold node floats, at some codes that point
+left the hold node far from its level, and the second conversion, which the
+bench holds, kept about 0.1 mV of that start (Pippin-hold failure log,
+section 4.9). The DNL of 0.154 step at ff_hot in this run has not been
+traced again.
 
-The untrimmed offset sigma over the 20 seeds of the sign-off run is 2.74 mV
-at tt. It was 1.36 mV with the top mirror at twice its present area, and
-halving that area to free the falling step doubled the mirror's share
-(Pippin-hold failure log, sections 9.4 and 9.14). Three times the sigma, 8.2
-mV, lies above the trim range of 7.05 to 7.31 mV, which the trim_range row
-holds only to its fixed 6.4 mV. The largest untrimmed offset of the 20
-seeds, -6.84 mV, takes code 30, and that seed's offset after trim, 1.13 mV,
-is the worst of the offset_trimmed row. The split of the sigma between the
-input pairs, the sinks and the top mirror (``make offset-split``) has not
-been rerun since the mirror was halved.
+The untrimmed offset sigma over the 20 seeds of the sign-off run is 2.04 mV
+at tt, so three sigma, 6.1 mV, lies inside the trim range of 7.06 to
+7.31 mV. It was 2.74 mV over the same seeds before the summing stage's left
+branch kept only the control's NMOS (Pippin-hold failure log, section
+9.15). The untrimmed offsets of the 20 seeds span -4.43 to +5.17 mV. The
+largest, seed 7, takes code 5 and trims to 0.88 mV, the worst of the
+offset_trimmed row. The split of the sigma between the input pairs, the
+sinks and the top mirror (``make offset-split``) has not been rerun since
+the mirror was halved.
 
 At sf_cold the P pair carries only 17 % of the gm at 0.9 V, 1.62 V and
 -20 C, so the offset at the check point moves toward the N pair's own
@@ -1158,9 +1191,9 @@ offsets. The input pairs are therefore drawn at 289 um2 (P) and 64 um2 (N)
 a device, which holds that difference. The trim bench was run with 20 seeds
 at sf_cold and fs_hot outside CI, by ``make trim-sf_cold`` and ``make
 trim-fs_hot``, on the drawn buffer with the sampler on its schematic, before
-the sampler was drawn and the divider and zero resistors were folded into
-segments. Those runs have not been repeated on the drawn macro, and their
-figures are given below.
+the sampler was drawn, the divider and zero resistors were folded into
+segments and the left branch kept only the control's NMOS. Those runs have
+not been repeated on this design, and their figures are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1270,7 +1303,8 @@ signoff/pippin.toml`` (drawn macro, and the model with parameters from block
 simulations on the same netlists, for SNDR and the match). The kick rows
 join a 2 pF DAC, precharged to the far end of the range, to VOUT through a
 kit transmission gate at the falling edge, and the 1.8 V range has its own
-kick row. None of these rows is locked, and every one is met.
+kick row. None of these rows is locked, and every one but the model's
+flattened-table row is met (section 6.4).
 
 .. list-table::
    :header-rows: 1
@@ -1283,62 +1317,68 @@ kick row. None of these rows is locked, and every one is met.
      - Source
    * - Held sample against 2/3 of the input, staircase, typical
      - 6.7 mV max
-     - 0.146 mV
+     - 0.147 mV
      - tt
      - range12_function
      - drawn macro
    * - Held sample against 2/3 of the input, staircase
      - 6.7 mV max
-     - 0.521 mV
+     - 0.243 mV
      - fs_hot
      - range12_function
      - drawn macro
    * - Gain against 2/3, from the end levels
      - 0.5 % max
-     - 0.060 %
+     - 0.032 %
      - fs_hot
      - range12_function
      - drawn macro
    * - Gain against 2/3 under mismatch
      - 0.5 % max
-     - 0.257 %
+     - 0.403 %
      - tt, 20 seeds
      - range12_function
      - drawn macro
    * - Held-error spread about the gain line
      - 1.17 mV max
-     - 0.213 mV
-     - fs_hot
+     - 0.058 mV
+     - ff_hot
      - range12_function
      - drawn macro
    * - Settling, 3 us into hold, 0.15 V to 1.45 V steps
      - 0.67 mV max
-     - 0.044 mV
+     - 0.038 mV
      - fs_hot
      - range12_settle
      - drawn macro
    * - Held output 3 us after a 2 pF DAC from the far end of the range is joined
      - 0.67 mV max
-     - 0.196 mV
+     - 0.171 mV
      - tt
      - range12_kick
      - drawn macro
    * - Phase margin with the divider and 2 pF, both ends of the range
      - 55 deg min
-     - 70.7 deg
+     - 62.8 deg
      - ff_hot
      - loop
      - drawn macro
    * - The same, design target
      - 60 deg min
-     - 70.7 deg
+     - 62.8 deg
      - ff_hot
      - loop
      - drawn macro
    * - Phase margin through the pairs' crossover, 13 levels from 0.4 V to 0.64 V
      - 55 deg min
-     - 59.5 deg
-     - sf_cold
+     - 56.9 deg
+     - ss_cold
+     - loop
+     - drawn macro
+   * - Lowest unity-gain frequency through the pairs' crossover
+     - reported
+     - 0.73 MHz
+     - fs_hot
      - loop
      - drawn macro
    * - First held sample after RANGE changes, against the new range held steady
@@ -1361,31 +1401,31 @@ kick row. None of these rows is locked, and every one is met.
      - drawn macro
    * - SNDR, 1.1 kHz 1.2 Vpp sine
      - 58 dB min
-     - 65.01 dB
+     - 65.73 dB
      - fs_hot
      - sndr
      - model, drawn macro
    * - SNDR, design target
      - 64 dB min
-     - 65.01 dB
+     - 65.73 dB
      - fs_hot
      - sndr
      - model, drawn macro
    * - Model against transistors, 50-sample ramp, RMS
      - 0.67 mV max
-     - 0.049 mV
+     - 0.048 mV
      - tt
      - model_match
      - model and drawn macro
    * - The same where the held error is largest
      - 0.67 mV max
-     - 0.033 mV
+     - 0.029 mV
      - fs_hot
      - model_match
      - model and drawn macro
    * - Model error with its table flattened over that of the full model
      - 1.5 min
-     - 2.74
+     - 1.21, missed
      - fs_hot
      - model_match
      - model and drawn macro
@@ -1395,7 +1435,8 @@ The gain is taken from the staircase's end levels, and the spread is the
 largest minus the smallest held error about the line through them. The
 mismatch row takes the same gain over 20 seeds at tt, because the divider's
 units match by area and layout. The phase margin rows read 0.15 V, VDD/2
-and the top of the range, and the crossover row the 13 levels of section 7.
+and the top of the range, and the crossover row the 13 levels of section 7,
+on the loop broken at the inverting pair's gates (section 7).
 The supply current at 0.9 V in is 1.10 uA above that of the 1.8 V range,
 where the divider carries no current, while the divider alone carries about
 1.5 uA here. The buffer's noise at VOUT in this range is given with the
@@ -1437,86 +1478,91 @@ step and model benches were not run at these corners. The worst figures are give
      - ss, 1.98 V, -20 C
    * - Settling
      - 1 mV max
-     - 0.086 mV
+     - 0.078 mV
      - fs, 1.62 V, 85 C
    * - Stepped against repeated sample
      - 1 mV max
-     - 0.140 mV
-     - ff, 1.98 V, 85 C, passives high
+     - 0.100 mV
+     - fs, 1.62 V, 85 C
    * - Phase margin
      - 55 deg min
-     - 67.8 deg
+     - 60.6 deg
      - ff, 1.62 V, 85 C
    * - Phase margin through the pairs' crossover
-     - none
-     - 56.4 deg
-     - ff, 1.62 V, 85 C
+     - 55 deg min
+     - 57.0 deg
+     - fs, 1.62 V, 85 C
    * - Droop
      - 0.5 mV max
-     - 0.0076 mV
+     - 0.0075 mV
      - ff, 1.98 V, 85 C, passives high
    * - Held sample against input
      - 10 mV max
-     - 0.57 mV
+     - 0.31 mV
      - fs, 1.62 V, 85 C
    * - Held-error spread
      - 1.76 mV max
-     - 0.39 mV
+     - 0.10 mV
      - ff, 1.98 V, 85 C, passives high
    * - Third hold after the supply ramp
      - 10 mV max
-     - 0.86 mV
-     - ss, 1.98 V, -20 C
+     - 0.20 mV
+     - fs, 1.62 V, 85 C
    * - Largest 1.8 V sampler terminal voltage
      - 1.98 V max
      - 1.851 V
      - ff, 1.98 V, 85 C, passives high
    * - Kick, 1.8 V range
      - 1 mV max
-     - 2.51 mV, missed
+     - 2.24 mV, missed
+     - ff, 1.98 V, 85 C, passives high
+   * - Kick in the pairs' crossover, 1.8 V range
+     - 1 mV max
+     - 0.240 mV
      - ff, 1.98 V, 85 C, passives high
    * - 1.2 V range, held sample against 2/3 of the input
      - 6.7 mV max
-     - 0.34 mV
-     - fs, 1.62 V, 85 C
+     - 0.21 mV
+     - ss, 1.62 V, -20 C, passives low
    * - 1.2 V range, gain error
      - 0.5 % max
-     - 0.049 %
+     - 0.029 %
      - fs, 1.62 V, 85 C
    * - 1.2 V range, held-error spread about the gain line
      - 1.17 mV max
-     - 0.17 mV
-     - fs, 1.62 V, 85 C
+     - 0.087 mV
+     - ff, 1.62 V, 85 C
    * - 1.2 V range, settling
      - 0.67 mV max
-     - 0.056 mV
+     - 0.050 mV
      - fs, 1.62 V, 85 C
    * - 1.2 V range, kick
      - 0.67 mV max
-     - 0.158 mV
+     - 0.121 mV
      - ff, 1.62 V, 85 C
    * - 1.2 V range, phase margin
      - 55 deg min
-     - 70.4 deg
+     - 62.8 deg
      - ff, 1.62 V, 85 C
    * - 1.2 V range, phase margin through the crossover
-     - none
-     - 59.1 deg
+     - 55 deg min
+     - 59.2 deg
      - ff, 1.62 V, 85 C
    * - First sample after a range change
      - 0.67 mV max
      - 0.005 mV
-     - ff, 1.98 V, 85 C, passives high
+     - fs, 1.62 V, 85 C
 
 Every row holds but the 1.8 V range's kick at ff, 1.98 V and 85 C with
 passives high, where a DAC at 0.15 V joined to a sample at 1.83 V leaves
-VOUT 2.51 mV high 3 us into hold. The output stage, 0.15 V from VDD,
+VOUT 2.24 mV high 3 us into hold. The output stage, 0.15 V from VDD,
 sources the DAC's charge through the 1.8 V range's filter, and BUF
 overshoots (Pippin-hold failure log, section 9.12). Before the filter the
 charge came through the gate alone and the crossing held. Every
-signed-off corner holds 0.48 mV on the drawn macro in the sign-off run. The
-margin through the pairs' crossover, which no row of the crossings holds,
-comes to 56.4 degrees at ff, 1.62 V and 85 C.
+signed-off corner holds 0.34 mV on the drawn macro in the sign-off run. The
+run's configuration (runs/crossings.toml) gives the function and startup
+benches no printed unit, so signoff lists those two rows as not measured,
+and their figures above are read from the benches' own output.
 
 11. Layout
 ==========
@@ -1582,8 +1628,8 @@ and the block rows are simulated on the extracted layout.
      - 4.14 %
      - fs_hot
    * - pippin_sum
-     - 59,403
-     - 1,395
+     - 59,263
+     - 1,382
      - sink drain-source voltage above saturation, folding nodes
      - 0.05 V min
      - 0.078 V
@@ -1596,8 +1642,8 @@ and the block rows are simulated on the extracted layout.
      - 1.912 nA
      - ss_cold
    * - pippin_out
-     - 6,104
-     - 210
+     - 5,660
+     - 207
      - quiescent current from the class-AB loop
      - 1.6 to 6.4 uA
      - 2.58 uA
@@ -1625,7 +1671,9 @@ and the block rows are simulated on the extracted layout.
      - tt
 
 Folding and the grid changed three outlines, as listed below (bounding
-boxes from signoff's area figure before and after).
+boxes from signoff's area figure before and after). The output stage's
+figure after folding is that of its present zero resistors, six segments
+of L 40.8.
 
 .. list-table::
    :header-rows: 1
@@ -1638,14 +1686,14 @@ boxes from signoff's area figure before and after).
      - 76.4 by 109.4 (8,351 um2)
    * - pippin_out
      - 50.8 by 330.8 (16,788 um2)
-     - 61.8 by 98.8 (6,104 um2)
+     - 61.8 by 91.6 (5,660 um2)
    * - pippin_bias
      - 260.5 by 336.0 (87,521 um2)
      - 234.2 by 95.4 (22,351 um2)
 
 The segments' heads raise the folded resistors. From an operating point of
 the schematics at tt, a divider unit is 203.9 kOhm against 200.2 kOhm in
-one piece, and a zero resistor 292.3 kOhm against 287.5 kOhm. The 1.8 V
+one piece. The 1.8 V
 range's filter resistance rose from 134.2 to 136.6 kOhm (range select's
 configuration, tt).
 
@@ -1713,8 +1761,8 @@ and the input stage sit side by side over the bias mirror, which sits over
 the trim DAC, and right of it the output stage sits over the range select.
 The sampler stands at the left edge with VIN and CLK, the range select at
 the right edge with VOUT and RANGE, and IBIAS and TRIM4 to TRIM0 reach the
-bottom edge. The outline is 546.955 by 347.120 um, 189,859 um2 against the
-200,000 um2 row, and the extracted wiring of the whole macro is 6,095 fF.
+bottom edge. The outline is 546.955 by 346.320 um, 189,420 um2 against the
+200,000 um2 row, and the extracted wiring of the whole macro is 6,082 fF.
 
 Every net between leaves is one strap of one or two metal 5 segments on a
 track that the script lists, landed on the leaves' metal 3 risers through
@@ -1731,8 +1779,8 @@ The whole macro has its own configuration, signoff/pippin_sh.toml, which
 extracts pippin_sh flat from its GDS with the wiring between the leaves and
 checks DRC, LVS against every level of the netlist, and the LEF. Its benches
 hold pippin_sh alone and include no level of the hierarchy. The figures
-below are from ``signoff run signoff/pippin_sh.toml`` in the CI run, next
-to the same rows of ``signoff run signoff/pippin.toml``, in which each leaf
+below are from ``signoff run signoff/pippin_sh.toml``, next to the same
+rows of ``signoff run signoff/pippin.toml``, in which each leaf
 is extracted alone and the levels above are netlists.
 
 .. list-table::
@@ -1744,41 +1792,42 @@ is extracted alone and the levels above are netlists.
      - Function, whole macro extracted (mV)
      - Function, leaves extracted (mV)
    * - tt
-     - 0.048
-     - 0.049
-     - 0.116
-     - 0.118
+     - 0.041
+     - 0.042
+     - 0.074
+     - 0.085
    * - ss_cold
-     - 0.024
-     - 0.025
+     - 0.017
+     - 0.018
      -
-     - 0.022
+     - 0.024
    * - sf_cold
-     - 0.028
-     - 0.028
+     - 0.027
+     - 0.027
      -
      - 0.049
    * - ff_hot
-     - 0.063
-     - 0.064
+     - 0.048
+     - 0.049
      -
-     - 0.433
+     - 0.193
    * - fs_hot
-     - 0.067
-     - 0.067
+     - 0.058
+     - 0.058
      -
-     - 0.827
+     - 0.410
 
 The settling row's limit is 1 mV at every corner and the function row's
 10 mV, judged at tt alone in the macro's configuration. The wiring between
-the leaves moves the settling by under 0.002 mV. The macro's configuration
+the leaves moves the settling by under 0.002 mV and the function figure at
+tt by 0.011 mV. The macro's configuration
 ends in SIGNOFF PASS, and its planted fault, the input stage's NDP and NDN
 lines crossed at the summing stage in the netlist and the strap list alike,
 passes LVS and fails function_typical with 1,650 mV.
 
 .. figure:: img/pippin_sh.png
 
-   The drawn macro, pippin_sh, 546.955 by 347.120 um.
+   The drawn macro, pippin_sh, 546.955 by 346.320 um.
 
 11.4 Drawn buffer against the schematics
 ----------------------------------------
@@ -1791,7 +1840,9 @@ function trim``), against the sign-off run of that design. The phase margin
 is the lowest of the three input levels in the 1.8 V range and the
 crossover margin the lowest of the 13 levels through the pairs' crossover.
 The settling and spread are those of the specification's settling row and
-the function_spread row.
+the function_spread row. The margins in this table were read by the loop
+bench of that time, which broke the loop with a choke and left the inverting
+pair's gates off BUF, and they overstate the loaded loop of section 7.
 
 .. list-table::
    :header-rows: 1
@@ -1918,15 +1969,16 @@ They are the following.
   1.5 us at every corner left under 55 degrees of phase margin through the
   pairs' crossover. The specification's 3 us track holds with 1.25 us to
   spare.
+- The rows model_table_hot and range12_model_table_hot are missed with
+  1.00 and 1.21 against 1.5 (section 6.4). The model's table no longer
+  follows the 0.2 mV dip of the held error at the pairs' crossover.
 - The kick row missed 1 mV at the crossing ff, 1.98 V, 85 C with passives
-  high, with 2.51 mV (section 10), on the drawn macro. No repair has been
+  high, with 2.24 mV (section 10), on the drawn macro. No repair has been
   tried yet.
 - The trimmed offset at sf_cold missed 1.5 mV on two of 20 seeds, with
   1.98 and 1.69 mV (section 8), on the drawn buffer with the sampler on its
-  schematic.
-- The trim range, 7.05 to 7.31 mV over the corners, no longer spans three
-  sigma of the untrimmed offset, 8.2 mV at tt (section 8). The row
-  trim_range holds its fixed 6.4 mV and is met.
+  schematic, before the summing stage's left branch changed. That run has
+  not been repeated.
 - The sndr bench takes 71 to 99 s a corner and the crossover_step deck 47
   to 92 s a corner in two CI runs on fresh clones, against a minute. The
   runs took 14.2 and 15.1 minutes on 8 cores against 25, and every other

@@ -548,11 +548,11 @@ Their rows stand in signoff/pending as not built.
        in signal order the macro was at least 0.27 mm2 against 0.2 mm2.
      - serious
      - The divider's units are eight series segments of L 53 and the zero
-       resistors six of L 48, and the bias mirror's filter capacitors
+       resistors six of L 40.8, and the bias mirror's filter capacitors
        stand in a grid of two rows of seven. The floorplan is set from the
        leaves' outlines (failure log, 10.4).
-     - macro_area in the macro's configuration: 189,859 um2, a bounding
-       box of 546.955 by 347.120 um. Leaf outlines in the datasheet,
+     - macro_area in the macro's configuration: 189,420 um2, a bounding
+       box of 546.955 by 346.320 um. Leaf outlines in the datasheet,
        section 11.
    * - R22
      - Waking up takes 16 to 20 us: AB_N and AB_P charge 3 pF from
@@ -625,8 +625,8 @@ placeable cell.
        beside two short rows.
      - serious
      - R21.
-     - The six buffer leaves take 130,196 um2 and the sampler 9,805 um2.
-       macro_area 189,859 um2.
+     - The six buffer leaves take 129,612 um2 and the sampler 9,805 um2.
+       macro_area 189,420 um2.
 
 12. Review of the drawn macro
 =============================

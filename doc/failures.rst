@@ -848,8 +848,13 @@ bench, drawn buffer):
 The zero resistors are now six segments of L 40.8, about 249 kOhm. The
 sign-off run gives 60.7 deg at the range ends (ff_hot), 57.4 deg through
 the crossover (fs_hot) and 56.9 deg in the 1.2 V range's crossover
-(ss_cold), and the crossover kick is at most 0.26 mV (sf_cold). The
-capacitor on Y now adds only 0.7 deg at ss_cold and was kept. The same run
+(ss_cold), and the crossover kick is at most 0.26 mV (sf_cold). At the
+five crossings of ``make crossings`` the crossover kick holds 0.24 mV and
+the crossover margins 57.0 deg. The
+capacitor on Y now adds only 0.7 deg at ss_cold and was kept. On the
+schematic at ss and sf, 1.98 V and -20 C, where the left branch once rang
+near 9 MHz, the loaded loop keeps at least 63.0 deg (``signoff sim
+--schematic`` of the loop bench). The same run
 lowered the untrimmed offset's sigma from 2.74 to 2.04 mV at tt over the 20
 seeds. The model's table no longer follows the held error's 0.2 mV dip at
 the crossover, and model_table_hot and range12_model_table_hot fall to 1.00

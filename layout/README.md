@@ -23,16 +23,16 @@ The rows of each leaf are listed below from the bottom up, with their matching. 
 | pippin_sampler | switch and MIN; thick N devices; plate P devices (well on TOP); thick P devices (well on VDD); the 2 by 2 hold square; bootstrap, anchor and delay MIMs in the column | the four hold plates alike in the square, HOLD on the top plates |
 | pippin_inp | N tail; N pair lower and upper; P pair; P tail | input pairs split into halves, P halves ABBA with the Zener PMOS halves outside them, N halves crossed over two rows; each Zener diode beside the pair device that it copies, at that device's W/L (the diode PMOS at a quarter of the P device's area) |
 | pippin_bias | NMOS units; PMOS units; 14 filter MIM units in a grid of two rows of seven | four reference diodes in the middle of the NMOS row with two sinks either side; the PMOS diode in the middle of the PMOS row with the trim stack split two and two around it and the sources outside; each filter's units together in the grid (AB_P, AB_N and CAS_N each two by two, INP_N and INP_P in the last column) |
-| pippin_sum | resistor segments; six sink rows; NMOS control; PMOS control; top mirror; the 0.1 pF MIM on Y in the column | every resistor drawn as two equal res_high_po_1p41 segments, XRN1 and XRN2 side by side ABBA in the middle with the bias chains symmetric around them; the 16 sink units crossed over six rows of three, point-symmetric about the array's middle, so both sinks share one centroid; the top mirror as two W 8.5 L 8.5 fingers a device, ABBA; cascodes and class-AB devices in pairs |
+| pippin_sum | resistor segments; six sink rows; NMOS control; PMOS control; top mirror; the 0.1 pF MIM on Y in the column | every resistor drawn as two equal res_high_po_1p41 segments, XRN1 and XRN2 side by side ABBA in the middle with the bias chains symmetric around them; the 16 sink units crossed over six rows of three, point-symmetric about the array's middle, so both sinks share one centroid; the top mirror as two W 8.5 L 8.5 fingers a device, ABBA; cascodes and class-AB devices in pairs, with a dummy in the PMOS control row where the left branch has no PMOS |
 | pippin_trim | five array rows of 13; steering pairs; N inverters; P inverters | 32 reference diodes and 31 bit units in an array whose slots are taken in pairs mirrored through the centre, bit 4 nearest, then bits 3, 2 and 1, then the reference; bit 0 in the centre slot; the two corner slots left over hold dummies |
-| pippin_out | output NMOS; zero resistors; output PMOS; two Miller MIMs in the column | each zero resistor six segments of L 48, the two resistors ABBA three times between dummies; the two Miller capacitors stacked alike |
+| pippin_out | output NMOS; zero resistors; output PMOS; two Miller MIMs in the column | each zero resistor six segments of L 40.8, the two resistors ABBA three times between dummies; the two Miller capacitors stacked alike |
 | pippin_range | divider segments; NMOS switch, gate and inverter; PMOS gate and inverter | each divider unit eight segments of L 53, the three units interleaved ABCCBA four times between dummies, so all three share the row's centroid |
 
 The summing stage's sinks are crossed over six rows rather than interleaved in one. In one row of 16 units and the bias diode the row ran to 412 um, and the leaf's outline to 171,000 um². The crossed rows keep a common centroid for both sinks at a third of that area.
 
 The trim DAC's reference is 32 diodes rather than 34. The units sit at the folding nodes' 0.29 V, below the diodes' gate voltage, and lost up to 2 % of their current to output conductance, which left the step under the 1.84 nA that the trim range needs (Pippin-hold failure log, section 8.3). The trim DAC's supply risers stand between its outputs (TRA, TRB) and the trim pins' risers, which the top cell carries on to the macro's bottom edge.
 
-The segments' heads raise the folded resistors' totals. From an operating point of the schematics at tt, a zero resistor is 292.3 kOhm folded against 287.5 kOhm in one piece, and a divider unit 203.9 kOhm against 200.2 kOhm.
+The segments' heads raise the folded resistors' totals. From an operating point of the schematics at tt, a divider unit is 203.9 kOhm folded against 200.2 kOhm in one piece.
 
 ## 3. Ports
 
@@ -42,7 +42,7 @@ A leaf's ports are labelled as Magic ports on their metal 3 risers, in the order
 
 ### 4.1 Floorplan
 
-The top cell reads the leaves' GDS and takes every position from their bounding boxes and port labels, so a leaf that grows moves the others. Its floorplan is a tree of rows and columns. The summing stage, the tallest leaf, stands full height in the middle. Left of it the sampler and the input stage sit side by side over the bias mirror, which sits over the trim DAC, so that HOLD is short and the trim DAC and the bias mirror's IBIAS riser reach the bottom edge. Right of it the output stage sits over the range select. The outline is 546.955 by 347.120 um (189,859 um²).
+The top cell reads the leaves' GDS and takes every position from their bounding boxes and port labels, so a leaf that grows moves the others. Its floorplan is a tree of rows and columns. The summing stage, the tallest leaf, stands full height in the middle. Left of it the sampler and the input stage sit side by side over the bias mirror, which sits over the trim DAC, so that HOLD is short and the trim DAC and the bias mirror's IBIAS riser reach the bottom edge. Right of it the output stage sits over the range select. The outline is 546.955 by 346.320 um (189,420 um²).
 
 The leaves' places are listed below in the top cell's coordinates (um), from the Magic log of `make layout`.
 
@@ -83,7 +83,7 @@ VDD and VSS each have three metal 5 straps, 5 um wide, from the left edge: one a
 
 ### 4.4 Pins
 
-The pins stand on the macro's edge, labelled as Magic ports in the order of the pippin_sh subcircuit line. VIN leaves the sampler below its hold square and CLK above it, so neither crosses HOLD. The pin map is given in the datasheet, Pippin-hold sample & hold, section 2. Magic writes the LEF with `lef write -hide`: class BLOCK, 546.955 by 347.120 um, each pin on its own metal and an obstruction over the rest of the cell.
+The pins stand on the macro's edge, labelled as Magic ports in the order of the pippin_sh subcircuit line. VIN leaves the sampler below its hold square and CLK above it, so neither crosses HOLD. The pin map is given in the datasheet, Pippin-hold sample & hold, section 2. Magic writes the LEF with `lef write -hide`: class BLOCK, 546.955 by 346.320 um, each pin on its own metal and an obstruction over the rest of the cell.
 
 ## 5. Build and checks
 
@@ -128,26 +128,26 @@ The cells' own rows are listed below.
 
 ## 6. Results
 
-The figures below come from `signoff run` on each cell's configuration in a CI run on a fresh clone, on the extracted layout. Every configuration ends in SIGNOFF PASS. The area is the bounding box of the cell.
+The figures below come from `signoff run` on each cell's configuration, on the extracted layout, in a CI run on a fresh clone for the unchanged cells and in a run on this design for pippin_sum, pippin_out and pippin_sh. Every configuration ends in SIGNOFF PASS. The area is the bounding box of the cell.
 
 | Cell | Area (um²) | Wiring capacitance (fF) | Own row, worst | Corner |
 |---|---|---|---|---|
 | pippin_sampler | 9,805 | 477 | 1.852 V (1.8 V devices), 3.131 V (thick oxide) | fs_hot, ff_hot |
 | pippin_inp | 14,025 | 927 | 8.33 % | tt |
 | pippin_bias | 22,351 | 1,282 | 4.14 % | fs_hot |
-| pippin_sum | 59,403 | 1,395 | 0.078 V | sf_cold |
+| pippin_sum | 59,263 | 1,382 | 0.078 V | sf_cold |
 | pippin_trim | 19,962 | 746 | 1.912 nA | ss_cold |
-| pippin_out | 6,104 | 210 | 2.58 uA | sf_cold |
+| pippin_out | 5,660 | 207 | 2.58 uA | sf_cold |
 | pippin_range | 8,351 | 199 | gain 0.031 %, leakage 2.8e-5 mV, filter 136.6 kOhm | fs_hot, ff_hot, tt |
-| leaves, sum of the bounding boxes | 140,001 | | | |
-| pippin_sh | 189,859 | 6,095 | settling 0.067 mV, function 0.116 mV | fs_hot, tt |
+| leaves, sum of the bounding boxes | 139,417 | | | |
+| pippin_sh | 189,420 | 6,082 | settling 0.058 mV, function 0.074 mV | fs_hot, tt |
 
 Folding the resistors and gridding the bias mirror's capacitors changed three outlines, as listed below.
 
 | Leaf | Before (um) | After (um) |
 |---|---|---|
 | pippin_range | 20.6 by 465.2 (9,587 um²) | 76.4 by 109.4 (8,351 um²) |
-| pippin_out | 50.8 by 330.8 (16,788 um²) | 61.8 by 98.8 (6,104 um²) |
+| pippin_out | 50.8 by 330.8 (16,788 um²) | 61.8 by 91.6 (5,660 um²) |
 | pippin_bias | 260.5 by 336.0 (87,521 um²) | 234.2 by 95.4 (22,351 um²) |
 
-The six leaves of the buffer took 207,286 um² before and take 130,196 um² now. The summing stage is the tallest leaf at 339 um and sets the macro's height, and about a third of its width is its riser bus of 53 nets. The datasheet, Pippin-hold sample & hold, section 11, gives the same figures with each row's limit, the sampler's hold-node capacitances and the whole macro's settling and function figures beside those of the macro's configuration.
+The six leaves of the buffer took 207,286 um² before folding and take 129,612 um² now. The summing stage is the tallest leaf at 338 um and sets the macro's height, and about a third of its width is its riser bus of 53 nets. The datasheet, Pippin-hold sample & hold, section 11, gives the same figures with each row's limit, the sampler's hold-node capacitances and the whole macro's settling and function figures beside those of the macro's configuration.
