@@ -631,7 +631,7 @@ placeable cell.
 12. Review of the drawn macro
 =============================
 
-The findings below were shown on the drawn macro by the crossover step and crossover kick benches.
+The findings below were shown on the drawn macro by the crossover step, crossover kick and trim benches.
 
 .. list-table::
    :header-rows: 1
@@ -654,3 +654,10 @@ The findings below were shown on the drawn macro by the crossover step and cross
      - serious
      - Left branch keeps only the control's NMOS; zero resistors 249 kOhm.
      - kick_crossover and loaded-loop rows, every corner.
+   * - M3
+     - Trim range said to cover three sigma of a 2.1 mV sigma; the
+       sign-off run measured 2.74 mV, 2.6 sigma.
+     - minor
+     - Statement taken from the sign-off run.
+     - offset_untrimmed_sigma 2.04 mV (tt, 20 seeds); three sigma 6.1 mV
+       inside 7.06 mV.
