@@ -72,8 +72,8 @@ crossings: layout
 	$(SIGNOFF) sim runs/crossings.toml gm loop settle droop function startup sampler_stress \
 	  range12_function range12_settle kick range12_kick range_change kick_crossover
 
-# trimmed offset and trim steps under mismatch at the skewed corners
-trim-corners: trim-sf_cold trim-fs_hot
+# trimmed offset and trim steps under mismatch at the slow and skewed corners
+trim-corners: trim-ss_cold trim-sf_cold trim-fs_hot
 
 # A missed row fails the target, after its figures are printed.
 trim-%: build

@@ -339,7 +339,9 @@ that drawing moves are compared with the schematic in section 11.
 ----------------------
 
 The specification's binding rows are given below with the bench that
-measures each. Every row is met.
+measures each. Every row is met in the sign-off run. The trimmed offset,
+met over the sign-off run's 20 seeds at tt, is missed on slow dies at
+1.62 V and -20 C (section 8).
 
 .. list-table::
    :header-rows: 1
@@ -370,7 +372,7 @@ measures each. Every row is met.
      - drawn macro
    * - Offset at 0.9 V after trim, 1.62 to 1.98 V, -20 to 85 C
      - 1.5 mV max
-     - 0.88 mV
+     - 0.88 mV; missed on slow dies (section 8)
      - tt, 20 seeds
      - trim
      - drawn macro
@@ -1185,43 +1187,54 @@ sinks and the top mirror (``make offset-split``) has not been rerun since
 the mirror was halved.
 
 At sf_cold the P pair carries only 17 % of the gm at 0.9 V, 1.62 V and
--20 C, so the offset at the check point moves toward the N pair's own
-offset by the drop of that share times the difference of the pairs'
-offsets. The input pairs are therefore drawn at 289 um2 (P) and 64 um2 (N)
-a device, which holds that difference. The trim bench was run with 20 seeds
-at sf_cold and fs_hot outside CI, by ``make trim-sf_cold`` and ``make
-trim-fs_hot``, on the drawn buffer with the sampler on its schematic, before
-the sampler was drawn, the divider and zero resistors were folded into
-segments and the left branch kept only the control's NMOS. Those runs have
-not been repeated on this design, and their figures are given below.
+-20 C, and at ss_cold 29 %, so the offset at that check point moves toward
+the N pair's own offset by the drop of that share times the difference of
+the pairs' offsets. The input pairs are drawn at 289 um2 (P) and 64 um2 (N)
+a device, which holds that difference. The top mirror's current rises there
+as the N pair takes the tail, and with it the mirror's share of the offset,
+the largest, while the trim step, a fixed fraction of the tail current over
+the pairs' gm, falls at -20 C, where that gm rises.
+
+**The trimmed offset is missed on slow dies at 1.62 V and -20 C.** A die on
+ss transistors, trimmed at 1.8 V and 27 C, holds -2.00 mV there, and
+-2.43 mV on sf transistors, against 1.5 mV (Pippin-hold design review,
+section 12, row M4, drawn macro). The trim bench, run with its own 20
+seeds at ss_cold, sf_cold and fs_hot by ``make trim-corners`` on the drawn
+macro outside CI, draws no such die, and its figures are below. Three
+repairs failed other rows (Pippin-hold failure log, section 9.16), and the
+miss stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - ss_cold
      - sf_cold
      - fs_hot
    * - Offset after trim, 20 seeds
-     - 0.22 to 1.98 mV, two seeds above 1.5 mV (missed)
-     - 0.12 to 0.90 mV
+     - 0.10 to 1.26 mV
+     - 0.10 to 1.38 mV
+     - 0.12 to 0.76 mV
    * - Untrimmed offset sigma at 1.8 V and 27 C, 20 seeds
-     - 3.03 mV
-     - 2.53 mV
+     - 2.13 mV
+     - 2.23 mV
+     - 1.88 mV
    * - Untrimmed offset, 20 seeds
-     - -7.91 to 5.19 mV
-     - -6.44 to 4.34 mV
+     - -4.66 to 5.40 mV
+     - -4.88 to 5.60 mV
+     - -4.09 to 4.80 mV
    * - Chosen code, 20 seeds
-     - 4 to 31
-     - 6 to 28
+     - 4 to 26
+     - 4 to 26
+     - 6 to 24
    * - P share of gm at 0.9 V, 1.62 V, -20 C
+     - 0.26 to 0.31
      - 0.16 to 0.18
-     - 0.44 to 0.56
+     - 0.42 to 0.56
 
-Two seeds of the 20 at sf_cold miss the specification's 1.5 mV, with
-1.98 mV (seed 14, untrimmed +5.19 mV, code 4) and 1.69 mV (seed 20,
-untrimmed -5.44 mV, code 28). Seed 11, untrimmed -7.91 mV, takes code 31,
-the end of the range, and trims to 1.43 mV. The same seeds at fs_hot hold
-0.90 mV. The miss at sf_cold is an open item (section 13).
+The worst seed at ss_cold is sample 14 (+3.13 mV untrimmed, code 9) with
+1.26 mV, and at sf_cold sample 7 (+5.60 mV, code 4) with 1.38 mV, each at
+1.62 V and -20 C.
 
 9. 1.2 V range
 ==============
@@ -1975,10 +1988,10 @@ They are the following.
 - The kick row missed 1 mV at the crossing ff, 1.98 V, 85 C with passives
   high, with 2.24 mV (section 10), on the drawn macro. No repair has been
   tried yet.
-- The trimmed offset at sf_cold missed 1.5 mV on two of 20 seeds, with
-  1.98 and 1.69 mV (section 8), on the drawn buffer with the sampler on its
-  schematic, before the summing stage's left branch changed. That run has
-  not been repeated.
+- The trimmed offset is missed on slow dies at 1.62 V and -20 C, with
+  -2.00 mV at ss and -2.43 mV at sf for one die, against 1.5 mV
+  (section 8). The trim bench's own 20 seeds hold 1.26 mV at ss_cold and
+  1.38 mV at sf_cold. Three repairs failed other rows.
 - The sndr bench takes 71 to 99 s a corner and the crossover_step deck 47
   to 92 s a corner in two CI runs on fresh clones, against a minute. The
   runs took 14.2 and 15.1 minutes on 8 cores against 25, and every other

@@ -661,3 +661,9 @@ The findings below were shown on the drawn macro by the crossover step, crossove
      - Statement taken from the sign-off run.
      - offset_untrimmed_sigma 2.04 mV (tt, 20 seeds); three sigma 6.1 mV
        inside 7.06 mV.
+   * - M4
+     - Slow die trimmed at 1.8 V, 27 C: -2.00 mV (ss), -2.43 mV (sf) at
+       1.62 V, -20 C. Mirror share grows there; trim step falls.
+     - serious
+     - None; three repairs failed other rows.
+     - trim-ss_cold: 1.26 mV on its seeds; pending.

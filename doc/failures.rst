@@ -860,6 +860,56 @@ seeds. The model's table no longer follows the held error's 0.2 mV dip at
 the crossover, and model_table_hot and range12_model_table_hot fall to 1.00
 and 1.21 against 1.5 (section 9.13).
 
+9.16 Trimmed offset on slow dies at 1.62 V and -20 C
+----------------------------------------------------
+
+A die on ss transistors, trimmed at 1.8 V and 27 C, held -2.00 mV at
+1.62 V and -20 C against 1.5 mV, and -2.43 mV on sf transistors
+(Pippin-hold design review, section 12, row M4, drawn macro). ``make
+trim-ss_cold`` on the drawn macro, the project's trim bench over its own 20
+seeds, does not draw such a die: its worst is 1.26 mV (sample 14,
+untrimmed +3.13 mV, code 9), and ``make trim-sf_cold`` on the same design
+gives 1.38 mV (sample 7, untrimmed +5.60 mV, code 4).
+
+The trim is a current at the folding node, a fixed fraction of the tail
+current, so its step in volts follows 1/gm of the input pairs and falls at
+-20 C, where that gm rises. The largest share of the offset is the top
+mirror's, gm times its threshold mismatch referred to the input pairs' gm,
+which does not fall at cold, and which grows as the mirror's current rises
+when the N pair takes the tail near the P pair's edge, at 0.9 V, 1.62 V and
+-20 C on slow dies. An operating-point sensitivity run of the schematic
+leaves at ss, which is not kept in the project, gave 0.62 mV for the sigma
+of what the trim leaves at 1.62 V and -20 C, 0.55 mV of it from the top
+mirror, 0.26 mV from the N pair and 0.11 mV from the P pair, against 0.29
+to 0.32 mV at the other three supply and temperature ends.
+
+Three repairs were tried on the drawn macro (signoff run
+signoff/pippin.toml). Each failed rows that the design meets, and none was
+kept:
+
+- P pair at W/L 4 (W 34, L 8.5, the same 289 um2) with the Zener diode at
+  the same W/L, to lift the P pair's edge by about 40 mV: gm deviation
+  30.4 to 36.3 % against 15 %, 41.3 % under mismatch, 48.85 deg through the
+  crossover at ss_cold and 40.78 deg in the 1.2 V range at sf_cold, and the
+  trim range 6.28 mV at fs_hot, because the higher gm lowered the step.
+- The trim line drawn from a copy of the top mirror on X (two pfet_01v8_lvt
+  W 1.19 L 12 in series) instead of the bias mirror, so that the step
+  follows the mirror's current: the code sweeps lost monotonicity (smallest
+  step -0.68, largest 3.0 steps at tt), and the trim range fell to 5.89 mV
+  at sf_cold. The irregular steps were not traced. The line follows X,
+  which moves with the input level, so the correction would have moved
+  with the signal, which was not wanted.
+- Top mirror at W/L 1 (W 12, L 12, the same 144 um2), with the PMOS
+  cascode diode at L 11, which kept the mirror and the cascode about 0.07 V
+  above saturation at ff_hot on the schematic: the untrimmed sigma fell from 2.04 to 1.75 mV and the trimmed
+  offset at tt to 0.80 mV, but the lower mirror gm moved the N pair's
+  path pole down, and the phase margin fell to 57.85 deg at ff_hot against
+  the 60 deg design row, 51.84 deg through the crossover at fs_hot and
+  54.57 deg in the 1.2 V range's crossover at ff_hot, against 55 deg.
+
+The miss stays in signoff/pending as offset_trimmed_ss_cold, and the sf_cold
+row is brought to this design there.
+
 10. Whole macro
 ===============
 

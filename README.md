@@ -42,7 +42,7 @@ The figures below come from `signoff run signoff/pippin.toml` on the committed n
 | gm_flatness | at most 15 % | 8.33 % | tt | gm | drawn macro |
 | settling | at most 1 mV | 0.058 mV | fs_hot | settle | drawn macro |
 | phase_margin | at least 55 deg | 60.7 deg | ff_hot | loop | drawn macro |
-| offset_trimmed | at most 1.5 mV | 0.88 mV | tt, 20 seeds | trim | drawn macro |
+| offset_trimmed | at most 1.5 mV | 0.88 mV; missed on slow dies at 1.62 V and -20 C (pending) | tt, 20 seeds | trim | drawn macro |
 | droop | at most 0.5 mV | 0.0081 mV | ff_hot | droop | drawn macro |
 | supply_current | at most 20 uA | 11.61 uA | tt | current | drawn macro |
 | sndr | at least 58 dB | 65.99 dB | fs_hot | sndr | model, drawn macro |
@@ -121,7 +121,7 @@ The drawn macro and the sampler have configurations of their own, whose rows are
 | bootstrap_stress (pippin_sampler) | at most 1.98 V | 1.852 V | fs_hot | sampler_stress | sampler extracted |
 | bootstrap_stress_thick (pippin_sampler) | at most 5.5 V | 3.131 V | ff_hot | sampler_stress | sampler extracted |
 
-`signoff run signoff/pippin.toml` ends in SIGNOFF OPEN. Every locked row is met. The design row acquisition_margin fails with 1.75 us against 1.5 us at ss_cold, sf_cold and fs_hot, and model_table_hot and range12_model_table_hot with 1.00 and 1.21 against 1.5, because the model's table no longer follows the held error's dip at the pairs' crossover. Those rows stand in signoff/pending. Six planted faults are caught. In the macro's configuration buffer_inputs_swapped fails function_typical, bootstrap_bottom_to_vss (the bootstrap's bottom plate on VSS during track, in the sampler's netlist and layout alike) fails sndr with 6.8 to 9.6 dB, and range_divider_legs_swapped (VOUT and DMID exchanged at the divider units' end segments, for a gain of one third) fails range12_function_typical. In the input stage's configuration layout_pair_gate_swapped (one P-pair finger's gate on the INN track) fails LVS, and zener_diode_narrowed (the Zener's diode PMOS at a quarter of the pair's W/L) fails the gm row. In the drawn macro's configuration top_n_outputs_crossed (the input stage's NDP and NDN lines crossed at the summing stage, in the netlist and the strap list alike) fails function_typical with 1,650 mV. The drawn macro, the sampler and each leaf of the buffer have their own configuration in signoff/, in which Magic and KLayout DRC, netgen LVS, the extraction, the LEF where there is one, and the cell's own rows at five corners pass, and each ends in SIGNOFF PASS (layout/README.md). Outside CI the trim bench with 20 seeds on the drawn buffer with the sampler on its schematic (`make trim-corners`), on the design before the summing stage's left branch kept only the floating control's NMOS, held 0.90 mV at fs_hot, but at sf_cold two seeds of 20 missed 1.5 mV with 1.98 and 1.69 mV. That run has not been repeated. `make crossings` on the drawn macro held every row at the five crossing corners but the 1.8 V range's kick at ff, 1.98 V and 85 C with passives high, 2.24 mV against 1 mV. These items, the missed 8 % gm stretch goal, and the time of the sndr bench and the crossover_step deck, over a minute a corner, stand in signoff/pending with their figures.
+`signoff run signoff/pippin.toml` ends in SIGNOFF OPEN. Every locked row is met. The design row acquisition_margin fails with 1.75 us against 1.5 us at ss_cold, sf_cold and fs_hot, and model_table_hot and range12_model_table_hot with 1.00 and 1.21 against 1.5, because the model's table no longer follows the held error's dip at the pairs' crossover. Those rows stand in signoff/pending. Six planted faults are caught. In the macro's configuration buffer_inputs_swapped fails function_typical, bootstrap_bottom_to_vss (the bootstrap's bottom plate on VSS during track, in the sampler's netlist and layout alike) fails sndr with 6.8 to 9.6 dB, and range_divider_legs_swapped (VOUT and DMID exchanged at the divider units' end segments, for a gain of one third) fails range12_function_typical. In the input stage's configuration layout_pair_gate_swapped (one P-pair finger's gate on the INN track) fails LVS, and zener_diode_narrowed (the Zener's diode PMOS at a quarter of the pair's W/L) fails the gm row. In the drawn macro's configuration top_n_outputs_crossed (the input stage's NDP and NDN lines crossed at the summing stage, in the netlist and the strap list alike) fails function_typical with 1,650 mV. The drawn macro, the sampler and each leaf of the buffer have their own configuration in signoff/, in which Magic and KLayout DRC, netgen LVS, the extraction, the LEF where there is one, and the cell's own rows at five corners pass, and each ends in SIGNOFF PASS (layout/README.md). The trimmed offset is missed on slow dies at 1.62 V and -20 C: a die on ss transistors trimmed at 1.8 V and 27 C holds -2.00 mV there, and -2.43 mV on sf transistors (Pippin-hold design review, section 12, row M4). Outside CI the trim bench with its own 20 seeds on the drawn macro (`make trim-corners`) holds 1.26 mV at ss_cold, 1.38 mV at sf_cold and 0.76 mV at fs_hot, and draws no such die; three repairs failed other rows (Pippin-hold failure log, section 9.16). `make crossings` on the drawn macro held every row at the five crossing corners but the 1.8 V range's kick at ff, 1.98 V and 85 C with passives high, 2.24 mV against 1 mV. These items, the missed 8 % gm stretch goal, and the time of the sndr bench and the crossover_step deck, over a minute a corner, stand in signoff/pending with their figures.
 
 ## Use
 
@@ -134,7 +134,7 @@ The sign-off tool `signoff` must be on PATH, with ngspice and the sky130A PDK un
 | `make layout` | draws every leaf in Magic into build/gds/CELL.gds, then the macro's top cell into build/gds/pippin_sh.gds and its LEF into build/lef/pippin_sh.lef |
 | `make layout-png` | renders each drawn cell to doc/img/CELL.png |
 | `make crossings` | runs the shortest benches at the crossings of the corner ranges (outside CI) |
-| `make trim-corners` | runs the trim bench with 20 seeds at sf_cold and fs_hot (outside CI) |
+| `make trim-corners` | runs the trim bench with 20 seeds at ss_cold, sf_cold and fs_hot (outside CI) |
 | `make noise CORNER=tt` | prints the buffer's integrated output noise from .noise at 0.15 V, VDD/2 and the top of each range (runs/noise.toml) |
 | `make offset-split` | prints the untrimmed offset sigma split between the input pairs, the sinks and the top mirror (runs/offset_split.toml) |
 | `make zener-loop` | prints the phase margin of the Zener regulation loop on a broken copy of the input stage |

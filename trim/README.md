@@ -102,7 +102,7 @@ The trim is designed to meet the values below. The step and range hold with nomi
 | Smallest step of the sweep (monotonic) | 0 | | mean steps |
 | Held offset at 0.9 V after trim, 1.62 to 1.98 V, -20 to 85 C | | 1.5 | mV |
 
-In the sign-off run on the drawn macro (`signoff run signoff/pippin.toml`) the range with nominal devices is 7.06 to 7.31 mV over the corners. Three sigma of the untrimmed offset, 6.1 mV (a sigma of 2.04 mV at tt over 20 seeds), lies inside it by 0.95 mV at ss_cold, and the row offset_untrimmed_3sigma, at most 6.0 mV, is not built yet. With mismatch a seed's range at tt is 6.42 to 7.81 mV. Each unit is one nfet_01v8 of W 2 um and L 8 um, mirrored from 34 copies of the same device fed by a quarter of a bias unit, so the unit is a fixed fraction of the input tail current and the step follows the Zener-held gm across process.
+In the sign-off run on the drawn macro (`signoff run signoff/pippin.toml`) the range with nominal devices is 7.06 to 7.31 mV over the corners. Three sigma of the untrimmed offset, 6.1 mV (a sigma of 2.04 mV at tt over 20 seeds), lies inside it by 0.95 mV at ss_cold, and the row offset_untrimmed_3sigma, at most 6.0 mV, is not built yet. With mismatch a seed's range at tt is 6.42 to 7.81 mV. Each unit is one nfet_01v8 of W 2 um and L 8 um, mirrored from 32 copies of the same device fed by a quarter of a bias unit, so the unit is a fixed fraction of the input tail current and the step follows the Zener-held gm across process. The held offset after trim is missed on slow dies at 1.62 V and -20 C: the step falls at cold while the top mirror's share of the offset does not, and that share grows near the P pair's edge (Pippin-hold datasheet, section 8).
 
 ## 5. Simulation bench
 
